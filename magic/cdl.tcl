@@ -1,0 +1,68 @@
+# CDL writer: schematics from the catalogue and the family topology
+
+# List the devices of a cell as {name drain gate source bulk model width length}
+proc ::relatchgen::cdl_devices {entry} {
+    set family [dict get $entry family]
+    set drive [check_drive [dict get $entry drive]]
+    set nmos $::template::nmos_model
+    set pmos $::template::pmos_model
+    set length $::template::length
+    set devices {}
+    switch -- $family {
+        inverter {
+            set in [lindex [dict get $entry inputs] 0]
+            set out [lindex [dict get $entry outputs] 0]
+            for {set k 0} {$k < $drive} {incr k} {
+                lappend devices [list MN$k $out $in VGND VNB $nmos $::template::unit_nmos $length]
+            }
+            for {set k 0} {$k < $drive} {incr k} {
+                lappend devices [list MP$k $out $in VPWR VPB $pmos $::template::unit_pmos $length]
+            }
+        }
+        tap {
+        }
+        default {
+            error "relatchgen: the CDL writer has no topology for family $family yet"
+        }
+    }
+    foreach device $devices {
+        lassign $device name - - - - - width length
+        check_device $name $width $length
+    }
+    return $devices
+}
+
+# Ports of a cell in the kit's order (sorted by name)
+proc ::relatchgen::cell_ports {entry} {
+    set ports [concat [dict get $entry inputs] [dict get $entry outputs]]
+    if {[dict get $entry family] eq "tap"} {
+        lappend ports VGND VPWR
+    } else {
+        lappend ports VGND VNB VPB VPWR
+    }
+    return [lsort $ports]
+}
+
+# Return the CDL text of one cell
+proc ::relatchgen::cdl_text {name entry} {
+    set lines [list "* $name, written by the relatchgen CDL writer from cells.yaml"]
+    lappend lines ".SUBCKT $name [join [cell_ports $entry]]"
+    foreach device [cdl_devices $entry] {
+        lassign $device device_name drain gate source bulk model width length
+        lappend lines [format "X%s %s %s %s %s %s w=%.2f l=%.2f" \
+            $device_name $drain $gate $source $bulk $model $width $length]
+    }
+    lappend lines ".ENDS $name"
+    return "[join $lines \n]\n"
+}
+
+# Write build/cdl/CELL.cdl
+proc ::relatchgen::write_cdl {name entry directory} {
+    file mkdir $directory
+    set path [file join $directory $name.cdl]
+    set channel [open $path w]
+    puts -nonewline $channel [cdl_text $name $entry]
+    close $channel
+    puts "relatchgen: wrote $path"
+    return $path
+}

@@ -1,0 +1,84 @@
+# Magic drawing helpers, in internal units
+
+# Paint one rectangle
+proc ::relatchgen::paint_rect {layer x1 y1 x2 y2} {
+    box values ${x1}i ${y1}i ${x2}i ${y2}i
+    paint $layer
+}
+
+# Place a leaf tile with its origin at (x, y)
+proc ::relatchgen::place_tile {tile x y} {
+    box values ${x}i ${y}i ${x}i ${y}i
+    getcell $tile child 0 0 parent ${x}i ${y}i
+}
+
+# Label a port on a rectangle of the given layer
+proc ::relatchgen::port_label {name layer index class use x1 y1 x2 y2} {
+    box values ${x1}i ${y1}i ${x2}i ${y2}i
+    label $name FreeSans 0.2um 0 0 0 c $layer
+    port make $index
+    port class $class
+    port use $use
+}
+
+# Draw both rails on li1 and met1 with a contact on each site column
+proc ::relatchgen::draw_rails {width} {
+    set height [units $::template::cell_height]
+    set half_li 17
+    set half_metal [expr {[units $::template::rail_width] / 2}]
+    foreach y [list 0 $height] {
+        paint_rect locali 0 [expr {$y - $half_li}] $width [expr {$y + $half_li}]
+        paint_rect metal1 0 [expr {$y - $half_metal}] $width [expr {$y + $half_metal}]
+        foreach x [site_columns $width] {
+            place_tile rlg12t_railcontact $x $y
+        }
+    }
+}
+
+# Draw the n-well above the boundary and the implant and threshold hints
+proc ::relatchgen::draw_wells {width {nwell_left 0} {nwell_right ""}} {
+    set height [units $::template::cell_height]
+    set boundary [units $::template::well_boundary]
+    if {$nwell_right eq ""} {
+        set nwell_right $width
+    }
+
+    # Carry the n-well 0.19 um past the top edge, where the flipped row's well meets it
+    paint_rect nwell $nwell_left $boundary $nwell_right [expr {$height + 38}]
+    paint_rect pwell 0 0 $width $boundary
+}
+
+# Place a site tile on every site; it carries the implant, threshold and
+# areaid.sc hints, which Magic 8.3 drops on saving when the top cell sets them
+proc ::relatchgen::place_sites {tile width} {
+    set site [units $::template::site_width]
+    for {set x 0} {$x < $width} {incr x $site} {
+        place_tile $tile $x 0
+    }
+}
+
+# Set the abutment box and LEF properties, then write .mag, GDS and LEF
+proc ::relatchgen::finish_cell {name width class directory} {
+    set height [units $::template::cell_height]
+    property FIXED_BBOX "0i 0i ${width}i ${height}i"
+    property LEFclass $class
+    property LEFsite $::template::site_name
+    property LEFsymmetry "X Y"
+    foreach folder {mag gds lef} {
+        file mkdir [file join $directory $folder]
+    }
+
+    # Write the top cell, never a tile that getcell left selected
+    select top cell
+
+    # Save from inside the folder, because a path given to save renames the cell
+    set here [pwd]
+    cd [file join $directory mag]
+    save $name
+    cd $here
+    puts "relatchgen: wrote [file join $directory mag $name.mag]"
+    gds write [file join $directory gds $name.gds]
+    puts "relatchgen: wrote [file join $directory gds $name.gds]"
+    lef write [file join $directory lef $name.lef]
+    puts "relatchgen: wrote [file join $directory lef $name.lef]"
+}

@@ -1,0 +1,100 @@
+# Inverter family: Y = !A from X unit fingers
+
+proc ::relatchgen::inverter {name drive} {
+    variable li_half
+    variable gate_half
+    variable pad_poly_half
+    variable poly_edge
+    variable nmos_top
+    variable pmos_bottom
+    variable nstrip_bottom
+    variable nstrip_top
+    variable pstrip_bottom
+    variable pstrip_top
+    variable out_band
+    variable in_pad
+    variable in_label
+    set plan [inverter_plan $drive]
+    set width [dict get $plan width]
+    set height [units $::template::cell_height]
+    puts "relatchgen: drawing $name, $drive fingers in [dict get $plan sites] sites"
+
+    # Check the unit fingers before drawing them
+    check_device MN0 $::template::unit_nmos $::template::length
+    check_device MP0 $::template::unit_pmos $::template::length
+
+    load $name -quiet
+    draw_rails $width
+    draw_wells $width
+    place_sites rlg12t_site $width
+
+    # Place one NMOS and one PMOS finger per gate, joined by the gate poly
+    foreach x [dict get $plan gates] {
+        place_tile rlg12t_nfinger $x 0
+        place_tile rlg12t_pfinger $x 0
+        paint_rect poly [expr {$x - $gate_half}] $nmos_top [expr {$x + $gate_half}] $pmos_bottom
+    }
+
+    # Place contact columns; sources run to the rails, drains join across
+    foreach contact [dict get $plan contacts] {
+        lassign $contact x role
+        place_tile rlg12t_ncontact $x 0
+        place_tile rlg12t_pcontact $x 0
+        set left [expr {$x - $li_half}]
+        set right [expr {$x + $li_half}]
+        if {$role eq "source"} {
+            paint_rect locali $left 0 $right $nstrip_bottom
+            paint_rect locali $left $pstrip_top $right $height
+        } else {
+            paint_rect locali $left $nstrip_top $right $pstrip_bottom
+        }
+    }
+
+    # Join the drains with the output band across the whole cell
+    lassign $out_band band_bottom band_top
+    set band_left [expr {[lindex [dict get $plan outputs] 0] - $li_half}]
+    set band_right [expr {[lindex [dict get $plan outputs] end] + $li_half}]
+    paint_rect locali $band_left $band_bottom $band_right $band_top
+
+    # Place the input contacts, kept a poly space from the cell edges
+    lassign $in_pad pad_bottom pad_top
+    set strap_left [expr {[lindex [dict get $plan gates] 0] - $gate_half}]
+    set strap_right [expr {[lindex [dict get $plan gates] end] + $gate_half}]
+    foreach column [dict get $plan inputs] {
+        set x [expr {max($column, $poly_edge + $pad_poly_half)}]
+        set x [expr {min($x, $width - $poly_edge - $pad_poly_half)}]
+        place_tile rlg12t_gatecontact $x 0
+        paint_rect locali [expr {min($x, $column) - $li_half}] $pad_bottom \
+            [expr {max($x, $column) + $li_half}] $pad_top
+        set strap_left [expr {min($strap_left, $x - $pad_poly_half)}]
+        set strap_right [expr {max($strap_right, $x + $pad_poly_half)}]
+    }
+    paint_rect poly $strap_left $pad_bottom $strap_right $pad_top
+
+    # Label the ports in the kit's order
+    lassign $in_label label_bottom label_top
+    foreach column [dict get $plan inputs] {
+        port_label A locali 1 input signal \
+            [expr {$column - $li_half}] $label_bottom [expr {$column + $li_half}] $label_top
+    }
+    foreach column [list [lindex [dict get $plan outputs] 0] [lindex [dict get $plan outputs] end]] {
+        port_label Y locali 6 output signal \
+            [expr {$column - $li_half}] $band_bottom [expr {$column + $li_half}] $band_top
+    }
+    label_supplies $width
+    return $width
+}
+
+# Label VPWR, VGND, VPB and VNB of a logic cell
+proc ::relatchgen::label_supplies {width} {
+    set height [units $::template::cell_height]
+    set half_metal [expr {[units $::template::rail_width] / 2}]
+    set column [lindex [site_columns $width] 0]
+    port_label VGND metal1 2 inout ground 0 -$half_metal $width $half_metal
+    port_label VNB pwell 3 inout ground \
+        [expr {$column - 17}] 100 [expr {$column + 17}] 134
+    port_label VPB nwell 4 inout power \
+        [expr {$column - 17}] 600 [expr {$column + 17}] 634
+    port_label VPWR metal1 5 inout power \
+        0 [expr {$height - $half_metal}] $width [expr {$height + $half_metal}]
+}

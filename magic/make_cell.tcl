@@ -1,0 +1,16 @@
+# Magic batch entry: build the cell named by RELATCHGEN_CELL
+
+lappend auto_path [file dirname [file normalize [info script]]]
+package require relatchgen
+
+# Stop Magic with a message and a failing exit code on any error
+if {[catch {
+    set cell $env(RELATCHGEN_CELL)
+    set out [file normalize $env(RELATCHGEN_OUT)]
+    addpath [file join $::relatchgen::root tiles]
+    relatchgen::build $cell $out
+} message]} {
+    puts stderr "relatchgen: FAILED: $message"
+    exit 1
+}
+quit -noprompt

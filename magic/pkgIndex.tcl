@@ -1,0 +1,7 @@
+# relatchgen package index
+package ifneeded relatchgen 0.1 [list apply {{dir} {
+    foreach part {catalogue plan cdl draw inverter tap build} {
+        source [file join $dir $part.tcl]
+    }
+    package provide relatchgen 0.1
+}} $dir]

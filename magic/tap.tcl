@@ -1,0 +1,24 @@
+# Tap family: VPWR to the n-well and VGND to the substrate, one site
+
+proc ::relatchgen::tap {name} {
+    set width [expr {[units $::template::site_width] * $::template::tap_sites}]
+    set height [units $::template::cell_height]
+    set boundary [units $::template::well_boundary]
+    set column [lindex [site_columns $width] 0]
+    puts "relatchgen: drawing $name, one site"
+
+    load $name -quiet
+    draw_rails $width
+
+    # Carry the n-well 0.19 um past both sides so that it encloses the n-tap
+    draw_wells $width -38 [expr {$width + 38}]
+    place_sites rlg12t_tapsite $width
+    place_tile rlg12t_ptap $column 0
+    place_tile rlg12t_ntap $column 0
+
+    set half_metal [expr {[units $::template::rail_width] / 2}]
+    port_label VGND metal1 1 inout ground 0 -$half_metal $width $half_metal
+    port_label VPWR metal1 2 inout power \
+        0 [expr {$height - $half_metal}] $width [expr {$height + $half_metal}]
+    return $width
+}

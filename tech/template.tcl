@@ -1,0 +1,48 @@
+# relatchgen 12-track template
+#
+# Magic (the relatchgen package) and the OpenROAD scripts both source this
+# file, so every number of the template is written here once, in um.
+
+namespace eval ::template {
+    variable name          rlg12t
+    variable prefix        rlg12t__
+
+    # cell frame
+    variable site_name     unit12t
+    variable site_width    0.46
+    variable track_pitch   0.34
+    variable track_count   12
+    variable cell_height   4.08
+
+    # pin grid: site columns and track crossings
+    variable column_offset 0.23
+    variable track_offset  0.17
+
+    # met1 rails, centred on the bottom (VGND) and top (VPWR) cell edges
+    variable rail_width    0.48
+
+    # n-well and implant boundary, full cell width
+    variable well_boundary 2.04
+
+    # devices
+    variable nmos_model    sky130_fd_pr__nfet_01v8
+    variable pmos_model    sky130_fd_pr__pfet_01v8_hvt
+    variable nmos_type     scnmos
+    variable pmos_type     scpmoshvt
+
+    # Keep every device at 0.42 um or wider. Magic extracts a narrower
+    # scnmos as sky130_fd_pr__special_nfet_01v8, which has no model at
+    # L = 0.50 um and is another device class in LVS.
+    variable min_width     0.42
+
+    # channel lengths: switching devices, and every keeper or feedback device
+    variable length        0.15
+    variable keeper_length 0.50
+
+    # unit finger of drive X: the kit inv_1 NMOS width, PMOS at 2:1
+    variable unit_nmos     0.65
+    variable unit_pmos     1.30
+
+    # tap cell width, in sites
+    variable tap_sites     1
+}

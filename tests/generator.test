@@ -1,0 +1,157 @@
+# Generator and CDL writer tests
+
+set cases [file join [file dirname [file normalize [info script]]] cases]
+set catalogue [relatchgen::read_catalogue]
+
+# Finger counts
+test fingers-1 "drive 1 has one gate and two contact columns" -body {
+    set plan [relatchgen::inverter_plan 1]
+    list [llength [dict get $plan gates]] [llength [dict get $plan contacts]]
+} -result {1 2}
+
+test fingers-4 "drive 4 has four gates and five contact columns in five sites" -body {
+    set plan [relatchgen::inverter_plan 4]
+    list [llength [dict get $plan gates]] [llength [dict get $plan contacts]] [dict get $plan sites]
+} -result {4 5 5}
+
+test fingers-cdl "the CDL of drive 1 and drive 4 has one unit finger per drive on each side" -body {
+    set counts {}
+    foreach drive {1 4} {
+        set entry [dict replace [dict get $catalogue rlg12t__inv_4] drive $drive]
+        set devices [relatchgen::cdl_devices $entry]
+        set n [llength [lsearch -all -index 5 $devices $::template::nmos_model]]
+        set p [llength [lsearch -all -index 5 $devices $::template::pmos_model]]
+        lappend counts $n $p
+    }
+    set counts
+} -result {1 1 4 4}
+
+test input-columns "every drive from 1 to 8 leaves an input column a li1 space from each drain" -body {
+    set bad {}
+    foreach drive {1 2 3 4 5 6 7 8} {
+        set plan [relatchgen::inverter_plan $drive]
+        if {[llength [dict get $plan inputs]] == 0} {
+            lappend bad "$drive: none"
+        }
+        foreach column [dict get $plan inputs] {
+            foreach contact [dict get $plan contacts] {
+                lassign $contact x role
+                if {$role eq "drain" && abs($column - $x) < 68} {
+                    lappend bad "$drive: $column near $x"
+                }
+            }
+        }
+    }
+    set bad
+} -result {}
+
+# Drive refusals
+test drive-zero "drive 0 is refused" -body {
+    relatchgen::inverter_plan 0
+} -returnCodes error -result {relatchgen: drive '0' is not a whole number of at least 1}
+
+test drive-fraction "drive 2.5 is refused" -body {
+    relatchgen::inverter_plan 2.5
+} -returnCodes error -result {relatchgen: drive '2.5' is not a whole number of at least 1}
+
+test drive-missing "a missing drive is refused" -body {
+    relatchgen::inverter_plan ""
+} -returnCodes error -result {relatchgen: drive '' is not a whole number of at least 1}
+
+test drive-one "drive 1 is accepted" -body {
+    relatchgen::check_drive 1
+} -result 1
+
+# Device width (design review DR1)
+test width-041 "a 0.41 um device is refused" -body {
+    relatchgen::check_device MN0 0.41 0.15
+} -returnCodes error -result {relatchgen: device MN0 is 0.41 um wide, narrower than 0.42 um}
+
+test width-0415 "a 0.415 um device, one grid step short, is refused" -body {
+    relatchgen::check_device MN0 0.415 0.50
+} -returnCodes error -result {relatchgen: device MN0 is 0.415 um wide, narrower than 0.42 um}
+
+test width-042 "a 0.42 um device is accepted" -body {
+    relatchgen::check_device MN0 0.42 0.50
+} -result {}
+
+test width-garbled "a garbled width is refused" -body {
+    relatchgen::check_device MN0 wide 0.15
+} -returnCodes error -result {relatchgen: device MN0 has a garbled size w=wide l=0.15}
+
+test length-other "a length that is neither 0.15 nor 0.50 um is refused" -body {
+    relatchgen::check_device MN0 0.65 0.18
+} -returnCodes error -result {relatchgen: device MN0 has length 0.18 um, not 0.15 or 0.50}
+
+test width-cdl "the CDL writer refuses a unit finger narrower than 0.42 um" -setup {
+    set saved $::template::unit_nmos
+    set ::template::unit_nmos 0.41
+} -body {
+    relatchgen::cdl_devices [dict get $catalogue rlg12t__inv_4]
+} -cleanup {
+    set ::template::unit_nmos $saved
+} -returnCodes error -result {relatchgen: device MN0 is 0.41 um wide, narrower than 0.42 um}
+
+# CDL of inv_4 against the expectation in tests/cases
+test cdl-inv4 "the CDL of inv_4 equals the written expectation" -body {
+    set channel [open [file join $cases rlg12t__inv_4.cdl]]
+    set expected [read $channel]
+    close $channel
+    expr {[relatchgen::cdl_text rlg12t__inv_4 [dict get $catalogue rlg12t__inv_4]] eq $expected}
+} -result 1
+
+test cdl-tap "the tap has VGND and VPWR and no device" -body {
+    relatchgen::cdl_text rlg12t__tap_1 [dict get $catalogue rlg12t__tap_1]
+} -result "* rlg12t__tap_1, written by the relatchgen CDL writer from cells.yaml\n.SUBCKT rlg12t__tap_1 VGND VPWR\n.ENDS rlg12t__tap_1\n"
+
+# Catalogue refusals
+test catalogue-words "a drive written as a word is refused with the cell's name" -body {
+    relatchgen::read_catalogue [file join $cases drive_words.yaml]
+} -returnCodes error -result {relatchgen: drive 'four' of rlg12t__inv_4 is not a whole number of at least 1}
+
+test catalogue-family "an entry without a family is refused" -body {
+    relatchgen::read_catalogue [file join $cases no_family.yaml]
+} -returnCodes error -result {relatchgen: catalogue entry rlg12t__inv_4 has no family}
+
+test catalogue-unknown-family "an unknown family is refused" -body {
+    relatchgen::read_catalogue [file join $cases unknown_family.yaml]
+} -returnCodes error -result {relatchgen: catalogue entry rlg12t__inv_4 has unknown family nand}
+
+test catalogue-function "an output without a function is refused" -body {
+    relatchgen::read_catalogue [file join $cases no_function.yaml]
+} -returnCodes error -result {relatchgen: catalogue entry rlg12t__inv_4 has no function for output Y}
+
+test catalogue-scalar "an entry that is a bare word is refused" -body {
+    relatchgen::read_catalogue [file join $cases scalar_entry.yaml]
+} -returnCodes error -result {relatchgen: catalogue entry rlg12t__inv_4 is not a mapping}
+
+test catalogue-cut "a catalogue cut off inside a mapping is refused" -body {
+    catch {relatchgen::read_catalogue [file join $cases not_yaml.yaml]} message
+    string match "relatchgen: catalogue*" $message
+} -result 1
+
+test catalogue-missing "a missing catalogue is refused" -body {
+    relatchgen::read_catalogue [file join $cases no_such_catalogue.yaml]
+} -returnCodes error -match glob -result {relatchgen: catalogue *no_such_catalogue.yaml cannot be read}
+
+test catalogue-eleven "the catalogue lists the eleven release cells" -body {
+    llength [dict keys $catalogue]
+} -result 11
+
+# Cell refusals, before any drawing
+test cell-unknown "an unknown cell is refused" -body {
+    relatchgen::build rlg12t__nokit_1 [file join [pwd] unused]
+} -returnCodes error -result {relatchgen: unknown cell rlg12t__nokit_1}
+
+test cell-not-drawn "a catalogue cell whose family is not drawn yet is refused" -body {
+    relatchgen::build rlg12t__dlxtp_1 [file join [pwd] unused]
+} -returnCodes error -result {relatchgen: rlg12t__dlxtp_1 is in the catalogue but its family is not drawn yet}
+
+test magic-unknown "Magic stops with a message and a failing code for an unknown cell" -body {
+    set script [file join $::relatchgen::root magic make_cell.tcl]
+    set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    set ::env(RELATCHGEN_CELL) rlg12t__nokit_1
+    set ::env(RELATCHGEN_OUT) [file join $::relatchgen::root build unused]
+    set code [catch {exec magic -dnull -noconsole -rcfile $rc $script < /dev/null 2>@1} output]
+    list $code [regexp {relatchgen: FAILED: relatchgen: unknown cell rlg12t__nokit_1} $output]
+} -result {1 1}
