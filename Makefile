@@ -8,6 +8,9 @@ CONFIG  := signoff/relatchgen.toml
 JOBS    ?= $(shell nproc)
 
 CELLS   := $(shell $(TCLSH) magic/list_cells.tcl)
+ifeq ($(strip $(CELLS)),)
+$(error relatchgen: the catalogue gave no drawn cell; run "tclsh magic/list_cells.tcl" to see why)
+endif
 SOURCES := cells.yaml tech/template.tcl $(wildcard magic/*.tcl) $(wildcard tiles/*.mag)
 MAGS    := $(CELLS:%=build/mag/%.mag)
 

@@ -1,7 +1,7 @@
-Second review of the plan
-=========================
+Second review of the architecture
+=================================
 
-These cases were found by reading the plan and the specification. Nothing was simulated for them, because every part they concern is not built yet. The rule of SR1 is written into the catalogue entries of the clock gates, and the rules of SR2 and SR3 into the pending rows of their benches. Each case stands in signoff/pending until its part is built and the case is run.
+These cases were found by reading the architecture and the specification. Nothing was simulated for them, because every part they concern is not built yet. The rule of SR1 is written into the catalogue entries of the clock gates, and the rules of SR2 and SR3 into the pending rows of their benches. Each case stands in signoff/pending until its part is built and the case is run.
 
 .. list-table::
    :header-rows: 1
@@ -11,7 +11,7 @@ These cases were found by reading the plan and the specification. Nothing was si
      - rule for the part
      - state
    * - SR1, clock gate pulse width
-     - A short CLK high phase lets the enable latch reopen before CLKD rises, so a GATE edge after hold can cut or lose the GCLK pulse. A short low phase leaves the latch open too briefly to take a GATE edge that meets setup. The plan gives the clock gate only setup and hold.
+     - A short CLK high phase lets the enable latch reopen before CLKD rises, so a GATE edge after hold can cut or lose the GCLK pulse. A short low phase leaves the latch open too briefly to take a GATE edge that meets setup. The architecture gives the clock gate only setup and hold.
      - Every dlclkp carries min_pulse_width_high and min_pulse_width_low on CLK at each Liberty corner, measured with GATE changing at its legal limits, including after hold while CLKD is still low.
      - not built yet (release:case:dlclkp_clk_pulse_width)
    * - SR2, gate_sweep load and slew

@@ -1,7 +1,4 @@
 # relatchgen 12-track template
-#
-# Magic (the relatchgen package) and the OpenROAD scripts both source this
-# file, so every number of the template is written here once, in um.
 
 namespace eval ::template {
     variable name          rlg12t

@@ -33,7 +33,7 @@ Pin names follow sky130_fd_sc_hd, so you can swap a kit cell for one of ours in 
 
 | cell | sites | area | source |
 |---|---|---|---|
-| rlg12t__inv_4 | 5 | 9.384 um2 (2.30 x 4.08 um) | figure `rlg12t__inv_4.area_um2` of `signoff run signoff/relatchgen.toml`, run of 2026-12-19 on the first commit of the generator |
+| rlg12t__inv_4 | 5 | 9.384 um2 (2.30 x 4.08 um) | figure `rlg12t__inv_4.area_um2` of `signoff run signoff/relatchgen.toml`, in the `.ci/run` of commit 5e7a688 on a fresh clone (2026-12-19) |
 | sky130_fd_sc_hd__inv_4 | 5 | 6.26 um2 (2.30 x 2.72 um) | the kit's LEF |
 
 Both inverters are five sites wide, so the difference is the 12-track height against the kit's 2.72 um.
@@ -56,7 +56,7 @@ The generator and the CDL writer refuse a device narrower than 0.42 um, because 
 
 ### Layout of a logic cell
 
-Gates are placed at a 0.44 um pitch with a contact column between each pair. The outer contact columns sit 0.27 um or more inside the cell edge, so diffusion in abutted cells keeps its 0.27 um spacing. The output is a li1 band at y = 1.53 um across the whole cell, and each input is a poly contact at y = 1.95 um on a site column that is a li1 space away from every drain. Each site carries the tile rlg12t_site, whose mask hints give nsdm below the boundary, psdm and hvtp above it, and areaid.sc over the whole site. The tap cell reverses the implants around its taps and keeps them 0.38 um from the boundary, so that no implant of a neighbour meets one of its own type at a corner.
+Gates are placed at a 0.44 um pitch with a contact column between each pair. The outer contact columns sit at least 0.26 um inside the cell edge (0.27 um in inv_4), so diffusion in abutted cells keeps its 0.27 um spacing. The output is a li1 band at y = 1.53 um across the whole cell, and each input is a poly contact at y = 1.95 um on a site column that is a li1 space away from every drain. Each site carries the tile rlg12t_site, whose mask hints give nsdm below the boundary, psdm and hvtp above it, and areaid.sc over the whole site. The tap cell reverses the implants around its taps and keeps them 0.38 um from the boundary, so that no implant of a neighbour meets one of its own type at a corner.
 
 ## Building a cell
 

@@ -19,4 +19,4 @@ Each finding of the design review is listed with the test or run that covers it 
 | DR13 | Memory | The Makefile runs at most `nproc` Magic processes (`make -j$(nproc)`). The ngspice part (`destroy all`) is open until step 2. |
 | DR14 | Liberty comparison at corners without Liberty | The locked limits run the delay sweep rows at tt, ss and ff only. The bench is open until step 6. |
 
-The cases of the second review of the plan are in doc/design_review.rst.
+The cases of the second review of the architecture are in doc/design_review.rst.
