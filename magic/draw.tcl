@@ -23,11 +23,11 @@ proc ::relatchgen::port_label {name layer index class use x1 y1 x2 y2} {
 
 # Draw both rails on li1 and met1 with a contact on each site column
 proc ::relatchgen::draw_rails {width} {
+    variable li_half
     set height [units $::template::cell_height]
-    set half_li 17
     set half_metal [expr {[units $::template::rail_width] / 2}]
     foreach y [list 0 $height] {
-        paint_rect locali 0 [expr {$y - $half_li}] $width [expr {$y + $half_li}]
+        paint_rect locali 0 [expr {$y - $li_half}] $width [expr {$y + $li_half}]
         paint_rect metal1 0 [expr {$y - $half_metal}] $width [expr {$y + $half_metal}]
         foreach x [site_columns $width] {
             place_tile rlg12t_railcontact $x $y
@@ -35,7 +35,16 @@ proc ::relatchgen::draw_rails {width} {
     }
 }
 
-# Draw the n-well above the boundary and the implant and threshold hints
+# Label VGND and VPWR on the full width of their met1 rails
+proc ::relatchgen::label_rails {width ground_index power_index} {
+    set height [units $::template::cell_height]
+    set half_metal [expr {[units $::template::rail_width] / 2}]
+    port_label VGND metal1 $ground_index inout ground 0 -$half_metal $width $half_metal
+    port_label VPWR metal1 $power_index inout power \
+        0 [expr {$height - $half_metal}] $width [expr {$height + $half_metal}]
+}
+
+# Draw the n-well above the boundary and the p-well below it
 proc ::relatchgen::draw_wells {width {nwell_left 0} {nwell_right ""}} {
     set height [units $::template::cell_height]
     set boundary [units $::template::well_boundary]

@@ -87,14 +87,11 @@ proc ::relatchgen::inverter {name drive} {
 
 # Label VPWR, VGND, VPB and VNB of a logic cell
 proc ::relatchgen::label_supplies {width} {
-    set height [units $::template::cell_height]
-    set half_metal [expr {[units $::template::rail_width] / 2}]
+    variable li_half
     set column [lindex [site_columns $width] 0]
-    port_label VGND metal1 2 inout ground 0 -$half_metal $width $half_metal
-    port_label VNB pwell 3 inout ground \
-        [expr {$column - 17}] 100 [expr {$column + 17}] 134
-    port_label VPB nwell 4 inout power \
-        [expr {$column - 17}] 600 [expr {$column + 17}] 634
-    port_label VPWR metal1 5 inout power \
-        0 [expr {$height - $half_metal}] $width [expr {$height + $half_metal}]
+    set left [expr {$column - $li_half}]
+    set right [expr {$column + $li_half}]
+    label_rails $width 2 5
+    port_label VNB pwell 3 inout ground $left 100 $right 134
+    port_label VPB nwell 4 inout power $left 600 $right 634
 }

@@ -18,7 +18,6 @@ namespace eval ::relatchgen {
     variable li_half       17
     variable nmos_top      200
     variable pmos_bottom   470
-    variable pmos_top      730
     variable nstrip_bottom 66
     variable nstrip_top    204
     variable pstrip_bottom 466

@@ -2,8 +2,6 @@
 
 proc ::relatchgen::tap {name} {
     set width [expr {[units $::template::site_width] * $::template::tap_sites}]
-    set height [units $::template::cell_height]
-    set boundary [units $::template::well_boundary]
     set column [lindex [site_columns $width] 0]
     puts "relatchgen: drawing $name, one site"
 
@@ -16,9 +14,6 @@ proc ::relatchgen::tap {name} {
     place_tile rlg12t_ptap $column 0
     place_tile rlg12t_ntap $column 0
 
-    set half_metal [expr {[units $::template::rail_width] / 2}]
-    port_label VGND metal1 1 inout ground 0 -$half_metal $width $half_metal
-    port_label VPWR metal1 2 inout power \
-        0 [expr {$height - $half_metal}] $width [expr {$height + $half_metal}]
+    label_rails $width 1 2
     return $width
 }
