@@ -2,6 +2,7 @@
 
 MAGIC   ?= magic
 TCLSH   ?= tclsh
+PYTHON  ?= python3
 SIGNOFF ?= signoff
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG  := signoff/relatchgen.toml
@@ -14,9 +15,9 @@ endif
 SOURCES := cells.yaml tech/template.tcl $(wildcard magic/*.tcl) $(wildcard tiles/*.mag)
 MAGS    := $(CELLS:%=build/mag/%.mag)
 
-.PHONY: all cells views unit signoff test clean
+.PHONY: all cells lib views unit check-lib signoff test clean
 
-all: cells signoff
+all: lib signoff
 
 # Draw each cell in its own Magic run and work folder
 cells:
@@ -32,19 +33,34 @@ build/mag/%.mag: $(SOURCES)
 	@grep -q "relatchgen: wrote .*$*.cdl" build/work/$*/magic.log || \
 	  { echo "relatchgen: magic did not finish $*"; tail -n 20 build/work/$*/magic.log; exit 1; }
 
-# Copy the built LEF and CDL views into the committed folders (never run in CI)
-views: cells
+# Extract each cell, characterise it at the Liberty corners and write Verilog from the typical Liberty
+lib: cells
+	@echo "relatchgen: extracting $(words $(CELLS)) cells with signoff extract"
+	@$(SIGNOFF) extract $(CONFIG) $(CELLS)
+	@$(PYTHON) -m char lib
+	@$(PYTHON) -m char verilog
+
+# Copy the built views into the committed folders (never run in CI)
+views: lib
+	@mkdir -p lib verilog
 	@for cell in $(CELLS); do \
-	  cp build/lef/$$cell.lef lef/ && cp build/cdl/$$cell.cdl cdl/ && echo "relatchgen: copied $$cell views"; \
+	  cp build/lef/$$cell.lef lef/ && cp build/cdl/$$cell.cdl cdl/ && \
+	  cp build/verilog/$$cell.v verilog/ && echo "relatchgen: copied $$cell views"; \
 	done
+	@cp build/lib/*.lib lib/ && echo "relatchgen: copied the Liberty files"
 
 unit:
 	@$(TCLSH) tests/all.tcl
+	@$(PYTHON) -m pytest tests/char
+
+# Compare the built Liberty with a separate ngspice deck
+check-lib:
+	@$(PYTHON) -m pytest -v tests/built
 
 signoff:
 	@$(SIGNOFF) run $(CONFIG)
 
-test: unit cells signoff
+test: unit cells lib check-lib signoff
 
 clean:
 	rm -rf build

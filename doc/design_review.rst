@@ -1,24 +1,185 @@
-Second review of the architecture
-=================================
+Review table
+============
 
-These cases were found by reading the architecture and the specification. Nothing was simulated for them, because every part they concern is not built yet. The rule of SR1 is written into the catalogue entries of the clock gates, and the rules of SR2 and SR3 into the pending rows of their benches. Each case stands in signoff/pending until its part is built and the case is run.
+This table lists every finding of the design review and of the second review of the architecture, with its failing case, its severity, its fix and what covers it now. Where no test or run covers a finding yet, you will find the pending key of the part or bench that brings it, and that part stands in signoff/pending until it is built.
 
 .. list-table::
    :header-rows: 1
+   :widths: 6 14 30 8 24 18
 
-   * - case
-     - what fails
-     - rule for the part
-     - state
-   * - SR1, clock gate pulse width
-     - A short CLK high phase lets the enable latch reopen before CLKD rises, so a GATE edge after hold can cut or lose the GCLK pulse. A short low phase leaves the latch open too briefly to take a GATE edge that meets setup. The architecture gives the clock gate only setup and hold.
-     - Every dlclkp carries min_pulse_width_high and min_pulse_width_low on CLK at each Liberty corner, measured with GATE changing at its legal limits, including after hold while CLKD is still low.
-     - not built yet (release:case:dlclkp_clk_pulse_width)
-   * - SR2, gate_sweep load and slew
-     - The GCLK pulse width moves with the output load, because the rise and fall delays of the output inverter grow at different rates. A gate_sweep at a light load can pass while a load inside the Liberty table shortens the pulse below the CLK high phase.
-     - gate_sweep runs each drive at the least and greatest Liberty load and CLK slew and reports the worst ratio. The P to N finger ratio of the output inverter may be skewed where that is needed.
-     - not built yet (release:case:gate_sweep_load_slew)
-   * - SR3, guard band at the slow corner
-     - A mismatch guard band measured at tt covers fewer sigma at ss, where the latch has less gate overdrive and the same threshold mismatch moves setup and hold further.
-     - The mismatch rows stay at tt, but each Liberty corner gets its own band, from mismatch runs at that corner or from the simulated sensitivity of setup and hold to threshold shifts, stated in its Liberty header.
-     - not built yet (release:case:guard_band_per_corner)
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR1
+     - Narrow devices change class
+     - A keeper NMOS narrower than 0.42 um is extracted as sky130_fd_pr__special_nfet_01v8, which has no model at L = 0.50 um and is a different device class for netgen. LVS, the logic and arcs checks and every latch bench fail on it.
+     - blocking
+     - Every NMOS and PMOS is at least 0.42 um wide. The generator and the CDL writer refuse a narrower device.
+     - The generator.test cases width-041, width-0415, width-042 and width-cdl, which refuse 0.41 and 0.415 um and accept 0.42 um in the generator and in the CDL writer. The lvs check of :code:`signoff run` matches the device classes of inv_4.
+   * - DR2
+     - Gaps in the batch 1 block
+     - Detailed placement leaves gaps of one or two sites. Each is an n-well space below the nwell.2a minimum, and a well cut off from every tap floats, so the routed check fails.
+     - major
+     - tap_1 is one site wide with the n-well and implants across its full width, and it fills every gap through :code:`filler_placement` until fill_1 exists.
+     - Partly covered. tap_1 is one site wide with the n-well and implants across the full width, and the abutment check of :code:`signoff run` places it beside inv_4 in every flip. The block and its filler placement are open in ``release:block:gated_register`` and ``relatchgen:routed``.
+   * - DR3
+     - abc removes the inverter pairs
+     - abc folds each inv_4 pair on the data bus into a wire. The block then holds no inv_4 and cannot use every row cell.
+     - major
+     - The RTL instantiates the inverter pairs, and buf_2, inv_1 and conb_1 later in the same way.
+     - Open until the block RTL instantiates the inverter pairs, in ``release:block:gated_register``.
+   * - DR4
+     - Delayed NAND2 clock cuts the last pulse
+     - In the earlier clock gate the latch took CLK and the NAND2 took a delayed CLK. When GATE fell during the high phase, the latch reopened before the delayed clock fell, and GCLK ended early at about half of the 64 phases.
+     - major
+     - Superseded by R2-5. The delayed clock is no longer part of the plan.
+     - The gate pulse is judged by the gate_sweep bench, in ``release:bench:gate_sweep`` and ``relatchgen:spec:gate_pulse``.
+   * - DR5
+     - Nominal Liberty setup cannot cover mismatch
+     - The mismatch rows require all 20 samples to meet the Liberty setup and hold. About half the samples exceed a nominal value.
+     - blocking
+     - The characteriser adds a guard band from :code:`make mismatch`, measured with the bench's own criterion. The band must stay inside the 30% window of the arcs check, or the latch is redesigned for less spread.
+     - Open in ``release:make:mismatch``, ``relatchgen:spec:latch_setup_mismatch`` and ``relatchgen:spec:latch_hold_mismatch``.
+   * - DR6
+     - Rebuilt compares a view with itself
+     - The build wrote each view straight into its committed folder. A [[rebuilt]] pair then compared a file with itself, and a stale committed view could never fail.
+     - blocking
+     - Every view is built under build/. :code:`make views` copies them into the committed folders, and CI never runs it.
+     - Covered. The build writes every view under build/ (build/lef, build/cdl, build/lib and build/verilog), and :code:`make views` copies them into lef/, cdl/, lib/ and verilog/. CI never runs it. Four [[rebuilt]] pairs in signoff/relatchgen.toml make the rebuilt check of :code:`signoff run` compare the committed LEF, CDL, Liberty and Verilog with fresh ones.
+   * - DR7
+     - 64 fixed phases can miss the latch window
+     - Fixed phases land near the capture point of the latch only by chance. A runt pulse that never crosses VDD/2 is not counted.
+     - blocking
+     - Each GATE edge is also bisected to 0.5 ps onto every boundary between a gated and a passed pulse at each corner, outside the stated window of R2-6. A pulse that rises above 10% of VDD but misses 90% counts as width 0, and a unit test runs on a runt waveform.
+     - Open. The bisection and the runt unit test come with ``release:bench:gate_sweep``.
+   * - DR8
+     - Faults with no build
+     - signoff planted the patch in a copy without rebuilding anything, and layouts are not committed. The patched cell was therefore never simulated.
+     - blocking
+     - Each [[fault]] entry has a build that remakes only the cell its patch touches.
+     - Open. Each fault comes with its bench, in ``release:fault:enable_and`` and ``release:fault:dlclkp4_half_fingers``.
+   * - DR9
+     - Characterisation over budget
+     - About 360 bisection transients per sequential cell and corner came to about 27 min on two cores, far over the characterisation budget.
+     - major
+     - One ngspice process per cell and corner loads the models once. Each search starts from the bracket of its neighbouring grid point, stops after a fixed count of steps and simulates only the race window from a stored state.
+     - Partly covered. The characteriser (:code:`make lib`) runs one ngspice process per cell and corner, which loads the combined model library once, measures every table point in ``.control`` loops with ``alter`` and frees each result with ``destroy all``. inv_4 takes about 10 to 14 s of one core per corner, and the README gives the timed run. The bracketed setup, hold and pulse-width searches with a fixed count of steps come with the latch characterisation, in ``release:cell:rlg12t__dlxtp_1``.
+   * - DR10
+     - signoff run over budget
+     - Running the gate sweep as 128 separate simulations per corner, with faults that rebuild every cell, came to about 33 min on two cores.
+     - major
+     - The gate sweep is one transient of 128 periods per cell and corner, and each fault rebuilds one cell.
+     - Open until the sweep runs as one transient and faults rebuild one cell, in ``release:bench:gate_sweep`` and ``release:bench:ring_stepup``.
+   * - DR11
+     - Budget never measured on two cores
+     - Times taken on the developers' 8 cores hide an overrun on the 2 cores of CI, and splitting a step saves nothing inside one CI run.
+     - major
+     - From the block onwards, the CI script is timed on two cores under :code:`taskset -c 0,1` and every step is recorded.
+     - Open in ``release:ci:two_core_timing``. The README already records :code:`make lib` on two cores with taskset.
+   * - DR12
+     - Steps larger than an issue
+     - The first step of the old order held the whole platform, the routed check waited for a block built much later, and the 1x rings needed inv_1 from batch 2.
+     - minor
+     - The order of work is made of steps the size of one issue, and each step lists its open items as pending.
+     - Covered by the rule that every open item stands in signoff/pending with the part that brings it.
+   * - DR13
+     - Memory
+     - :code:`make -j` without a count, and ngspice keeping every transient, could pass the 24 GiB of the machine once the later cells are added.
+     - major
+     - At most one process per core, and every result is freed once it is measured.
+     - Covered. The Makefile runs at most :code:`nproc` Magic processes. The characteriser runs no more ngspice processes than the cores it may use (os.sched_getaffinity), each with ``set num_threads=1``, and frees every result with ``destroy all``. tests/char/test_deck.py checks that the deck sets num_threads=1 and destroys every result.
+   * - DR14
+     - Liberty comparison at corners without Liberty
+     - The delay sweep rows ran at sf and fs, where there is no Liberty to compare with, so they could never pass.
+     - blocking
+     - The rows run at tt, ss and ff, and the limits file gives the reason.
+     - Covered by the locked limits, whose delay sweep rows run at tt, ss and ff only. The bench is open in ``release:bench:delay_sweep``.
+   * - R2-1
+     - Shared diffusion across a width change
+     - Where the storage node joins the 0.65 um TG NMOS and the 0.42 um feedback NMOS, the wide contact diffusion comes within 0.02 um of the keeper poly, while poly.4 asks for 0.075 um. The P side and rail diffusion shared by a keeper stack and an inverter fail in the same way.
+     - major
+     - The placer puts a diffusion break or a transition contact column at every width change. Tile DRC tests cover narrow to wide and wide to narrow in both rows.
+     - Open until the device-row placer and its tile DRC tests, in ``release:cell:rlg12t__dlxtp_1``.
+   * - R2-2
+     - Two li1 tracks between the rows
+     - Only the li1 tracks at 1.53 and 1.87 um fit between the N and P contact li1. The Y band of inv_4 takes 1.53, which leaves the via of A with no li1 to spare, and the straps on both sides of a TG's poly contacts leave li1 no path across.
+     - major
+     - Sequential cells close their crossing nets on met1, as the kit's latches do, and the router keeps the input-pin tracks free. The Y band may move, or Y may be labelled on a drain strap.
+     - Open. The met1 path and the input-pin tracks come with the placer and router, and the n-well and input-pin template fix with the block flow, in ``release:block:gated_register`` and ``release:cell:rlg12t__dlxtp_1``.
+   * - R2-3
+     - CI budget without SR2 and SR3
+     - The budget stood at 53 min before the second review's cases. Running gate_sweep at up to four load and slew conditions with its fault, or adding ss and ff mismatch runs of the tt size, takes CI past 60 min.
+     - major
+     - The ss and ff guard bands come from runs outside CI with committed reports. gate_sweep is timed per condition, and the budget is recomputed when the sweep is added.
+     - Open in ``release:ci:two_core_timing``, ``release:case:gate_sweep_load_slew`` and ``release:case:guard_band_per_corner``.
+   * - R2-4
+     - One step held two issues
+     - A single step held the placer, inv_4 redrawn with its views remade, and dlxtp_1 through the drawn checks and into the block, next to a full CI run.
+     - minor
+     - The placer with inv_4 and the first latch are separate steps.
+     - Covered by the order of the open issues, with the placer and inv_4 redrawn ahead of dlxtp_1.
+   * - R2-5
+     - The delay line protects nothing
+     - With two inverters from CLK to CLKD and the latch held shut until CLKD falls, the latch closes through the NOR2 just as CLKD reaches the NAND2, so a slow latch gains no time. The line also makes CLK to GCLK 1.8 times slower and costs twice the energy with GATE high and 5 to 10 times with GATE low.
+     - minor
+     - The clock-gate topology of the plan. The latch is transparent while CLK is low, GCLK is the inverse of NAND2(CLK, Q), and the output path is skewed so that the pulse is never shorter than the CLK high phase.
+     - Covered once the clock gate is drawn, in ``release:cell:rlg12t__dlclkp_1``.
+   * - R2-6
+     - A sweep bisected into the capture point fails every latch
+     - Bisection onto the pass/gate boundary always finds a runt, in every topology and at every corner, the kit's cell included, because a latch sampled at its decision point can take any time to resolve. The pulse row could never be met.
+     - blocking
+     - GATE edges inside the stated setup and hold window are a timing violation and are not judged. The bench places edges at the limits of the window, fails a runt span wider than the window and reports the span as runt_window_ps.
+     - Open until the stated window exclusion is built into ``release:bench:gate_sweep``.
+   * - R2-7
+     - 0.50 um feedback makes a slow latch
+     - With 0.50 um feedback the latch's time constant is about 120 ps at tt, against 47 ps with 0.15 um. GATE must then rise 218 ps before CLK for a clean pulse, where the kit's dlclkp_1 needs 113 ps.
+     - minor
+     - A study of feedback lengths from 0.18 to 0.50 um picks the length before any long-channel tile is drawn. It measures the time constant, setup, hold, write margin and mismatch at tt and ss.
+     - Open until the feedback length study is run, in ``release:study:feedback_length``.
+   * - R3-1
+     - The pulse shrinks at the greatest Liberty load
+     - With an output path skewed at FO3, GATE held and the greatest Liberty load on GCLK, the pulse is 151 ps shorter than the CLK high phase at tt and 248 ps shorter at sf. The rise delay grows faster with load than the fall delay.
+     - major
+     - GCLK rises no later than it falls over the whole Liberty load and slew range at all five corners, or max_capacitance caps the load. This is checked on the schematic and on the first extracted dlclkp_1.
+     - Open in ``release:case:gate_sweep_load_slew`` and ``release:cell:rlg12t__dlclkp_1``.
+   * - R3-2
+     - The sweep window and the arcs check pull apart
+     - The sweep needs a full-pulse setup of 139 ps where GCLK is gated below 49.9 ps (A1 at tt), and 306 ps against 84 ps (A4 at ss). At 70% of such a setup the pulse is still whole, so the arcs check cannot see the cell disturbed. The 20 ps runt window of the schematic study was its search limit and not a measurement.
+     - major
+     - The characteriser uses the sweep's criterion for setup. The feedback length study ranks lengths by full-pulse setup over boundary setup, which must stay at or below 1.43, and finds how signoff judges a disturbed cell. The window exclusion is stated as a deviation.
+     - Open in ``release:study:feedback_length`` and ``release:bench:gate_sweep``.
+   * - R3-3
+     - The step-up ring misses the named fault
+     - The fixed latch clock load makes C(CLK) 3.27 unit inputs at X = 1 but 1.88 per X at X = 4. The schematic ring then errs by -2.12% at tt with the correct dlclkp_4 and by +2.35% with half its fingers, so the 3% row passes the fault.
+     - blocking
+     - Every load on CLK scales with X. The schematic ring must show the correct cells within 2% and the fault above 4% at tt and ss before the clock gates are drawn (one such gate gave -1.5% and +4.9%).
+     - Open in ``release:bench:ring_stepup`` and ``release:fault:dlclkp4_half_fingers``.
+   * - R3-4
+     - A clock-gate ring can stay stuck
+     - ring_gate at 1x and ss settles at CLK high, Q low and GCLK low and never oscillates.
+     - major
+     - ring_gate and ring_stepup set ``.ic`` on the top-level CLK net to 0.
+     - Open in ``release:bench:ring_gate`` and ``release:bench:ring_stepup``.
+   * - SR1
+     - Clock gate pulse width
+     - A short CLK high phase lets the enable latch reopen before its internal clock rises, so a GATE edge after hold can cut or drop the GCLK pulse. A short low phase leaves the latch open too briefly to take a GATE edge that met setup.
+     - blocking
+     - Every dlclkp carries min_pulse_width_high and min_pulse_width_low on CLK at each Liberty corner, measured with GATE changing at its legal limits.
+     - Open in ``release:case:dlclkp_clk_pulse_width``. The rule is written in the clock-gate entries of the catalogue (cells.yaml).
+   * - SR2
+     - gate_sweep load and slew
+     - The rise and fall delays of the output inverter grow at different rates with load, so the GCLK pulse width depends on load. A sweep at a light load can pass while a load inside the Liberty table makes the pulse shorter than the CLK high phase.
+     - blocking
+     - gate_sweep runs each drive at the least and greatest Liberty load and CLK slew and reports the worst ratio. The P to N finger ratio of the output inverter may be skewed where needed.
+     - Open in ``release:case:gate_sweep_load_slew``.
+   * - SR3
+     - Guard band at the slow corner
+     - A mismatch guard band sized at tt covers fewer sigma at ss, where lower gate overdrive lets the same threshold mismatch move setup and hold further.
+     - blocking
+     - The mismatch rows stay at tt, and each Liberty corner gets its own band, from mismatch runs at that corner or from the simulated sensitivity of setup and hold to threshold shifts. Each Liberty header states its band.
+     - Open in ``release:case:guard_band_per_corner``.
+
+A blocking finding is one where a check or spec row could never pass or a wrong part would sign off. A major finding fails a check or budget until it is fixed, and a minor one costs time, area, clarity or margin.

@@ -1,0 +1,85 @@
+"""Reading ngspice's measurements"""
+
+import pytest
+
+from char import deck, measure
+
+VALUES = " ".join(f"{name}=1.5E-11" for name in deck.QUANTITIES)
+
+
+def log(*lines, done=True):
+    return "\n".join(["Circuit: inv", "LEAKAGE 0 4.6E-13", "LEAKAGE 1 5.7E-12", *lines] + (["DONE"] if done else []))
+
+
+def full(replace=None):
+    replace = replace or {}
+    lines = []
+    for i in range(2):
+        for j in range(2):
+            text = f"ARC 0 {i} {j} {VALUES}"
+            for old, new in replace.get((i, j), []):
+                text = text.replace(old, new)
+            lines.append(text)
+    return lines
+
+
+def test_complete_log_is_read():
+    found = measure.read(log(*full()), 1, 2, 2, 2)
+    assert found["leakage"] == [4.6e-13, 5.7e-12]
+    assert found["arcs"][0][1][1]["slew2"] == 1.5e-11
+
+
+def test_failed_measurement_is_named():
+    lines = full({(1, 0): [("delay2=1.5E-11", "delay2=")]})
+    with pytest.raises(measure.MeasureError, match="delay2 of arc 0 at slew 1, load 0 is missing"):
+        measure.read(log(*lines, "Error: measure  delay2  trig(TRIG) : out of interval"), 1, 2, 2, 2)
+
+
+def test_garbled_value_is_refused():
+    lines = full({(0, 1): [("slew1=1.5E-11", "slew1=1.5E-1x")]})
+    with pytest.raises(measure.MeasureError, match="slew1 of arc 0 at slew 0, load 1 is '1.5E-1x'"):
+        measure.read(log(*lines), 1, 2, 2, 2)
+
+
+def test_value_that_is_not_finite_is_refused():
+    lines = full({(0, 0): [("end1=1.5E-11", "end1=nan")]})
+    with pytest.raises(measure.MeasureError, match="end1"):
+        measure.read(log(*lines), 1, 2, 2, 2)
+
+
+def test_missing_point_is_refused():
+    with pytest.raises(measure.MeasureError, match="no measurement at slew 1, load 1"):
+        measure.read(log(*full()[:3]), 1, 2, 2, 2)
+
+
+def test_missing_quantity_is_refused():
+    lines = full({(1, 1): [(" input2=1.5E-11", "")]})
+    with pytest.raises(measure.MeasureError, match="input2"):
+        measure.read(log(*lines), 1, 2, 2, 2)
+
+
+def test_unknown_quantity_is_refused():
+    lines = full({(1, 1): [("end2=", "width=")]})
+    with pytest.raises(measure.MeasureError, match="no measurement"):
+        measure.read(log(*lines), 1, 2, 2, 2)
+
+
+def test_run_that_stopped_early_is_refused():
+    with pytest.raises(measure.MeasureError, match="stopped before"):
+        measure.read(log(*full(), done=False), 1, 2, 2, 2)
+
+
+def test_missing_leakage_is_refused():
+    text = log(*full()).replace("LEAKAGE 1 5.7E-12\n", "")
+    with pytest.raises(measure.MeasureError, match="leakage of state 1 is missing"):
+        measure.read(text, 1, 2, 2, 2)
+
+
+def test_point_outside_the_tables_is_refused():
+    with pytest.raises(measure.MeasureError, match="outside the tables"):
+        measure.read(log(*full(), f"ARC 0 2 0 {VALUES}"), 1, 2, 2, 2)
+
+
+def test_empty_log_is_refused():
+    with pytest.raises(measure.MeasureError):
+        measure.read("", 1, 2, 2, 2)

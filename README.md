@@ -1,26 +1,26 @@
 # relatchgen
 
-relatchgen is a 12-track standard-cell library of latches and integrated clock gates for SKY130 (sky130A). A Tcl package run by Magic draws every cell from hand-placed leaf tiles, so a drive of strength X is X unit fingers. The same build writes the LEF and CDL views, and the sign-off command `signoff` judges the result.
+relatchgen is a 12-track standard-cell library of latches and integrated clock gates for SKY130 (sky130A). A Tcl package run by Magic draws every cell from hand-placed leaf tiles, so a drive of strength X is X unit fingers. The same build writes the LEF and CDL views, characterises each cell with ngspice on its extracted netlist, writes Liberty at three corners and a Verilog model from the typical Liberty, and the sign-off command `signoff` judges the result.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is on the list of open items in signoff/pending.
 
 ## Getting started
 
-You need Magic 8.3, Netgen, KLayout, ngspice, tcllib and the sky130A kit under `$PDK_ROOT`, and the sign-off tool `signoff` on your PATH. On a fresh machine these two commands are the whole set-up:
+You need Magic 8.3, Netgen, KLayout, ngspice 45, tcllib, Python 3.11 with PyYAML and pytest, and the sky130A kit under `$PDK_ROOT`. The sign-off tool `signoff` must be on your PATH, because the build also uses its `signoff extract` command. On a fresh machine these two commands are the whole set-up:
 
 ```
-make          # build every drawn cell, then run signoff on it
-make test     # unit tests, every cell from source, then the whole sign-off run
+make          # build and characterise every drawn cell, then run signoff on it
+make test     # unit tests, every cell from source, Liberty, the delay cross-check, then the whole sign-off run
 ```
 
-CI runs `bash .ci/run`, which installs the Debian packages it uses, calls `make test` and prints signoff/pending and the verdict line.
+CI runs `bash .ci/run`, which installs the Debian and Python packages it uses, calls `make test` and prints signoff/pending and the verdict line.
 
 ## Cells
 
 | cell | function | state |
 |---|---|---|
-| rlg12t__inv_4 | Y = !A | drawn |
-| rlg12t__tap_1 | ties VPWR to the n-well and VGND to the substrate | drawn |
+| rlg12t__inv_4 | Y = !A | drawn, characterised |
+| rlg12t__tap_1 | ties VPWR to the n-well and VGND to the substrate | drawn, in Liberty with area and power pins |
 | rlg12t__dlxtp_1 | D latch, transparent while GATE is high | not drawn yet |
 | rlg12t__dlclkp_1, _2, _4 | clock gate, GCLK = CLK & latched GATE | not drawn yet |
 | rlg12t__inv_1, buf_2, conb_1, fill_1, dlxtn_1 | batch 2 | not drawn yet |
@@ -69,23 +69,71 @@ Gates are placed at a 0.44 um pitch with a contact column between each pair. The
 | LEF (`lef write`, pins not hidden) | build/lef/CELL.lef | lef/ |
 | CDL, from the catalogue and the family topology | build/cdl/CELL.cdl | cdl/ |
 
-The CDL writer never reads the layout, so LVS compares two separate descriptions of the wiring. `make views` copies the LEF and CDL views into lef/ and cdl/. CI never runs it, so the `rebuilt` check of signoff compares the committed views with fresh ones. Run `make views` and commit the result whenever you change a cell.
+The CDL writer never reads the layout, so LVS compares two separate descriptions of the wiring. `make views` copies the LEF, CDL, Liberty and Verilog views into lef/, cdl/, lib/ and verilog/. CI never runs it, so the `rebuilt` check of signoff compares the committed views with fresh ones. Run `make views` and commit the result whenever you change a cell or the characteriser.
 
 To build one cell, run `make build/mag/rlg12t__inv_4.mag`.
 
+## Characterisation
+
+`make lib` extracts every drawn cell with `signoff extract`, which writes build/extracted/CELL.spice, and characterises that netlist at the three Liberty corners with the kit's combined model library (libs.tech/combined/sky130.lib.spice). The characteriser is the Python package in char/, run as `python3 -m char lib` and `python3 -m char verilog`.
+
+| corner | model section | VDD | temperature | Liberty file |
+|---|---|---|---|---|
+| tt | tt | 1.80 V | 25 C | build/lib/rlg12t__tt_025C_1v80.lib |
+| ss | ss | 1.60 V | 100 C | build/lib/rlg12t__ss_100C_1v60.lib |
+| ff | ff | 1.95 V | -40 C | build/lib/rlg12t__ff_n40C_1v95.lib |
+
+The voltages and temperatures are read from the locked limits, signoff/relatchgen.limits.toml. Each cell and corner is one ngspice process in its own folder, build/char/CELL/CORNER/, which keeps its deck, its output and the measurements as JSON. The process loads the models once and runs every measurement through `.control` loops, changing the input ramp and the load with `alter` and freeing each result with `destroy all`. It runs with `set num_threads=1`, and the characteriser starts at most as many processes as it has usable cores, so `taskset` limits it too. The combinational tables need no search.
+
+Units and thresholds follow the kit's Liberty: 1 ns, 1 pF, 1 nW, delays between 50% points and slews from 20% to 80% of the swing. The input is a straight ramp whose full length is the table slew divided by 0.6. Each arc gets 7 x 7 tables of delay, transition and internal energy.
+
+| axis | values |
+|---|---|
+| input slew | 0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743 and 1.5 ns, as in the kit's tables |
+| output load | X times the kit's inv_1 load axis, 0.0005 to 0.1812843 pF, so 0.002 to 0.725 pF for inv_4 |
+
+The figures other than the tables are defined as follows.
+
+| figure | definition |
+|---|---|
+| internal energy | the mean of the charge drawn from VPWR and the charge returned to VGND over the edge, times VDD, less half the load's CV^2 and less leakage over the window |
+| pin capacitance | the charge the input source delivers over a whole edge, divided by VDD, at the middle point of the tables; `capacitance` is the greater of rise and fall |
+| leakage | VDD times the VPWR current in each input state, at gmin = 1e-15 S so that the solver's conductances do not swamp the devices' own leakage; `cell_leakage_power` is the mean of the states |
+| max_capacitance | the greatest load of the table |
+| max_transition (output) | the greatest transition of the tables |
+
+A multi-input cell is measured in every side state that lets the input move the output, and each table keeps the slowest. An edge that does not settle within 2% of the rail, or that spans fewer than ten time steps, stops the run with a message, as does a missing or garbled measurement.
+
+The Verilog model of each cell, build/verilog/CELL.v, is written from the typical Liberty file. Its function is the Liberty function, and each specify path takes the middle entry (the fourth slew and the fourth load) of the cell_rise and cell_fall tables. The power pins are ports only when `USE_POWER_PINS` is defined, as in the kit's models.
+
+The run of `make lib` from an empty build folder, with cells, extraction, the three corners of inv_4 and both Verilog models, takes:
+
+| cores | wall time | source |
+|---|---|---|
+| 8 (this machine) | 20 s | `make clean; time make lib` on a fresh clone of commit COMMIT |
+| 2 (`taskset -c 0,1`) | 35 s | the same run under `taskset -c 0,1 make lib` |
+
+Loading the models takes about 7 s of each ngspice process, and the 49 points of inv_4 take 6 to 10 s more at each corner.
+
+To characterise one cell at one corner while you work, run `python3 -m char lib --cells rlg12t__inv_4 --corners tt`.
+
 ## Sign-off
 
-signoff/relatchgen.toml includes signoff/relatchgen.limits.toml, an exact copy of the locked limits, and lists the cells, their views and the `[[rebuilt]]` pairs. Run it whole with `make signoff`, or one group while you work:
+signoff/relatchgen.toml includes signoff/relatchgen.limits.toml, an exact copy of the locked limits, and lists the cells, their views, the Liberty file of each corner and the `[[rebuilt]]` pairs. Run it whole with `make signoff`, or one group while you work:
 
 ```
-signoff run signoff/relatchgen.toml --only drawn -v
+signoff run signoff/relatchgen.toml --only models -v
 ```
 
-The checks drc, abutment, lvs, pex, lef, original, lock and rebuilt pass for inv_4 and tap_1. The models checks (logic, liberty, arcs), the routed block and the specification's rows are open, each with its reason in signoff/pending. That file also lists every cell, bench, view and fault of the specification that is not built yet.
+The checks drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, lock and rebuilt pass for inv_4 and tap_1. The routed block and the specification's rows are open, each with its reason in signoff/pending. That file also lists every cell, bench, study, view and fault of the specification that is not built yet. The sf and fs corners have no Liberty, so signoff runs only the logic check there.
 
 ## Tests
 
-`make unit` runs the tcltest cases in tests/. They cover the finger plans for drive 1 and 4, refused drives (0, 2.5 and none), refused and accepted device widths (0.41, 0.415 and 0.42 um), the CDL of inv_4 against tests/cases/rlg12t__inv_4.cdl, garbled catalogues and unknown cells. Inputs the project writes are in tests/cases/.
+`make unit` runs the tcltest cases in tests/ and the pytest cases in tests/char/. The tcltest cases cover the finger plans for drive 1 and 4, refused drives (0, 2.5 and none), refused and accepted device widths (0.41, 0.415 and 0.42 um), the CDL of inv_4 against tests/cases/rlg12t__inv_4.cdl, garbled catalogues and unknown cells. The pytest cases cover the characteriser: Liberty functions, the table axes and a slew or load just past them, every missing or garbled ngspice measurement, unsettled and coarsely stepped edges, the energy of one point against a hand calculation, the slowest side state and the greater of rise and fall in either order, the Liberty reader, and the Verilog delays.
+
+`make check-lib` runs tests/built after `make lib`. It simulates tests/cases/inv_4_tt_delay.sp, an ngspice deck written apart from the characteriser, and compares its rise and fall delays of inv_4 at tt (slew 0.0531329 ns, load 0.0380825 pF) with the Liberty tables within 2%. The two delays differ by more than 8% there, so a swapped edge or a factor of 2 fails it.
+
+Inputs the project writes are in tests/cases/.
 
 ## Folders
 
@@ -94,7 +142,8 @@ The checks drc, abutment, lvs, pex, lef, original, lock and rebuilt pass for inv
 | tech/ | template.tcl and the site LEF |
 | tiles/ | leaf tiles (.mag): NMOS and PMOS fingers, contact columns, gate contact, rail contact, taps and site hints |
 | magic/ | the Tcl package `relatchgen` |
-| cdl/, lef/ | committed views |
+| char/ | the characteriser: decks, measurements, the Liberty and Verilog writers |
+| cdl/, lef/, lib/, verilog/ | committed views |
 | signoff/ | the configuration, the locked limits and the open items |
-| docs/ | the review table |
-| tests/ | tcltest cases and their inputs |
+| doc/ | the review table, design_review.rst |
+| tests/ | tcltest and pytest cases, and their inputs in tests/cases/ |
