@@ -33,6 +33,7 @@ def workers():
 
 def simulate(cell, entry, corner, build):
     """Run one cell at one corner in its own folder and return its measurements."""
+    # Write the deck into the run folder
     folder = build / "char" / cell / corner["name"]
     folder.mkdir(parents=True, exist_ok=True)
     netlist = (build / "extracted" / f"{cell}.spice").resolve()
@@ -41,6 +42,7 @@ def simulate(cell, entry, corner, build):
     loads = list(axes.loads_pf(entry["drive"]))
     text = deck.text(cell, entry, corner, netlist, ports, model_library(), slews, loads)
     (folder / "deck.sp").write_text(text)
+    # Run ngspice on one thread and keep its output beside the deck
     started = time.monotonic()
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
@@ -52,6 +54,7 @@ def simulate(cell, entry, corner, build):
     (folder / "ngspice.out").write_text(log)
     if result.returncode != 0:
         raise RunError(f"{cell} at {corner['name']}: ngspice exited with {result.returncode}; see {folder / 'ngspice.out'}")
+    # Read every measurement, refusing a gap
     try:
         found = measure.read(log, len(deck.arcs(entry)), len(deck.leakage_states(entry)), len(slews), len(loads))
     except measure.MeasureError as error:
@@ -72,6 +75,7 @@ def cell_lines(cell, entry, corner, measured, area):
     states = deck.leakage_states(entry)
     leakage_w = [vdd * amperes for amperes in measured["leakage"]]
     mean_leakage_w = sum(leakage_w) / len(leakage_w)
+    # Turn each arc's points into tables
     per_arc = []
     for arc, points in zip(deck.arcs(entry), measured["arcs"]):
         try:
@@ -80,12 +84,14 @@ def cell_lines(cell, entry, corner, measured, area):
             raise RunError(f"{cell} at {corner['name']}: {error}") from None
         per_arc.append((arc, found, capacitance))
 
+    # Give each input the greatest capacitance of its arcs
     inputs = []
     for pin in entry["inputs"]:
         mine = [capacitance for arc, _, capacitance in per_arc if arc["input"] == pin]
         if not mine:
             raise RunError(f"{cell}: input {pin} moves no output, so its capacitance was not measured")
         inputs.append((pin, max(c["rise"] for c in mine), max(c["fall"] for c in mine)))
+    # Keep the slowest side state of each arc
     outputs = []
     for pin in entry["outputs"]:
         function = entry["function"][pin]
@@ -107,6 +113,7 @@ def cell_lines(cell, entry, corner, measured, area):
 
 def build_liberty(cells, build, corner_names, jobs=None):
     """Characterise the cells at the corners and write build/lib/rlg12t__CORNER.lib."""
+    # Check the corners, the kit and each cell's views before any run
     build = pathlib.Path(build)
     catalogue = library.read_catalogue()
     corners = library.read_corners()
@@ -123,6 +130,7 @@ def build_liberty(cells, build, corner_names, jobs=None):
         if catalogue[cell]["outputs"] and not (build / "extracted" / f"{cell}.spice").is_file():
             raise RunError(f"{cell} has no extracted netlist {build / 'extracted' / (cell + '.spice')}; run signoff extract first")
 
+    # Simulate each cell with outputs at each corner, one ngspice process per core
     runs = [(cell, name) for cell in cells for name in corner_names if catalogue[cell]["outputs"]]
     jobs = min(jobs or workers(), workers())
     print(f"char: {len(runs)} ngspice runs on up to {jobs} cores", flush=True)
@@ -135,6 +143,7 @@ def build_liberty(cells, build, corner_names, jobs=None):
             measured[cell, name] = future.result()
             print(f"char: {cell} at {name} measured in {measured[cell, name]['seconds']} s", flush=True)
 
+    # Write one Liberty file per corner
     written = []
     for name in corner_names:
         corner = corners[name]

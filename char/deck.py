@@ -58,6 +58,7 @@ def _node(pin):
 
 def text(cell, entry, corner, netlist, ports, model_lib, slews, loads):
     """Return the deck that measures every arc, capacitance and leakage of a cell at a corner."""
+    # Refuse axes past the tables and a netlist with other ports
     drive = entry["drive"]
     vdd = corner["vdd"]
     axes.check_axis(slews, axes.SLEWS_NS[0], axes.SLEWS_NS[-1], "slew")
@@ -72,6 +73,7 @@ def text(cell, entry, corner, netlist, ports, model_lib, slews, loads):
         else:
             connections.append(_node(port))
 
+    # Load the models once, then the cell with a source on each input and a load on each output
     lines = [
         f"* {cell} at {corner['name']}, written by the relatchgen characteriser",
         f".lib {model_lib} {corner['process']}",

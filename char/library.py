@@ -16,13 +16,21 @@ class LibraryError(ValueError):
     pass
 
 
+def read_text(path, what, error=LibraryError):
+    """Return the text of a file, refusing a missing or unreadable one with error."""
+    path = pathlib.Path(path)
+    try:
+        return path.read_text()
+    except OSError as problem:
+        raise error(f"{what} {path} cannot be read: {problem.strerror}") from None
+
+
 def read_catalogue(path=None):
     """Return {cell: entry} from cells.yaml, refusing a garbled catalogue."""
     path = pathlib.Path(path or ROOT / "cells.yaml")
+    text = read_text(path, "catalogue")
     try:
-        data = yaml.safe_load(path.read_text())
-    except OSError as error:
-        raise LibraryError(f"catalogue {path} cannot be read: {error.strerror}") from error
+        data = yaml.safe_load(text)
     except yaml.YAMLError as error:
         raise LibraryError(f"catalogue {path} is not valid YAML: {error}") from error
     cells = data.get("cells") if isinstance(data, dict) else None
@@ -48,10 +56,9 @@ def built_cells(catalogue):
 def read_corners(path=None):
     """Return {name: {process, vdd, temp}} from the locked limits."""
     path = pathlib.Path(path or ROOT / "signoff" / "relatchgen.limits.toml")
+    text = read_text(path, "limits")
     try:
-        data = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise LibraryError(f"limits {path} cannot be read: {error.strerror}") from error
+        data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise LibraryError(f"limits {path} is not valid TOML: {error}") from error
     corners = {}
@@ -76,11 +83,7 @@ def liberty_name(corner):
 
 def lef_size(path):
     """Return (width, height) in um from the SIZE line of a cell's LEF."""
-    path = pathlib.Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise LibraryError(f"LEF {path} cannot be read: {error.strerror}") from error
+    text = read_text(path, "LEF")
     sizes = re.findall(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", text, re.M)
     if len(sizes) != 1:
         raise LibraryError(f"LEF {path} has {len(sizes)} SIZE lines, not one")
@@ -89,11 +92,7 @@ def lef_size(path):
 
 def subckt_ports(path, cell):
     """Return the port order of a cell in its extracted netlist."""
-    path = pathlib.Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise LibraryError(f"netlist {path} cannot be read: {error.strerror}") from error
+    text = read_text(path, "netlist")
     lines = re.findall(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.M | re.I)
     if len(lines) != 1:
         raise LibraryError(f"netlist {path} has {len(lines)} .subckt lines for {cell}, not one")

@@ -3,6 +3,7 @@
 import pathlib
 
 from . import liberty, logic
+from .library import read_text
 
 POWER_ORDER = ("VPWR", "VGND", "VPB", "VNB")
 
@@ -76,11 +77,7 @@ def module(cell, source):
 def write_all(liberty_path, folder):
     """Write folder/CELL.v for every cell of a Liberty file."""
     liberty_path = pathlib.Path(liberty_path)
-    try:
-        text = liberty_path.read_text()
-    except OSError as error:
-        raise VerilogError(f"Liberty {liberty_path} cannot be read: {error.strerror}") from None
-    library = liberty.parse(text)
+    library = liberty.parse(read_text(liberty_path, "Liberty", VerilogError))
     cells = library.find("cell")
     if not cells:
         raise VerilogError(f"Liberty {liberty_path} holds no cell")

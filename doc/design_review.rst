@@ -66,7 +66,7 @@ This table lists every finding of the design review and of the second review of 
      - About 360 bisection transients per sequential cell and corner came to about 27 min on two cores, far over the characterisation budget.
      - major
      - One ngspice process per cell and corner loads the models once. Each search starts from the bracket of its neighbouring grid point, stops after a fixed count of steps and simulates only the race window from a stored state.
-     - Partly covered. The characteriser (:code:`make lib`) runs one ngspice process per cell and corner, which loads the combined model library once, measures every table point in ``.control`` loops with ``alter`` and frees each result with ``destroy all``. inv_4 takes about 10 to 14 s of one core per corner, and the README gives the timed run. The bracketed setup, hold and pulse-width searches with a fixed count of steps come with the latch characterisation, in ``release:cell:rlg12t__dlxtp_1``.
+     - Partly covered. The characteriser (:code:`make lib`) runs one ngspice process per cell and corner, which loads the combined model library once, measures every table point in ``.control`` loops with ``alter`` and frees each result with ``destroy all``. Each corner of inv_4 took 12 to 17 s of one core in the run of :code:`make lib` that the README names. The bracketed setup, hold and pulse-width searches with a fixed count of steps come with the latch characterisation, in ``release:cell:rlg12t__dlxtp_1``.
    * - DR10
      - signoff run over budget
      - Running the gate sweep as 128 separate simulations per corner, with faults that rebuild every cell, came to about 33 min on two cores.
@@ -136,7 +136,7 @@ This table lists every finding of the design review and of the second review of 
    * - R2-7
      - 0.50 um feedback makes a slow latch
      - With 0.50 um feedback the latch's time constant is about 120 ps at tt, against 47 ps with 0.15 um. GATE must then rise 218 ps before CLK for a clean pulse, where the kit's dlclkp_1 needs 113 ps.
-     - minor
+     - major
      - A study of feedback lengths from 0.18 to 0.50 um picks the length before any long-channel tile is drawn. It measures the time constant, setup, hold, write margin and mismatch at tt and ss.
      - Open until the feedback length study is run, in ``release:study:feedback_length``.
    * - R3-1

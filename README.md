@@ -110,10 +110,10 @@ The run of `make lib` from an empty build folder, with cells, extraction, the th
 
 | cores | wall time | source |
 |---|---|---|
-| 8 (this machine) | 20 s | `make clean; time make lib` on a fresh clone of commit COMMIT |
-| 2 (`taskset -c 0,1`) | 35 s | the same run under `taskset -c 0,1 make lib` |
+| 8 (this machine) | 21 s | `make clean; time make lib` in a fresh clone of commit 16d36ed |
+| 2 (`taskset -c 0,1`) | 31 s | `make clean; time taskset -c 0,1 make lib` in the same clone |
 
-Loading the models takes about 7 s of each ngspice process, and the 49 points of inv_4 take 6 to 10 s more at each corner.
+In those runs each ngspice process took 12 to 17 s, of which loading the models is about 7 s. The whole `.ci/run` of that clone, with HOME empty, took 53 s on 8 cores.
 
 To characterise one cell at one corner while you work, run `python3 -m char lib --cells rlg12t__inv_4 --corners tt`.
 
