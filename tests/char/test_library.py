@@ -20,17 +20,15 @@ def test_locked_corners_are_read():
     assert set(library.LIBERTY_CORNERS) <= set(corners)
 
 
-def test_garbled_limits_are_refused(tmp_path):
+@pytest.mark.parametrize("text, message", [
+    ('[[corner]]\nname = "tt"\nvdd = \n', "not valid TOML"),
+    ('[[corner]]\nname = "tt"\nprocess = "tt"\ntemp = 25\n', "without"),
+    ('kind = "cells"\n', "no corner"),
+])
+def test_garbled_limits_are_refused(tmp_path, text, message):
     path = tmp_path / "limits.toml"
-    path.write_text('[[corner]]\nname = "tt"\nvdd = \n')
-    with pytest.raises(library.LibraryError, match="not valid TOML"):
-        library.read_corners(path)
-
-
-def test_corner_without_vdd_is_refused(tmp_path):
-    path = tmp_path / "limits.toml"
-    path.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\ntemp = 25\n')
-    with pytest.raises(library.LibraryError, match="without"):
+    path.write_text(text)
+    with pytest.raises(library.LibraryError, match=message):
         library.read_corners(path)
 
 
