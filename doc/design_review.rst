@@ -35,7 +35,7 @@ This table lists every finding of the design review and of the second review of 
      - Delayed NAND2 clock cuts the last pulse
      - In the earlier clock gate the latch took CLK and the NAND2 took a delayed CLK. When GATE fell during the high phase, the latch reopened before the delayed clock fell, and GCLK ended early at about half of the 64 phases.
      - major
-     - Superseded by R2-5. The delayed clock is no longer part of the plan.
+     - Superseded by R2-5. The clock gate of the architecture document, section "Circuits", has no delayed clock.
      - The gate pulse is judged by the gate_sweep bench, in ``release:bench:gate_sweep`` and ``relatchgen:spec:gate_pulse``.
    * - DR5
      - Nominal Liberty setup cannot cover mismatch
@@ -125,7 +125,7 @@ This table lists every finding of the design review and of the second review of 
      - The delay line protects nothing
      - With two inverters from CLK to CLKD and the latch held shut until CLKD falls, the latch closes through the NOR2 just as CLKD reaches the NAND2, so a slow latch gains no time. The line also makes CLK to GCLK 1.8 times slower and costs twice the energy with GATE high and 5 to 10 times with GATE low.
      - minor
-     - The clock-gate topology of the plan. The latch is transparent while CLK is low, GCLK is the inverse of NAND2(CLK, Q), and the output path is skewed so that the pulse is never shorter than the CLK high phase.
+     - The clock-gate topology of the architecture document, section "Circuits". The latch is transparent while CLK is low, GCLK is the inverse of NAND2(CLK, Q), and the output path is skewed so that the pulse is never shorter than the CLK high phase.
      - Covered once the clock gate is drawn, in ``release:cell:rlg12t__dlclkp_1``.
    * - R2-6
      - A sweep bisected into the capture point fails every latch
