@@ -68,15 +68,22 @@ def test_capacitance_is_charge_over_swing():
     assert capacitance["fall"] == pytest.approx(0.005)
 
 
-def test_edge_that_did_not_settle_is_refused():
+def test_edge_just_short_of_its_rail_is_refused():
+    limit = tables.SETTLED * VDD
+    tables.arc_tables(ARC, grid(end1=0.999 * limit), SLEWS, LOADS, VDD, 4, 0.0)
     with pytest.raises(tables.TableError, match="not settled"):
-        tables.arc_tables(ARC, grid(end1=0.05), SLEWS, LOADS, VDD, 4, 0.0)
+        tables.arc_tables(ARC, grid(end1=1.001 * limit), SLEWS, LOADS, VDD, 4, 0.0)
 
 
-def test_edge_of_too_few_steps_is_refused():
-    _, step = deck.timing(SLEWS[0], LOADS[0], 4)
+def test_edge_of_just_too_few_steps_is_refused():
+    step = max(deck.timing(slew, load, 4)[1] for slew in SLEWS for load in LOADS)
+    enough = tables.STEPS_PER_EDGE * step * 1.001
+    tables.arc_tables(ARC, grid(slew1=enough), SLEWS, LOADS, VDD, 4, 0.0)
+    _, first_step = deck.timing(SLEWS[0], LOADS[0], 4)
+    points = grid(slew1=enough)
+    points[0][0]["slew1"] = tables.STEPS_PER_EDGE * first_step * 0.999
     with pytest.raises(tables.TableError, match="time steps"):
-        tables.arc_tables(ARC, grid(slew1=5 * step), SLEWS, LOADS, VDD, 4, 0.0)
+        tables.arc_tables(ARC, points, SLEWS, LOADS, VDD, 4, 0.0)
 
 
 def test_non_unate_arc_is_refused():
