@@ -69,6 +69,8 @@ def cell_lines(cell, entry, corner, measured, area):
     """Return the Liberty lines of one cell from its measurements."""
     ports = set(POWER_PORTS) if entry["family"] != "tap" else {"VPWR", "VGND"}
     if measured is None:
+        if entry["outputs"]:
+            raise RunError(f"{cell} has outputs but no measurements at {corner['name']}")
         return liberty.cell(cell, area, ports)
     vdd = corner["vdd"]
     slews, loads = measured["slews"], measured["loads"]

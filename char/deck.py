@@ -31,6 +31,15 @@ def arcs(entry):
     return found
 
 
+def output_edges(sense):
+    """Return the output edges that the input's rising and falling edges make."""
+    if sense == "negative_unate":
+        return "fall", "rise"
+    if sense == "positive_unate":
+        return "rise", "fall"
+    raise DeckError(f"sense {sense!r} is not measured by a single edge")
+
+
 def leakage_states(entry):
     """Return every input state of a cell as a dict of levels."""
     pins = entry["inputs"]
@@ -112,7 +121,7 @@ def text(cell, entry, corner, netlist, ports, model_lib, slews, loads):
                 _vector("windows", windows), _vector("steps", steps)]
     for number, arc in enumerate(arcs(entry)):
         pin, out = _node(arc["input"]), _node(arc["output"])
-        first, second = ("fall", "rise") if arc["sense"] == "negative_unate" else ("rise", "fall")
+        first, second = output_edges(arc["sense"])
         thresholds = {"rise": ("low", "high"), "fall": ("high", "low")}
         control.append(f"* arc {number}: {arc['input']} to {arc['output']}, {arc['sense']}")
         for side, level in arc["side"].items():

@@ -22,22 +22,13 @@ def worst(tables):
     return [[max(table[i][j] for table in tables) for j in range(width)] for i, width in enumerate(shape)]
 
 
-def output_edges(sense):
-    """Return the output edges that the input's rising and falling edges make."""
-    if sense == "negative_unate":
-        return "fall", "rise"
-    if sense == "positive_unate":
-        return "rise", "fall"
-    raise TableError(f"sense {sense!r} is not measured by a single edge")
-
-
 def arc_tables(arc, points, slews, loads, vdd, drive, leakage_w):
     """Return the tables and the middle point's input capacitance of one arc.
 
     An edge that did not settle in its window, or that took fewer than ten time
     steps, is refused, because its delay and slew would not be trustworthy.
     """
-    first, second = output_edges(arc["sense"])
+    first, second = deck.output_edges(arc["sense"])
     tables = {name: [[None] * len(loads) for _ in slews] for name in TABLES}
     for i, slew in enumerate(slews):
         for j, load in enumerate(loads):

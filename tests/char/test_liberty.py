@@ -80,6 +80,11 @@ def test_inverter_cell_reads_back():
     assert [group.attribute("when") for group in cell.find("leakage_power")] == ["!A", "A"]
 
 
+def test_cell_with_outputs_and_no_measurements_is_refused():
+    with pytest.raises(characterise.RunError, match="no measurements"):
+        characterise.cell_lines("rlg12t__inv_4", INV, CORNER, None, 9.384)
+
+
 def test_tap_has_area_and_power_pins_only():
     lines = liberty.cell("rlg12t__tap_1", 1.8768, {"VPWR", "VGND"})
     text = "\n".join(liberty.header("x", CORNER, SLEWS, LOADS) + lines + ["}"])

@@ -20,16 +20,20 @@ def test_locked_corners_are_read():
     assert set(library.LIBERTY_CORNERS) <= set(corners)
 
 
-@pytest.mark.parametrize("text, message", [
-    ('[[corner]]\nname = "tt"\nvdd = \n', "not valid TOML"),
-    ('[[corner]]\nname = "tt"\nprocess = "tt"\ntemp = 25\n', "without"),
-    ('kind = "cells"\n', "no corner"),
+@pytest.mark.parametrize("reader, name, text, message", [
+    (library.read_corners, "limits.toml", '[[corner]]\nname = "tt"\nvdd = \n', "not valid TOML"),
+    (library.read_corners, "limits.toml", '[[corner]]\nname = "tt"\nprocess = "tt"\ntemp = 25\n', "without"),
+    (library.read_corners, "limits.toml", 'kind = "cells"\n', "no corner"),
+    (library.read_catalogue, "cells.yaml", "cells: {}", "has no cells"),
+    (library.read_catalogue, "cells.yaml", "cells:\n  rlg12t__inv_4: inverter\n", "not a mapping"),
+    (library.read_catalogue, "cells.yaml", "cells:\n  rlg12t__inv_4:\n    family: inverter\n", "has no drive"),
+    (library.read_catalogue, "cells.yaml", "cells: [a, b", "not valid YAML"),
 ])
-def test_garbled_limits_are_refused(tmp_path, text, message):
-    path = tmp_path / "limits.toml"
+def test_garbled_limits_and_catalogue_are_refused(tmp_path, reader, name, text, message):
+    path = tmp_path / name
     path.write_text(text)
     with pytest.raises(library.LibraryError, match=message):
-        library.read_corners(path)
+        reader(path)
 
 
 def test_missing_limits_are_refused(tmp_path):
@@ -39,19 +43,6 @@ def test_missing_limits_are_refused(tmp_path):
 
 def test_catalogue_lists_the_drawn_cells():
     assert library.built_cells(library.read_catalogue()) == ["rlg12t__inv_4", "rlg12t__tap_1"]
-
-
-@pytest.mark.parametrize("text, message", [
-    ("cells: {}", "has no cells"),
-    ("cells:\n  rlg12t__inv_4: inverter\n", "not a mapping"),
-    ("cells:\n  rlg12t__inv_4:\n    family: inverter\n", "has no drive"),
-    ("cells: [a, b", "not valid YAML"),
-])
-def test_garbled_catalogue_is_refused(tmp_path, text, message):
-    path = tmp_path / "cells.yaml"
-    path.write_text(text)
-    with pytest.raises(library.LibraryError, match=message):
-        library.read_catalogue(path)
 
 
 def test_lef_size_is_read(tmp_path):

@@ -29,22 +29,17 @@ def test_complete_log_is_read():
     assert found["arcs"][0][1][1]["slew2"] == 1.5e-11
 
 
-def test_failed_measurement_is_named():
-    lines = full({(1, 0): [("delay2=1.5E-11", "delay2=")]})
-    with pytest.raises(measure.MeasureError, match="delay2 of arc 0 at slew 1, load 0 is missing"):
+@pytest.mark.parametrize("point, old, new, message", [
+    ((1, 0), "delay2=1.5E-11", "delay2=", "delay2 of arc 0 at slew 1, load 0 is missing"),
+    ((0, 1), "slew1=1.5E-11", "slew1=1.5E-1x", "slew1 of arc 0 at slew 0, load 1 is '1.5E-1x'"),
+    ((0, 0), "end1=1.5E-11", "end1=nan", "end1 of arc 0 at slew 0, load 0 is nan"),
+    ((1, 1), " input2=1.5E-11", "", "input2 of arc 0 at slew 1, load 1 is missing"),
+    ((1, 1), "end2=", "width=", "which is no measurement"),
+])
+def test_failed_or_garbled_measurement_is_named(point, old, new, message):
+    lines = full({point: [(old, new)]})
+    with pytest.raises(measure.MeasureError, match=message):
         measure.read(log(*lines, "Error: measure  delay2  trig(TRIG) : out of interval"), 1, 2, 2, 2)
-
-
-def test_garbled_value_is_refused():
-    lines = full({(0, 1): [("slew1=1.5E-11", "slew1=1.5E-1x")]})
-    with pytest.raises(measure.MeasureError, match="slew1 of arc 0 at slew 0, load 1 is '1.5E-1x'"):
-        measure.read(log(*lines), 1, 2, 2, 2)
-
-
-def test_value_that_is_not_finite_is_refused():
-    lines = full({(0, 0): [("end1=1.5E-11", "end1=nan")]})
-    with pytest.raises(measure.MeasureError, match="end1"):
-        measure.read(log(*lines), 1, 2, 2, 2)
 
 
 def test_missing_point_is_refused():

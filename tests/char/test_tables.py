@@ -87,5 +87,5 @@ def test_edge_of_just_too_few_steps_is_refused():
 
 
 def test_non_unate_arc_is_refused():
-    with pytest.raises(tables.TableError):
-        tables.output_edges("non_unate")
+    with pytest.raises(deck.DeckError):
+        deck.output_edges("non_unate")
