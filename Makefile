@@ -15,7 +15,7 @@ endif
 SOURCES := cells.yaml tech/template.tcl $(wildcard magic/*.tcl) $(wildcard tiles/*.mag)
 MAGS    := $(CELLS:%=build/mag/%.mag)
 
-.PHONY: all cells lib views unit check-lib signoff test clean
+.PHONY: all cells kit lib views unit check-lib signoff test clean
 
 all: lib signoff
 
@@ -24,7 +24,12 @@ cells:
 	@echo "relatchgen: building $(words $(CELLS)) cells with up to $(JOBS) Magic runs"
 	@$(MAKE) --no-print-directory -j$(JOBS) $(MAGS)
 
-build/mag/%.mag: $(SOURCES)
+# Stop before Magic runs without the kit, since it would paint nothing and still exit 0
+kit:
+	@test -n "$(PDK_ROOT)" || { echo "relatchgen: PDK_ROOT is not set"; exit 1; }
+	@test -f "$(MAGICRC)" || { echo "relatchgen: $(MAGICRC) is missing, so PDK_ROOT does not hold sky130A"; exit 1; }
+
+build/mag/%.mag: $(SOURCES) | kit
 	@mkdir -p build/work/$*
 	@echo "relatchgen: magic $*"
 	@cd build/work/$* && RELATCHGEN_CELL=$* RELATCHGEN_OUT=../.. \
@@ -51,7 +56,7 @@ views: lib
 
 unit:
 	@$(TCLSH) tests/all.tcl
-	@$(PYTHON) -m pytest tests/char
+	@$(PYTHON) -m pytest tests/char tests/build
 
 # Compare the built Liberty with a separate ngspice deck
 check-lib:

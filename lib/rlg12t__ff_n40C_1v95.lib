@@ -78,9 +78,9 @@ library ("rlg12t__ff_n40C_1v95") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.0112112;
-      rise_capacitance : 0.0112112;
-      fall_capacitance : 0.0112106;
+      capacitance : 0.0114537;
+      rise_capacitance : 0.0114537;
+      fall_capacitance : 0.0114531;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -89,7 +89,7 @@ library ("rlg12t__ff_n40C_1v95") {
       direction : output;
       function : "(!A)";
       max_capacitance : 0.725137;
-      max_transition : 1.33239;
+      max_transition : 1.33256;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       timing () {
@@ -99,46 +99,46 @@ library ("rlg12t__ff_n40C_1v95") {
         cell_rise ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.002, 0.00534066, 0.0142613, 0.0380825, 0.101693, 0.271553, 0.725137");
-          values ("0.0175953, 0.0222387, 0.0341277, 0.0646143, 0.144433, 0.356441, 0.922508", \
-            "0.0228635, 0.0272846, 0.0389688, 0.0695344, 0.149662, 0.361929, 0.927359", \
-            "0.0336251, 0.0394361, 0.0514459, 0.0816771, 0.161891, 0.37454, 0.940567", \
-            "0.0507207, 0.0595056, 0.0775175, 0.111163, 0.19087, 0.403599, 0.97015", \
-            "0.0796987, 0.0927185, 0.119974, 0.170578, 0.259462, 0.471366, 1.03799", \
-            "0.133957, 0.152061, 0.191312, 0.26738, 0.40021, 0.629979, 1.19511", \
-            "0.244044, 0.268333, 0.322144, 0.430658, 0.630172, 0.96736, 1.56091");
+          values ("0.0178822, 0.0225403, 0.0344558, 0.0649721, 0.14481, 0.35683, 0.922896", \
+            "0.0231343, 0.0275659, 0.0392706, 0.0698677, 0.150025, 0.362309, 0.927747", \
+            "0.0339807, 0.0397584, 0.0517278, 0.0819821, 0.162229, 0.374907, 0.940948", \
+            "0.0511828, 0.0599113, 0.0778549, 0.111448, 0.19118, 0.403943, 0.97052", \
+            "0.080302, 0.0932513, 0.120407, 0.170918, 0.259751, 0.471681, 1.03834", \
+            "0.134726, 0.152742, 0.191876, 0.267818, 0.400544, 0.63027, 1.19543", \
+            "0.245017, 0.269204, 0.322864, 0.431227, 0.6306, 0.967682, 1.56121");
         }
         rise_transition ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.002, 0.00534066, 0.0142613, 0.0380825, 0.101693, 0.271553, 0.725137");
-          values ("0.0129102, 0.0188438, 0.0346807, 0.0769465, 0.189788, 0.49109, 1.29568", \
-            "0.0135727, 0.0188633, 0.0346788, 0.0769447, 0.189788, 0.491094, 1.29568", \
-            "0.0202671, 0.0240736, 0.0366837, 0.0769439, 0.189785, 0.49108, 1.29566", \
-            "0.0313488, 0.0375229, 0.0506243, 0.0828304, 0.18979, 0.491081, 1.29566", \
-            "0.0498079, 0.0593774, 0.0787786, 0.114779, 0.202287, 0.491101, 1.29568", \
-            "0.081205, 0.0948047, 0.124491, 0.179489, 0.273949, 0.513868, 1.29569", \
-            "0.144467, 0.161037, 0.200584, 0.283211, 0.427846, 0.668989, 1.33239");
+          values ("0.0131103, 0.0190426, 0.0348795, 0.0771439, 0.189984, 0.491286, 1.29588", \
+            "0.0137038, 0.0190514, 0.0348801, 0.0771457, 0.189984, 0.491291, 1.29588", \
+            "0.0204482, 0.0241865, 0.0368382, 0.0771461, 0.189986, 0.491276, 1.29586", \
+            "0.0315839, 0.0377163, 0.0507771, 0.0829839, 0.189987, 0.491284, 1.29586", \
+            "0.0501782, 0.0596808, 0.0789872, 0.11493, 0.202444, 0.491299, 1.29588", \
+            "0.0817, 0.0952483, 0.12483, 0.179708, 0.274094, 0.514036, 1.29589", \
+            "0.145044, 0.161581, 0.201063, 0.283553, 0.428058, 0.669119, 1.33256");
         }
         cell_fall ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.002, 0.00534066, 0.0142613, 0.0380825, 0.101693, 0.271553, 0.725137");
-          values ("0.0104041, 0.012511, 0.0178571, 0.0316082, 0.0678344, 0.164192, 0.422124", \
-            "0.0133413, 0.0161607, 0.0219161, 0.0357395, 0.072058, 0.168535, 0.426279", \
-            "0.0159188, 0.0202396, 0.0291371, 0.0455417, 0.0818453, 0.178439, 0.43598", \
-            "0.0159917, 0.0225792, 0.0361943, 0.0613896, 0.104855, 0.201222, 0.458835", \
-            "0.00779866, 0.0176733, 0.0382591, 0.0767305, 0.143146, 0.254548, 0.51153", \
-            "-0.0228116, -0.00814441, 0.0224908, 0.0803673, 0.181626, 0.350509, 0.634486", \
-            "-0.109694, -0.0883535, -0.0431869, 0.0427095, 0.194924, 0.452306, 0.875206");
+          values ("0.0105644, 0.012675, 0.0180275, 0.0317853, 0.0680149, 0.164374, 0.422306", \
+            "0.0135401, 0.0163447, 0.0220794, 0.0359119, 0.0722373, 0.168717, 0.426462", \
+            "0.0161688, 0.0204657, 0.0293338, 0.0457067, 0.0820198, 0.178619, 0.436161", \
+            "0.0163226, 0.0228708, 0.036437, 0.0615915, 0.105022, 0.201398, 0.459016", \
+            "0.00824706, 0.0180631, 0.0385744, 0.0769777, 0.143346, 0.254717, 0.511707", \
+            "-0.0221888, -0.00761067, 0.0229128, 0.0806878, 0.18187, 0.350703, 0.634657", \
+            "-0.108832, -0.0876093, -0.0426052, 0.0431369, 0.195237, 0.452543, 0.875395");
         }
         fall_transition ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.002, 0.00534066, 0.0142613, 0.0380825, 0.101693, 0.271553, 0.725137");
-          values ("0.00547519, 0.0078797, 0.0145351, 0.0323215, 0.07981, 0.20661, 0.545285", \
-            "0.00818605, 0.0100612, 0.0153985, 0.0323209, 0.0798014, 0.206597, 0.545269", \
-            "0.0133779, 0.0162514, 0.0222652, 0.0356779, 0.0798079, 0.206634, 0.545276", \
-            "0.0224464, 0.0268495, 0.0357931, 0.0524874, 0.088031, 0.206606, 0.545227", \
-            "0.038216, 0.0448642, 0.0585789, 0.083771, 0.12749, 0.223217, 0.545247", \
-            "0.0683628, 0.0777692, 0.0977542, 0.13588, 0.202024, 0.313074, 0.575109", \
-            "0.130511, 0.14305, 0.170894, 0.225901, 0.325625, 0.493487, 0.772159");
+          values ("0.00553492, 0.00796491, 0.0146207, 0.0324037, 0.0798911, 0.206698, 0.545367", \
+            "0.008247, 0.0100994, 0.0154567, 0.0324057, 0.0798829, 0.206686, 0.545355", \
+            "0.0134729, 0.0163261, 0.0223132, 0.0357306, 0.0798872, 0.206717, 0.545362", \
+            "0.0226024, 0.0269703, 0.035872, 0.0525313, 0.0880851, 0.206685, 0.545315", \
+            "0.0384498, 0.0450589, 0.0587149, 0.0838485, 0.127528, 0.223276, 0.545334", \
+            "0.0686889, 0.0780484, 0.0979648, 0.136015, 0.202096, 0.313112, 0.575166", \
+            "0.130937, 0.143428, 0.171188, 0.22611, 0.325753, 0.493552, 0.77219");
         }
       }
       internal_power () {
@@ -146,24 +146,24 @@ library ("rlg12t__ff_n40C_1v95") {
         rise_power ("energy_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.002, 0.00534066, 0.0142613, 0.0380825, 0.101693, 0.271553, 0.725137");
-          values ("0.0132836, 0.0140411, 0.0152413, 0.0164261, 0.017122, 0.0175446, 0.0175736", \
-            "0.0124654, 0.0129426, 0.0139032, 0.0153008, 0.0165129, 0.0170202, 0.0175589", \
-            "0.0122218, 0.0124329, 0.0129562, 0.0140141, 0.0154733, 0.0165765, 0.0166318", \
-            "0.0128439, 0.0128118, 0.0128751, 0.0132821, 0.0143054, 0.0157078, 0.016562", \
-            "0.0154211, 0.0150495, 0.0145152, 0.0140219, 0.0139905, 0.0147749, 0.0159467", \
-            "0.0232583, 0.0221612, 0.0204774, 0.0184382, 0.0164924, 0.0153718, 0.0155207", \
-            "0.0448067, 0.0423303, 0.0381087, 0.0327205, 0.0269682, 0.0216411, 0.0180752");
+          values ("0.0135713, 0.0143533, 0.0155956, 0.016825, 0.0175511, 0.017986, 0.0179655", \
+            "0.0127227, 0.013215, 0.0142086, 0.015657, 0.0169161, 0.0174516, 0.0179985", \
+            "0.012459, 0.01268, 0.0132225, 0.01432, 0.0158352, 0.0169839, 0.0170666", \
+            "0.0130687, 0.0130425, 0.0131179, 0.0135487, 0.0146166, 0.0160764, 0.0169671", \
+            "0.0156278, 0.015265, 0.014742, 0.0142646, 0.0142606, 0.0150936, 0.0163241", \
+            "0.0234308, 0.0223513, 0.0206866, 0.018664, 0.0167361, 0.0156474, 0.0158535", \
+            "0.0449238, 0.042474, 0.0382879, 0.0329273, 0.0271951, 0.0218892, 0.0183557");
         }
         fall_power ("energy_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.002, 0.00534066, 0.0142613, 0.0380825, 0.101693, 0.271553, 0.725137");
-          values ("0.0142157, 0.0148929, 0.0157487, 0.0163622, 0.0165602, 0.0169046, 0.0170072", \
-            "0.0127535, 0.0134807, 0.0146428, 0.0157571, 0.0163755, 0.0164266, 0.016795", \
-            "0.0116108, 0.0121299, 0.0132131, 0.0146932, 0.0158553, 0.0163743, 0.01547", \
-            "0.0114634, 0.0116244, 0.0121644, 0.0133948, 0.0149328, 0.0159715, 0.0162499", \
-            "0.0134704, 0.0130994, 0.0127579, 0.0129171, 0.013971, 0.0152948, 0.0160429", \
-            "0.0211965, 0.0198547, 0.0177741, 0.0157263, 0.0147138, 0.0150632, 0.0158361", \
-            "0.0430897, 0.0404142, 0.0353861, 0.0284538, 0.0221949, 0.0184132, 0.0170398");
+          values ("0.0145576, 0.0152465, 0.0161206, 0.0167498, 0.0169568, 0.0173039, 0.0174064", \
+            "0.0130631, 0.0138037, 0.0149848, 0.0161294, 0.0167645, 0.0168235, 0.017193", \
+            "0.0118871, 0.0124172, 0.0135249, 0.0150396, 0.0162303, 0.0167654, 0.015867", \
+            "0.0117114, 0.0118818, 0.0124382, 0.0137041, 0.015282, 0.016349, 0.0166444", \
+            "0.0136875, 0.0133287, 0.0130035, 0.0131896, 0.014283, 0.0156483, 0.0164222", \
+            "0.0213703, 0.020047, 0.0179923, 0.0159696, 0.0149868, 0.0153806, 0.0161945", \
+            "0.0432119, 0.0405588, 0.0355642, 0.0286683, 0.0224384, 0.0186914, 0.0173613");
         }
       }
     }

@@ -78,9 +78,9 @@ library ("rlg12t__ss_100C_1v60") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.010806;
-      rise_capacitance : 0.010806;
-      fall_capacitance : 0.0108057;
+      capacitance : 0.0110484;
+      rise_capacitance : 0.0110473;
+      fall_capacitance : 0.0110484;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -89,7 +89,7 @@ library ("rlg12t__ss_100C_1v60") {
       direction : output;
       function : "(!A)";
       max_capacitance : 0.725137;
-      max_transition : 1.96885;
+      max_transition : 1.96915;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       timing () {
@@ -99,46 +99,46 @@ library ("rlg12t__ss_100C_1v60") {
         cell_rise ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.002, 0.00534066, 0.0142613, 0.0380825, 0.101693, 0.271553, 0.725137");
-          values ("0.0283574, 0.0353927, 0.0532196, 0.0993482, 0.221279, 0.546078, 1.41414", \
-            "0.0339789, 0.0410104, 0.0590339, 0.105499, 0.227721, 0.552772, 1.41999", \
-            "0.0484953, 0.0553143, 0.0732203, 0.119915, 0.242515, 0.56794, 1.43541", \
-            "0.0774499, 0.0874859, 0.107474, 0.153938, 0.276793, 0.602631, 1.47074", \
-            "0.12431, 0.141389, 0.175132, 0.233967, 0.356562, 0.682662, 1.55128", \
-            "0.199445, 0.228636, 0.286231, 0.385321, 0.542181, 0.867859, 1.73671", \
-            "0.320829, 0.369085, 0.466031, 0.634448, 0.898071, 1.29678, 2.16487");
+          values ("0.0288663, 0.0359252, 0.0537835, 0.0999364, 0.221882, 0.546685, 1.41474", \
+            "0.0344537, 0.0415078, 0.059568, 0.10607, 0.228314, 0.553376, 1.4206", \
+            "0.0489414, 0.0557775, 0.0737162, 0.120456, 0.243093, 0.568537, 1.43602", \
+            "0.0780952, 0.0880515, 0.107936, 0.154439, 0.277341, 0.603212, 1.47134", \
+            "0.125271, 0.14221, 0.175773, 0.234451, 0.35707, 0.683217, 1.55187", \
+            "0.200917, 0.22987, 0.28717, 0.385988, 0.542658, 0.868376, 1.73727", \
+            "0.323037, 0.370948, 0.46744, 0.635416, 0.898728, 1.29726, 2.1654");
         }
         rise_transition ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.002, 0.00534066, 0.0142613, 0.0380825, 0.101693, 0.271553, 0.725137");
-          values ("0.0215514, 0.030551, 0.0545811, 0.118734, 0.29003, 0.747428, 1.96883", \
-            "0.0215514, 0.0305511, 0.0545801, 0.118734, 0.290031, 0.747432, 1.96883", \
-            "0.0231245, 0.0309939, 0.0545817, 0.118735, 0.290029, 0.747427, 1.96883", \
-            "0.0368243, 0.0427432, 0.0600628, 0.118749, 0.290033, 0.747434, 1.96884", \
-            "0.0635397, 0.0729781, 0.0924357, 0.136013, 0.290339, 0.747433, 1.96883", \
-            "0.112352, 0.127959, 0.1584, 0.212822, 0.329544, 0.74751, 1.96884", \
-            "0.195518, 0.223312, 0.276285, 0.364356, 0.507067, 0.825341, 1.96885");
+          values ("0.0218533, 0.0308529, 0.0548827, 0.119037, 0.29033, 0.747725, 1.96913", \
+            "0.0218536, 0.0308526, 0.0548823, 0.119038, 0.290329, 0.747732, 1.96914", \
+            "0.0233068, 0.03122, 0.0548837, 0.119037, 0.290331, 0.747725, 1.96913", \
+            "0.0369835, 0.0428168, 0.0602283, 0.119042, 0.290335, 0.747735, 1.96914", \
+            "0.0637807, 0.073159, 0.0925465, 0.136159, 0.290622, 0.747737, 1.96914", \
+            "0.112832, 0.128301, 0.158607, 0.212918, 0.329695, 0.747807, 1.96915", \
+            "0.196499, 0.224051, 0.276716, 0.364553, 0.50715, 0.825497, 1.96915");
         }
         cell_fall ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.002, 0.00534066, 0.0142613, 0.0380825, 0.101693, 0.271553, 0.725137");
-          values ("0.0207461, 0.0251965, 0.0365107, 0.0658747, 0.1436, 0.350697, 0.904319", \
-            "0.0256193, 0.030162, 0.0416843, 0.0712719, 0.149165, 0.356434, 0.909215", \
-            "0.0367064, 0.0422066, 0.0539702, 0.0838026, 0.16193, 0.369423, 0.922597", \
-            "0.0530673, 0.0619397, 0.0800237, 0.113125, 0.191442, 0.39915, 0.952761", \
-            "0.0749737, 0.0894585, 0.118782, 0.171384, 0.260039, 0.467759, 1.02159", \
-            "0.0989526, 0.123025, 0.171355, 0.256948, 0.397106, 0.626757, 1.18023", \
-            "0.110628, 0.150599, 0.230902, 0.372204, 0.600128, 0.956448, 1.54736");
+          values ("0.0211041, 0.0255632, 0.0368893, 0.0662625, 0.143993, 0.351092, 0.904715", \
+            "0.0259609, 0.0305134, 0.0420516, 0.071654, 0.149556, 0.356829, 0.90961", \
+            "0.0371074, 0.0425733, 0.0543195, 0.0841738, 0.162315, 0.369814, 0.922991", \
+            "0.0536098, 0.0624244, 0.0804317, 0.113477, 0.191817, 0.399536, 0.953154", \
+            "0.0757507, 0.0901336, 0.119327, 0.171812, 0.260395, 0.468137, 1.02198", \
+            "0.100127, 0.124022, 0.172121, 0.257513, 0.397531, 0.627118, 1.18061", \
+            "0.112434, 0.152113, 0.232043, 0.372999, 0.600689, 0.956861, 1.54772");
         }
         fall_transition ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.002, 0.00534066, 0.0142613, 0.0380825, 0.101693, 0.271553, 0.725137");
-          values ("0.0127546, 0.0181833, 0.0326988, 0.0714729, 0.175026, 0.451563, 1.18995", \
-            "0.0127543, 0.0181847, 0.0326979, 0.071476, 0.175031, 0.451563, 1.19", \
-            "0.0174101, 0.0212228, 0.0335411, 0.0714733, 0.175025, 0.451555, 1.19", \
-            "0.0293303, 0.0347854, 0.0463145, 0.0759933, 0.175028, 0.451555, 1.19", \
-            "0.0513792, 0.0597086, 0.0767358, 0.108841, 0.186723, 0.451546, 1.19001", \
-            "0.0921995, 0.105505, 0.131875, 0.179632, 0.263579, 0.474645, 1.19002", \
-            "0.166895, 0.189231, 0.232366, 0.30689, 0.431797, 0.645076, 1.22832");
+          values ("0.0129374, 0.0183665, 0.03288, 0.0716578, 0.175213, 0.451746, 1.19014", \
+            "0.012937, 0.018367, 0.0328817, 0.0716557, 0.175215, 0.451747, 1.19018", \
+            "0.0174658, 0.0213086, 0.0336754, 0.0716591, 0.175212, 0.451734, 1.19018", \
+            "0.0294722, 0.0348921, 0.0463823, 0.0761008, 0.175207, 0.451742, 1.19019", \
+            "0.0516108, 0.0598766, 0.0768374, 0.108887, 0.186826, 0.451734, 1.19019", \
+            "0.092608, 0.105806, 0.132061, 0.179717, 0.263613, 0.474758, 1.1902", \
+            "0.167643, 0.189795, 0.232706, 0.307067, 0.431869, 0.645104, 1.22844");
         }
       }
       internal_power () {
@@ -146,24 +146,24 @@ library ("rlg12t__ss_100C_1v60") {
         rise_power ("energy_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.002, 0.00534066, 0.0142613, 0.0380825, 0.101693, 0.271553, 0.725137");
-          values ("0.011198, 0.011619, 0.0120986, 0.0124318, 0.0125876, 0.0126867, 0.0126922", \
-            "0.0104218, 0.010862, 0.0115126, 0.012107, 0.0124443, 0.0125425, 0.0127083", \
-            "0.00978827, 0.0101177, 0.0107348, 0.0115314, 0.0121507, 0.0124425, 0.0122587", \
-            "0.00943825, 0.00962976, 0.0100425, 0.0107677, 0.0116171, 0.0121986, 0.0123578", \
-            "0.00946514, 0.0095295, 0.00971043, 0.0101362, 0.0108948, 0.0117249, 0.0122162", \
-            "0.0101718, 0.0101006, 0.0100221, 0.010051, 0.0103759, 0.0110878, 0.011835", \
-            "0.012531, 0.0122499, 0.0117924, 0.0112323, 0.0108036, 0.0108177, 0.0113641");
+          values ("0.0114391, 0.0118766, 0.0123761, 0.0127233, 0.0128866, 0.0129872, 0.0129924", \
+            "0.0106356, 0.0110916, 0.0117671, 0.0123855, 0.0127371, 0.0128418, 0.013016", \
+            "0.00997978, 0.0103195, 0.0109594, 0.0117871, 0.0124311, 0.012736, 0.0125575", \
+            "0.00961216, 0.00981104, 0.0102395, 0.0109929, 0.0118762, 0.0124818, 0.0126543", \
+            "0.00962873, 0.00969778, 0.00988858, 0.0103333, 0.0111228, 0.0119877, 0.0124999", \
+            "0.0103274, 0.0102597, 0.0101879, 0.010229, 0.0105758, 0.0113214, 0.0121015", \
+            "0.0126754, 0.0123992, 0.0119485, 0.0113975, 0.010983, 0.0110211, 0.0116003");
         }
         fall_power ("energy_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.002, 0.00534066, 0.0142613, 0.0380825, 0.101693, 0.271553, 0.725137");
-          values ("0.0107957, 0.0111465, 0.0115289, 0.0117671, 0.0118465, 0.0119815, 0.0120343", \
-            "0.0098999, 0.0103847, 0.0110278, 0.0115275, 0.0117642, 0.0117502, 0.0119274", \
-            "0.00889085, 0.00937944, 0.0101956, 0.0110391, 0.0115585, 0.0117513, 0.0113965", \
-            "0.0081293, 0.00846658, 0.00917815, 0.0102251, 0.0111185, 0.0115906, 0.0116427", \
-            "0.00789122, 0.0080405, 0.00843042, 0.00926192, 0.0103768, 0.0112179, 0.0115843", \
-            "0.00847129, 0.00843578, 0.00846179, 0.00875451, 0.00955539, 0.0106017, 0.0113195", \
-            "0.0108623, 0.0105815, 0.0101294, 0.00965993, 0.00954381, 0.0100843, 0.0109161");
+          values ("0.0110351, 0.0113946, 0.0117871, 0.0120324, 0.0121151, 0.0122514, 0.0123024", \
+            "0.0101201, 0.0106138, 0.0112739, 0.0117863, 0.0120299, 0.0120189, 0.0121949", \
+            "0.00909091, 0.0095866, 0.0104215, 0.0112851, 0.0118182, 0.0120173, 0.0116717", \
+            "0.00830297, 0.00864725, 0.0093772, 0.0104503, 0.0113676, 0.0118523, 0.0119089", \
+            "0.00804882, 0.00820342, 0.00860595, 0.00946033, 0.0106062, 0.0114691, 0.0118483", \
+            "0.00861771, 0.00858652, 0.00862078, 0.00892879, 0.00975594, 0.0108338, 0.0115709", \
+            "0.0109963, 0.0107203, 0.0102756, 0.00981736, 0.00971979, 0.01029, 0.0111508");
         }
       }
     }

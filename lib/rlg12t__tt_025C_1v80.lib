@@ -78,9 +78,9 @@ library ("rlg12t__tt_025C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.0110359;
-      rise_capacitance : 0.0110359;
-      fall_capacitance : 0.0110357;
+      capacitance : 0.0112783;
+      rise_capacitance : 0.0112781;
+      fall_capacitance : 0.0112783;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -89,7 +89,7 @@ library ("rlg12t__tt_025C_1v80") {
       direction : output;
       function : "(!A)";
       max_capacitance : 0.725137;
-      max_transition : 1.47371;
+      max_transition : 1.47391;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       timing () {
@@ -99,46 +99,46 @@ library ("rlg12t__tt_025C_1v80") {
         cell_rise ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.002, 0.00534066, 0.0142613, 0.0380825, 0.101693, 0.271553, 0.725137");
-          values ("0.0207201, 0.0259597, 0.0392326, 0.0732902, 0.162847, 0.401101, 1.03764", \
-            "0.0262654, 0.0313621, 0.0446154, 0.0789075, 0.168771, 0.40726, 1.04307", \
-            "0.0394494, 0.0451677, 0.0580988, 0.0923227, 0.182455, 0.421324, 1.05756", \
-            "0.0612758, 0.0704685, 0.0889963, 0.124391, 0.21441, 0.453577, 1.0904", \
-            "0.096852, 0.111782, 0.141698, 0.194855, 0.28928, 0.528249, 1.16542", \
-            "0.156522, 0.179979, 0.227985, 0.313877, 0.454404, 0.701736, 1.33851", \
-            "0.264452, 0.299297, 0.372717, 0.509159, 0.735796, 1.09182, 1.73921");
+          values ("0.0210655, 0.0263235, 0.0396243, 0.0737084, 0.163281, 0.401543, 1.03808", \
+            "0.026588, 0.0316993, 0.0449795, 0.0793056, 0.169195, 0.407697, 1.04351", \
+            "0.0398354, 0.0454855, 0.0584352, 0.0926907, 0.182858, 0.421752, 1.058", \
+            "0.0618014, 0.0709263, 0.0893728, 0.124731, 0.214783, 0.453986, 1.09083", \
+            "0.0976074, 0.112427, 0.142204, 0.195239, 0.289624, 0.528629, 1.16583", \
+            "0.157589, 0.180897, 0.228701, 0.314394, 0.454782, 0.702084, 1.33889", \
+            "0.265922, 0.300569, 0.373719, 0.509889, 0.7363, 1.09219, 1.73957");
         }
         rise_transition ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.002, 0.00534066, 0.0142613, 0.0380825, 0.101693, 0.271553, 0.725137");
-          values ("0.0152793, 0.0219595, 0.0397911, 0.0873893, 0.214474, 0.553815, 1.45997", \
-            "0.0152813, 0.0219593, 0.0397897, 0.0873894, 0.214476, 0.553811, 1.45997", \
-            "0.0201559, 0.0249709, 0.0403923, 0.0873913, 0.214471, 0.553818, 1.45997", \
-            "0.0331214, 0.0390772, 0.051545, 0.0902715, 0.214474, 0.553812, 1.45997", \
-            "0.055608, 0.0647434, 0.083106, 0.117931, 0.220918, 0.553823, 1.45997", \
-            "0.0928659, 0.108142, 0.13817, 0.190402, 0.282565, 0.564526, 1.45998", \
-            "0.155766, 0.179548, 0.228832, 0.315491, 0.453219, 0.694682, 1.47371");
+          values ("0.0155044, 0.0221826, 0.0400148, 0.0876135, 0.214699, 0.554041, 1.46019", \
+            "0.0155052, 0.022183, 0.0400151, 0.0876148, 0.214699, 0.554038, 1.46019", \
+            "0.0202513, 0.0251024, 0.0405745, 0.087612, 0.214699, 0.554041, 1.4602", \
+            "0.0333093, 0.0392324, 0.0516556, 0.0904464, 0.214694, 0.554033, 1.4602", \
+            "0.0559236, 0.0649858, 0.0832693, 0.118034, 0.221095, 0.554045, 1.4602", \
+            "0.0934267, 0.10858, 0.138448, 0.190565, 0.282677, 0.564706, 1.4602", \
+            "0.156637, 0.18028, 0.229353, 0.315782, 0.453371, 0.694795, 1.47391");
         }
         cell_fall ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.002, 0.00534066, 0.0142613, 0.0380825, 0.101693, 0.271553, 0.725137");
-          values ("0.0142341, 0.017208, 0.0247269, 0.044104, 0.0952448, 0.231368, 0.595588", \
-            "0.0186988, 0.0217287, 0.029345, 0.0488848, 0.100166, 0.236468, 0.600165", \
-            "0.0252375, 0.030121, 0.0401081, 0.0600662, 0.111492, 0.247969, 0.611702", \
-            "0.0325847, 0.0402901, 0.0560388, 0.0847216, 0.137804, 0.274355, 0.638384", \
-            "0.0372913, 0.0495465, 0.0745215, 0.119784, 0.195879, 0.335487, 0.699466", \
-            "0.0292804, 0.0486335, 0.0882261, 0.160022, 0.279919, 0.473588, 0.840719", \
-            "-0.0166779, 0.0132256, 0.0749916, 0.188246, 0.378205, 0.682639, 1.16679");
+          values ("0.0144649, 0.0174446, 0.0249722, 0.0443569, 0.0955024, 0.231628, 0.595848", \
+            "0.018945, 0.021954, 0.0295814, 0.0491334, 0.100421, 0.236727, 0.600425", \
+            "0.0255511, 0.0304062, 0.040357, 0.0603048, 0.111742, 0.248224, 0.611961", \
+            "0.0330085, 0.0406637, 0.0563521, 0.0849778, 0.138046, 0.274606, 0.638642", \
+            "0.0378936, 0.0500643, 0.0749376, 0.120107, 0.196136, 0.33573, 0.699719", \
+            "0.0301504, 0.0493776, 0.0888058, 0.160451, 0.280239, 0.473838, 0.840964", \
+            "-0.015421, 0.0142949, 0.0758195, 0.188838, 0.378625, 0.682951, 1.16703");
         }
         fall_transition ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.002, 0.00534066, 0.0142613, 0.0380825, 0.101693, 0.271553, 0.725137");
-          values ("0.0079425, 0.0114656, 0.0208806, 0.0460368, 0.113216, 0.292612, 0.77168", \
-            "0.0091457, 0.0120554, 0.0208821, 0.0460385, 0.113214, 0.292607, 0.771684", \
-            "0.0150095, 0.0182018, 0.0250777, 0.0467282, 0.113216, 0.292622, 0.77169", \
-            "0.0254878, 0.030258, 0.0400817, 0.0589386, 0.115301, 0.292617, 0.771679", \
-            "0.0440856, 0.0515954, 0.0666453, 0.0941769, 0.143865, 0.296224, 0.771704", \
-            "0.0771499, 0.0890957, 0.112917, 0.15539, 0.227557, 0.357305, 0.775698", \
-            "0.137764, 0.156413, 0.194117, 0.261379, 0.372709, 0.555838, 0.899187");
+          values ("0.00806128, 0.0115822, 0.0209994, 0.0461506, 0.11333, 0.292734, 0.771796", \
+            "0.00920702, 0.0121346, 0.020998, 0.0461536, 0.113336, 0.29273, 0.771804", \
+            "0.015103, 0.0182728, 0.0251271, 0.0468195, 0.113338, 0.292738, 0.77181", \
+            "0.0256332, 0.0303663, 0.040153, 0.0589744, 0.115395, 0.292738, 0.7718", \
+            "0.0443357, 0.0517855, 0.0667644, 0.0942397, 0.143903, 0.296323, 0.771823", \
+            "0.0775596, 0.0894202, 0.113132, 0.155507, 0.227608, 0.35735, 0.775806", \
+            "0.138434, 0.156939, 0.194488, 0.261591, 0.372814, 0.555882, 0.899238");
         }
       }
       internal_power () {
@@ -146,24 +146,24 @@ library ("rlg12t__tt_025C_1v80") {
         rise_power ("energy_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.002, 0.00534066, 0.0142613, 0.0380825, 0.101693, 0.271553, 0.725137");
-          values ("0.0127097, 0.0133593, 0.0142334, 0.014946, 0.0153096, 0.0155347, 0.0155862", \
-            "0.0117884, 0.0123016, 0.0132087, 0.0142599, 0.0149846, 0.0152254, 0.0155616", \
-            "0.0112397, 0.0115448, 0.0121914, 0.0132557, 0.0143566, 0.0149998, 0.0148101", \
-            "0.0111742, 0.0112923, 0.0116055, 0.0122981, 0.0134178, 0.0144736, 0.014913", \
-            "0.0119087, 0.0118411, 0.0118002, 0.0119607, 0.0125708, 0.0136438, 0.014555", \
-            "0.0145375, 0.0141944, 0.0136621, 0.0130686, 0.0127411, 0.0130523, 0.0139294", \
-            "0.022129, 0.0212267, 0.0197526, 0.0178425, 0.015823, 0.0143103, 0.013895");
+          values ("0.0129821, 0.0136542, 0.0145614, 0.0153026, 0.0156821, 0.0159136, 0.0158752", \
+            "0.0120284, 0.0125588, 0.0134986, 0.0145896, 0.015344, 0.0156004, 0.0159423", \
+            "0.0114568, 0.0117727, 0.0124424, 0.0135462, 0.0146907, 0.0153615, 0.0151796", \
+            "0.0113775, 0.011502, 0.0118289, 0.0125492, 0.013713, 0.014813, 0.015277", \
+            "0.0121013, 0.0120385, 0.0120064, 0.0121841, 0.0128259, 0.0139458, 0.0148993", \
+            "0.0147157, 0.0143793, 0.0138558, 0.0132744, 0.012967, 0.0133127, 0.0142384", \
+            "0.0222817, 0.0213919, 0.0199324, 0.0180353, 0.0160297, 0.0145389, 0.014156");
         }
         fall_power ("energy_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.002, 0.00534066, 0.0142613, 0.0380825, 0.101693, 0.271553, 0.725137");
-          values ("0.0127982, 0.0133447, 0.0139901, 0.0144226, 0.0145581, 0.0147983, 0.0148764", \
-            "0.0115435, 0.0121938, 0.0131536, 0.0139934, 0.0144219, 0.0144151, 0.0147106", \
-            "0.0103754, 0.0109156, 0.0119387, 0.0131824, 0.0140542, 0.014404, 0.0137779", \
-            "0.00977509, 0.010064, 0.0107581, 0.0120133, 0.013328, 0.01412, 0.0142395", \
-            "0.0101264, 0.0101464, 0.0103424, 0.0110234, 0.0123029, 0.0135247, 0.0141291", \
-            "0.0125072, 0.0121564, 0.0116787, 0.0113764, 0.0117295, 0.0127884, 0.0137579", \
-            "0.0200997, 0.0191137, 0.0174439, 0.0153883, 0.013709, 0.0131337, 0.013581");
+          values ("0.0130927, 0.0136501, 0.014311, 0.0147552, 0.0148974, 0.0151396, 0.0152201", \
+            "0.0118126, 0.0124748, 0.0134575, 0.0143152, 0.014756, 0.0147555, 0.0150534", \
+            "0.010612, 0.0111616, 0.0122116, 0.0134839, 0.0143789, 0.0147387, 0.0141201", \
+            "0.00998935, 0.0102857, 0.0109984, 0.012284, 0.0136323, 0.0144458, 0.01458", \
+            "0.0103226, 0.0103488, 0.0105565, 0.0112611, 0.0125763, 0.0138326, 0.0144565", \
+            "0.0126834, 0.0123415, 0.011874, 0.0115887, 0.0119701, 0.0130684, 0.0140687", \
+            "0.0202483, 0.0192745, 0.0176204, 0.0155815, 0.0139217, 0.0133782, 0.0138691");
         }
       }
     }

@@ -6,8 +6,30 @@ proc ::relatchgen::paint_rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# Refuse a leaf tile that is missing, cut off or drawn for another technology,
+# because Magic only prints a warning and places an empty cell
+proc ::relatchgen::check_tile {tile} {
+    variable root
+    variable checked_tiles
+    if {[info exists checked_tiles($tile)]} {
+        return
+    }
+    set path [file join $root tiles $tile.mag]
+    if {[catch {open $path} channel]} {
+        error "relatchgen: tile $tile cannot be read from tiles/$tile.mag"
+    }
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    if {[lindex $lines 0] ne "magic" || [lindex $lines 1] ne "tech $::template::technology"
+            || [lindex $lines end] ne "<< end >>"} {
+        error "relatchgen: tile $tile in tiles/$tile.mag is not a complete $::template::technology layout"
+    }
+    set checked_tiles($tile) 1
+}
+
 # Place a leaf tile with its origin at (x, y)
 proc ::relatchgen::place_tile {tile x y} {
+    check_tile $tile
     box values ${x}i ${y}i ${x}i ${y}i
     getcell $tile child 0 0 parent ${x}i ${y}i
 }
@@ -45,15 +67,11 @@ proc ::relatchgen::label_rails {width ground_index power_index} {
 }
 
 # Draw the n-well above the boundary and the p-well below it
-proc ::relatchgen::draw_wells {width {nwell_left 0} {nwell_right ""}} {
+proc ::relatchgen::draw_wells {width} {
     set height [units $::template::cell_height]
     set boundary [units $::template::well_boundary]
-    if {$nwell_right eq ""} {
-        set nwell_right $width
-    }
-
-    # Carry the n-well 0.19 um past the top edge, where the flipped row's well meets it
-    paint_rect nwell $nwell_left $boundary $nwell_right [expr {$height + 38}]
+    set overhang [units $::template::nwell_overhang]
+    paint_rect nwell -$overhang $boundary [expr {$width + $overhang}] [expr {$height + $overhang}]
     paint_rect pwell 0 0 $width $boundary
 }
 

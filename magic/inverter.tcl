@@ -11,10 +11,11 @@ proc ::relatchgen::inverter {name drive} {
     variable nstrip_top
     variable pstrip_bottom
     variable pstrip_top
-    variable out_band
     variable in_pad
-    variable in_label
     set plan [inverter_plan $drive]
+    set pin_half [pin_half]
+    lassign [dict get [signal_bands] band] band_bottom band_top
+    lassign [dict get [signal_bands] pin] pin_bottom pin_top
     set width [dict get $plan width]
     set height [units $::template::cell_height]
     puts "relatchgen: drawing $name, $drive fingers in [dict get $plan sites] sites"
@@ -50,11 +51,15 @@ proc ::relatchgen::inverter {name drive} {
         }
     }
 
-    # Join the drains with the output band across the whole cell
-    lassign $out_band band_bottom band_top
-    set band_left [expr {[lindex [dict get $plan outputs] 0] - $li_half}]
-    set band_right [expr {[lindex [dict get $plan outputs] end] + $li_half}]
-    paint_rect locali $band_left $band_bottom $band_right $band_top
+    # Join the drains with the output band, and widen the drains on site
+    # columns into Y pins
+    set drains [dict get $plan drains]
+    paint_rect locali [expr {[lindex $drains 0] - $li_half}] $band_bottom \
+        [expr {[lindex $drains end] + $li_half}] $band_top
+    foreach column [dict get $plan outputs] {
+        paint_rect locali [expr {$column - $pin_half}] $nstrip_top \
+            [expr {$column + $pin_half}] $pstrip_bottom
+    }
 
     # Place the input contacts, kept a poly space from the cell edges
     lassign $in_pad pad_bottom pad_top
@@ -66,20 +71,23 @@ proc ::relatchgen::inverter {name drive} {
         place_tile rlg12t_gatecontact $x 0
         paint_rect locali [expr {min($x, $column) - $li_half}] $pad_bottom \
             [expr {max($x, $column) + $li_half}] $pad_top
+        paint_rect locali [expr {$column - $pin_half}] $pin_bottom \
+            [expr {$column + $pin_half}] $pin_top
         set strap_left [expr {min($strap_left, $x - $pad_poly_half)}]
         set strap_right [expr {max($strap_right, $x + $pad_poly_half)}]
     }
     paint_rect poly $strap_left $pad_bottom $strap_right $pad_top
 
-    # Label the ports in the kit's order
-    lassign $in_label label_bottom label_top
+    # Label the ports in the kit's order, each on a pin that passes the track check
     foreach column [dict get $plan inputs] {
-        port_label A locali 1 input signal \
-            [expr {$column - $li_half}] $label_bottom [expr {$column + $li_half}] $label_top
+        set pin [list [expr {$column - $pin_half}] $pin_bottom [expr {$column + $pin_half}] $pin_top]
+        check_pin A {*}$pin
+        port_label A locali 1 input signal {*}$pin
     }
-    foreach column [list [lindex [dict get $plan outputs] 0] [lindex [dict get $plan outputs] end]] {
-        port_label Y locali 6 output signal \
-            [expr {$column - $li_half}] $band_bottom [expr {$column + $li_half}] $band_top
+    foreach column [dict get $plan outputs] {
+        set pin [list [expr {$column - $pin_half}] $nstrip_top [expr {$column + $pin_half}] $pstrip_bottom]
+        check_pin Y {*}$pin
+        port_label Y locali 6 output signal {*}$pin
     }
     label_supplies $width
     return $width

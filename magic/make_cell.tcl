@@ -5,6 +5,9 @@ package require relatchgen
 
 # Stop Magic with a message and a failing exit code on any error
 if {[catch {
+    if {[tech name] ne $::template::technology} {
+        error "Magic loaded the technology '[tech name]', not $::template::technology; check PDK_ROOT and the rcfile"
+    }
     set cell $env(RELATCHGEN_CELL)
     set out [file normalize $env(RELATCHGEN_OUT)]
     addpath [file join $::relatchgen::root tiles]

@@ -8,8 +8,7 @@ proc ::relatchgen::tap {name} {
     load $name -quiet
     draw_rails $width
 
-    # Carry the n-well 0.19 um past both sides so that it encloses the n-tap
-    draw_wells $width -38 [expr {$width + 38}]
+    draw_wells $width
     place_sites rlg12t_tapsite $width
     place_tile rlg12t_ptap $column 0
     place_tile rlg12t_ntap $column 0

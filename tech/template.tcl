@@ -3,6 +3,7 @@
 namespace eval ::template {
     variable name          rlg12t
     variable prefix        rlg12t__
+    variable technology    sky130A
 
     # cell frame
     variable site_name     unit12t
@@ -15,11 +16,22 @@ namespace eval ::template {
     variable column_offset 0.23
     variable track_offset  0.17
 
+    # Make every signal pin reach past the li1 of a via on a track crossing
+    # by this much in both row orientations, so that the router's contact
+    # never lands flush with the pin edge
+    variable pin_spare     0.04
+    variable pin_width     0.26
+
     # met1 rails, centred on the bottom (VGND) and top (VPWR) cell edges
     variable rail_width    0.48
 
     # n-well and implant boundary, full cell width
     variable well_boundary 2.04
+
+    # Carry the n-well past both side edges and the top edge, as the kit
+    # does, so that a cell at a row end or beside an empty site still
+    # encloses its p-diffusion by 0.18 um (diff/tap.8)
+    variable nwell_overhang 0.19
 
     # devices
     variable nmos_model    sky130_fd_pr__nfet_01v8

@@ -26,17 +26,18 @@ test fingers-cdl "the CDL of drive 1 and drive 4 has one unit finger per drive o
     set counts
 } -result {1 1 4 4}
 
-test input-columns "every drive from 1 to 8 leaves an input column a li1 space from each drain" -body {
+test input-columns "every drive from 1 to 8 leaves an input column a li1 space from each drain strap" -body {
     set bad {}
+    set pin_half [relatchgen::pin_half]
     foreach drive {1 2 3 4 5 6 7 8} {
         set plan [relatchgen::inverter_plan $drive]
         if {[llength [dict get $plan inputs]] == 0} {
             lappend bad "$drive: none"
         }
         foreach column [dict get $plan inputs] {
-            foreach contact [dict get $plan contacts] {
-                lassign $contact x role
-                if {$role eq "drain" && abs($column - $x) < 68} {
+            foreach x [dict get $plan drains] {
+                set strap [expr {$x in [dict get $plan outputs] ? $pin_half : 17}]
+                if {abs($column - $x) < $pin_half + $strap + 34} {
                     lappend bad "$drive: $column near $x"
                 }
             }
@@ -44,6 +45,68 @@ test input-columns "every drive from 1 to 8 leaves an input column a li1 space f
     }
     set bad
 } -result {}
+
+test output-columns "every drive from 1 to 8 has a drain on a site column for its Y pin" -body {
+    set bad {}
+    foreach drive {1 2 3 4 5 6 7 8} {
+        set plan [relatchgen::inverter_plan $drive]
+        set columns [relatchgen::site_columns [dict get $plan width]]
+        if {[llength [dict get $plan outputs]] == 0} {
+            lappend bad $drive
+        }
+        foreach x [dict get $plan outputs] {
+            if {$x ni $columns || $x ni [dict get $plan drains]} {
+                lappend bad "$drive: $x"
+            }
+        }
+    }
+    set bad
+} -result {}
+
+# Signal pins over track crossings
+test pins-inverter "the A and Y pins of every drive from 1 to 8 pass the track check" -body {
+    set pin_half [relatchgen::pin_half]
+    set bands [relatchgen::signal_bands]
+    lassign [dict get $bands pin] bottom top
+    foreach drive {1 2 3 4 5 6 7 8} {
+        set plan [relatchgen::inverter_plan $drive]
+        foreach column [dict get $plan inputs] {
+            relatchgen::check_pin A [expr {$column - $pin_half}] $bottom [expr {$column + $pin_half}] $top
+        }
+        foreach column [dict get $plan outputs] {
+            relatchgen::check_pin Y [expr {$column - $pin_half}] 204 [expr {$column + $pin_half}] 466
+        }
+    }
+} -result {}
+
+test pin-spare-edge "a pin reaching exactly 0.04 um past the via at y = 1.87 um is accepted" -body {
+    relatchgen::check_pin A 113 349 163 399
+} -result {}
+
+test pin-spare-short "a pin one grid step short of the spare above the via is refused" -body {
+    relatchgen::check_pin A 113 349 163 398
+} -returnCodes error -result {relatchgen: pin A covers no track crossing with 0.04 um to spare in orientation N}
+
+test pin-narrow "a pin 0.245 um wide, one grid step short of the spare, is refused" -body {
+    relatchgen::check_pin A 114 349 163 399
+} -returnCodes error -result {relatchgen: pin A covers no site column with 0.04 um to spare}
+
+test pin-off-column "a pin between two site columns is refused" -body {
+    relatchgen::check_pin A 159 349 209 399
+} -returnCodes error -result {relatchgen: pin A covers no site column with 0.04 um to spare}
+
+test pin-flipped "a pin on a track only in the unflipped row is refused for the flipped row" -setup {
+    set saved $::template::cell_height
+    set ::template::cell_height 4.25
+} -body {
+    relatchgen::check_pin A 113 349 163 399
+} -cleanup {
+    set ::template::cell_height $saved
+} -returnCodes error -result {relatchgen: pin A covers no track crossing with 0.04 um to spare in orientation FS}
+
+test pin-garbled "a garbled pin rectangle is refused" -body {
+    relatchgen::check_pin A 113 349 wide 399
+} -returnCodes error -result {relatchgen: pin A has a garbled rectangle {113 349 wide 399}}
 
 # Drive refusals
 test drive-zero "drive 0 is refused" -body {

@@ -47,7 +47,8 @@ tech/template.tcl holds every number of the 12-track template once, and both Mag
 | cell height | 4.08 um, 12 tracks of 0.34 um |
 | rails | met1, 0.48 um wide, centred on y = 0 (VGND) and y = 4.08 um (VPWR) |
 | n-well and implant boundary | y = 2.04 um, across the full cell width |
-| signal pins | li1, centred on a site column (x = 0.23 + 0.46 i) over a track crossing (y = 0.17 + 0.34 j) |
+| n-well overhang | 0.19 um past both side edges and the top edge, as in the kit |
+| signal pins | li1, 0.26 um wide, centred on a site column (x = 0.23 + 0.46 i) and reaching at least 0.04 um past the li1 of a via on a track crossing (y = 0.17 + 0.34 j) in both row orientations |
 | devices | sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8_hvt, drawn as scnmos and scpmoshvt |
 | unit finger | NMOS 0.65 um, PMOS 1.30 um, L = 0.15 um (0.50 um for keepers and feedback) |
 | least device width | 0.42 um |
@@ -56,7 +57,9 @@ The generator and the CDL writer refuse a device narrower than 0.42 um, because 
 
 ### Layout of a logic cell
 
-Gates are placed at a 0.44 um pitch with a contact column between each pair. The outer contact columns sit at least 0.26 um inside the cell edge (0.27 um in inv_4), so diffusion in abutted cells keeps its 0.27 um spacing. The output is a li1 band at y = 1.53 um across the whole cell, and each input is a poly contact at y = 1.95 um on a site column that is a li1 space away from every drain. Each site carries the tile rlg12t_site, whose mask hints give nsdm below the boundary, psdm and hvtp above it, and areaid.sc over the whole site. The tap cell reverses the implants around its taps and keeps them 0.38 um from the boundary, so that no implant of a neighbour meets one of its own type at a corner.
+Gates are placed at a 0.44 um pitch with a contact column between each pair. The outer contact columns sit at least 0.26 um inside the cell edge (0.27 um in inv_4), so diffusion in abutted cells keeps its 0.27 um spacing. The finger row is placed so that one drain column falls on a site column, nearest the centre, and that drain is widened to 0.26 um between the N and P contacts to carry the Y pin. A li1 band at y = 1.19 to 1.36 um joins the drains below the input pins. Each input is a poly contact at y = 1.95 um under a li1 pin from y = 1.53 to 2.16 um, on a site column that keeps a li1 space from every drain. Only two li1 tracks (y = 1.53 and 1.87 um) fit between the N and P contact li1, so the output band sits off the track grid, and the pin covers the track at y = 1.87 um with 0.255 um of li1 below the via and 0.205 um above it. The cell is refused when a pin covers no track crossing with 0.04 um of li1 to spare in either row orientation.
+
+The n-well runs 0.19 um past both side edges, so a cell at a row end or beside an empty site still encloses its p-diffusion by 0.18 um. Each site carries the tile rlg12t_site, whose mask hints give nsdm below the boundary, psdm and hvtp above it, and areaid.sc over the whole site. The tap cell reverses the implants around its taps and keeps them 0.38 um from the boundary, so that no implant of a neighbour meets one of its own type at a corner.
 
 ## Building a cell
 
@@ -72,6 +75,8 @@ Gates are placed at a 0.44 um pitch with a contact column between each pair. The
 The CDL writer never reads the layout, so LVS compares two separate descriptions of the wiring. `make views` copies the LEF, CDL, Liberty and Verilog views into lef/, cdl/, lib/ and verilog/. CI never runs it, so the `rebuilt` check of signoff compares the committed views with fresh ones. Run `make views` and commit the result whenever you change a cell or the characteriser.
 
 To build one cell, run `make build/mag/rlg12t__inv_4.mag`.
+
+The build stops with a message before Magic runs when PDK_ROOT is unset or holds no sky130A, and Magic stops when it has loaded another technology or when a tile is missing, cut off or drawn for another technology. Magic itself would only warn in these cases and write empty views.
 
 ## Characterisation
 
