@@ -3,14 +3,14 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << psubdiff >>
-rect -17 40 17 64
-rect -17 98 17 132
-rect -17 166 17 190
+rect -17 64 17 88
+rect -17 122 17 156
+rect -17 190 17 214
 << psubdiffcont >>
-rect -17 64 17 98
-rect -17 132 17 166
+rect -17 88 17 122
+rect -17 156 17 190
 << locali >>
-rect -17 -17 17 64
-rect -17 98 17 132
-rect -17 166 17 182
+rect -17 -17 17 88
+rect -17 122 17 156
+rect -17 190 17 206
 << end >>
