@@ -1,6 +1,8 @@
 # relatchgen build
 
 MAGIC   ?= magic
+OPENROAD ?= openroad
+YOSYS   ?= yosys
 TCLSH   ?= tclsh
 PYTHON  ?= python3
 SIGNOFF ?= signoff
@@ -14,8 +16,11 @@ $(error relatchgen: the catalogue gave no drawn cell; run "tclsh magic/list_cell
 endif
 SOURCES := cells.yaml tech/template.tcl $(wildcard magic/*.tcl) $(wildcard tiles/*.mag)
 MAGS    := $(CELLS:%=build/mag/%.mag)
+BLOCK   := build/block
+TECHLEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
+LIBS    := build/lib/rlg12t__tt_025C_1v80.lib build/lib/rlg12t__ss_100C_1v60.lib build/lib/rlg12t__ff_n40C_1v95.lib
 
-.PHONY: all cells lib views unit check-lib signoff test clean
+.PHONY: all cells lib views unit check-lib block signoff test clean
 
 all: lib signoff
 
@@ -51,16 +56,40 @@ views: lib
 
 unit:
 	@$(TCLSH) tests/all.tcl
-	@$(PYTHON) -m pytest tests/char
+	@$(PYTHON) -m pytest tests/char tests/block
 
 # Compare the built Liberty with a separate ngspice deck
 check-lib:
 	@$(PYTHON) -m pytest -v tests/built
 
+# Synthesise, place, route and time the gated-register block, then write its GDS.
+# Yosys runs with TMPDIR unset, because abc can hang in a long temporary folder
+# where TERM is unset or dumb.
+block: lib
+	@for view in $(TECHLEF) $(CELLS:%=build/lef/%.lef) $(LIBS); do \
+	  test -f $$view || { echo "relatchgen: $$view is missing, the block needs it"; exit 1; }; \
+	done
+	@rm -rf $(BLOCK) && mkdir -p $(BLOCK)
+	@echo "relatchgen: yosys gated_register"
+	@env -u TMPDIR $(YOSYS) -q -c block/synth.tcl -l $(BLOCK)/synth.log > /dev/null 2>&1 < /dev/null || \
+	  { tail -n 20 $(BLOCK)/synth.log; exit 1; }
+	@echo "relatchgen: openroad place and route"
+	@$(OPENROAD) -no_init -no_splash -exit block/pnr.tcl > $(BLOCK)/pnr.log 2>&1 < /dev/null || \
+	  { tail -n 20 $(BLOCK)/pnr.log; exit 1; }
+	@$(PYTHON) block/route_report.py $(BLOCK)/5_route_drc.rpt $(BLOCK)/pnr.log
+	@echo "relatchgen: openroad timing at tt, ss and ff"
+	@$(OPENROAD) -no_init -no_splash -exit block/sta.tcl > $(BLOCK)/sta.log 2>&1 < /dev/null || \
+	  { tail -n 20 $(BLOCK)/sta.log; exit 1; }
+	@cat $(BLOCK)/timing.rpt
+	@echo "relatchgen: magic gated_register GDS"
+	@$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) block/gds.tcl > $(BLOCK)/gds.log 2>&1 < /dev/null || \
+	  { tail -n 20 $(BLOCK)/gds.log; exit 1; }
+	@echo "relatchgen: wrote $(BLOCK)/6_final.odb, 6_final.def and 6_final.gds"
+
 signoff:
 	@$(SIGNOFF) run $(CONFIG)
 
-test: unit cells lib check-lib signoff
+test: unit cells lib check-lib block signoff
 
 clean:
 	rm -rf build

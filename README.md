@@ -6,11 +6,11 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 
 ## Getting started
 
-You need Magic 8.3, Netgen, KLayout, ngspice 45, tcllib, Python 3.11 with PyYAML and pytest, and the sky130A kit under `$PDK_ROOT`. The sign-off tool `signoff` must be on your PATH, because the build also uses its `signoff extract` command. On a fresh machine these two commands are the whole set-up:
+You need Magic 8.3, Netgen, KLayout, ngspice 45, Yosys, OpenROAD, tcllib, Python 3.11 with PyYAML and pytest, and the sky130A kit under `$PDK_ROOT`. The sign-off tool `signoff` must be on your PATH, because the build also uses its `signoff extract` command. On a fresh machine these two commands are the whole set-up:
 
 ```
 make          # build and characterise every drawn cell, then run signoff on it
-make test     # unit tests, every cell from source, Liberty, the delay cross-check, then the whole sign-off run
+make test     # unit tests, every cell from source, Liberty, the delay cross-check, the block, then the whole sign-off run
 ```
 
 CI runs `bash .ci/run`, which installs the Debian and Python packages it uses, calls `make test` and prints signoff/pending and the verdict line.
@@ -117,6 +117,45 @@ In those runs each ngspice process took 12 to 17 s, of which loading the models 
 
 To characterise one cell at one corner while you work, run `python3 -m char lib --cells rlg12t__inv_4 --corners tt`.
 
+## The gated-register block
+
+The gated-register block places and routes the drawn cells, so that the `routed` check of signoff can judge them in a real layout. Its final form is a register bank with a global dlclkp_4, one dlclkp_1 per word and eight dlxtp_1 latches per word. Until the latches and clock gates are drawn, block/gated_register.v holds only the buffers of the data bus: four words of eight bits, each bit a named pair of rlg12t__inv_4 that drives its own output. The pairs are instantiated, because abc folds a double inversion into a wire.
+
+| port | width | direction | function |
+|---|---|---|---|
+| D | 8 | input | data bus |
+| Q | 32 | output | Q[8w + b] = D[b] through two inv_4, for word w and bit b |
+
+Run `make block`. It builds the cell views first (`make lib`) and stops with a message when a LEF or Liberty file that the block needs is missing. Every run empties build/block/ and then runs these steps:
+
+| step | tool | script | writes in build/block/ |
+|---|---|---|---|
+| synthesis | Yosys | block/synth.tcl | gated_register.v, synth.log |
+| place and route | OpenROAD | block/pnr.tcl | 6_final.odb, 6_final.def, 5_route_drc.rpt, pnr.log |
+| route check | Python | block/route_report.py | |
+| timing | OpenSTA in OpenROAD | block/sta.tcl | timing.rpt, sta.log |
+| GDS | Magic | block/gds.tcl | 6_final.gds, gds.log |
+
+Synthesis maps with the typical Liberty file and stops on a netlist that still holds an `assign` or a cell that the Liberty does not hold. The floorplan is 80 sites by 9 rows (36.80 x 36.72 um) in a die of 46.00 x 44.88 um, with the core origin at (4.60, 4.08) um, so that the rows, the site columns and the 0.34 um tracks line up with the cell pins. tech/tracks.tcl sets the sky130hd tracks, tech/tapcell.tcl places rlg12t__tap_1 every 14 um and at both row ends, and tech/pdn.tcl builds met1 rails with 1.60 um met4 and met5 straps. The supply pins VPWR and VGND are on met5. After detailed placement tap_1 fills every gap, because a gap of one or two sites breaks the n-well spacing and leaves a well untied, and it will do so until fill_1 exists. Signals are routed on met1 to met4 with two threads and a fixed seed, so a run repeats exactly on any machine.
+
+The place-and-route step stops on a missing view, a netlist that does not link, an unplaced instance or a placement that check_placement refuses. block/route_report.py then reads the report of `detailed_route -output_drc` and the last violation count in the route log. OpenROAD leaves the report empty for a clean route, so the two must agree, and the route passes only at zero. A missing, garbled or cut-off report or log fails.
+
+Timing is checked against a virtual clock CLK of 5 ns, because no clocked cell exists yet, with 1 ns input and output delays, inv_4 driving every input and 10 fF on every output. The wire parasitics are estimated from the global routes saved in the database, with the layer resistance and capacitance of the kit's technology LEF. That nominal RC serves all three corners.
+
+| corner | worst setup slack | worst hold slack |
+|---|---|---|
+| tt | 2.834 ns | 2.124 ns |
+| ss | 2.762 ns | 2.187 ns |
+| ff | 2.866 ns | 2.090 ns |
+
+Magic reads the routed DEF with the cell layouts from build/mag/ and the tiles, never with LEF abstracts, and writes the block GDS. It stops when a cell or tile cannot be read. The route has no violation, and the block holds 64 inv_4 and 400 tap_1.
+
+| command | cores | wall time |
+|---|---|---|
+| `make clean; make block`, with cells and Liberty | 4 (`taskset -c 0-3`) | 34 s |
+| `make clean; make block`, with cells and Liberty | 2 (`taskset -c 0,1`) | 49 s |
+| the block steps alone (`make -o lib block`) | 2 | 10 s |
+
 ## Sign-off
 
 signoff/relatchgen.toml includes signoff/relatchgen.limits.toml, an exact copy of the locked limits, and lists the cells, their views, the Liberty file of each corner and the `[[rebuilt]]` pairs. Run it whole with `make signoff`, or one group while you work:
@@ -125,11 +164,11 @@ signoff/relatchgen.toml includes signoff/relatchgen.limits.toml, an exact copy o
 signoff run signoff/relatchgen.toml --only models -v
 ```
 
-The checks drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, lock and rebuilt pass for inv_4 and tap_1. The routed block and the specification's rows are open, each with its reason in signoff/pending. That file also lists every cell, bench, study, view and fault of the specification that is not built yet. The sf and fs corners have no Liberty, so signoff runs only the logic check there.
+The checks drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, lock and rebuilt pass for inv_4 and tap_1. `[routed]` names the block of `make block`, whose LVS and Magic DRC pass. KLayout's deck finds implant markers where tap_1 and inv_4 meet diagonally across a row boundary, so routed is open, as are the specification's rows, each with its reason in signoff/pending. That file also lists every cell, bench, study, view and fault of the specification that is not built yet. The sf and fs corners have no Liberty, so signoff runs only the logic check there.
 
 ## Tests
 
-`make unit` runs the tcltest cases in tests/ and the pytest cases in tests/char/. The tcltest cases cover the finger plans for drive 1 and 4, refused drives (0, 2.5 and none), refused and accepted device widths (0.41, 0.415 and 0.42 um), the CDL of inv_4 against tests/cases/rlg12t__inv_4.cdl, garbled catalogues and unknown cells. The pytest cases cover the characteriser: Liberty functions, the table axes and a slew or load just past them, every missing or garbled ngspice measurement, unsettled and coarsely stepped edges, the energy of one point against a hand calculation, the slowest side state and the greater of rise and fall in either order, the Liberty reader, and the Verilog delays.
+`make unit` runs the tcltest cases in tests/ and the pytest cases in tests/char/ and tests/block/. The tcltest cases cover the finger plans for drive 1 and 4, refused drives (0, 2.5 and none), refused and accepted device widths (0.41, 0.415 and 0.42 um), the CDL of inv_4 against tests/cases/rlg12t__inv_4.cdl, garbled catalogues and unknown cells. The pytest cases cover the characteriser: Liberty functions, the table axes and a slew or load just past them, every missing or garbled ngspice measurement, unsettled and coarsely stepped edges, the energy of one point against a hand calculation, the slowest side state and the greater of rise and fall in either order, the Liberty reader, and the Verilog delays. The cases in tests/block/ read detailed-route reports and logs: a clean route passes, while one violation, a garbled or cut-off report, a missing report or log, a log with no finished route and a report whose count disagrees with the log fail.
 
 `make check-lib` runs tests/built after `make lib`. It simulates tests/cases/inv_4_tt_delay.sp, an ngspice deck written apart from the characteriser, and compares its rise and fall delays of inv_4 at tt (slew 0.0531329 ns, load 0.0380825 pF) with the Liberty tables within 2%. The two delays differ by more than 8% there, so a swapped edge or a factor of 2 fails it.
 
@@ -139,11 +178,12 @@ Inputs the project writes are in tests/cases/.
 
 | folder | holds |
 |---|---|
-| tech/ | template.tcl and the site LEF |
+| tech/ | template.tcl, the site LEF, and tracks.tcl, tapcell.tcl and pdn.tcl for OpenROAD |
 | tiles/ | leaf tiles (.mag): NMOS and PMOS fingers, contact columns, gate contact, rail contact, taps and site hints |
 | magic/ | the Tcl package `relatchgen` |
 | char/ | the characteriser: decks, measurements, the Liberty and Verilog writers |
 | cdl/, lef/, lib/, verilog/ | committed views |
+| block/ | the gated-register RTL and SDC, the Yosys, OpenROAD and Magic scripts and the route report reader |
 | signoff/ | the configuration, the locked limits and the open items |
 | doc/ | the review table, design_review.rst |
 | tests/ | tcltest and pytest cases, and their inputs in tests/cases/ |
