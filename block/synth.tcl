@@ -1,6 +1,7 @@
 # Gated-register synthesis
 
 yosys -import
+package require json
 
 set liberty build/lib/rlg12t__tt_025C_1v80.lib
 set rtl     block/gated_register.v
@@ -32,18 +33,24 @@ opt_clean -purge
 
 # Refuse a cell that the Liberty does not hold
 set handle [open $liberty]
-set cells [regexp -all -inline {\mcell\s*\(\s*"?([^")\s]+)} [read $handle]]
+set cells [lmap {match cell} [regexp -all -inline {\mcell\s*\(\s*"?([^")\s]+)} [read $handle]] {set cell}]
 close $handle
-set foreign [list t:*]
-foreach {match cell} $cells {
-    lappend foreign t:$cell %d
+file mkdir [file dirname $netlist]
+write_json [file rootname $netlist].json
+set handle [open [file rootname $netlist].json]
+set design [json::json2dict [read $handle]]
+close $handle
+set foreign {}
+dict for {name cell} [dict get $design modules $top cells] {
+    if {[dict get $cell type] ni $cells} {
+        lappend foreign "$name ([dict get $cell type])"
+    }
 }
-if {[catch {select -assert-none {*}$foreign}]} {
-    stop "the netlist holds cells that are not in $liberty"
+if {$foreign ne ""} {
+    stop "the netlist holds [llength $foreign] cells that are not in $liberty: [lrange $foreign 0 4]"
 }
 
 # Write the netlist
-file mkdir [file dirname $netlist]
 write_verilog -noattr -noexpr -nohex -nodec $netlist
 
 # Refuse an assign, which leaves an output without a cell of its own
