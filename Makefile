@@ -58,7 +58,8 @@ unit:
 	@$(TCLSH) tests/all.tcl
 	@$(PYTHON) -m pytest tests/char tests/block
 
-# Compare the built Liberty with a separate ngspice deck
+# Compare the built Liberty with a separate ngspice deck, and try the block
+# scripts on the built views with a view or a cell missing
 check-lib:
 	@$(PYTHON) -m pytest -v tests/built
 

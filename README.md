@@ -172,6 +172,8 @@ The checks drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, lock an
 
 `make check-lib` runs tests/built after `make lib`. It simulates tests/cases/inv_4_tt_delay.sp, an ngspice deck written apart from the characteriser, and compares its rise and fall delays of inv_4 at tt (slew 0.0531329 ns, load 0.0380825 pF) with the Liberty tables within 2%. The two delays differ by more than 8% there, so a swapped edge or a factor of 2 fails it.
 
+It also runs block/pnr.tcl and block/gds.tcl on the built views in a scratch folder. The place-and-route script must stop on a missing cell LEF, Liberty, netlist, SDC, site LEF or kit and on an unknown cell. The GDS script must write the GDS of tests/cases/two_cells.def from the .mag layouts and stop on a missing or garbled cell layout and on a missing tile.
+
 Inputs the project writes are in tests/cases/.
 
 ## Folders
