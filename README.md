@@ -136,7 +136,7 @@ Run `make block`. It builds the cell views first (`make lib`) and stops with a m
 | timing | OpenSTA in OpenROAD | block/sta.tcl | timing.rpt, sta.log |
 | GDS | Magic | block/gds.tcl | 6_final.gds, gds.log |
 
-Synthesis maps with the typical Liberty file and stops on a netlist that still holds an `assign` or a cell that the Liberty does not hold. The floorplan is 80 sites by 9 rows (36.80 x 36.72 um) in a die of 46.00 x 44.88 um, with the core origin at (4.60, 4.08) um, so that the rows, the site columns and the 0.34 um tracks line up with the cell pins. tech/tracks.tcl sets the sky130hd tracks, tech/tapcell.tcl places rlg12t__tap_1 every 14 um and at both row ends, and tech/pdn.tcl builds met1 rails with 1.60 um met4 and met5 straps. The supply pins VPWR and VGND are on met5. After detailed placement tap_1 fills every gap, because a gap of one or two sites breaks the n-well spacing and leaves a well untied, and it will do so until fill_1 exists. Signals are routed on met1 to met4 with two threads and a fixed seed, so a run repeats exactly on any machine.
+Synthesis maps with the typical Liberty file and stops on a netlist that still holds an `assign` or a cell that the Liberty does not hold. The floorplan is 80 sites by 9 rows (36.80 x 36.72 um) in a die of 46.00 x 44.88 um, with the core origin at (4.60, 4.08) um, so that the rows, the site columns and the 0.34 um tracks line up with the cell pins. tech/tracks.tcl sets the sky130hd tracks, tech/tapcell.tcl places rlg12t__tap_1 at both row ends and staggered with the sky130hd tap distance of 14 um (27.6 um apart in a row, shifted by half that in the next), and tech/pdn.tcl builds met1 rails with 1.60 um met4 and met5 straps. The supply pins VPWR and VGND are on met5. After detailed placement tap_1 fills every gap, because a gap of one or two sites breaks the n-well spacing and leaves a well untied, and it will do so until fill_1 exists. Signals are routed on met1 to met4 with two threads and a fixed seed, so a run repeats exactly on any machine.
 
 The place-and-route step stops on a missing view, a netlist that does not link, an unplaced instance or a placement that check_placement refuses. block/route_report.py then reads the report of `detailed_route -output_drc` and the last violation count in the route log. OpenROAD leaves the report empty for a clean route, so the two must agree, and the route passes only at zero. A missing, garbled or cut-off report or log fails.
 
