@@ -19,6 +19,10 @@ MAGS    := $(CELLS:%=build/mag/%.mag)
 BLOCK   := build/block
 TECHLEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 LIBS    := build/lib/rlg12t__tt_025C_1v80.lib build/lib/rlg12t__ss_100C_1v60.lib build/lib/rlg12t__ff_n40C_1v95.lib
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+VERILOG := $(CELLS:%=build/verilog/%.v)
+CHAR    := cells.yaml signoff/relatchgen.limits.toml $(wildcard char/*.py)
+STEPS   := unit cells lib check-lib block signoff
 
 .PHONY: all cells kit lib views unit check-lib block signoff test clean
 
@@ -44,10 +48,16 @@ build/mag/%.mag: $(SOURCES) | kit
 	  { echo "relatchgen: magic did not finish $*"; tail -n 20 build/work/$*/magic.log; exit 1; }
 
 # Extract each cell, characterise it at the Liberty corners and write Verilog from the typical Liberty
-lib: cells
+lib: $(LIBS) $(VERILOG)
+
+$(EXTRACTED) &: $(MAGS)
 	@echo "relatchgen: extracting $(words $(CELLS)) cells with signoff extract"
 	@$(SIGNOFF) extract $(CONFIG) $(CELLS)
+
+$(LIBS) &: $(EXTRACTED) $(CHAR)
 	@$(PYTHON) -m char lib
+
+$(VERILOG) &: $(LIBS)
 	@$(PYTHON) -m char verilog
 
 # Copy the built views into the committed folders (never run in CI)
@@ -95,7 +105,13 @@ block: lib
 signoff:
 	@$(SIGNOFF) run $(CONFIG)
 
-test: unit cells lib check-lib block signoff
+# Run every step in order and print the time each took
+test:
+	@for step in $(STEPS); do \
+	  start=$$(date +%s); \
+	  $(MAKE) --no-print-directory $$step || { echo "relatchgen: step $$step failed"; exit 1; }; \
+	  echo "relatchgen: step $$step took $$(( $$(date +%s) - start )) s"; \
+	done
 
 clean:
 	rm -rf build

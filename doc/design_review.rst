@@ -1,7 +1,7 @@
 Review table
 ============
 
-This table lists every finding of the design review and of the second review of the architecture, with its failing case, its severity, its fix and what covers it now. Where no test or run covers a finding yet, you will find the pending key of the part or bench that brings it, and that part stands in signoff/pending until it is built.
+This table lists every finding of the design review, of the second review of the architecture and of the first routed block (BR), with its failing case, its severity, its fix and what covers it now. Where no test or run covers a finding yet, you will find the pending key of the part or bench that brings it, and that part stands in signoff/pending until it is built.
 
 .. list-table::
    :header-rows: 1
@@ -24,13 +24,13 @@ This table lists every finding of the design review and of the second review of 
      - Detailed placement leaves gaps of one or two sites. Each is an n-well space below the nwell.2a minimum, and a well cut off from every tap floats, so the routed check fails.
      - major
      - tap_1 is one site wide with the n-well and implants across its full width, and it fills every gap through :code:`filler_placement` until fill_1 exists.
-     - Partly covered. tap_1 is one site wide with the n-well and implants across the full width, and the abutment check of :code:`signoff run` places it beside inv_4 in every flip. The block and its filler placement are open in ``release:block:gated_register`` and ``relatchgen:routed``.
+     - Covered. block/pnr.tcl runs :code:`filler_placement` with tap_1 after detailed placement, and the routed check of :code:`signoff run` passes the block's KLayout and Magic DRC and its LVS, which compares each transistor's body. The block flow stops on an unplaced instance or a placement that check_placement refuses.
    * - DR3
      - abc removes the inverter pairs
      - abc folds each inv_4 pair on the data bus into a wire. The block then holds no inv_4 and cannot use every row cell.
      - major
      - The RTL instantiates the inverter pairs, and buf_2, inv_1 and conb_1 later in the same way.
-     - Open until the block RTL instantiates the inverter pairs, in ``release:block:gated_register``.
+     - Covered. block/gated_register.v instantiates 32 named inv_4 pairs, tests/block/test_synth.py checks that block/synth.tcl maps the block to 64 inv_4 and refuses a double inversion left to abc, and the routed check of :code:`signoff run` finds every row cell in the block.
    * - DR4
      - Delayed NAND2 clock cuts the last pulse
      - In the earlier clock gate the latch took CLK and the NAND2 took a delayed CLK. When GATE fell during the high phase, the latch reopened before the delayed clock fell, and GCLK ended early at about half of the 64 phases.
@@ -78,7 +78,7 @@ This table lists every finding of the design review and of the second review of 
      - Times taken on the developers' 8 cores hide an overrun on the 2 cores of CI, and splitting a step saves nothing inside one CI run.
      - major
      - From the block onwards, the CI script is timed on two cores under :code:`taskset -c 0,1` and every step is recorded.
-     - Open in ``release:ci:two_core_timing``. The README already records :code:`make lib` on two cores with taskset.
+     - Covered. :code:`make test` prints the time of each step, and the README records every step of a :code:`.ci/run` on a fresh clone under :code:`taskset -c 0,1`, with the commit it ran.
    * - DR12
      - Steps larger than an issue
      - The first step of the old order held the whole platform, the routed check waited for a block built much later, and the 1x rings needed inv_1 from batch 2.
@@ -108,7 +108,7 @@ This table lists every finding of the design review and of the second review of 
      - Only the li1 tracks at 1.53 and 1.87 um fit between the N and P contact li1. The Y band of inv_4 takes 1.53, which leaves the via of A with no li1 to spare, and the straps on both sides of a TG's poly contacts leave li1 no path across.
      - major
      - Sequential cells close their crossing nets on met1, as the kit's latches do, and the router keeps the input-pin tracks free. The Y band may move, or Y may be labelled on a drain strap.
-     - Open. The met1 path and the input-pin tracks come with the placer and router, and the n-well and input-pin template fix with the block flow, in ``release:block:gated_register`` and ``release:cell:rlg12t__dlxtp_1``.
+     - Partly covered. inv_4 now joins its drains with a band at y = 1.19 to 1.36 um and carries Y on a widened drain strap at a site column, so pin A covers the track at y = 1.87 um with 0.255 um of li1 below the via and 0.205 um above it. The generator refuses a pin without 0.04 um of li1 around a via on a track crossing in either row orientation (generator.test cases pin-spare-edge, pin-spare-short, pin-narrow, pin-off-column, pin-flipped and pin-garbled). The met1 path of the crossing nets comes with the placer and router, in ``release:cell:rlg12t__dlxtp_1``.
    * - R2-3
      - CI budget without SR2 and SR3
      - The budget stood at 53 min before the second review's cases. Running gate_sweep at up to four load and slew conditions with its fault, or adding ss and ff mismatch runs of the tt size, takes CI past 60 min.
@@ -183,3 +183,15 @@ This table lists every finding of the design review and of the second review of 
      - Open in ``release:case:guard_band_per_corner``.
 
 A blocking finding is one where a check or spec row could never pass or a wrong part would sign off. A major finding fails a check or budget until it is fixed, and a minor one costs time, area, clarity or margin.
+   * - BR1
+     - Tap implants meet diagonally across rows
+     - The first routed block failed KLayout's nsdm.1, nsdm.2, psdm.1, psdm.2, hvtp.1 and hvtp.2 at four points. tap_1 drew nsdm and psdm of its taps up to its rails and no hvtp, so where a tap and an inv_4 swap places from one row to the next, two implants of one type touched only at a corner.
+     - blocking
+     - tap_1 keeps nsdm along its VGND rail and psdm along its VPWR rail, as every logic cell does, and hvtp over its upper half. Its taps moved 0.12 um away from the rails to make room.
+     - The routed check of :code:`signoff run`, whose KLayout DRC of the block passes.
+   * - BR2
+     - Implants end at the cell edge
+     - With the tap fixed, KLayout found nsdm.2 and psdm.2 along the bottom and top rows of the block, where a tap's implant and a logic cell's implant step at the cell edge and leave a width under 0.38 um.
+     - blocking
+     - Every cell carries nsdm 0.19 um below its VGND edge and psdm 0.19 um above its VPWR edge, as the kit's cells do, so the implants merge across each row boundary and keep 0.38 um at the die edge.
+     - The routed check of :code:`signoff run`, and its drc and abutment checks of the single cells.

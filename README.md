@@ -59,7 +59,7 @@ The generator and the CDL writer refuse a device narrower than 0.42 um, because 
 
 Gates are placed at a 0.44 um pitch with a contact column between each pair. The outer contact columns sit at least 0.26 um inside the cell edge (0.27 um in inv_4), so diffusion in abutted cells keeps its 0.27 um spacing. The finger row is placed so that one drain column falls on a site column, nearest the centre, and that drain is widened to 0.26 um between the N and P contacts to carry the Y pin. A li1 band at y = 1.19 to 1.36 um joins the drains below the input pins. Each input is a poly contact at y = 1.95 um under a li1 pin from y = 1.53 to 2.16 um, on a site column that keeps a li1 space from every drain. Only two li1 tracks (y = 1.53 and 1.87 um) fit between the N and P contact li1, so the output band sits off the track grid, and the pin covers the track at y = 1.87 um with 0.255 um of li1 below the via and 0.205 um above it. The cell is refused when a pin covers no track crossing with 0.04 um of li1 to spare in either row orientation.
 
-The n-well runs 0.19 um past both side edges, so a cell at a row end or beside an empty site still encloses its p-diffusion by 0.18 um. Each site carries the tile rlg12t_site, whose mask hints give nsdm below the boundary, psdm and hvtp above it, and areaid.sc over the whole site. The tap cell reverses the implants around its taps and keeps them 0.38 um from the boundary, so that no implant of a neighbour meets one of its own type at a corner.
+The n-well runs 0.19 um past both side edges, so a cell at a row end or beside an empty site still encloses its p-diffusion by 0.18 um. Each site carries the tile rlg12t_site, whose mask hints give nsdm below the boundary, psdm and hvtp above it, and areaid.sc over the whole site. nsdm reaches 0.19 um below the VGND edge and psdm 0.19 um above the VPWR edge, as in the kit, so the implants of two rows merge at their shared rail and keep their 0.38 um width at the die edge. The tap cell keeps the same implants along its rails and reverses them only around its taps, 0.38 um clear of the well boundary, so that no implant of a neighbour in its own row or the next meets one of its own type at a corner.
 
 ## Building a cell
 
@@ -169,11 +169,11 @@ signoff/relatchgen.toml includes signoff/relatchgen.limits.toml, an exact copy o
 signoff run signoff/relatchgen.toml --only models -v
 ```
 
-The checks drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, lock and rebuilt pass for inv_4 and tap_1. `[routed]` names the block of `make block`, whose LVS and Magic DRC pass. KLayout's deck finds implant markers where tap_1 and inv_4 meet diagonally across a row boundary, so routed is open, as are the specification's rows, each with its reason in signoff/pending. That file also lists every cell, bench, study, view and fault of the specification that is not built yet. The sf and fs corners have no Liberty, so signoff runs only the logic check there.
+The checks drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, lock, rebuilt and routed pass for inv_4 and tap_1. `[routed]` names the block of `make block`, and the routed check passes its KLayout and Magic DRC and its LVS. The specification's rows are open, each with its reason in signoff/pending. That file also lists every cell, bench, study, view and fault of the specification that is not built yet. The sf and fs corners have no Liberty, so signoff runs only the logic check there.
 
 ## Tests
 
-`make unit` runs the tcltest cases in tests/ and the pytest cases in tests/char/ and tests/block/. The tcltest cases cover the finger plans for drive 1 and 4, refused drives (0, 2.5 and none), refused and accepted device widths (0.41, 0.415 and 0.42 um), the CDL of inv_4 against tests/cases/rlg12t__inv_4.cdl, garbled catalogues and unknown cells. The pytest cases cover the characteriser: Liberty functions, the table axes and a slew or load just past them, every missing or garbled ngspice measurement, unsettled and coarsely stepped edges, the energy of one point against a hand calculation, the slowest side state and the greater of rise and fall in either order, the Liberty reader, and the Verilog delays. The cases in tests/block/ read detailed-route reports and logs: a clean route passes, while one violation, a garbled or cut-off report, a missing report or log, a log with no finished route and a report whose count disagrees with the log fail. They also run block/synth.tcl with Yosys on the committed typical Liberty, which must map the block to 64 inv_4 and refuse a missing Liberty or RTL file, an unknown cell, a double inversion left to abc and a cell that the Liberty does not hold.
+`make unit` runs the tcltest cases in tests/ and the pytest cases in tests/char/, tests/build/ and tests/block/. The tcltest cases cover the finger plans for drives 1 to 8 (a free input column and a drain on a site column), the pin check (a pin exactly 0.04 um past the via, one grid step short above it or in width, off a site column, on a track in only one row orientation, and garbled), refused drives (0, 2.5 and none), refused and accepted device widths (0.41, 0.415 and 0.42 um), the CDL of inv_4 against tests/cases/rlg12t__inv_4.cdl, garbled catalogues and unknown cells. The pytest cases cover the characteriser: Liberty functions, the table axes and a slew or load just past them, every missing or garbled ngspice measurement, unsettled and coarsely stepped edges, the energy of one point against a hand calculation, the slowest side state and the greater of rise and fall in either order, the Liberty reader, and the Verilog delays. The cases in tests/build/ build inv_4 from a copy of the sources, then break the copy: PDK_ROOT unset or pointing at an empty folder, an empty Magic rcfile, a missing tile and a cut-off tile must each stop the build with its message. The cases in tests/block/ read detailed-route reports and logs: a clean route passes, while one violation, a garbled or cut-off report, a missing report or log, a log with no finished route and a report whose count disagrees with the log fail. They also run block/synth.tcl with Yosys on the committed typical Liberty, which must map the block to 64 inv_4 and refuse a missing Liberty or RTL file, an unknown cell, a double inversion left to abc and a cell that the Liberty does not hold.
 
 `make check-lib` runs tests/built after `make lib`. It simulates tests/cases/inv_4_tt_delay.sp, an ngspice deck written apart from the characteriser, and compares its rise and fall delays of inv_4 at tt (slew 0.0531329 ns, load 0.0380825 pF) with the Liberty tables within 2%. The two delays differ by more than 8% there, so a swapped edge or a factor of 2 fails it.
 
