@@ -22,9 +22,9 @@ LIBS    := build/lib/rlg12t__tt_025C_1v80.lib build/lib/rlg12t__ss_100C_1v60.lib
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 CHAR    := cells.yaml signoff/relatchgen.limits.toml $(wildcard char/*.py)
-STEPS   := unit cells lib check-lib block signoff
+STEPS   := unit cells lib check-lib block check-block signoff
 
-.PHONY: all cells kit lib views unit check-lib block signoff test clean
+.PHONY: all cells kit lib views unit check-lib block check-block signoff test clean
 
 all: lib signoff
 
@@ -101,6 +101,10 @@ block: lib
 	@$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) block/gds.tcl > $(BLOCK)/gds.log 2>&1 < /dev/null || \
 	  { tail -n 20 $(BLOCK)/gds.log; exit 1; }
 	@echo "relatchgen: wrote $(BLOCK)/6_final.odb, 6_final.def and 6_final.gds"
+
+# Compare the block's tt slack with a calculation from the Liberty tables
+check-block:
+	@$(PYTHON) -m pytest -v tests/routed
 
 signoff:
 	@$(SIGNOFF) run $(CONFIG)
