@@ -10,7 +10,7 @@ You need Magic 8.3, Netgen, KLayout, ngspice 45, Yosys, OpenROAD, tcllib, Python
 
 ```
 make          # build and characterise every drawn cell, then run signoff on it
-make test     # unit tests, every cell from source, Liberty, the delay cross-check, the block, then the whole sign-off run
+make test     # unit tests, every cell from source, Liberty, the delay cross-check, the block and its slack check, then the whole sign-off run
 ```
 
 CI runs `bash .ci/run`, which installs the Debian and Python packages it uses, calls `make test` and prints signoff/pending and the verdict line.
@@ -141,25 +141,23 @@ Run `make block`. It builds the cell views first (`make lib`) and stops with a m
 | timing | OpenSTA in OpenROAD | block/sta.tcl | timing.rpt, sta.log |
 | GDS | Magic | block/gds.tcl | 6_final.gds, gds.log |
 
-Synthesis maps with the typical Liberty file and stops on a netlist that still holds an `assign` or a cell that the Liberty does not hold. The floorplan is 80 sites by 9 rows (36.80 x 36.72 um) in a die of 46.00 x 44.88 um, with the core origin at (4.60, 4.08) um, so that the rows, the site columns and the 0.34 um tracks line up with the cell pins. tech/tracks.tcl sets the sky130hd tracks, tech/tapcell.tcl places rlg12t__tap_1 at both row ends and staggered with the sky130hd tap distance of 14 um (27.6 um apart in a row, shifted by half that in the next), and tech/pdn.tcl builds met1 rails with 1.60 um met4 and met5 straps. The supply pins VPWR and VGND are on met5. After detailed placement tap_1 fills every gap, because a gap of one or two sites breaks the n-well spacing and leaves a well untied, and it will do so until fill_1 exists. Signals are routed on met1 to met4 with two threads and a fixed seed, so a run repeats exactly on any machine.
+Synthesis maps with the typical Liberty file and stops on a netlist that still holds an `assign` or a cell that the Liberty does not hold. The floorplan is 80 sites by 9 rows (36.80 x 36.72 um) in a die of 46.00 x 44.88 um, with the core origin at (4.60, 4.08) um, so that the rows, the site columns and the 0.34 um tracks line up with the cell pins. tech/tracks.tcl sets the sky130hd tracks, tech/tapcell.tcl places rlg12t__tap_1 at both row ends and staggered with the sky130hd tap distance of 14 um (27.6 um apart in a row, shifted by half that in the next), and tech/pdn.tcl builds met1 rails with 1.60 um met4 and met5 straps. The supply pins VPWR and VGND are on met5. After detailed placement tap_1 fills every gap, because a gap of one or two sites breaks the n-well spacing and leaves a well untied, and it will do so until fill_1 exists. Signals are routed on met1 to met4 with two threads and a fixed seed. Two runs, on 2 and on 4 cores, gave the same DEF.
 
 The place-and-route step stops on a missing view, a netlist that does not link, an unplaced instance or a placement that check_placement refuses. block/route_report.py then reads the report of `detailed_route -output_drc` and the last violation count in the route log. OpenROAD leaves the report empty for a clean route, so the two must agree, and the route passes only at zero. A missing, garbled or cut-off report or log fails.
 
 Timing is checked against a virtual clock CLK of 5 ns, because no clocked cell exists yet, with 1 ns input and output delays, inv_4 driving every input and 10 fF on every output. The wire parasitics are estimated from the global routes saved in the database, with the layer resistance and capacitance of the kit's technology LEF. That nominal RC serves all three corners.
 
+The slack below is from build/block/timing.rpt of the `.ci/run` of commit 3371629 on a fresh clone, under `taskset -c 0,1` with HOME empty (2026-12-20).
+
 | corner | worst setup slack | worst hold slack |
 |---|---|---|
-| tt | 2.834 ns | 2.124 ns |
-| ss | 2.762 ns | 2.187 ns |
-| ff | 2.866 ns | 2.090 ns |
+| tt | 2.829 ns | 2.126 ns |
+| ss | 2.755 ns | 2.190 ns |
+| ff | 2.862 ns | 2.092 ns |
 
-Magic reads the routed DEF with the cell layouts from build/mag/ and the tiles, never with LEF abstracts, and writes the block GDS. It stops when a cell or tile cannot be read. The route has no violation, and the block holds 64 inv_4 and 400 tap_1.
+`make check-block` runs tests/routed, which recomputes the tt slack from the Liberty tables alone. It follows a rising and a falling port edge through the driving inv_4 and the pair, with the pin capacitance as the only load and the driving cell started at the table's least slew. Its setup slack of 2.827 ns and hold slack of 2.134 ns must agree with OpenSTA within 15 ps, where a swapped edge would move them by about 40 ps.
 
-| command | cores | wall time |
-|---|---|---|
-| `make clean; make block`, with cells and Liberty | 4 (`taskset -c 0-3`) | 34 s |
-| `make clean; make block`, with cells and Liberty | 2 (`taskset -c 0,1`) | 49 s |
-| the block steps alone (`make -o lib block`) | 2 | 10 s |
+Magic reads the routed DEF with the cell layouts from build/mag/ and the tiles, never with LEF abstracts, and writes the block GDS. It stops when a cell or tile cannot be read. In that run the route had no violation, and the block held 64 inv_4 and 400 tap_1 (endcaps, taps and fillers).
 
 ## Sign-off
 
@@ -171,6 +169,24 @@ signoff run signoff/relatchgen.toml --only models -v
 
 The checks drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, lock, rebuilt and routed pass for inv_4 and tap_1. `[routed]` names the block of `make block`, and the routed check passes its KLayout and Magic DRC and its LVS. The specification's rows are open, each with its reason in signoff/pending. That file also lists every cell, bench, study, view and fault of the specification that is not built yet. The sf and fs corners have no Liberty, so signoff runs only the logic check there.
 
+### CI on two cores
+
+`make test` runs its steps in order and prints the time each took. The times below are from the `.ci/run` of commit 3371629 on a fresh clone, under `taskset -c 0,1` with HOME empty (2026-12-20), beside the budget of each step on two cores.
+
+| step | what it runs | time | budget |
+|---|---|---|---|
+| install | Debian and Python packages, tool checks | 5 s | 3 min with the unit tests |
+| unit | tcltest, pytest of the characteriser, the build refusals and the block scripts | 9 s | |
+| cells | Magic, one run per cell | 1 s | 3 min with the extraction |
+| lib | `signoff extract`, three corners, Verilog | 42 s | 8 min |
+| check-lib | the inv_4 delay deck, the place-and-route and GDS refusals | 24 s | |
+| block | Yosys, OpenROAD, timing, Magic GDS | 12 s | 5 min |
+| check-block | the tt slack against the Liberty tables | 1 s | |
+| signoff | `signoff run` whole | 34 s | 30 min |
+| total | | 130 s | 53 min |
+
+The install time is the rest of the 130 s after the steps. The mismatch step of the budget does not exist yet.
+
 ## Tests
 
 `make unit` runs the tcltest cases in tests/ and the pytest cases in tests/char/, tests/make/ and tests/block/. The tcltest cases cover the finger plans for drives 1 to 8 (a free input column and a drain on a site column), the pin check (a pin exactly 0.04 um past the via, one grid step short above it or in width, off a site column, on a track in only one row orientation, and garbled), refused drives (0, 2.5 and none), refused and accepted device widths (0.41, 0.415 and 0.42 um), the CDL of inv_4 against tests/cases/rlg12t__inv_4.cdl, garbled catalogues and unknown cells. The pytest cases cover the characteriser: Liberty functions, the table axes and a slew or load just past them, every missing or garbled ngspice measurement, unsettled and coarsely stepped edges, the energy of one point against a hand calculation, the slowest side state and the greater of rise and fall in either order, the Liberty reader, and the Verilog delays. The cases in tests/make/ build inv_4 from a copy of the sources, then break the copy: PDK_ROOT unset or pointing at an empty folder, an empty Magic rcfile, a missing tile and a cut-off tile must each stop the build with its message. The cases in tests/block/ read detailed-route reports and logs: a clean route passes, while one violation, a garbled or cut-off report, a missing report or log, a log with no finished route and a report whose count disagrees with the log fail. They also run block/synth.tcl with Yosys on the committed typical Liberty, which must map the block to 64 inv_4 and refuse a missing Liberty or RTL file, an unknown cell, a double inversion left to abc and a cell that the Liberty does not hold.
@@ -178,6 +194,8 @@ The checks drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, lock, r
 `make check-lib` runs tests/built after `make lib`. It simulates tests/cases/inv_4_tt_delay.sp, an ngspice deck written apart from the characteriser, and compares its rise and fall delays of inv_4 at tt (slew 0.0531329 ns, load 0.0380825 pF) with the Liberty tables within 2%. The two delays differ by more than 8% there, so a swapped edge or a factor of 2 fails it.
 
 It also runs block/pnr.tcl and block/gds.tcl on the built views in a scratch folder. The place-and-route script must stop on a missing cell LEF, Liberty, netlist, SDC, site LEF or kit and on an unknown cell. The GDS script must write the GDS of tests/cases/two_cells.def from the .mag layouts and stop on a missing or garbled cell layout and on a missing tile.
+
+`make check-block` runs tests/routed after `make block`, which compares the block's tt slack with the Liberty tables (see the block section above).
 
 Inputs the project writes are in tests/cases/.
 
