@@ -5,15 +5,10 @@ set def  build/block/6_final.def
 set gds  build/block/6_final.gds
 set mags build/mag
 
-proc stop {message} {
-    puts stderr "gds: $message"
-    exit 1
-}
+set step gds
+source block/flow.tcl
 
-if {![info exists ::env(PDK_ROOT)]} {
-    stop "PDK_ROOT is not set"
-}
-set tech_lef $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
+set tech_lef [tech_lef]
 foreach path [list $def $tech_lef] {
     if {![file isfile $path]} {
         stop "$path is missing"

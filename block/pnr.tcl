@@ -13,15 +13,10 @@ set core_rows    9
 set margin_sites 10
 set margin_rows  1
 
-proc stop {message} {
-    puts stderr "pnr: $message"
-    exit 1
-}
+set step pnr
+source block/flow.tcl
 
-if {![info exists ::env(PDK_ROOT)]} {
-    stop "PDK_ROOT is not set"
-}
-set tech_lef $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
+set tech_lef [tech_lef]
 
 source tech/template.tcl
 set cell_lefs [lsort [glob -nocomplain build/lef/${::template::prefix}*.lef]]

@@ -10,10 +10,8 @@ set corners {
     ff build/lib/rlg12t__ff_n40C_1v95.lib
 }
 
-proc stop {message} {
-    puts stderr "sta: $message"
-    exit 1
-}
+set step sta
+source block/flow.tcl
 
 foreach path [list $odb $sdc {*}[dict values $corners]] {
     if {![file isfile $path]} {

@@ -6,11 +6,13 @@ import pytest
 
 from block import route_report
 
-CASES = pathlib.Path(__file__).resolve().parent.parent / "cases"
+TESTS = pathlib.Path(__file__).resolve().parent.parent
+FIXTURES = {"route_clean.log", "route_clean.rpt", "route_one.log", "route_one.rpt", "route_repaired.log"}
 
 
 def case(name):
-    return CASES / name
+    """A tool-written fixture, or a case that the project wrote."""
+    return TESTS / ("fixtures" if name in FIXTURES else "cases") / name
 
 
 def test_clean_route_passes():

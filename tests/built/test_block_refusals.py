@@ -41,7 +41,7 @@ def netlist(tmp_path_factory):
 
 @pytest.fixture
 def placer(tmp_path, netlist):
-    copy(tmp_path, "block/pnr.tcl", "block/gated_register.sdc", "tech", "build/lef", "build/lib")
+    copy(tmp_path, "block/pnr.tcl", "block/flow.tcl", "block/gated_register.sdc", "tech", "build/lef", "build/lib")
     (tmp_path / "build" / "block").mkdir()
     (tmp_path / "build" / "block" / "gated_register.v").write_text(netlist)
     return tmp_path
@@ -81,7 +81,7 @@ def test_place_and_route_stops_on_an_unknown_cell(placer):
 
 @pytest.fixture
 def layout(tmp_path):
-    copy(tmp_path, "block/gds.tcl", "tiles", "build/mag")
+    copy(tmp_path, "block/gds.tcl", "block/flow.tcl", "tiles", "build/mag")
     for mag in (tmp_path / "build" / "mag").glob("*.mag"):
         text = mag.read_text().replace(str(ROOT / "tiles"), str(tmp_path / "tiles"))
         mag.write_text(text)

@@ -197,7 +197,7 @@ It also runs block/pnr.tcl and block/gds.tcl on the built views in a scratch fol
 
 `make check-block` runs tests/routed after `make block`, which compares the block's tt slack with the Liberty tables (see the block section above).
 
-Inputs the project writes are in tests/cases/.
+Inputs the project writes are in tests/cases/, and files that tools wrote, such as OpenROAD route logs, are in tests/fixtures/ with their origin.
 
 ## Folders
 
