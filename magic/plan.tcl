@@ -123,11 +123,8 @@ proc ::relatchgen::inverter_plan {drive} {
     variable gate_pitch
     variable contact_half
     variable diff_space
-    variable li_half
-    variable li_space
     check_drive $drive
     set site [units $::template::site_width]
-    set pin_half [pin_half]
 
     # Round the finger row up to whole sites
     set row [expr {$gate_pitch * $drive}]
