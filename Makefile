@@ -71,7 +71,7 @@ views: lib
 
 unit:
 	@$(TCLSH) tests/all.tcl
-	@$(PYTHON) -m pytest tests/char tests/make tests/block
+	@$(PYTHON) -m pytest tests/char tests/make tests/block tests/study
 
 # Compare the built Liberty with a separate ngspice deck, and try the block
 # scripts on the built views with a view or a cell missing

@@ -1,7 +1,7 @@
 Review table
 ============
 
-This table lists every finding of the design review, of the second review of the architecture and of the first routed block (BR), with its failing case, its severity, its fix and what covers it now. Where no test or run covers a finding yet, you will find the pending key of the part or bench that brings it, and that part stands in signoff/pending until it is built.
+This table lists every finding of the design review, of the second review of the architecture, of the first routed block (BR) and of the feedback length study (FL), with its failing case, its severity, its fix and what covers it now. Where no test or run covers a finding yet, you will find the pending key of the part or bench that brings it, and that part stands in signoff/pending until it is built.
 
 .. list-table::
    :header-rows: 1
@@ -138,7 +138,7 @@ This table lists every finding of the design review, of the second review of the
      - With 0.50 um feedback the latch's time constant is about 120 ps at tt, against 47 ps with 0.15 um. GATE must then rise 218 ps before CLK for a clean pulse, where the kit's dlclkp_1 needs 113 ps.
      - major
      - A study of feedback lengths from 0.18 to 0.50 um picks the length before any long-channel tile is drawn. It measures the time constant, setup, hold, write margin and mismatch at tt and ss.
-     - Open until the feedback length study is run, in ``release:study:feedback_length``.
+     - Covered by the feedback length study (study/feedback_length/, its README and report.md), which measures the time constant, setup, hold, write pulse and mismatch of every length from 0.18 to 0.50 um at tt and ss and sets keeper_length in tech/template.tcl.
    * - R3-1
      - The pulse shrinks at the greatest Liberty load
      - With an output path skewed at FO3, GATE held and the greatest Liberty load on GCLK, the pulse is 151 ps shorter than the CLK high phase at tt and 248 ps shorter at sf. The rise delay grows faster with load than the fall delay.
@@ -150,7 +150,7 @@ This table lists every finding of the design review, of the second review of the
      - The sweep needs a full-pulse setup of 139 ps where GCLK is gated below 49.9 ps (A1 at tt), and 306 ps against 84 ps (A4 at ss). At 70% of such a setup the pulse is still whole, so the arcs check cannot see the cell disturbed. The 20 ps runt window of the schematic study was its search limit and not a measurement.
      - major
      - The characteriser uses the sweep's criterion for setup. The feedback length study ranks lengths by full-pulse setup over boundary setup, which must stay at or below 1.43, and finds how signoff judges a disturbed cell. The window exclusion is stated as a deviation.
-     - Open in ``release:study:feedback_length`` and ``release:bench:gate_sweep``.
+     - Partly covered. The feedback length study ran signoff's arcs check on its own clock gate. The check counted a whole but late pulse as disturbed once its push-out reached 1% of the delay, so the full-pulse setup passes it with no 1.43 bound, and the characteriser takes the sweep's full-pulse criterion (study/feedback_length/README.md, section "How signoff judges a constraint"). The window exclusion comes with ``release:bench:gate_sweep``.
    * - R3-3
      - The step-up ring misses the named fault
      - The fixed latch clock load makes C(CLK) 3.27 unit inputs at X = 1 but 1.88 per X at X = 4. The schematic ring then errs by -2.12% at tt with the correct dlclkp_4 and by +2.35% with half its fingers, so the 3% row passes the fault.
@@ -195,3 +195,21 @@ A blocking finding is one where a check or spec row could never pass or a wrong 
      - blocking
      - Every cell carries nsdm 0.19 um below its VGND edge and psdm 0.19 um above its VPWR edge, as the kit's cells do, so the implants merge across each row boundary and keep 0.38 um at the die edge.
      - The routed check of :code:`signoff run`, and its drc and abutment checks of the single cells.
+   * - FL1
+     - The kit's hvt PMOS model refuses 0.42 x 0.50 um at ss
+     - A sky130_fd_pr__pfet_01v8_hvt of 0.42 um width and 0.50 um length stops ngspice at ss with a BSIM4 parameter error (Dsub and Pclm out of range). A keeper PMOS of the template's least width at the old feedback length could not be simulated at the slow corner.
+     - major
+     - The study's feedback PMOS is 0.55 um wide, which every corner accepts at every studied length. A probe of widths 0.42 to 0.84 um and lengths 0.15 to 0.50 um at tt, ss, ff, sf and fs found no other refused size.
+     - The feedback length study's runs at ss. The keeper tiles come with the placer, in ``release:cell:rlg12t__dlxtp_1``.
+   * - FL2
+     - The arcs check accepts a setup ten times too long
+     - On the study's clock gate, a rising setup stated at 3 and 10 times its full-pulse value still passed signoff's arcs check, because the gate was disturbed 30% short by the push-out of a late pulse. Only 30 times failed.
+     - minor
+     - The characteriser states the full-pulse setup, which the gate sweep bounds from below. A setup that is too long is the project's own to catch, by the cross-check deck of each constraint.
+     - tests/study/test_crosscheck.py checks the study's setup at tt 2% on either side. The latch and clock-gate constraint decks come with ``release:cell:rlg12t__dlxtp_1`` and ``release:cell:rlg12t__dlclkp_1``.
+   * - FL3
+     - The X-finger enable stage loads the latch
+     - In the study's clock gate the forward inverter that drives the NAND2's enable has X fingers, so at X = 4 it loads the storage node four times as much. The full-pulse setup at ss grows from about 200 ps at X = 1 to about 275 ps at X = 4, and the time constant grows with it.
+     - major
+     - The clock gate drawn in its own issue keeps the latch's forward inverter fixed and drives the NAND2's enable through a stage sized so that the enable settles as fast at X = 4 as at X = 1, as the architecture document's section "Circuits" asks.
+     - Open in ``release:cell:rlg12t__dlclkp_4``.

@@ -1,0 +1,70 @@
+"""ngspice shared library"""
+
+import ctypes
+import os
+
+import numpy
+
+LIBRARY = os.environ.get("NGSPICE_LIBRARY", "libngspice.so")
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+class VectorInfo(ctypes.Structure):
+    _fields_ = [("name", ctypes.c_char_p), ("type", ctypes.c_int), ("flags", ctypes.c_short),
+                ("real", ctypes.POINTER(ctypes.c_double)), ("complex", ctypes.c_void_p),
+                ("length", ctypes.c_int)]
+
+
+PRINT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+STATUS = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+DATA = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_int, ctypes.c_int, ctypes.c_void_p)
+INIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_int, ctypes.c_void_p)
+RUNNING = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+
+
+class Ngspice:
+    """One ngspice instance in this process; load a deck once and run commands on it."""
+
+    def __init__(self):
+        try:
+            self.library = ctypes.CDLL(LIBRARY)
+        except OSError as error:
+            raise SpiceError(f"cannot load the ngspice shared library {LIBRARY}: {error}") from None
+        self.lines = []
+        self.exited = None
+        self.callbacks = (PRINT(self._print), STATUS(lambda *_: 0), EXIT(self._exit),
+                          DATA(lambda *_: 0), INIT(lambda *_: 0), RUNNING(lambda *_: 0))
+        self.library.ngSpice_Init(self.callbacks[0], self.callbacks[1], self.callbacks[2],
+                                  self.callbacks[3], self.callbacks[4], self.callbacks[5], None)
+        self.library.ngGet_Vec_Info.restype = ctypes.POINTER(VectorInfo)
+        self.library.ngSpice_Command.argtypes = [ctypes.c_char_p]
+        self.library.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
+
+    def _print(self, text, identifier, user):
+        self.lines.append(text.decode(errors="replace"))
+        return 0
+
+    def _exit(self, status, unload, quit_, identifier, user):
+        self.exited = status
+        return 0
+
+    def command(self, text):
+        """Run one ngspice command, refusing one that reports an error."""
+        start = len(self.lines)
+        self.library.ngSpice_Command(text.encode())
+        printed = self.lines[start:]
+        errors = [line for line in printed if line.startswith("stderr Error") or "error:" in line.lower()]
+        if self.exited is not None or errors:
+            raise SpiceError(f"ngspice failed on {text!r}: {' | '.join(errors or printed[-5:])}")
+        return printed
+
+    def vector(self, name):
+        """A copy of one real vector of the current plot."""
+        info = self.library.ngGet_Vec_Info(name.encode())
+        if not info or not info.contents.real or info.contents.length <= 0:
+            raise SpiceError(f"ngspice has no vector {name}")
+        return numpy.ctypeslib.as_array(info.contents.real, (info.contents.length,)).copy()

@@ -1,0 +1,187 @@
+"""Waveform measurements, searches and fits of the feedback length study"""
+
+import math
+
+import numpy
+import pytest
+
+from study.feedback_length import jobs, measure, report
+
+TIME = numpy.linspace(0, 10e-9, 1001)
+
+
+def trapezoid(rise_at, fall_at, ramp=0.2e-9, vdd=1.8, top=1.0):
+    """A pulse whose 50% points are at rise_at and fall_at."""
+    up = numpy.clip((TIME - rise_at) / ramp + 0.5, 0, 1)
+    down = numpy.clip((fall_at - TIME) / ramp + 0.5, 0, 1)
+    return vdd * top * numpy.minimum(up, down)
+
+
+def test_crossings_interpolate_both_directions():
+    wave = trapezoid(2e-9, 6e-9)
+    assert measure.crossings(TIME, wave, 0.9, "rise") == pytest.approx([2e-9], abs=1e-13)
+    assert measure.crossings(TIME, wave, 0.9, "fall") == pytest.approx([6e-9], abs=1e-13)
+
+
+@pytest.mark.parametrize("time, values, message", [
+    ([0, 1], [0, 1, 2], "equal time and value vectors"),
+    ([0], [0], "equal time and value vectors"),
+    ([0, 1, 1], [0, 1, 2], "does not rise"),
+    ([0, 1, 2], [0, float("nan"), 2], "not a finite number"),
+])
+def test_garbled_waveforms_fail(time, values, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.crossings(time, values, 0.5, "rise")
+
+
+def test_unknown_direction_fails():
+    with pytest.raises(measure.MeasureError, match="neither rise nor fall"):
+        measure.crossings(TIME, trapezoid(2e-9, 6e-9), 0.9, "up")
+
+
+def test_value_outside_the_waveform_fails():
+    with pytest.raises(measure.MeasureError, match="outside the waveform"):
+        measure.value_at(TIME, trapezoid(2e-9, 6e-9), 11e-9)
+
+
+def test_pulse_width_and_peak():
+    peak, width = measure.pulse(TIME, trapezoid(2e-9, 7e-9), 1.8, 1e-9, 9e-9)
+    assert peak == pytest.approx(1.0)
+    assert width == pytest.approx(5e-9, abs=1e-12)
+
+
+def test_runt_under_half_swing_has_no_width():
+    peak, width = measure.pulse(TIME, trapezoid(2e-9, 7e-9, top=0.45), 1.8, 1e-9, 9e-9)
+    assert peak == pytest.approx(0.45)
+    assert width == 0.0
+
+
+def test_pulse_still_high_at_the_window_end_is_cut_there():
+    peak, width = measure.pulse(TIME, trapezoid(2e-9, 9.5e-9), 1.8, 1e-9, 8e-9)
+    assert width == pytest.approx(6e-9, abs=1e-12)
+
+
+def test_pulse_window_outside_fails():
+    with pytest.raises(measure.MeasureError, match="does not lie inside"):
+        measure.pulse(TIME, trapezoid(2e-9, 7e-9), 1.8, 1e-9, 12e-9)
+
+
+@pytest.mark.parametrize("failing, passing", [(0.0, 1.0), (1.0, 0.0)])
+def test_bisection_from_either_side(failing, passing):
+    boundary = 0.3 if passing > failing else 0.7
+    passes = (lambda x: x >= boundary) if passing > failing else (lambda x: x <= boundary)
+    low, high = measure.bisect(passes, failing, passing, 20)
+    assert abs(high - boundary) < 1e-6 and not passes(low) and passes(high)
+
+
+def test_bisection_stops_after_its_steps():
+    calls = []
+    measure.bisect(lambda x: calls.append(x) or x > 0.5, 0.0, 1.0, 5)
+    assert len(calls) == 2 + 5
+
+
+@pytest.mark.parametrize("passes, message", [
+    (lambda x: True, "passes as well"),
+    (lambda x: False, "fails as well"),
+])
+def test_bracket_without_a_boundary_fails(passes, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.bisect(passes, 0.0, 1.0, 5)
+
+
+def test_bisection_needs_a_step():
+    with pytest.raises(measure.MeasureError, match="one step or more"):
+        measure.bisect(lambda x: x > 0.5, 0.0, 1.0, 0)
+
+
+def test_last_pass_takes_the_greatest_boundary():
+    offsets = [0, 1, 2, 3, 4, 5]
+    assert measure.last_pass(offsets, [False, True, False, False, True, True]) == (3, 4)
+    assert measure.last_pass(offsets, [False, False, False, True, False, True]) == (4, 5)
+
+
+@pytest.mark.parametrize("results, message", [
+    ([False, True, False], "still fails"),
+    ([True, False, True], "already passes"),
+])
+def test_scan_that_does_not_end_passing_fails(results, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.last_pass([0, 1, 2], results)
+
+
+def test_scan_with_falling_offsets_fails():
+    with pytest.raises(measure.MeasureError, match="do not rise"):
+        measure.boundaries([0, 2, 1], [False, True, True])
+
+
+def test_regeneration_recovers_tau():
+    distances = [1e-14, 1e-13, 1e-12]
+    delays = [1e-9 - 150e-12 * math.log(distance) for distance in distances]
+    tau, intercept, residual = measure.regeneration(distances, delays)
+    assert tau == pytest.approx(150e-12, rel=1e-9)
+    assert residual < 1e-18
+
+
+@pytest.mark.parametrize("distances, delays, message", [
+    ([1e-14, 1e-12], [1e-9, 0.5e-9], "three distances"),
+    ([1e-14, 0.0, 1e-12], [1e-9, 0.8e-9, 0.5e-9], "positive"),
+    ([1e-14, 2e-14, 5e-14], [1e-9, 0.9e-9, 0.8e-9], "less than a decade"),
+    ([1e-14, 1e-13, 1e-12], [0.5e-9, 0.8e-9, 1e-9], "does not grow"),
+    ([1e-14, 1e-13, 1e-12], [1e-9, float("nan"), 0.5e-9], "not a finite number"),
+])
+def test_bad_fits_fail(distances, delays, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.regeneration(distances, delays)
+
+
+def test_statistics():
+    mean, sigma = jobs.statistics([1.0, 2.0, 3.0])
+    assert (mean, sigma) == (2.0, 1.0)
+    with pytest.raises(measure.MeasureError):
+        jobs.statistics([1.0])
+
+
+def sample(setup_rise, setup_fall, hold_fall, hold_rise):
+    return {"setup_rise": setup_rise, "setup_fall": setup_fall, "hold_fall": hold_fall, "hold_rise": hold_rise}
+
+
+@pytest.mark.parametrize("first, second", [((10, 30), (20, 40)), ((30, 10), (40, 20))])
+def test_window_takes_the_greater_edge_in_either_order(first, second):
+    found = report.window([sample(first[0], first[1], 5, 1), sample(second[0], second[1], 5, 1)])
+    assert found["setup_mean"] == 35
+    assert found["hold_mean"] == 5
+
+
+@pytest.mark.parametrize("windows, expected", [
+    ({0.25: {"window": 1.0}, 0.35: {"window": 2.0}}, 0.25),
+    ({0.25: {"window": 2.0}, 0.35: {"window": 1.0}}, 0.35),
+])
+def test_narrowest_window_in_either_order(windows, expected):
+    assert report.narrowest(windows) == expected
+
+
+def test_no_window_fails():
+    with pytest.raises(measure.MeasureError):
+        report.narrowest({})
+
+
+def test_edge_of_a_ramp():
+    from study.feedback_length import arcs_liberty
+    time = numpy.linspace(0, 1e-9, 1001)
+    wave = numpy.clip((time - 0.2e-9) / 0.5e-9, 0, 1) * 1.8
+    middle, slew = arcs_liberty.edge(time, wave, 1.8, 0.0, "rise")
+    assert middle == pytest.approx(0.45e-9, abs=1e-13)
+    assert slew == pytest.approx(0.3e-9, abs=1e-13)
+
+
+def test_edge_without_a_crossing_fails():
+    from study.feedback_length import arcs_liberty
+    time = numpy.linspace(0, 1e-9, 101)
+    with pytest.raises(measure.MeasureError, match="no fall"):
+        arcs_liberty.edge(time, numpy.full(101, 1.8), 1.8, 0.0, "fall")
+
+
+def test_charge_of_a_constant_current():
+    from study.feedback_length import arcs_liberty
+    time = numpy.linspace(0, 1e-9, 1001)
+    assert arcs_liberty.charge(time, numpy.full(1001, -2e-3), 0.2e-9, 0.7e-9) == pytest.approx(1e-12, rel=1e-6)
