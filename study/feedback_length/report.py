@@ -23,7 +23,8 @@ def revision():
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=jobs.ROOT, capture_output=True,
                                 text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "study"], cwd=jobs.ROOT, capture_output=True,
+        dirty = subprocess.run(["git", "status", "--porcelain", "--", "study", f":!{REPORT.relative_to(jobs.ROOT)}",
+                                f":!{SUMMARY.relative_to(jobs.ROOT)}"], cwd=jobs.ROOT, capture_output=True,
                                text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         return "an unknown commit"
