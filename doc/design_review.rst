@@ -199,7 +199,7 @@ A blocking finding is one where a check or spec row could never pass or a wrong 
      - The kit's hvt PMOS model refuses 0.42 x 0.50 um at ss
      - A sky130_fd_pr__pfet_01v8_hvt of 0.42 um width and 0.50 um length stops ngspice at ss with a BSIM4 parameter error (Dsub and Pclm out of range). A keeper PMOS of the template's least width at the old feedback length could not be simulated at the slow corner.
      - major
-     - The study's feedback PMOS is 0.55 um wide, which every corner accepts at every studied length. A probe of widths 0.42 to 0.84 um and lengths 0.15 to 0.50 um at tt, ss, ff, sf and fs found no other refused size.
+     - The study's feedback PMOS is 0.55 um wide, which every corner accepts at every studied length. A probe of widths 0.42 to 0.84 um and lengths 0.15 to 0.50 um at tt, ss, ff, sf and fs found no other refused size, so at the chosen 0.18 um the keeper tiles may use 0.42 um.
      - The feedback length study's runs at ss. The keeper tiles come with the placer, in ``release:cell:rlg12t__dlxtp_1``.
    * - FL2
      - The arcs check accepts a setup ten times too long

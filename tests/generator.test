@@ -131,20 +131,24 @@ test width-041 "a 0.41 um device is refused" -body {
 } -returnCodes error -result {relatchgen: device MN0 is 0.41 um wide, narrower than 0.42 um}
 
 test width-0415 "a 0.415 um device, one grid step short, is refused" -body {
-    relatchgen::check_device MN0 0.415 0.50
+    relatchgen::check_device MN0 0.415 0.18
 } -returnCodes error -result {relatchgen: device MN0 is 0.415 um wide, narrower than 0.42 um}
 
 test width-042 "a 0.42 um device is accepted" -body {
-    relatchgen::check_device MN0 0.42 0.50
+    relatchgen::check_device MN0 0.42 0.18
 } -result {}
 
 test width-garbled "a garbled width is refused" -body {
     relatchgen::check_device MN0 wide 0.15
 } -returnCodes error -result {relatchgen: device MN0 has a garbled size w=wide l=0.15}
 
-test length-other "a length that is neither 0.15 nor 0.50 um is refused" -body {
-    relatchgen::check_device MN0 0.65 0.18
-} -returnCodes error -result {relatchgen: device MN0 has length 0.18 um, not 0.15 or 0.50}
+test length-other "a length that is neither 0.15 nor 0.18 um is refused" -body {
+    relatchgen::check_device MN0 0.65 0.50
+} -returnCodes error -result {relatchgen: device MN0 has length 0.50 um, not 0.15 or 0.18}
+
+test length-near "a length one grid step past the feedback length is refused" -body {
+    relatchgen::check_device MN0 0.65 0.185
+} -returnCodes error -result {relatchgen: device MN0 has length 0.185 um, not 0.15 or 0.18}
 
 test width-cdl "the CDL writer refuses a unit finger narrower than 0.42 um" -setup {
     set saved $::template::unit_nmos

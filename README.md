@@ -50,7 +50,8 @@ tech/template.tcl holds every number of the 12-track template once, and both Mag
 | n-well overhang | 0.19 um past both side edges and the top edge, as in the kit |
 | signal pins | li1, 0.26 um wide, centred on a site column (x = 0.23 + 0.46 i) and reaching at least 0.04 um past the li1 of a via on a track crossing (y = 0.17 + 0.34 j) in both row orientations |
 | devices | sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8_hvt, drawn as scnmos and scpmoshvt |
-| unit finger | NMOS 0.65 um, PMOS 1.30 um, L = 0.15 um (0.50 um for keepers and feedback) |
+| unit finger | NMOS 0.65 um, PMOS 1.30 um, L = 0.15 um |
+| keeper and feedback length | 0.18 um, chosen by the feedback length study |
 | least device width | 0.42 um |
 
 The generator and the CDL writer refuse a device narrower than 0.42 um, because Magic extracts a narrower scnmos as sky130_fd_pr__special_nfet_01v8, another device class.
@@ -159,6 +160,12 @@ The slack below is from build/block/timing.rpt of the `.ci/run` of commit 337162
 
 Magic reads the routed DEF with the cell layouts from build/mag/ and the tiles, never with LEF abstracts, and writes the block GDS. It stops when a cell or tile cannot be read. In that run the route had no violation, and the block held 64 inv_4 and 400 tap_1 (endcaps, taps and fillers).
 
+## Feedback length study
+
+study/feedback_length/ holds the schematic study that chose the feedback length. It runs a clock gate and a latch with the kit's devices at feedback lengths of 0.15 (a reference), 0.18, 0.25, 0.35 and 0.50 um, at tt and ss, and measures the regeneration time constant, the setup and hold of GATE by three criteria, the write pulse and the spread over 40 mismatch seeds. Its README explains the criteria and how signoff's arcs check judges a constraint, and report.md holds every figure with the commit it was written at. The study takes about an hour on 7 cores and is not part of CI.
+
+At ss the 0.18 um length gave the narrowest setup and hold window with three sigma of mismatch (166.2 ps, against 196.0 ps at 0.50 um), so tech/template.tcl sets keeper_length to 0.18 um. The characteriser will state setup and hold by the study's full-pulse criterion.
+
 ## Sign-off
 
 signoff/relatchgen.toml includes signoff/relatchgen.limits.toml, an exact copy of the locked limits, and lists the cells, their views, the Liberty file of each corner and the `[[rebuilt]]` pairs. Run it whole with `make signoff`, or one group while you work:
@@ -210,5 +217,6 @@ Inputs the project writes are in tests/cases/, and files that tools wrote, such 
 | cdl/, lef/, lib/, verilog/ | committed views |
 | block/ | the gated-register RTL and SDC, the Yosys, OpenROAD and Magic scripts and the route report reader |
 | signoff/ | the configuration, the locked limits and the open items |
+| study/ | the feedback length study, with its README and report |
 | doc/ | the review table, design_review.rst |
 | tests/ | tcltest and pytest cases, and their inputs in tests/cases/ |

@@ -58,4 +58,22 @@ The characteriser's setup and hold criterion is therefore the full-pulse one of 
 
 ## Results
 
-report.md holds every figure, with the run that made it. The choice and its reasons are given below.
+report.md holds every figure and names the commit it was written at (c29b493). The nominal clock-gate scans ran before two changes to benches.py that leave their values as they were: the GATE slew became a bench parameter with the same default, and the check that a transient reached its stop time was corrected. The fits were run again with the `refit` step at that commit, and the latch and mismatch jobs ran with its code.
+
+| L (um) | tau, gate X = 1, tt / ss (ps) | full-pulse setup, X = 1, ss (ps) | mismatch window at ss (ps) |
+|---|---|---|---|
+| 0.15 (reference) | 57.6 / 131.8 | 195.9 | 161.6 |
+| 0.18 | 69.3 / 167.9 | 198.7 | 166.2 |
+| 0.25 | 82.1 / 185.1 | 205.3 | 176.1 |
+| 0.35 | 115.3 / 256.9 | 212.8 | 185.2 |
+| 0.50 | 173.8 / 414.6 | 224.1 | 196.0 |
+
+The setup is that of the rising GATE at the least load and CLK slew. The time constant grows 2.5 times from 0.18 to 0.50 um at ss, while the sigma of the full-pulse setup over 40 seeds only moves from 12.5 to 13.3 ps, because the spread comes from the devices outside the feedback loop. The window at ss is therefore narrowest at 0.18 um, and tech/template.tcl sets keeper_length to 0.18 um.
+
+Other findings:
+
+- The full-pulse setup of the rising GATE is up to 2.3 times its half-swing setup at the least load, and at most 1.16 times at the greatest load, where the output path's skew margin is large. The ratio does not matter to signoff's arcs check, as shown above.
+- At X = 4 the full-pulse setup at ss is about 275 ps, against about 200 ps at X = 1, because the X-finger forward inverter loads the storage node. The clock gate that is drawn later must drive the NAND2's enable through a stage that keeps the latch's own load fixed.
+- Hold is negative at every point (GATE may fall about 80 ps before the CLK rise at tt), because the latch closes before the GATE edge crosses the input inverter and the transmission gate.
+- The shortest GATE pulse that the kit's least slew allows (16.7 ps) writes the latch at every length and corner, so the write margin against the kit dlxtp_1's least pulse at ss (398 ps) is at least 23.9.
+- Every search found a single boundary of each criterion.
