@@ -29,14 +29,15 @@ def _table(name, template, slews, loads, values, indent):
             f"{pad}}}"]
 
 
-def header(library_name, corner, slews, unit_loads):
+def header(library_name, corner, slews, unit_loads, origin=None):
     """Return the opening lines of a library at a corner."""
     name = library_name
     vdd = number(corner["vdd"])
     temp = number(corner["temp"])
+    origin = origin or [f"{name}: written by the relatchgen characteriser (python3 -m char) from ngspice runs",
+                        "on the netlists of signoff extract. Remake it with make lib; do not edit it."]
     lines = [
-        f"/* {name}: written by the relatchgen characteriser (python3 -m char) from ngspice runs",
-        "   on the netlists of signoff extract. Remake it with make lib; do not edit it. */",
+        f"/* {origin[0]}", *(f"   {line}" for line in origin[1:-1]), f"   {origin[-1]} */",
         f"library (\"{name}\") {{",
         "  technology (cmos);",
         "  delay_model : table_lookup;",

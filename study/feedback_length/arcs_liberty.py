@@ -8,7 +8,7 @@ from time import monotonic
 
 import numpy
 
-from char.liberty import number
+from char.liberty import header, number
 from study.feedback_length import benches, circuits, jobs, measure
 from study.feedback_length.spice import SpiceError
 
@@ -191,51 +191,15 @@ def table(name, template, index_1, index_2, values, pad):
 
 
 def liberty(corner, arcs, found, watts):
-    vdd, temp = number(corner["vdd"]), number(corner["temp"])
     name = f"rlgstudy__{corner['name']}"
     tables = arcs["tables"]
     capacitance = arcs["capacitance_pf"]
     # Take the leakage at gmin 1e-15, because the default gmin carries more than the devices leak
     states = {when: values["1e-15"] for when, values in watts.items()}
-    lines = [
-        f"/* {name}: the feedback length study's schematic clock gate (L = {LENGTH:.2f} um feedback), measured in",
-        "   ngspice by study/feedback_length/arcs_liberty.py. Constraints are the study's full-pulse criterion. */",
-        f'library ("{name}") {{',
-        "  technology (cmos);",
-        "  delay_model : table_lookup;",
-        '  time_unit : "1ns";',
-        '  voltage_unit : "1V";',
-        '  current_unit : "1mA";',
-        '  pulling_resistance_unit : "1kohm";',
-        '  leakage_power_unit : "1nW";',
-        "  capacitive_load_unit (1, pf);",
-        "  default_max_transition : 1.5;",
-        "  input_threshold_pct_rise : 50;",
-        "  input_threshold_pct_fall : 50;",
-        "  output_threshold_pct_rise : 50;",
-        "  output_threshold_pct_fall : 50;",
-        "  slew_lower_threshold_pct_rise : 20;",
-        "  slew_lower_threshold_pct_fall : 20;",
-        "  slew_upper_threshold_pct_rise : 80;",
-        "  slew_upper_threshold_pct_fall : 80;",
-        "  slew_derate_from_library : 1;",
-        "  nom_process : 1;",
-        f"  nom_voltage : {vdd};",
-        f"  nom_temperature : {temp};",
-        f'  operating_conditions ("{corner["name"]}") {{',
-        "    process : 1;",
-        f"    voltage : {vdd};",
-        f"    temperature : {temp};",
-        "  }",
-        f'  default_operating_conditions : "{corner["name"]}";',
-        f"  voltage_map (VPWR, {vdd});",
-        "  voltage_map (VGND, 0);",
-        '  lu_table_template ("del_1_7_7") {',
-        "    variable_1 : input_net_transition;",
-        "    variable_2 : total_output_net_capacitance;",
-        '    index_1 ("1, 2, 3, 4, 5, 6, 7");',
-        '    index_2 ("1, 2, 3, 4, 5, 6, 7");',
-        "  }",
+    lines = header(name, corner, SLEWS, LOADS, origin=[
+        f"{name}: the feedback length study's schematic clock gate (L = {LENGTH:.2f} um feedback), measured in",
+        "ngspice by study/feedback_length/arcs_liberty.py. Constraints are the study's full-pulse criterion."])
+    lines += [
         '  lu_table_template ("vio_3_3_1") {',
         "    variable_1 : related_pin_transition;",
         "    variable_2 : constrained_pin_transition;",
@@ -278,7 +242,7 @@ def liberty(corner, arcs, found, watts):
               "      timing () {", '        related_pin : "CLK";', "        timing_sense : positive_unate;",
               "        timing_type : combinational;"]
     for group in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-        lines += table(group, "del_1_7_7", SLEWS, LOADS, tables[group], " " * 8)
+        lines += table(group, "delay_7x7", SLEWS, LOADS, tables[group], " " * 8)
     lines += ["      }", "    }",
               '    pin ("M0") {', "      direction : internal;", '      internal_node : "M0";',
               '      related_power_pin : "VPWR";', '      related_ground_pin : "VGND";', "    }",
@@ -287,17 +251,21 @@ def liberty(corner, arcs, found, watts):
     return "\n".join(lines)
 
 
+# Factors by which the rising setup table is stated too long in the variants,
+# to find where the arcs check calls a constraint too pessimistic
+SETUP_SCALES = (3, 10, 30)
+
 CONFIG = f"""# Study clock gate under signoff's arcs check, written by study/feedback_length/arcs_liberty.py
 kind = "models"
 kit = "sky130"
-name = "feedback_length_arcs"
+name = "{{name}}"
 
 [[corner]]
 name = "{CORNER}"
 process = "{{process}}"
 vdd = {{vdd}}
 temp = {{temp}}
-lib = ["build/study/arcs/study_{CORNER}.lib"]
+lib = ["{{lib}}"]
 
 [library]
 cells = ["{CELL}"]
@@ -345,7 +313,17 @@ def main():
     (OUT / f"study_{CORNER}.lib").write_text(liberty(corner, arcs, found, watts))
     (OUT / "measured.json").write_text(json.dumps({"clock_arcs": arcs, "leakage_nw": watts,
                                                    "constraints": [value for key, value in results.items() if key[0] == "constraints"]}, indent=1))
-    (OUT / "study.toml").write_text(CONFIG.format(process=corner["process"], vdd=number(corner["vdd"]), temp=number(corner["temp"])))
+    settings = {"process": corner["process"], "vdd": number(corner["vdd"]), "temp": number(corner["temp"])}
+    (OUT / "study.toml").write_text(CONFIG.format(name="feedback_length_arcs", lib=f"build/study/arcs/study_{CORNER}.lib", **settings))
+
+    # Write the variants whose rising setup is stated too long
+    for scale in SETUP_SCALES:
+        folder = OUT / f"setup_x{scale}"
+        folder.mkdir(exist_ok=True)
+        longer = dict(found, setup_rise=[[value * scale for value in row] for row in found["setup_rise"]])
+        (folder / f"study_{CORNER}.lib").write_text(liberty(corner, arcs, longer, watts))
+        (folder / "study.toml").write_text(CONFIG.format(name=f"feedback_length_arcs_setup_x{scale}",
+                                                         lib=f"build/study/arcs/setup_x{scale}/study_{CORNER}.lib", **settings))
 
     # Report the full-pulse setup against the half-swing one
     print("arcs: CLK slew, GATE slew, setup_rise full and half, setup_fall full and half (ps)")

@@ -133,26 +133,22 @@ def write(pdk_root=None):
                  "is left out of the fit, so some fits have fewer than "
                  f"{len(jobs.FIT_DISTANCES)} points. Every fit has three or more, spanning a decade.\n")
 
-    lines += [
-        "## Setup of GATE to the rising CLK",
-        "",
-        f"Offsets in ps before the CLK rise, GATE slew {benches.GATE_SLEW * 1e9:g} ns, period {benches.PERIOD * 1e9:g} ns. "
-        "The boundary is where the latched value flips. Half is the least offset from which GCLK reaches half its "
-        "swing (GATE rising) or stays under it (GATE falling). Full is the least offset from which every pulse is at "
-        "least half the period with 90% swing, or the gate stays under 10% of VDD. The ratio is full over half.",
-        "",
-        table(["corner", "X", "L (um)", "load (pF)", "CLK slew (ns)", "rise: boundary", "half", "full", "ratio",
-               "fall: boundary", "half", "clean", "ratio"],
-              gate_rows(gates, ("setup_rise", "setup_fall"), ("decision", "half", "full"))),
-        "## Hold of GATE after the rising CLK",
-        "",
-        "Offsets in ps after the CLK rise. Half is the least offset from which GCLK stands above half its swing until "
-        "CLK falls (GATE falling) or stays under it (GATE rising).",
-        "",
-        table(["corner", "X", "L (um)", "load (pF)", "CLK slew (ns)", "fall: boundary", "half", "full", "ratio",
-               "rise: boundary", "half", "clean", "ratio"],
-              gate_rows(gates, ("hold_fall", "hold_rise"), ("decision", "half", "full"))),
-    ]
+    sections = (
+        ("Setup of GATE to the rising CLK",
+         f"Offsets in ps before the CLK rise, GATE slew {benches.GATE_SLEW * 1e9:g} ns, period {benches.PERIOD * 1e9:g} ns. "
+         "The boundary is where the latched value flips. Half is the least offset from which GCLK reaches half its "
+         "swing (GATE rising) or stays under it (GATE falling). Full is the least offset from which every pulse is at "
+         "least half the period with 90% swing, or the gate stays under 10% of VDD. The ratio is full over half.",
+         ("setup_rise", "setup_fall"), ("rise", "fall")),
+        ("Hold of GATE after the rising CLK",
+         "Offsets in ps after the CLK rise. Half is the least offset from which GCLK stands above half its swing until "
+         "CLK falls (GATE falling) or stays under it (GATE rising).",
+         ("hold_fall", "hold_rise"), ("fall", "rise")),
+    )
+    for title, text, cases, edges in sections:
+        header = ["corner", "X", "L (um)", "load (pF)", "CLK slew (ns)",
+                  f"{edges[0]}: boundary", "half", "full", "ratio", f"{edges[1]}: boundary", "half", "clean", "ratio"]
+        lines += [f"## {title}", "", text, "", table(header, gate_rows(gates, cases, ("decision", "half", "full")))]
 
     kit_pulse = kit_write_pulse(pdk_root)
     rows = []

@@ -25,6 +25,8 @@ python3 -m study.feedback_length refit       # the regeneration fits again, at t
 python3 -m study.feedback_length mismatch    # 40 seeds per length and corner with the kit's mismatch sections
 python3 -m study.feedback_length report      # writes report.md and summary.json here
 python3 -m study.feedback_length.arcs_liberty    # a Liberty of the X = 1 gate for signoff's arcs check
+signoff run build/study/arcs/study.toml --only liberty,arcs -v
+signoff run build/study/arcs/setup_x10/study.toml --only liberty,arcs -v    # likewise setup_x3 and setup_x30
 ```
 
 Each job is one process with one ngspice shared-library instance in build/study/feedback_length/JOB/, which holds its deck and result.json. A step skips the jobs whose result exists. Searches stop after a fixed count of steps, and the mismatch seeds are 1 to 40.
@@ -43,7 +45,7 @@ The regeneration time constant is fitted from the delay from the closing clock e
 
 ## How signoff judges a constraint
 
-`python3 -m study.feedback_length.arcs_liberty` writes a Liberty for the X = 1 gate at L = 0.50 um and tt, with 7 x 7 CLK to GCLK tables, pin capacitances, leakage and 3 x 3 setup and hold tables by the full-pulse criterion, all measured on the netlist. `signoff run --only liberty,arcs` on it passed every item. Its decks show how the arcs check tries a constraint:
+`python3 -m study.feedback_length.arcs_liberty` writes a Liberty for the X = 1 gate at L = 0.50 um and tt, with 7 x 7 CLK to GCLK tables, pin capacitances, leakage and 3 x 3 setup and hold tables by the full-pulse criterion, all measured on the netlist. It has no internal energy, so the arcs check makes no energy item. It also writes three variants whose rising setup table is stated 3, 10 and 30 times too long. `signoff run --only liberty,arcs` on the Liberty passed its 7 liberty and 17 arcs items. The arcs decks show how the check tries a constraint:
 
 | item, at the grid point it picked | stated | the cell works at | disturbed at | how it was disturbed |
 |---|---|---|---|---|
@@ -52,13 +54,13 @@ The regeneration time constant is fitted from the delay from the closing clock e
 | hold, GATE falling (CLK 10 ps, GATE 500 ps) | -253.4 ps | -240.8 ps | -329.5 ps | GCLK ends low |
 | hold, GATE rising (CLK 10 ps, GATE 500 ps) | -151.6 ps | -144.0 ps | -197.0 ps | GCLK ends high |
 
-So the check tries 1.05 and 0.70 times a positive constraint only where 30% of it is the largest term. For the small rising setup it went 41.7 ps short, which is 5% of the 833 ps CLK ramp, and it went 2 ps long. A late but whole pulse also counts as disturbed. With the rising setup table stated three and ten times too long, the cell was still disturbed at the tight offset (66.2 ps and 251.6 ps), where GCLK rises whole but late. Only at thirty times (1078 ps) did the item fail, with "works at 754.7 ps with no glitch and under 1% push-out". The check therefore counts a push-out of 1% or more of the delay as a disturbance, and does not require the 1.43 ratio of full-pulse to half-swing setup that the plan assumed.
+So the check tries 1.05 and 0.70 times a positive constraint only where 30% of it is the largest term. For the small rising setup it went 41.7 ps short, which is 5% of the 833 ps CLK ramp, and it went 2 ps long. A late but whole pulse also counts as disturbed. In the variants stated three and ten times too long, the cell was still disturbed at the tight offset (66.2 ps and 251.6 ps), where GCLK rises whole but late, and both passed. Only the variant at thirty times (1078 ps) failed, with "works at 754.7 ps with no glitch and under 1% push-out". The check therefore counts a push-out of 1% or more of the delay as a disturbance, and does not require the 1.43 ratio of full-pulse to half-swing setup that the plan assumed.
 
 The characteriser's setup and hold criterion is therefore the full-pulse one of this study, the same as the gate sweep's: a GCLK pulse of at least half the period with 90% swing, or GCLK under 10% of VDD. At that offset the push-out already equals the output path's skew margin, so 30% short of it the push-out is larger still, and both the sweep and the arcs check hold. Note that the arcs check does not find a setup stated up to ten times too long on this cell, so a pessimistic constraint is the characteriser's own to test.
 
 ## Results
 
-report.md holds every figure and names the commit it was written at (c29b493). The nominal clock-gate scans ran before two changes to benches.py that leave their values as they were: the GATE slew became a bench parameter with the same default, and the check that a transient reached its stop time was corrected. The fits were run again with the `refit` step at that commit, and the latch and mismatch jobs ran with its code.
+report.md holds every figure and names the commit it was written at (c29b493). The arcs check runs above were made with the script of the commit that follows it in this README's history, and gave the same offsets and verdicts as a first run of an earlier version of the script. The nominal clock-gate scans ran before two changes to benches.py that leave their values as they were: the GATE slew became a bench parameter with the same default, and the check that a transient reached its stop time was corrected. The fits were run again with the `refit` step at that commit, and the latch and mismatch jobs ran with its code.
 
 | L (um) | tau, gate X = 1, tt / ss (ps) | full-pulse setup, X = 1, ss (ps) | mismatch window at ss (ps) |
 |---|---|---|---|
