@@ -60,7 +60,7 @@ The characteriser's setup and hold criterion is therefore the full-pulse one of 
 
 ## Results
 
-report.md holds every figure and names the commit it was written at (c29b493). The arcs check runs above were made with the script of the commit that follows it in this README's history, and gave the same offsets and verdicts as a first run of an earlier version of the script. The nominal clock-gate scans ran before two changes to benches.py that leave their values as they were: the GATE slew became a bench parameter with the same default, and the check that a transient reached its stop time was corrected. The fits were run again with the `refit` step at that commit, and the latch and mismatch jobs ran with its code.
+report.md holds every figure and names the commit it was written at (c29b493). The arcs check runs above were made with the script of commit 861c374 on 2026-12-20, and gave the same offsets and verdicts as a first run of an earlier version of the script. The nominal clock-gate scans ran before two changes to benches.py that leave their values as they were: the GATE slew became a bench parameter with the same default, and the check that a transient reached its stop time was corrected. The fits were run again with the `refit` step at that commit, and the latch and mismatch jobs ran with its code.
 
 | L (um) | tau, gate X = 1, tt / ss (ps) | full-pulse setup, X = 1, ss (ps) | mismatch window at ss (ps) |
 |---|---|---|---|
