@@ -148,7 +148,7 @@ The place-and-route step stops on a missing view, a netlist that does not link, 
 
 Timing is checked against a virtual clock CLK of 5 ns, because no clocked cell exists yet, with 1 ns input and output delays, inv_4 driving every input and 10 fF on every output. The wire parasitics are estimated from the global routes saved in the database, with the layer resistance and capacitance of the kit's technology LEF. That nominal RC serves all three corners.
 
-The slack below is from build/block/timing.rpt of the `.ci/run` of commit 3371629 on a fresh clone, under `taskset -c 0,1` with HOME empty (2026-12-20).
+The slack below is from build/block/timing.rpt of the `.ci/run` of commit 2d4ae54 on a fresh clone, under `taskset -c 0,1` with HOME empty (2026-12-20). The run of commit 3371629 gave the same figures.
 
 | corner | worst setup slack | worst hold slack |
 |---|---|---|
@@ -178,21 +178,21 @@ The checks drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, lock, r
 
 ### CI on two cores
 
-`make test` runs its steps in order and prints the time each took. The times below are from the `.ci/run` of commit 3371629 on a fresh clone, under `taskset -c 0,1` with HOME empty (2026-12-20), beside the budget of each step on two cores.
+`make test` runs its steps in order and prints the time each took. The times below are from the `.ci/run` of commit 2d4ae54 on a fresh clone, under `taskset -c 0,1` with HOME empty (2026-12-20), beside the budget of each step on two cores.
 
 | step | what it runs | time | budget |
 |---|---|---|---|
-| install | Debian and Python packages, tool checks | 5 s | 3 min with the unit tests |
-| unit | tcltest, pytest of the characteriser, the build refusals and the block scripts | 9 s | |
+| install | Debian and Python packages, tool checks | 6 s | 3 min with the unit tests |
+| unit | tcltest, pytest of the characteriser, the build refusals, the block scripts and the study, with the study's cross-check deck | 31 s | |
 | cells | Magic, one run per cell | 1 s | 3 min with the extraction |
-| lib | `signoff extract`, three corners, Verilog | 42 s | 8 min |
-| check-lib | the inv_4 delay deck, the place-and-route and GDS refusals | 24 s | |
-| block | Yosys, OpenROAD, timing, Magic GDS | 12 s | 5 min |
+| lib | `signoff extract`, three corners, Verilog | 37 s | 8 min |
+| check-lib | the inv_4 delay deck, the place-and-route and GDS refusals | 17 s | |
+| block | Yosys, OpenROAD, timing, Magic GDS | 9 s | 5 min |
 | check-block | the tt slack against the Liberty tables | 1 s | |
-| signoff | `signoff run` whole | 34 s | 30 min |
-| total | | 130 s | 53 min |
+| signoff | `signoff run` whole | 25 s | 30 min |
+| total | | 127 s | 53 min |
 
-The install time is the rest of the 130 s after the steps. The mismatch step of the budget does not exist yet.
+The install time is the rest of the 127 s after the steps. The mismatch step of the budget does not exist yet.
 
 ## Tests
 
