@@ -19,7 +19,7 @@ def _row(values):
     return '"' + ", ".join(number(value) for value in values) + '"'
 
 
-def _table(name, template, slews, loads, values, indent):
+def write_table(name, template, slews, loads, values, indent):
     pad = " " * indent
     rows = (", \\\n" + pad + "    ").join(_row(row) for row in values)
     return [f"{pad}{name} (\"{template}\") {{",
@@ -147,12 +147,12 @@ def cell(name, area, power_pins, inputs=(), outputs=(), leakage=(), footprint=No
                       f"        timing_sense : {sense};",
                       "        timing_type : combinational;"]
             for table in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                lines += _table(table, "delay_7x7", slews, loads, tables[table], 8)
+                lines += write_table(table, "delay_7x7", slews, loads, tables[table], 8)
             lines.append("      }")
         for related, sense, slews, loads, tables in arcs:
             lines += ["      internal_power () {", f"        related_pin : \"{related}\";"]
             for table in ("rise_power", "fall_power"):
-                lines += _table(table, "energy_7x7", slews, loads, tables[table], 8)
+                lines += write_table(table, "energy_7x7", slews, loads, tables[table], 8)
             lines.append("      }")
         lines.append("    }")
     lines.append("  }")

@@ -6,6 +6,7 @@ import os
 import sys
 from multiprocessing import Pool
 
+from char.characterise import RunError
 from study.feedback_length import jobs, measure
 from study.feedback_length.spice import SpiceError
 
@@ -14,7 +15,7 @@ def call(task):
     function, arguments = task
     try:
         return getattr(jobs, function)(*arguments)
-    except (measure.MeasureError, SpiceError) as error:
+    except (measure.MeasureError, SpiceError, RunError) as error:
         return {"error": f"{function}{arguments[:3]}: {error}"}
 
 

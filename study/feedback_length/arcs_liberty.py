@@ -8,8 +8,9 @@ from time import monotonic
 
 import numpy
 
-from char.liberty import header, number
+from char.liberty import header, number, write_table
 from study.feedback_length import benches, circuits, jobs, measure
+from char.characterise import RunError
 from study.feedback_length.spice import SpiceError
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
@@ -174,20 +175,8 @@ def call(task):
     function, arguments = task
     try:
         return {"task": [function, *arguments], "result": globals()[function](*arguments)}
-    except (measure.MeasureError, SpiceError) as error:
+    except (measure.MeasureError, SpiceError, RunError) as error:
         return {"task": [function, *arguments], "error": str(error)}
-
-
-def rows(values):
-    return ", \\\n".join(f'{" " * 20}"' + ", ".join(number(value) for value in row) + '"' for row in values).lstrip()
-
-
-def table(name, template, index_1, index_2, values, pad):
-    lines = [f'{pad}{name} ("{template}") {{', f'{pad}  index_1("{", ".join(map(number, index_1))}");']
-    if index_2 is not None:
-        lines.append(f'{pad}  index_2("{", ".join(map(number, index_2))}");')
-    lines += [f"{pad}  values({rows(values)});", f"{pad}}}"]
-    return lines
 
 
 def liberty(corner, arcs, found, watts):
@@ -229,7 +218,7 @@ def liberty(corner, arcs, found, watts):
                 lines += ["      timing () {", '        related_pin : "CLK";', f"        timing_type : {kind};"]
                 for (owner, group), case in CONSTRAINTS.items():
                     if owner == kind:
-                        lines += table(group, "vio_3_3_1", CONSTRAINT_SLEWS, CONSTRAINT_SLEWS, found[case], " " * 8)
+                        lines += write_table(group, "vio_3_3_1", CONSTRAINT_SLEWS, CONSTRAINT_SLEWS, found[case], 8)
                 lines.append("      }")
         lines.append("    }")
 
@@ -242,7 +231,7 @@ def liberty(corner, arcs, found, watts):
               "      timing () {", '        related_pin : "CLK";', "        timing_sense : positive_unate;",
               "        timing_type : combinational;"]
     for group in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-        lines += table(group, "delay_7x7", SLEWS, LOADS, tables[group], " " * 8)
+        lines += write_table(group, "delay_7x7", SLEWS, LOADS, tables[group], 8)
     lines += ["      }", "    }",
               '    pin ("M0") {', "      direction : internal;", '      internal_node : "M0";',
               '      related_power_pin : "VPWR";', '      related_ground_pin : "VGND";', "    }",

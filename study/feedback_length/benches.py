@@ -2,6 +2,7 @@
 
 import os
 
+from char.characterise import model_library
 from study.feedback_length import circuits, measure
 from study.feedback_length.spice import Ngspice, SpiceError
 
@@ -24,12 +25,9 @@ CASES = {
 
 def deck(title, subckt, instance, corner, seed=None, extra=()):
     """An ngspice deck around one subcircuit, with the kit's combined models."""
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise measure.MeasureError("PDK_ROOT is not set")
     section = corner["section"]
     lines = [f"* {title}",
-             f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice {section}",
+             f".lib {model_library()} {section}",
              f".temp {corner['temp']:g}"]
     if seed is not None:
         lines.append(f".option seed={seed}")

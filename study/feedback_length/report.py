@@ -3,9 +3,9 @@
 import datetime
 import json
 import pathlib
-import re
 import subprocess
 
+from char import liberty
 from study.feedback_length import benches, circuits, jobs, measure
 
 REPORT = pathlib.Path(__file__).resolve().parent / "report.md"
@@ -33,17 +33,14 @@ def revision():
 
 def kit_write_pulse(pdk_root):
     """The kit dlxtp_1's least GATE high pulse at ss, from the first value of its min_pulse_width table."""
-    text = (pathlib.Path(pdk_root) / KIT_LIBERTY).read_text()
-    start = text.index('cell ("sky130_fd_sc_hd__dlxtp_1")')
-    cell = text[start:text.index("\n    cell (", start + 10)]
-    found = re.search(r'timing_type\s*:\s*"min_pulse_width"', cell)
-    if not found:
-        raise measure.MeasureError("the kit's dlxtp_1 at ss has no min_pulse_width arc")
-    group = cell[cell.rindex("timing ()", 0, found.start()):found.start() + 2000]
-    rise = re.search(r'rise_constraint[^{]*\{[^}]*?values\s*\(\s*"\s*([-\d.eE+]+)', group)
-    if not rise:
-        raise measure.MeasureError("the kit's dlxtp_1 min_pulse_width has no rise_constraint values")
-    return float(rise.group(1)) * 1e-9
+    try:
+        cell = liberty.parse((pathlib.Path(pdk_root) / KIT_LIBERTY).read_text()).one("cell", "sky130_fd_sc_hd__dlxtp_1")
+        arcs = [timing for timing in cell.one("pin", "GATE").find("timing")
+                if timing.attributes.get("timing_type") == "min_pulse_width"]
+        values = arcs[0].one("rise_constraint").complex["values"][0][0]
+    except (OSError, liberty.LibertyError, IndexError, KeyError) as error:
+        raise measure.MeasureError(f"the kit's dlxtp_1 at ss gives no least GATE pulse: {error}") from None
+    return liberty.floats(values, "dlxtp_1 min_pulse_width")[0] * 1e-9
 
 
 def window(samples):

@@ -185,3 +185,42 @@ def test_charge_of_a_constant_current():
     from study.feedback_length import arcs_liberty
     time = numpy.linspace(0, 1e-9, 1001)
     assert arcs_liberty.charge(time, numpy.full(1001, -2e-3), 0.2e-9, 0.7e-9) == pytest.approx(1e-12, rel=1e-6)
+
+
+KIT_CELL = """library ("kit") {
+  cell ("sky130_fd_sc_hd__dlxtp_1") {
+    pin ("GATE") {
+      timing () {
+        related_pin : "GATE";
+        timing_type : "%s";
+        rise_constraint ("pulse") {
+          index_1 ("0.01, 0.5, 1.5");
+          values ("0.398, 4.17, 8.33");
+        }
+      }
+    }
+  }
+}
+"""
+
+
+def kit(tmp_path, text):
+    path = tmp_path / report.KIT_LIBERTY
+    path.parent.mkdir(parents=True)
+    path.write_text(text)
+    return tmp_path
+
+
+def test_kit_write_pulse_is_the_first_entry(tmp_path):
+    assert report.kit_write_pulse(kit(tmp_path, KIT_CELL % "min_pulse_width")) == pytest.approx(0.398e-9)
+
+
+@pytest.mark.parametrize("text", [KIT_CELL % "setup_falling", KIT_CELL[:200], ""])
+def test_kit_write_pulse_without_the_arc_fails(tmp_path, text):
+    with pytest.raises(measure.MeasureError, match="no least GATE pulse"):
+        report.kit_write_pulse(kit(tmp_path, text))
+
+
+def test_kit_write_pulse_without_the_kit_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="no least GATE pulse"):
+        report.kit_write_pulse(tmp_path)

@@ -29,7 +29,7 @@ signoff run build/study/arcs/study.toml --only liberty,arcs -v
 signoff run build/study/arcs/setup_x10/study.toml --only liberty,arcs -v    # likewise setup_x3 and setup_x30
 ```
 
-Each job is one process with one ngspice shared-library instance in build/study/feedback_length/JOB/, which holds its deck and result.json. A step skips the jobs whose result exists. Searches stop after a fixed count of steps, and the mismatch seeds are 1 to 40.
+Each job is one process with one ngspice shared-library instance in build/study/feedback_length/JOB/, which holds its deck and result.json. A step does not run a job again whose result.json exists, so that an interrupted step resumes where it stopped. Delete a job's folder to run it again. Searches stop after a fixed count of steps, and the mismatch seeds are 1 to 40.
 
 ## What is measured
 
@@ -54,7 +54,7 @@ The regeneration time constant is fitted from the delay from the closing clock e
 | hold, GATE falling (CLK 10 ps, GATE 500 ps) | -253.4 ps | -240.8 ps | -329.5 ps | GCLK ends low |
 | hold, GATE rising (CLK 10 ps, GATE 500 ps) | -151.6 ps | -144.0 ps | -197.0 ps | GCLK ends high |
 
-So the check tries 1.05 and 0.70 times a positive constraint only where 30% of it is the largest term. For the small rising setup it went 41.7 ps short, which is 5% of the 833 ps CLK ramp, and it went 2 ps long. A late but whole pulse also counts as disturbed. In the variants stated three and ten times too long, the cell was still disturbed at the tight offset (66.2 ps and 251.6 ps), where GCLK rises whole but late, and both passed. Only the variant at thirty times (1078 ps) failed, with "works at 754.7 ps with no glitch and under 1% push-out". The check therefore counts a push-out of 1% or more of the delay as a disturbance, and does not require the 1.43 ratio of full-pulse to half-swing setup that the plan assumed.
+So the check tries 1.05 and 0.70 times a positive constraint only where 30% of it is the largest term. For the small rising setup it went 41.7 ps short, which is 5% of the 833 ps CLK ramp, and it went 2 ps long. A late but whole pulse also counts as disturbed. In the variants stated three and ten times too long, the cell was still disturbed at the tight offset (66.2 ps and 251.6 ps), where GCLK rises whole but late, and both passed. Only the variant at thirty times (1078 ps) failed, with "works at 754.7 ps with no glitch and under 1% push-out". The check therefore counts a push-out of 1% or more of the delay as a disturbance, and does not require the 1.43 ratio of full-pulse to half-swing setup that the architecture document's section "Benches" derives from a half-swing criterion.
 
 The characteriser's setup and hold criterion is therefore the full-pulse one of this study, the same as the gate sweep's: a GCLK pulse of at least half the period with 90% swing, or GCLK under 10% of VDD. At that offset the push-out already equals the output path's skew margin, so 30% short of it the push-out is larger still, and both the sweep and the arcs check hold. Note that the arcs check does not find a setup stated up to ten times too long on this cell, so a pessimistic constraint is the characteriser's own to test.
 
