@@ -139,6 +139,8 @@ def test_statistics():
     assert (mean, sigma) == (2.0, 1.0)
     with pytest.raises(measure.MeasureError):
         jobs.statistics([1.0])
+    with pytest.raises(measure.MeasureError):
+        jobs.statistics([1.0, float("nan")])
 
 
 def sample(setup_rise, setup_fall, hold_fall, hold_rise):
