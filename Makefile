@@ -22,9 +22,11 @@ LIBS    := build/lib/rlg12t__tt_025C_1v80.lib build/lib/rlg12t__ss_100C_1v60.lib
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 CHAR    := cells.yaml signoff/relatchgen.limits.toml $(wildcard char/*.py)
-STEPS   := unit cells lib check-lib block check-block signoff
+STRUCTURE_FILE := tests/cases/structures.tcl
+STRUCTURES := $(shell $(TCLSH) magic/list_cells.tcl $(STRUCTURE_FILE))
+STEPS   := unit cells structures lib check-lib block check-block signoff
 
-.PHONY: all cells kit lib views unit check-lib block check-block signoff test clean
+.PHONY: all cells kit lib views unit structures check-lib block check-block signoff test clean
 
 all: lib signoff
 
@@ -46,6 +48,23 @@ build/mag/%.mag: $(SOURCES) | kit
 	  > magic.log 2>&1 < /dev/null || { tail -n 20 magic.log; exit 1; }
 	@grep -q "relatchgen: wrote .*$*.cdl" build/work/$*/magic.log || \
 	  { echo "relatchgen: magic did not finish $*"; tail -n 20 build/work/$*/magic.log; exit 1; }
+
+# Draw the placer's test structures beside the tap and judge their DRC and LVS
+structures: cells
+	@echo "relatchgen: building $(words $(STRUCTURES)) test structures"
+	@$(MAKE) --no-print-directory -j$(JOBS) $(STRUCTURES:%=build/structures/mag/%.mag)
+	@$(SIGNOFF) run signoff/structures.toml --only drc,lvs
+	@$(PYTHON) -m pytest -v tests/structures
+
+build/structures/mag/%.mag: $(SOURCES) $(STRUCTURE_FILE) | kit
+	@mkdir -p build/structures/work/$*
+	@echo "relatchgen: magic structure $*"
+	@cd build/structures/work/$* && RELATCHGEN_CELL=$* RELATCHGEN_OUT=../.. \
+	  RELATCHGEN_STRUCTURES=../../../../$(STRUCTURE_FILE) \
+	  $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../../../magic/make_cell.tcl \
+	  > magic.log 2>&1 < /dev/null || { tail -n 20 magic.log; exit 1; }
+	@grep -q "relatchgen: wrote .*$*.cdl" build/structures/work/$*/magic.log || \
+	  { echo "relatchgen: magic did not finish $*"; tail -n 20 build/structures/work/$*/magic.log; exit 1; }
 
 # Extract each cell, characterise it at the Liberty corners and write Verilog from the typical Liberty
 lib: $(LIBS) $(VERILOG)

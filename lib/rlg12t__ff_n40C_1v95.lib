@@ -78,9 +78,9 @@ library ("rlg12t__ff_n40C_1v95") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.0114537;
-      rise_capacitance : 0.0114537;
-      fall_capacitance : 0.0114531;
+      capacitance : 0.0112353;
+      rise_capacitance : 0.0112353;
+      fall_capacitance : 0.0112347;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -89,7 +89,7 @@ library ("rlg12t__ff_n40C_1v95") {
       direction : output;
       function : "(!A)";
       max_capacitance : 0.725137;
-      max_transition : 1.33256;
+      max_transition : 1.33243;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       timing () {
@@ -99,46 +99,46 @@ library ("rlg12t__ff_n40C_1v95") {
         cell_rise ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.002, 0.00534066, 0.0142613, 0.0380825, 0.101693, 0.271553, 0.725137");
-          values ("0.0178822, 0.0225403, 0.0344558, 0.0649721, 0.14481, 0.35683, 0.922896", \
-            "0.0231343, 0.0275659, 0.0392706, 0.0698677, 0.150025, 0.362309, 0.927747", \
-            "0.0339807, 0.0397584, 0.0517278, 0.0819821, 0.162229, 0.374907, 0.940948", \
-            "0.0511828, 0.0599113, 0.0778549, 0.111448, 0.19118, 0.403943, 0.97052", \
-            "0.080302, 0.0932513, 0.120407, 0.170918, 0.259751, 0.471681, 1.03834", \
-            "0.134726, 0.152742, 0.191876, 0.267818, 0.400544, 0.63027, 1.19543", \
-            "0.245017, 0.269204, 0.322864, 0.431227, 0.6306, 0.967682, 1.56121");
+          values ("0.0176457, 0.0222901, 0.0341817, 0.0646713, 0.144493, 0.356501, 0.922568", \
+            "0.0229106, 0.0273328, 0.0390196, 0.0695885, 0.149719, 0.361989, 0.92742", \
+            "0.0336893, 0.0394926, 0.0514939, 0.0817278, 0.161945, 0.374598, 0.940627", \
+            "0.0508088, 0.0595812, 0.0775774, 0.111211, 0.190921, 0.403654, 0.970208", \
+            "0.079819, 0.0928225, 0.120056, 0.170639, 0.259511, 0.471417, 1.03804", \
+            "0.134115, 0.1522, 0.191424, 0.267462, 0.40027, 0.630028, 1.19516", \
+            "0.244248, 0.268514, 0.322291, 0.430771, 0.630252, 0.967417, 1.56096");
         }
         rise_transition ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.002, 0.00534066, 0.0142613, 0.0380825, 0.101693, 0.271553, 0.725137");
-          values ("0.0131103, 0.0190426, 0.0348795, 0.0771439, 0.189984, 0.491286, 1.29588", \
-            "0.0137038, 0.0190514, 0.0348801, 0.0771457, 0.189984, 0.491291, 1.29588", \
-            "0.0204482, 0.0241865, 0.0368382, 0.0771461, 0.189986, 0.491276, 1.29586", \
-            "0.0315839, 0.0377163, 0.0507771, 0.0829839, 0.189987, 0.491284, 1.29586", \
-            "0.0501782, 0.0596808, 0.0789872, 0.11493, 0.202444, 0.491299, 1.29588", \
-            "0.0817, 0.0952483, 0.12483, 0.179708, 0.274094, 0.514036, 1.29589", \
-            "0.145044, 0.161581, 0.201063, 0.283553, 0.428058, 0.669119, 1.33256");
+          values ("0.0129547, 0.0188883, 0.0347241, 0.0769896, 0.189831, 0.491134, 1.29573", \
+            "0.0136043, 0.0189045, 0.0347231, 0.0769876, 0.189831, 0.491138, 1.29573", \
+            "0.0203044, 0.0241016, 0.0367184, 0.0769885, 0.189829, 0.491123, 1.2957", \
+            "0.0313984, 0.0375664, 0.050658, 0.0828661, 0.189833, 0.491126, 1.2957", \
+            "0.0498874, 0.0594427, 0.0788247, 0.114812, 0.202323, 0.491145, 1.29573", \
+            "0.0813125, 0.0949015, 0.124565, 0.179537, 0.273981, 0.513906, 1.29573", \
+            "0.144592, 0.161156, 0.200688, 0.283285, 0.427892, 0.669018, 1.33243");
         }
         cell_fall ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.002, 0.00534066, 0.0142613, 0.0380825, 0.101693, 0.271553, 0.725137");
-          values ("0.0105644, 0.012675, 0.0180275, 0.0317853, 0.0680149, 0.164374, 0.422306", \
-            "0.0135401, 0.0163447, 0.0220794, 0.0359119, 0.0722373, 0.168717, 0.426462", \
-            "0.0161688, 0.0204657, 0.0293338, 0.0457067, 0.0820198, 0.178619, 0.436161", \
-            "0.0163226, 0.0228708, 0.036437, 0.0615915, 0.105022, 0.201398, 0.459016", \
-            "0.00824706, 0.0180631, 0.0385744, 0.0769777, 0.143346, 0.254717, 0.511707", \
-            "-0.0221888, -0.00761067, 0.0229128, 0.0806878, 0.18187, 0.350703, 0.634657", \
-            "-0.108832, -0.0876093, -0.0426052, 0.0431369, 0.195237, 0.452543, 0.875395");
+          values ("0.0104303, 0.0125375, 0.017884, 0.0316358, 0.0678624, 0.16422, 0.422152", \
+            "0.0133756, 0.0161913, 0.0219422, 0.0357666, 0.0720859, 0.168563, 0.426308", \
+            "0.0159648, 0.0202798, 0.0291704, 0.0455679, 0.0818725, 0.178467, 0.436008", \
+            "0.0160557, 0.0226343, 0.0362383, 0.0614236, 0.104881, 0.201249, 0.458863", \
+            "0.0078888, 0.0177505, 0.0383197, 0.0767751, 0.143179, 0.254575, 0.511558", \
+            "-0.0226829, -0.00803542, 0.0225749, 0.0804286, 0.18167, 0.350541, 0.634513", \
+            "-0.109512, -0.0881981, -0.0430674, 0.0427948, 0.194983, 0.452348, 0.875237");
         }
         fall_transition ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.002, 0.00534066, 0.0142613, 0.0380825, 0.101693, 0.271553, 0.725137");
-          values ("0.00553492, 0.00796491, 0.0146207, 0.0324037, 0.0798911, 0.206698, 0.545367", \
-            "0.008247, 0.0100994, 0.0154567, 0.0324057, 0.0798829, 0.206686, 0.545355", \
-            "0.0134729, 0.0163261, 0.0223132, 0.0357306, 0.0798872, 0.206717, 0.545362", \
-            "0.0226024, 0.0269703, 0.035872, 0.0525313, 0.0880851, 0.206685, 0.545315", \
-            "0.0384498, 0.0450589, 0.0587149, 0.0838485, 0.127528, 0.223276, 0.545334", \
-            "0.0686889, 0.0780484, 0.0979648, 0.136015, 0.202096, 0.313112, 0.575166", \
-            "0.130937, 0.143428, 0.171188, 0.22611, 0.325753, 0.493552, 0.77219");
+          values ("0.00548868, 0.00789897, 0.0145527, 0.0323398, 0.079828, 0.206629, 0.545303", \
+            "0.00820128, 0.0100723, 0.0154125, 0.0323396, 0.0798191, 0.206616, 0.545288", \
+            "0.013399, 0.0162687, 0.0222778, 0.0356908, 0.0798256, 0.206652, 0.545295", \
+            "0.0224824, 0.0268767, 0.0358124, 0.0524994, 0.0880447, 0.206623, 0.545246", \
+            "0.0382691, 0.0449083, 0.05861, 0.0837902, 0.127501, 0.223231, 0.545266", \
+            "0.0684366, 0.0778305, 0.0978017, 0.135911, 0.202042, 0.313085, 0.575123", \
+            "0.130607, 0.143135, 0.17096, 0.225948, 0.325655, 0.493504, 0.772168");
         }
       }
       internal_power () {
@@ -146,24 +146,24 @@ library ("rlg12t__ff_n40C_1v95") {
         rise_power ("energy_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.002, 0.00534066, 0.0142613, 0.0380825, 0.101693, 0.271553, 0.725137");
-          values ("0.0135713, 0.0143533, 0.0155956, 0.016825, 0.0175511, 0.017986, 0.0179655", \
-            "0.0127227, 0.013215, 0.0142086, 0.015657, 0.0169161, 0.0174516, 0.0179985", \
-            "0.012459, 0.01268, 0.0132225, 0.01432, 0.0158352, 0.0169839, 0.0170666", \
-            "0.0130687, 0.0130425, 0.0131179, 0.0135487, 0.0146166, 0.0160764, 0.0169671", \
-            "0.0156278, 0.015265, 0.014742, 0.0142646, 0.0142606, 0.0150936, 0.0163241", \
-            "0.0234308, 0.0223513, 0.0206866, 0.018664, 0.0167361, 0.0156474, 0.0158535", \
-            "0.0449238, 0.042474, 0.0382879, 0.0329273, 0.0271951, 0.0218892, 0.0183557");
+          values ("0.0133355, 0.0140951, 0.0152993, 0.0164885, 0.0171885, 0.0176116, 0.0175899", \
+            "0.0125125, 0.0129912, 0.0139553, 0.0153583, 0.016575, 0.0170869, 0.0176282", \
+            "0.0122654, 0.0124777, 0.0130033, 0.0140657, 0.015531, 0.0166397, 0.0167005", \
+            "0.0128851, 0.0128539, 0.0129189, 0.0133287, 0.0143572, 0.0157659, 0.0166197", \
+            "0.0154587, 0.0150889, 0.0145565, 0.0140655, 0.0140368, 0.014828, 0.0160121", \
+            "0.0232889, 0.0221955, 0.0205154, 0.0184792, 0.0165361, 0.0154194, 0.0155831", \
+            "0.0448256, 0.0423549, 0.0381407, 0.0327574, 0.0270086, 0.021685, 0.0181153");
         }
         fall_power ("energy_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.002, 0.00534066, 0.0142613, 0.0380825, 0.101693, 0.271553, 0.725137");
-          values ("0.0145576, 0.0152465, 0.0161206, 0.0167498, 0.0169568, 0.0173039, 0.0174064", \
-            "0.0130631, 0.0138037, 0.0149848, 0.0161294, 0.0167645, 0.0168235, 0.017193", \
-            "0.0118871, 0.0124172, 0.0135249, 0.0150396, 0.0162303, 0.0167654, 0.015867", \
-            "0.0117114, 0.0118818, 0.0124382, 0.0137041, 0.015282, 0.016349, 0.0166444", \
-            "0.0136875, 0.0133287, 0.0130035, 0.0131896, 0.014283, 0.0156483, 0.0164222", \
-            "0.0213703, 0.020047, 0.0179923, 0.0159696, 0.0149868, 0.0153806, 0.0161945", \
-            "0.0432119, 0.0405588, 0.0355642, 0.0286683, 0.0224384, 0.0186914, 0.0173613");
+          values ("0.0142876, 0.0149651, 0.0158219, 0.0164368, 0.0166355, 0.0169801, 0.0170808", \
+            "0.0128215, 0.0135496, 0.0147129, 0.0158301, 0.0164504, 0.0165029, 0.0168685", \
+            "0.0116739, 0.012194, 0.0132797, 0.0147632, 0.0159284, 0.0164493, 0.0155434", \
+            "0.0115217, 0.0116841, 0.012226, 0.0134604, 0.0150033, 0.0160447, 0.016323", \
+            "0.0135228, 0.013154, 0.0128153, 0.0129781, 0.0140366, 0.0153656, 0.0161154", \
+            "0.02124, 0.0199021, 0.0178266, 0.0157831, 0.014774, 0.015129, 0.0159072", \
+            "0.0431223, 0.0404516, 0.0354306, 0.0285055, 0.0222511, 0.0184746, 0.0171088");
         }
       }
     }

@@ -78,9 +78,9 @@ library ("rlg12t__ss_100C_1v60") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.0110484;
-      rise_capacitance : 0.0110473;
-      fall_capacitance : 0.0110484;
+      capacitance : 0.01083;
+      rise_capacitance : 0.01083;
+      fall_capacitance : 0.0108299;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -89,7 +89,7 @@ library ("rlg12t__ss_100C_1v60") {
       direction : output;
       function : "(!A)";
       max_capacitance : 0.725137;
-      max_transition : 1.96915;
+      max_transition : 1.96891;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       timing () {
@@ -99,46 +99,46 @@ library ("rlg12t__ss_100C_1v60") {
         cell_rise ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.002, 0.00534066, 0.0142613, 0.0380825, 0.101693, 0.271553, 0.725137");
-          values ("0.0288663, 0.0359252, 0.0537835, 0.0999364, 0.221882, 0.546685, 1.41474", \
-            "0.0344537, 0.0415078, 0.059568, 0.10607, 0.228314, 0.553376, 1.4206", \
-            "0.0489414, 0.0557775, 0.0737162, 0.120456, 0.243093, 0.568537, 1.43602", \
-            "0.0780952, 0.0880515, 0.107936, 0.154439, 0.277341, 0.603212, 1.47134", \
-            "0.125271, 0.14221, 0.175773, 0.234451, 0.35707, 0.683217, 1.55187", \
-            "0.200917, 0.22987, 0.28717, 0.385988, 0.542658, 0.868376, 1.73727", \
-            "0.323037, 0.370948, 0.46744, 0.635416, 0.898728, 1.29726, 2.1654");
+          values ("0.0284427, 0.0354793, 0.053309, 0.09944, 0.221373, 0.546172, 1.41423", \
+            "0.0340596, 0.0410931, 0.05912, 0.105589, 0.227813, 0.552866, 1.42009", \
+            "0.0485718, 0.0553925, 0.0733018, 0.120001, 0.242606, 0.568033, 1.43551", \
+            "0.0775651, 0.087584, 0.107551, 0.154019, 0.27688, 0.602722, 1.47084", \
+            "0.124489, 0.141539, 0.175244, 0.234047, 0.356644, 0.68275, 1.55137", \
+            "0.199732, 0.228872, 0.286404, 0.385438, 0.54226, 0.867943, 1.7368", \
+            "0.321273, 0.369454, 0.466303, 0.634627, 0.898186, 1.29686, 2.16496");
         }
         rise_transition ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.002, 0.00534066, 0.0142613, 0.0380825, 0.101693, 0.271553, 0.725137");
-          values ("0.0218533, 0.0308529, 0.0548827, 0.119037, 0.29033, 0.747725, 1.96913", \
-            "0.0218536, 0.0308526, 0.0548823, 0.119038, 0.290329, 0.747732, 1.96914", \
-            "0.0233068, 0.03122, 0.0548837, 0.119037, 0.290331, 0.747725, 1.96913", \
-            "0.0369835, 0.0428168, 0.0602283, 0.119042, 0.290335, 0.747735, 1.96914", \
-            "0.0637807, 0.073159, 0.0925465, 0.136159, 0.290622, 0.747737, 1.96914", \
-            "0.112832, 0.128301, 0.158607, 0.212918, 0.329695, 0.747807, 1.96915", \
-            "0.196499, 0.224051, 0.276716, 0.364553, 0.50715, 0.825497, 1.96915");
+          values ("0.0216172, 0.0306168, 0.054647, 0.118801, 0.290096, 0.747494, 1.96889", \
+            "0.0216169, 0.0306168, 0.0546474, 0.118801, 0.290097, 0.747498, 1.9689", \
+            "0.0231724, 0.0310487, 0.0546479, 0.118802, 0.290095, 0.747493, 1.9689", \
+            "0.036868, 0.0427701, 0.0601079, 0.118812, 0.290099, 0.7475, 1.96891", \
+            "0.0636006, 0.0730259, 0.0924686, 0.136053, 0.290403, 0.7475, 1.9689", \
+            "0.11247, 0.128048, 0.158456, 0.212856, 0.329586, 0.747576, 1.96891", \
+            "0.195741, 0.223486, 0.276392, 0.364413, 0.507097, 0.825384, 1.96891");
         }
         cell_fall ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.002, 0.00534066, 0.0142613, 0.0380825, 0.101693, 0.271553, 0.725137");
-          values ("0.0211041, 0.0255632, 0.0368893, 0.0662625, 0.143993, 0.351092, 0.904715", \
-            "0.0259609, 0.0305134, 0.0420516, 0.071654, 0.149556, 0.356829, 0.90961", \
-            "0.0371074, 0.0425733, 0.0543195, 0.0841738, 0.162315, 0.369814, 0.922991", \
-            "0.0536098, 0.0624244, 0.0804317, 0.113477, 0.191817, 0.399536, 0.953154", \
-            "0.0757507, 0.0901336, 0.119327, 0.171812, 0.260395, 0.468137, 1.02198", \
-            "0.100127, 0.124022, 0.172121, 0.257513, 0.397531, 0.627118, 1.18061", \
-            "0.112434, 0.152113, 0.232043, 0.372999, 0.600689, 0.956861, 1.54772");
+          values ("0.0208042, 0.0252548, 0.03657, 0.0659348, 0.143661, 0.350758, 0.90438", \
+            "0.0256758, 0.030219, 0.0417424, 0.0713313, 0.149225, 0.356495, 0.909276", \
+            "0.036775, 0.0422672, 0.0540262, 0.0838609, 0.16199, 0.369483, 0.922658", \
+            "0.0531653, 0.0620247, 0.0800919, 0.113181, 0.191501, 0.39921, 0.952822", \
+            "0.0751209, 0.0895837, 0.118879, 0.171455, 0.260095, 0.467818, 1.02165", \
+            "0.0991831, 0.123217, 0.171498, 0.257048, 0.397176, 0.626814, 1.18029", \
+            "0.110994, 0.150901, 0.231125, 0.372353, 0.600227, 0.956516, 1.54742");
         }
         fall_transition ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.002, 0.00534066, 0.0142613, 0.0380825, 0.101693, 0.271553, 0.725137");
-          values ("0.0129374, 0.0183665, 0.03288, 0.0716578, 0.175213, 0.451746, 1.19014", \
-            "0.012937, 0.018367, 0.0328817, 0.0716557, 0.175215, 0.451747, 1.19018", \
-            "0.0174658, 0.0213086, 0.0336754, 0.0716591, 0.175212, 0.451734, 1.19018", \
-            "0.0294722, 0.0348921, 0.0463823, 0.0761008, 0.175207, 0.451742, 1.19019", \
-            "0.0516108, 0.0598766, 0.0768374, 0.108887, 0.186826, 0.451734, 1.19019", \
-            "0.092608, 0.105806, 0.132061, 0.179717, 0.263613, 0.474758, 1.1902", \
-            "0.167643, 0.189795, 0.232706, 0.307067, 0.431869, 0.645104, 1.22844");
+          values ("0.0127954, 0.0182245, 0.0327395, 0.0715121, 0.175067, 0.451604, 1.18999", \
+            "0.0127948, 0.0182237, 0.032739, 0.071516, 0.175071, 0.451604, 1.19004", \
+            "0.0174299, 0.0212461, 0.0335737, 0.0715143, 0.175066, 0.451595, 1.19004", \
+            "0.0293685, 0.0348153, 0.0463365, 0.0760222, 0.175068, 0.451596, 1.19004", \
+            "0.05144, 0.0597544, 0.0767658, 0.108858, 0.186751, 0.451587, 1.19005", \
+            "0.0922966, 0.105581, 0.131927, 0.179661, 0.263596, 0.474675, 1.19006", \
+            "0.167069, 0.189362, 0.232452, 0.30694, 0.431824, 0.645092, 1.22835");
         }
       }
       internal_power () {
@@ -146,24 +146,24 @@ library ("rlg12t__ss_100C_1v60") {
         rise_power ("energy_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.002, 0.00534066, 0.0142613, 0.0380825, 0.101693, 0.271553, 0.725137");
-          values ("0.0114391, 0.0118766, 0.0123761, 0.0127233, 0.0128866, 0.0129872, 0.0129924", \
-            "0.0106356, 0.0110916, 0.0117671, 0.0123855, 0.0127371, 0.0128418, 0.013016", \
-            "0.00997978, 0.0103195, 0.0109594, 0.0117871, 0.0124311, 0.012736, 0.0125575", \
-            "0.00961216, 0.00981104, 0.0102395, 0.0109929, 0.0118762, 0.0124818, 0.0126543", \
-            "0.00962873, 0.00969778, 0.00988858, 0.0103333, 0.0111228, 0.0119877, 0.0124999", \
-            "0.0103274, 0.0102597, 0.0101879, 0.010229, 0.0105758, 0.0113214, 0.0121015", \
-            "0.0126754, 0.0123992, 0.0119485, 0.0113975, 0.010983, 0.0110211, 0.0116003");
+          values ("0.0112385, 0.0116607, 0.0121419, 0.0124764, 0.0126325, 0.0127324, 0.0127391", \
+            "0.0104589, 0.0109004, 0.0115534, 0.0121502, 0.0124896, 0.0125883, 0.0127558", \
+            "0.00982229, 0.0101526, 0.0107721, 0.011572, 0.0121937, 0.0124871, 0.0123061", \
+            "0.00946957, 0.00966182, 0.0100763, 0.0108046, 0.0116581, 0.0122426, 0.0124049", \
+            "0.00949473, 0.00955964, 0.0097418, 0.0101698, 0.0109316, 0.0117661, 0.0122627", \
+            "0.0101999, 0.0101292, 0.0100516, 0.0100821, 0.0104093, 0.0111256, 0.0118805", \
+            "0.0125569, 0.0122767, 0.0118205, 0.0112617, 0.010835, 0.0108521, 0.0113998");
         }
         fall_power ("energy_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.002, 0.00534066, 0.0142613, 0.0380825, 0.101693, 0.271553, 0.725137");
-          values ("0.0110351, 0.0113946, 0.0117871, 0.0120324, 0.0121151, 0.0122514, 0.0123024", \
-            "0.0101201, 0.0106138, 0.0112739, 0.0117863, 0.0120299, 0.0120189, 0.0121949", \
-            "0.00909091, 0.0095866, 0.0104215, 0.0112851, 0.0118182, 0.0120173, 0.0116717", \
-            "0.00830297, 0.00864725, 0.0093772, 0.0104503, 0.0113676, 0.0118523, 0.0119089", \
-            "0.00804882, 0.00820342, 0.00860595, 0.00946033, 0.0106062, 0.0114691, 0.0118483", \
-            "0.00861771, 0.00858652, 0.00862078, 0.00892879, 0.00975594, 0.0108338, 0.0115709", \
-            "0.0109963, 0.0107203, 0.0102756, 0.00981736, 0.00971979, 0.01029, 0.0111508");
+          values ("0.0108451, 0.0111959, 0.011579, 0.0118178, 0.0118973, 0.0120325, 0.0120845", \
+            "0.00994726, 0.0104323, 0.011077, 0.0115775, 0.0118149, 0.0118011, 0.0119776", \
+            "0.0089358, 0.00942524, 0.0102423, 0.0110877, 0.0116081, 0.0118021, 0.0114546", \
+            "0.00817021, 0.00850821, 0.0092216, 0.0102714, 0.0111674, 0.011641, 0.0116927", \
+            "0.00792958, 0.00807941, 0.00847075, 0.00930492, 0.0104238, 0.011267, 0.0116341", \
+            "0.00850763, 0.00847275, 0.00849982, 0.00879444, 0.00959833, 0.0106488, 0.0113687", \
+            "0.0108962, 0.0106163, 0.0101654, 0.0096976, 0.0095836, 0.0101282, 0.0109562");
         }
       }
     }

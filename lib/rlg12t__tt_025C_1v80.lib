@@ -78,9 +78,9 @@ library ("rlg12t__tt_025C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.0112783;
-      rise_capacitance : 0.0112781;
-      fall_capacitance : 0.0112783;
+      capacitance : 0.01106;
+      rise_capacitance : 0.01106;
+      fall_capacitance : 0.0110598;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -89,7 +89,7 @@ library ("rlg12t__tt_025C_1v80") {
       direction : output;
       function : "(!A)";
       max_capacitance : 0.725137;
-      max_transition : 1.47391;
+      max_transition : 1.47375;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       timing () {
@@ -99,46 +99,46 @@ library ("rlg12t__tt_025C_1v80") {
         cell_rise ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.002, 0.00534066, 0.0142613, 0.0380825, 0.101693, 0.271553, 0.725137");
-          values ("0.0210655, 0.0263235, 0.0396243, 0.0737084, 0.163281, 0.401543, 1.03808", \
-            "0.026588, 0.0316993, 0.0449795, 0.0793056, 0.169195, 0.407697, 1.04351", \
-            "0.0398354, 0.0454855, 0.0584352, 0.0926907, 0.182858, 0.421752, 1.058", \
-            "0.0618014, 0.0709263, 0.0893728, 0.124731, 0.214783, 0.453986, 1.09083", \
-            "0.0976074, 0.112427, 0.142204, 0.195239, 0.289624, 0.528629, 1.16583", \
-            "0.157589, 0.180897, 0.228701, 0.314394, 0.454782, 0.702084, 1.33889", \
-            "0.265922, 0.300569, 0.373719, 0.509889, 0.7363, 1.09219, 1.73957");
+          values ("0.0207793, 0.0260203, 0.0392958, 0.0733561, 0.162915, 0.40117, 1.03771", \
+            "0.0263214, 0.0314196, 0.0446752, 0.0789708, 0.168838, 0.407328, 1.04313", \
+            "0.0395172, 0.0452219, 0.0581554, 0.0923827, 0.182519, 0.421391, 1.05763", \
+            "0.0613733, 0.0705513, 0.0890615, 0.124447, 0.21447, 0.453642, 1.09047", \
+            "0.0969989, 0.111904, 0.141791, 0.194921, 0.289337, 0.52831, 1.16549", \
+            "0.156737, 0.180161, 0.228123, 0.313971, 0.454469, 0.701793, 1.33857", \
+            "0.264756, 0.299557, 0.372918, 0.509299, 0.735888, 1.09189, 1.73927");
         }
         rise_transition ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.002, 0.00534066, 0.0142613, 0.0380825, 0.101693, 0.271553, 0.725137");
-          values ("0.0155044, 0.0221826, 0.0400148, 0.0876135, 0.214699, 0.554041, 1.46019", \
-            "0.0155052, 0.022183, 0.0400151, 0.0876148, 0.214699, 0.554038, 1.46019", \
-            "0.0202513, 0.0251024, 0.0405745, 0.087612, 0.214699, 0.554041, 1.4602", \
-            "0.0333093, 0.0392324, 0.0516556, 0.0904464, 0.214694, 0.554033, 1.4602", \
-            "0.0559236, 0.0649858, 0.0832693, 0.118034, 0.221095, 0.554045, 1.4602", \
-            "0.0934267, 0.10858, 0.138448, 0.190565, 0.282677, 0.564706, 1.4602", \
-            "0.156637, 0.18028, 0.229353, 0.315782, 0.453371, 0.694795, 1.47391");
+          values ("0.0153295, 0.0220079, 0.0398404, 0.087438, 0.214524, 0.553864, 1.46002", \
+            "0.0153311, 0.0220075, 0.0398395, 0.0874392, 0.214525, 0.553861, 1.46002", \
+            "0.0201834, 0.025004, 0.0404345, 0.0874403, 0.214521, 0.553868, 1.46002", \
+            "0.0331672, 0.0391161, 0.051573, 0.0903131, 0.214522, 0.553861, 1.46002", \
+            "0.0556812, 0.0647999, 0.0831458, 0.117956, 0.22096, 0.553872, 1.46002", \
+            "0.0929902, 0.10824, 0.138235, 0.19044, 0.282594, 0.564568, 1.46003", \
+            "0.155959, 0.17971, 0.228948, 0.315558, 0.453256, 0.694711, 1.47375");
         }
         cell_fall ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.002, 0.00534066, 0.0142613, 0.0380825, 0.101693, 0.271553, 0.725137");
-          values ("0.0144649, 0.0174446, 0.0249722, 0.0443569, 0.0955024, 0.231628, 0.595848", \
-            "0.018945, 0.021954, 0.0295814, 0.0491334, 0.100421, 0.236727, 0.600425", \
-            "0.0255511, 0.0304062, 0.040357, 0.0603048, 0.111742, 0.248224, 0.611961", \
-            "0.0330085, 0.0406637, 0.0563521, 0.0849778, 0.138046, 0.274606, 0.638642", \
-            "0.0378936, 0.0500643, 0.0749376, 0.120107, 0.196136, 0.33573, 0.699719", \
-            "0.0301504, 0.0493776, 0.0888058, 0.160451, 0.280239, 0.473838, 0.840964", \
-            "-0.015421, 0.0142949, 0.0758195, 0.188838, 0.378625, 0.682951, 1.16703");
+          values ("0.0142719, 0.0172461, 0.0247655, 0.0441432, 0.0952846, 0.231408, 0.595628", \
+            "0.0187398, 0.0217656, 0.0293826, 0.0489236, 0.100205, 0.236508, 0.600205", \
+            "0.0252931, 0.0301701, 0.0401487, 0.0601039, 0.111531, 0.248008, 0.611742", \
+            "0.0326644, 0.0403588, 0.0560934, 0.0847634, 0.137842, 0.274394, 0.638424", \
+            "0.0374092, 0.0496461, 0.0745983, 0.11984, 0.19592, 0.335525, 0.699506", \
+            "0.0294563, 0.0487818, 0.0883386, 0.160101, 0.279974, 0.473628, 0.840757", \
+            "-0.0164171, 0.0134451, 0.075158, 0.188361, 0.378282, 0.682693, 1.16682");
         }
         fall_transition ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.002, 0.00534066, 0.0142613, 0.0380825, 0.101693, 0.271553, 0.725137");
-          values ("0.00806128, 0.0115822, 0.0209994, 0.0461506, 0.11333, 0.292734, 0.771796", \
-            "0.00920702, 0.0121346, 0.020998, 0.0461536, 0.113336, 0.29273, 0.771804", \
-            "0.015103, 0.0182728, 0.0251271, 0.0468195, 0.113338, 0.292738, 0.77181", \
-            "0.0256332, 0.0303663, 0.040153, 0.0589744, 0.115395, 0.292738, 0.7718", \
-            "0.0443357, 0.0517855, 0.0667644, 0.0942397, 0.143903, 0.296323, 0.771823", \
-            "0.0775596, 0.0894202, 0.113132, 0.155507, 0.227608, 0.35735, 0.775806", \
-            "0.138434, 0.156939, 0.194488, 0.261591, 0.372814, 0.555882, 0.899238");
+          values ("0.00796829, 0.0114917, 0.0209072, 0.0460623, 0.113241, 0.292638, 0.771705", \
+            "0.00916312, 0.0120762, 0.0209076, 0.0460642, 0.113241, 0.292634, 0.77171", \
+            "0.0150336, 0.0182194, 0.0250928, 0.0467502, 0.113242, 0.292648, 0.771717", \
+            "0.0255238, 0.0302862, 0.0401016, 0.0589512, 0.115324, 0.292643, 0.771705", \
+            "0.0441426, 0.051641, 0.0666753, 0.0941956, 0.143878, 0.296247, 0.77173", \
+            "0.0772441, 0.089171, 0.112968, 0.155421, 0.227573, 0.357319, 0.775722", \
+            "0.13791, 0.156533, 0.194202, 0.26143, 0.372738, 0.555853, 0.899202");
         }
       }
       internal_power () {
@@ -146,24 +146,24 @@ library ("rlg12t__tt_025C_1v80") {
         rise_power ("energy_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.002, 0.00534066, 0.0142613, 0.0380825, 0.101693, 0.271553, 0.725137");
-          values ("0.0129821, 0.0136542, 0.0145614, 0.0153026, 0.0156821, 0.0159136, 0.0158752", \
-            "0.0120284, 0.0125588, 0.0134986, 0.0145896, 0.015344, 0.0156004, 0.0159423", \
-            "0.0114568, 0.0117727, 0.0124424, 0.0135462, 0.0146907, 0.0153615, 0.0151796", \
-            "0.0113775, 0.011502, 0.0118289, 0.0125492, 0.013713, 0.014813, 0.015277", \
-            "0.0121013, 0.0120385, 0.0120064, 0.0121841, 0.0128259, 0.0139458, 0.0148993", \
-            "0.0147157, 0.0143793, 0.0138558, 0.0132744, 0.012967, 0.0133127, 0.0142384", \
-            "0.0222817, 0.0213919, 0.0199324, 0.0180353, 0.0160297, 0.0145389, 0.014156");
+          values ("0.0127573, 0.0134087, 0.0142857, 0.0150011, 0.0153663, 0.0155923, 0.0156401", \
+            "0.0118315, 0.0123463, 0.0132566, 0.014312, 0.0150404, 0.0152831, 0.015625", \
+            "0.0112791, 0.0115855, 0.0122345, 0.0133032, 0.0144092, 0.0150548, 0.0148642", \
+            "0.0112113, 0.0113301, 0.011645, 0.0123408, 0.0134654, 0.0145265, 0.0149664", \
+            "0.0119438, 0.0118769, 0.0118373, 0.012, 0.0126142, 0.0136927, 0.0146162", \
+            "0.0145698, 0.0142281, 0.0136972, 0.0131055, 0.0127809, 0.0130959, 0.0139796", \
+            "0.022156, 0.0212563, 0.0197852, 0.0178774, 0.0158606, 0.0143503, 0.0139336");
         }
         fall_power ("energy_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.002, 0.00534066, 0.0142613, 0.0380825, 0.101693, 0.271553, 0.725137");
-          values ("0.0130927, 0.0136501, 0.014311, 0.0147552, 0.0148974, 0.0151396, 0.0152201", \
-            "0.0118126, 0.0124748, 0.0134575, 0.0143152, 0.014756, 0.0147555, 0.0150534", \
-            "0.010612, 0.0111616, 0.0122116, 0.0134839, 0.0143789, 0.0147387, 0.0141201", \
-            "0.00998935, 0.0102857, 0.0109984, 0.012284, 0.0136323, 0.0144458, 0.01458", \
-            "0.0103226, 0.0103488, 0.0105565, 0.0112611, 0.0125763, 0.0138326, 0.0144565", \
-            "0.0126834, 0.0123415, 0.011874, 0.0115887, 0.0119701, 0.0130684, 0.0140687", \
-            "0.0202483, 0.0192745, 0.0176204, 0.0155815, 0.0139217, 0.0133782, 0.0138691");
+          values ("0.0128598, 0.0134066, 0.014053, 0.0144864, 0.014623, 0.0148633, 0.0149433", \
+            "0.0116023, 0.0122532, 0.0132147, 0.014056, 0.0144865, 0.0144801, 0.0147774", \
+            "0.0104296, 0.0109707, 0.0119964, 0.0132428, 0.0141174, 0.0144678, 0.0138446", \
+            "0.00982564, 0.0101156, 0.0108117, 0.0120701, 0.0133882, 0.0141824, 0.0143061", \
+            "0.0101738, 0.0101947, 0.0103923, 0.0110762, 0.0123595, 0.0135851, 0.0141951", \
+            "0.0125507, 0.0122017, 0.0117257, 0.0114258, 0.0117823, 0.0128462, 0.0138231", \
+            "0.0201377, 0.0191541, 0.0174875, 0.0154348, 0.0137582, 0.0131867, 0.0136355");
         }
       }
     }

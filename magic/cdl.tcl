@@ -45,9 +45,14 @@ proc ::relatchgen::cell_ports {entry} {
 
 # Return the CDL text of one cell
 proc ::relatchgen::cdl_text {name entry} {
-    set lines [list "* $name, written by the relatchgen CDL writer from cells.yaml"]
-    lappend lines ".SUBCKT $name [join [cell_ports $entry]]"
-    foreach device [cdl_devices $entry] {
+    return [cdl_format $name "cells.yaml" [cell_ports $entry] [cdl_devices $entry]]
+}
+
+# Format a subcircuit from its ports and devices
+proc ::relatchgen::cdl_format {name origin ports devices} {
+    set lines [list "* $name, written by the relatchgen CDL writer from $origin"]
+    lappend lines ".SUBCKT $name [join $ports]"
+    foreach device $devices {
         lassign $device device_name drain gate source bulk model width length
         lappend lines [format "X%s %s %s %s %s %s w=%.2f l=%.2f" \
             $device_name $drain $gate $source $bulk $model $width $length]
@@ -57,12 +62,30 @@ proc ::relatchgen::cdl_text {name entry} {
 }
 
 # Write build/cdl/CELL.cdl
-proc ::relatchgen::write_cdl {name entry directory} {
+proc ::relatchgen::write_cdl {name text directory} {
     file mkdir $directory
     set path [file join $directory $name.cdl]
     set channel [open $path w]
-    puts -nonewline $channel [cdl_text $name $entry]
+    puts -nonewline $channel $text
     close $channel
     puts "relatchgen: wrote $path"
     return $path
+}
+
+# Devices of a test structure, given as {name drain gate source n|p width length}
+proc ::relatchgen::structure_devices {name devices} {
+    set list {}
+    foreach device $devices {
+        if {[llength $device] != 7} {
+            error "relatchgen: structure $name has a garbled device {$device}"
+        }
+        lassign $device device_name drain gate source kind width length
+        switch -- $kind {
+            n {lappend list [list $device_name $drain $gate $source VNB $::template::nmos_model $width $length]}
+            p {lappend list [list $device_name $drain $gate $source VPB $::template::pmos_model $width $length]}
+            default {error "relatchgen: structure $name device $device_name is of kind $kind, not n or p"}
+        }
+        check_device $device_name $width $length
+    }
+    return $list
 }

@@ -109,3 +109,55 @@ proc ::relatchgen::finish_cell {name width class directory} {
     lef write [file join $directory lef $name.lef]
     puts "relatchgen: wrote [file join $directory lef $name.lef]"
 }
+
+# Draw a planned cell: sites, rails, wells, fingers, contacts, diffusion fill,
+# routes and their contact tiles
+proc ::relatchgen::draw_plan {plan} {
+    variable pad_centre
+    set width [dict get $plan width]
+    set placement [dict get $plan placement]
+    draw_rails $width
+    draw_wells $width
+    place_sites rlg12t_site $width
+    foreach finger [dict get $placement fingers] {
+        place_tile [dict get $finger tile] [dict get $finger x] 0
+    }
+    foreach contact [dict get $placement contacts] {
+        place_tile [dict get $contact tile] [dict get $contact x] 0
+    }
+    foreach fill [dict get $placement fills] {
+        lassign $fill side x1 x2 diffusion
+        set layer [expr {$side eq "N" ? "ndiff" : "pdiff"}]
+        paint_rect $layer {*}[fill_rect $side $x1 $x2 $diffusion]
+    }
+
+    # Paint the routes, and place a contact tile on each cut
+    foreach shape [dict get $plan shapes] {
+        lassign $shape layer - x1 y1 x2 y2 tile
+        switch -- $layer {
+            li1 {paint_rect locali $x1 $y1 $x2 $y2}
+            met1 {paint_rect metal1 $x1 $y1 $x2 $y2}
+            poly {paint_rect poly $x1 $y1 $x2 $y2}
+            pcon {place_tile $tile [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2 - $pad_centre}]}
+            mcon {place_tile $tile [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]}
+        }
+    }
+}
+
+# Label the signal pins of a planned cell and its supplies, numbering the
+# ports in the kit's order
+proc ::relatchgen::label_plan {plan ports} {
+    set width [dict get $plan width]
+    foreach label [dict get $plan labels] {
+        lassign $label name direction rect
+        check_pin $name {*}$rect
+        port_label $name locali [expr {[lsearch -exact $ports $name] + 1}] $direction signal {*}$rect
+    }
+    variable li_half
+    set column [lindex [site_columns $width] 0]
+    set left [expr {$column - $li_half}]
+    set right [expr {$column + $li_half}]
+    label_rails $width [expr {[lsearch -exact $ports VGND] + 1}] [expr {[lsearch -exact $ports VPWR] + 1}]
+    port_label VNB pwell [expr {[lsearch -exact $ports VNB] + 1}] inout ground $left 100 $right 134
+    port_label VPB nwell [expr {[lsearch -exact $ports VPB] + 1}] inout power $left 600 $right 634
+}

@@ -11,7 +11,11 @@ if {[catch {
     set cell $env(RELATCHGEN_CELL)
     set out [file normalize $env(RELATCHGEN_OUT)]
     addpath [file join $::relatchgen::root tiles]
-    relatchgen::build $cell $out
+    if {[info exists env(RELATCHGEN_STRUCTURES)]} {
+        relatchgen::build_structure $cell [file normalize $env(RELATCHGEN_STRUCTURES)] $out
+    } else {
+        relatchgen::build $cell $out
+    }
 } message]} {
     puts stderr "relatchgen: FAILED: $message"
     exit 1

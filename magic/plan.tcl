@@ -7,22 +7,17 @@ namespace eval ::relatchgen {
     # Magic internal units (0.005 um, magscale 1 2) per um
     variable scale 200
 
-    # Numbers the leaf tiles are drawn with, in internal units
-    variable gate_pitch    88
+    # Numbers the leaf tiles are drawn with, in internal units: diffusion
+    # contact half width, half licon and li1 line, and the ends of the N and P
+    # contact li1
     variable contact_half  25
-    variable diff_space    54
-    variable li_space      34
-    variable poly_edge     21
-    variable gate_half     15
-    variable pad_poly_half 27
     variable li_half       17
-    variable nmos_top      200
-    variable pmos_bottom   470
-    variable nstrip_bottom 66
     variable nstrip_top    204
     variable pstrip_bottom 466
-    variable pstrip_top    734
-    variable in_pad        {357 423}
+
+    # Spacing rules used in planning, in internal units
+    variable diff_space    [expr {round(0.27 * $scale)}]
+    variable li_space      [expr {round(0.17 * $scale)}]
 }
 
 # Convert um to internal units, refusing a value off the 5 nm grid
@@ -116,90 +111,4 @@ proc ::relatchgen::check_pin {name x1 y1 x2 y2} {
             error "relatchgen: pin $name covers no track crossing with $spare um to spare in orientation $orientation"
         }
     }
-}
-
-# Plan an inverter of drive X: width, contact columns, gates and pin columns
-proc ::relatchgen::inverter_plan {drive} {
-    variable gate_pitch
-    variable contact_half
-    variable diff_space
-    check_drive $drive
-    set site [units $::template::site_width]
-
-    # Round the finger row up to whole sites
-    set row [expr {$gate_pitch * $drive}]
-    set least_margin [expr {$contact_half + $diff_space / 2}]
-    set sites [expr {($row + 2 * $least_margin + $site - 1) / $site}]
-
-    # Put one drain on a site column for the Y pin, nearest the centre, and
-    # widen the cell by a site when no input column is then left free
-    foreach extra {0 1 2} {
-        set width [expr {($sites + $extra) * $site}]
-        set centre [expr {($width - $row) / 2}]
-        set candidates {}
-        foreach column [site_columns $width] {
-            for {set k 0} {$k <= $drive} {incr k} {
-                set margin [expr {$column - $gate_pitch * $k}]
-                if {$margin >= $least_margin && $margin <= $width - $row - $least_margin} {
-                    lappend candidates [list [expr {abs($margin - $centre)}] $margin [expr {$k % 2}]]
-                }
-            }
-        }
-        foreach candidate [lsort -integer -index 0 [lsort -integer -index 1 $candidates]] {
-            lassign $candidate distance margin output_parity
-            set plan [inverter_columns $drive $width $margin $output_parity]
-            if {[llength [dict get $plan inputs]] > 0} {
-                return [dict merge $plan [dict create sites [expr {$sites + $extra}]]]
-            }
-        }
-    }
-    error "relatchgen: no free input column for an inverter of drive $drive"
-}
-
-# Contact, gate, output and input columns of one inverter placement
-proc ::relatchgen::inverter_columns {drive width margin output_parity} {
-    variable gate_pitch
-    variable li_half
-    variable li_space
-    set pin_half [pin_half]
-    set columns [site_columns $width]
-
-    set contacts {}
-    set drains {}
-    for {set k 0} {$k <= $drive} {incr k} {
-        set x [expr {$margin + $gate_pitch * $k}]
-        set role [expr {$k % 2 == $output_parity ? "drain" : "source"}]
-        lappend contacts [list $x $role]
-        if {$role eq "drain"} {
-            lappend drains $x
-        }
-    }
-    set outputs {}
-    foreach x $drains {
-        if {$x in $columns} {
-            lappend outputs $x
-        }
-    }
-
-    # Keep each input pin a li1 space from every drain strap
-    set inputs {}
-    foreach column $columns {
-        set free 1
-        foreach x $drains {
-            set strap [expr {$x in $outputs ? $pin_half : $li_half}]
-            if {abs($column - $x) < $pin_half + $strap + $li_space} {
-                set free 0
-            }
-        }
-        if {$free} {
-            lappend inputs $column
-        }
-    }
-
-    set gates {}
-    for {set k 0} {$k < $drive} {incr k} {
-        lappend gates [expr {$margin + $gate_pitch * $k + $gate_pitch / 2}]
-    }
-    return [dict create drive $drive width $width contacts $contacts \
-        gates $gates inputs $inputs outputs $outputs drains $drains]
 }

@@ -4,15 +4,18 @@ set cases [file join [file dirname [file normalize [info script]]] cases]
 set catalogue [relatchgen::read_catalogue]
 
 # Finger counts
-test fingers-1 "drive 1 has one gate and two contact columns" -body {
-    set plan [relatchgen::inverter_plan 1]
-    list [llength [dict get $plan gates]] [llength [dict get $plan contacts]]
+test fingers-1 "drive 1 has one gate and two contact columns in each row" -body {
+    set placement [dict get [relatchgen::inverter_plan 1] placement]
+    set sides [lmap contact [dict get $placement contacts] {dict get $contact side}]
+    list [llength [dict get $placement xs]] [llength [lsearch -all $sides N]]
 } -result {1 2}
 
-test fingers-4 "drive 4 has four gates and five contact columns in five sites" -body {
+test fingers-4 "drive 4 has four gates and five contact columns in each row, in five sites" -body {
     set plan [relatchgen::inverter_plan 4]
-    list [llength [dict get $plan gates]] [llength [dict get $plan contacts]] [dict get $plan sites]
-} -result {4 5 5}
+    set sides [lmap contact [dict get $plan placement contacts] {dict get $contact side}]
+    list [llength [dict get $plan placement xs]] [llength [lsearch -all $sides N]] \
+        [llength [lsearch -all $sides P]] [expr {[dict get $plan width] / 92}]
+} -result {4 5 5 5}
 
 test fingers-cdl "the CDL of drive 1 and drive 4 has one unit finger per drive on each side" -body {
     set counts {}
@@ -26,19 +29,26 @@ test fingers-cdl "the CDL of drive 1 and drive 4 has one unit finger per drive o
     set counts
 } -result {1 1 4 4}
 
-test input-columns "every drive from 1 to 8 leaves an input column a li1 space from each drain strap" -body {
+test input-clear "every drive from 1 to 8 keeps li1 of other nets a li1 space from pin A" -body {
     set bad {}
-    set pin_half [relatchgen::pin_half]
     foreach drive {1 2 3 4 5 6 7 8} {
         set plan [relatchgen::inverter_plan $drive]
-        if {[llength [dict get $plan inputs]] == 0} {
-            lappend bad "$drive: none"
-        }
-        foreach column [dict get $plan inputs] {
-            foreach x [dict get $plan drains] {
-                set strap [expr {$x in [dict get $plan outputs] ? $pin_half : 17}]
-                if {abs($column - $x) < $pin_half + $strap + 34} {
-                    lappend bad "$drive: $column near $x"
+        set shapes [concat [relatchgen::fixed_shapes [dict get $plan placement] [dict get $plan width]] \
+            [dict get $plan shapes]]
+        foreach label [dict get $plan labels] {
+            lassign $label name - rect
+            if {$name ne "A"} {
+                continue
+            }
+            lassign $rect x1 y1 x2 y2
+            foreach shape $shapes {
+                lassign $shape layer net a1 b1 a2 b2
+                if {$layer ne "li1" || $net eq "A"} {
+                    continue
+                }
+                set gap [expr {max($a1 - $x2, $x1 - $a2, $b1 - $y2, $y1 - $b2)}]
+                if {$gap < 34} {
+                    lappend bad "$drive: $net at $a1 $b1 $a2 $b2"
                 }
             }
         }
@@ -46,18 +56,25 @@ test input-columns "every drive from 1 to 8 leaves an input column a li1 space f
     set bad
 } -result {}
 
-test output-columns "every drive from 1 to 8 has a drain on a site column for its Y pin" -body {
+test output-columns "every drive from 1 to 8 labels Y on a drain strap at a site column" -body {
     set bad {}
     foreach drive {1 2 3 4 5 6 7 8} {
         set plan [relatchgen::inverter_plan $drive]
         set columns [relatchgen::site_columns [dict get $plan width]]
-        if {[llength [dict get $plan outputs]] == 0} {
-            lappend bad $drive
-        }
-        foreach x [dict get $plan outputs] {
-            if {$x ni $columns || $x ni [dict get $plan drains]} {
-                lappend bad "$drive: $x"
+        set drains [relatchgen::drain_columns [dict get $plan placement] Y]
+        set found 0
+        foreach label [dict get $plan labels] {
+            lassign $label name - rect
+            if {$name eq "Y"} {
+                set x [expr {([lindex $rect 0] + [lindex $rect 2]) / 2}]
+                if {$x ni $columns || $x ni $drains} {
+                    lappend bad "$drive: $x"
+                }
+                incr found
             }
+        }
+        if {$found != 1} {
+            lappend bad "$drive: $found Y labels"
         }
     }
     set bad
@@ -65,16 +82,10 @@ test output-columns "every drive from 1 to 8 has a drain on a site column for it
 
 # Signal pins over track crossings
 test pins-inverter "the A and Y pins of every drive from 1 to 8 pass the track check" -body {
-    set pin_half [relatchgen::pin_half]
-    set bands [relatchgen::signal_bands]
-    lassign [dict get $bands pin] bottom top
     foreach drive {1 2 3 4 5 6 7 8} {
-        set plan [relatchgen::inverter_plan $drive]
-        foreach column [dict get $plan inputs] {
-            relatchgen::check_pin A [expr {$column - $pin_half}] $bottom [expr {$column + $pin_half}] $top
-        }
-        foreach column [dict get $plan outputs] {
-            relatchgen::check_pin Y [expr {$column - $pin_half}] 204 [expr {$column + $pin_half}] 466
+        foreach label [dict get [relatchgen::inverter_plan $drive] labels] {
+            lassign $label name - rect
+            relatchgen::check_pin $name {*}$rect
         }
     }
 } -result {}

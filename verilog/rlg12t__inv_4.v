@@ -22,7 +22,7 @@ module rlg12t__inv_4 (
     assign Y = ~A;
 
     specify
-        (A => Y) = (0.124731, 0.0849778);
+        (A => Y) = (0.124447, 0.0847634);
     endspecify
 endmodule
 `endcelldefine

@@ -1,0 +1,401 @@
+# Cell layout from a row description: placement, pins and routes
+
+# Fixed shapes of a placement: rails, contact li1, rail spines and gate poly
+proc ::relatchgen::fixed_shapes {placement width} {
+    variable li_half
+    variable poly_endcap
+    set height [units $::template::cell_height]
+    set rail [expr {[units $::template::rail_width] / 2}]
+    # Mark the shapes that the rails and tiles already draw
+    set shapes [list \
+        [list li1 VGND 0 -$li_half $width $li_half drawn] \
+        [list li1 VPWR 0 [expr {$height - $li_half}] $width [expr {$height + $li_half}] drawn] \
+        [list met1 VGND 0 -$rail $width $rail drawn] \
+        [list met1 VPWR 0 [expr {$height - $rail}] $width [expr {$height + $rail}] drawn]]
+
+    # Contact li1, run to the rail on the supply nets
+    foreach contact [dict get $placement contacts] {
+        set x [dict get $contact x]
+        set net [dict get $contact net]
+        set side [dict get $contact side]
+        set bottom [dict get $contact bottom]
+        set top [dict get $contact top]
+        lappend shapes [list li1 $net [expr {$x - $li_half}] $bottom [expr {$x + $li_half}] $top drawn]
+        if {($net eq "VGND" && $side eq "P") || ($net eq "VPWR" && $side eq "N")} {
+            error "relatchgen: net $net has a contact in the $side row, which no rail can reach"
+        }
+        if {$net eq "VGND"} {
+            lappend shapes [list li1 $net [expr {$x - $li_half}] 0 [expr {$x + $li_half}] $bottom]
+        } elseif {$net eq "VPWR"} {
+            lappend shapes [list li1 $net [expr {$x - $li_half}] $top [expr {$x + $li_half}] $height]
+        }
+    }
+
+    # Finger poly, and the poly that joins an uncut N and P gate
+    set fingers [dict get $placement fingers]
+    set count [expr {[llength $fingers] / 2}]
+    foreach finger $fingers {
+        set x [dict get $finger x]
+        set half [dict get $finger gate_half]
+        lappend shapes [list poly [dict get $finger net] [expr {$x - $half}] \
+            [expr {[dict get $finger bottom] - $poly_endcap}] [expr {$x + $half}] \
+            [expr {[dict get $finger top] + $poly_endcap}] drawn]
+    }
+    for {set k 0} {$k < $count} {incr k} {
+        set n [lindex $fingers $k]
+        set p [lindex $fingers [expr {$k + $count}]]
+        if {![dict get $n cut]} {
+            set x [dict get $n x]
+            set half [expr {min([dict get $n gate_half], [dict get $p gate_half])}]
+            lappend shapes [list poly [dict get $n net] [expr {$x - $half}] [dict get $n top] \
+                [expr {$x + $half}] [dict get $p bottom]]
+        }
+    }
+    return $shapes
+}
+
+# Gate groups: runs of neighbouring gate columns on one net, uncut or cut
+proc ::relatchgen::gate_groups {placement} {
+    set fingers [dict get $placement fingers]
+    set count [expr {[llength $fingers] / 2}]
+    set groups {}
+    foreach kind {shared N P} {
+        set current {}
+        for {set k 0} {$k < $count} {incr k} {
+            set n [lindex $fingers $k]
+            set p [lindex $fingers [expr {$k + $count}]]
+            set finger [expr {$kind eq "P" ? $p : $n}]
+            set member [expr {$kind eq "shared" ? ![dict get $n cut] : [dict get $n cut]}]
+            if {!$member} {
+                if {[llength $current] > 0} {
+                    lappend groups $current
+                    set current {}
+                }
+                continue
+            }
+            set net [dict get $finger net]
+            set half [expr {$kind eq "shared" ? min([dict get $n gate_half], [dict get $p gate_half]) : [dict get $finger gate_half]}]
+            set end [expr {$kind eq "P" ? [dict get $p bottom] : [dict get $n top]}]
+            set gate [list [dict get $finger x] $half $end]
+            if {[llength $current] > 0 && [dict get $current net] eq $net} {
+                dict lappend current gates $gate
+            } else {
+                if {[llength $current] > 0} {
+                    lappend groups $current
+                }
+                set current [dict create kind $kind net $net gates [list $gate]]
+            }
+        }
+        if {[llength $current] > 0} {
+            lappend groups $current
+        }
+    }
+    return $groups
+}
+
+# Shift the placement so that its first contact keeps half a diffusion space
+# from the cell edge, and list the shifts that put a column of every output
+# on a site column
+proc ::relatchgen::cell_shifts {placement outputs} {
+    variable contact_half
+    variable diff_space
+    set site [units $::template::site_width]
+    set margin [expr {$contact_half + $diff_space / 2}]
+    set xs {}
+    foreach contact [dict get $placement contacts] {
+        lappend xs [dict get $contact x]
+    }
+    set least [expr {$margin - [tcl::mathfunc::min {*}$xs]}]
+    set shifts {}
+    for {set dx $least} {$dx < $least + $site} {incr dx} {
+        set width [expr {(([tcl::mathfunc::max {*}$xs] + $dx + $margin + $site - 1) / $site) * $site}]
+        set columns [site_columns $width]
+        set ok 1
+        foreach net $outputs {
+            set found 0
+            foreach x [drain_columns $placement $net] {
+                if {$x + $dx in $columns} {
+                    set found 1
+                }
+            }
+            if {!$found} {
+                set ok 0
+            }
+        }
+        if {$ok} {
+            lappend shifts [list $width $dx]
+        }
+    }
+    if {[llength $outputs] == 0 || [llength $shifts] == 0} {
+        set width [expr {(([tcl::mathfunc::max {*}$xs] + $least + $margin + $site - 1) / $site) * $site}]
+        lappend shifts [list $width $least]
+    }
+    return [lsort -integer -index 0 [lsort -integer -index 1 $shifts]]
+}
+
+# Columns where a net has an N and a P contact at the same x
+proc ::relatchgen::drain_columns {placement net} {
+    set n {}
+    set p {}
+    foreach contact [dict get $placement contacts] {
+        if {[dict get $contact net] eq $net} {
+            lappend [expr {[dict get $contact side] eq "N" ? "n" : "p"}] [dict get $contact x]
+        }
+    }
+    set columns {}
+    foreach x $n {
+        if {$x in $p} {
+            lappend columns $x
+        }
+    }
+    return $columns
+}
+
+# Place the pins: outputs on a drain strap at a site column, inputs beside a
+# pad of their gates, any other port on a free pin; return the shapes, the
+# terminals that stand for them and the labels
+proc ::relatchgen::place_pins {store placement groups ports width} {
+    variable li_half
+    variable pad_centre
+    set pin_half [pin_half]
+    lassign [dict get [signal_bands] pin] pin_bottom pin_top
+    set columns [site_columns $width]
+    set shapes {}
+    set terminals {}
+    set labels {}
+    set used_groups {}
+
+    # Place outputs first, since only a drain on a site column can carry one
+    set ordered [concat [lsearch -all -inline -index 1 $ports output] \
+        [lsearch -all -inline -not -index 1 $ports output]]
+    foreach port $ordered {
+        lassign $port name direction
+        set placed 0
+
+        # Widen a drain on a site column into the output pin
+        if {$direction eq "output"} {
+            foreach x [drain_columns $placement $name] {
+                if {$x ni $columns} {
+                    continue
+                }
+                set bottom ""
+                foreach contact [dict get $placement contacts] {
+                    if {[dict get $contact x] == $x && [dict get $contact net] eq $name} {
+                        if {[dict get $contact side] eq "N"} {
+                            set bottom [dict get $contact top]
+                            set low [dict get $contact bottom]
+                        } else {
+                            set top [dict get $contact bottom]
+                            set high [dict get $contact top]
+                        }
+                    }
+                }
+                set pin [list li1 $name [expr {$x - $pin_half}] $bottom [expr {$x + $pin_half}] $top]
+                if {[fits $store [list $pin] $width]} {
+                    set store [store_add $store [list $pin]]
+                    lappend shapes $pin
+                    lappend terminals $name [list li1 $x $pin_half $low $high]
+                    lappend labels [list $name $direction [lrange $pin 2 end]]
+                    set placed 1
+                    break
+                }
+            }
+        }
+
+        # Put an input pin over a pad of one of its gate groups
+        if {!$placed && $direction eq "input"} {
+            set index 0
+            foreach group $groups {
+                if {[dict get $group net] ne $name || $placed} {
+                    incr index
+                    continue
+                }
+                lassign [pad_range [dict get $group kind]] low high
+                set y [clamp $pad_centre $low $high]
+                set options {}
+                foreach x [pad_columns $group] {
+                    foreach column $columns {
+                        if {abs($column - $x) < $pin_half + $li_half} {
+                            lappend options [list [expr {abs($column - $x)}] $x $column]
+                        }
+                    }
+                }
+                foreach option [lsort -integer -index 0 $options] {
+                    lassign $option - x column
+                    set pin [list li1 $name [expr {$column - $pin_half}] $pin_bottom \
+                        [expr {$column + $pin_half}] $pin_top]
+                    set candidate [concat [list $pin] [pad_shapes $group $x $y]]
+                    if {[fits $store $candidate $width]} {
+                        set store [store_add $store $candidate]
+                        set shapes [concat $shapes $candidate]
+                        lappend terminals $name [list li1 $column $pin_half $pin_bottom $pin_top]
+                        lappend labels [list $name $direction [lrange $pin 2 end]]
+                        lappend used_groups $index
+                        set placed 1
+                        break
+                    }
+                }
+                incr index
+            }
+        }
+
+        # Otherwise take the first free site column
+        if {!$placed} {
+            foreach column $columns {
+                set pin [list li1 $name [expr {$column - $pin_half}] $pin_bottom \
+                    [expr {$column + $pin_half}] $pin_top]
+                if {[fits $store [list $pin] $width]} {
+                    set store [store_add $store [list $pin]]
+                    lappend shapes $pin
+                    lappend terminals $name [list li1 $column $pin_half $pin_bottom $pin_top]
+                    lappend labels [list $name $direction [lrange $pin 2 end]]
+                    set placed 1
+                    break
+                }
+            }
+        }
+        if {!$placed} {
+            error "relatchgen: no site column is free for the pin of $name"
+        }
+    }
+    return [dict create store $store shapes $shapes terminals $terminals labels $labels used_groups $used_groups]
+}
+
+# Terminals of every net that the router must close
+proc ::relatchgen::net_terminals {placement groups pins} {
+    set terminals [dict create]
+    set covered {}
+    foreach {net terminal} [dict get $pins terminals] {
+        dict lappend terminals $net $terminal
+        lassign $terminal - x - low high
+        lappend covered [list $net $x $low $high]
+    }
+    foreach contact [dict get $placement contacts] {
+        set net [dict get $contact net]
+        if {$net in {VGND VPWR}} {
+            continue
+        }
+        set x [dict get $contact x]
+        set inside 0
+        foreach cover $covered {
+            lassign $cover cover_net cover_x low high
+            if {$cover_net eq $net && $cover_x == $x && [dict get $contact bottom] >= $low
+                    && [dict get $contact top] <= $high} {
+                set inside 1
+            }
+        }
+        if {!$inside} {
+            dict lappend terminals $net [list li1 $x $::relatchgen::li_half [dict get $contact bottom] [dict get $contact top]]
+        }
+    }
+    set index 0
+    foreach group $groups {
+        set net [dict get $group net]
+        if {$net in {VGND VPWR}} {
+            error "relatchgen: net $net reaches a gate, which the router does not tie"
+        }
+        if {$index ni [dict get $pins used_groups]} {
+            dict lappend terminals $net [list gate $group]
+        }
+        incr index
+    }
+    return $terminals
+}
+
+# Order the nets by the span of their terminals, shortest first
+proc ::relatchgen::net_order {terminals} {
+    set spans {}
+    dict for {net list} $terminals {
+        set xs {}
+        set gates 0
+        foreach terminal $list {
+            if {[lindex $terminal 0] eq "li1"} {
+                lappend xs [lindex $terminal 1]
+            } else {
+                incr gates
+                foreach gate [dict get [lindex $terminal 1] gates] {
+                    lappend xs [lindex $gate 0]
+                }
+            }
+        }
+        if {$gates > 0 && $gates == [llength $list]} {
+            error "relatchgen: net $net cannot be routed: it reaches gates and nothing drives it"
+        }
+        if {[llength $list] < 2} {
+            continue
+        }
+        lappend spans [list $net [expr {[tcl::mathfunc::max {*}$xs] - [tcl::mathfunc::min {*}$xs]}]]
+    }
+    set order {}
+    foreach entry [lsort -integer -index 1 [lsort -index 0 $spans]] {
+        lappend order [lindex $entry 0]
+    }
+    return $order
+}
+
+# Route every net, restarting with a net that failed moved to the front
+proc ::relatchgen::route_nets {store terminals width} {
+    variable route_restarts
+    set order [net_order $terminals]
+    for {set attempt 0} {$attempt <= $route_restarts} {incr attempt} {
+        set trial $store
+        set routed {}
+        set failed ""
+        foreach net $order {
+            lassign [route_net $trial $net [dict get $terminals $net] $width] ok shapes
+            if {!$ok} {
+                set failed $net
+                break
+            }
+            set trial [store_add $trial $shapes]
+            set routed [concat $routed $shapes]
+        }
+        if {$failed eq ""} {
+            return [list 1 $routed ""]
+        }
+        set order [concat [list $failed] [lsearch -all -inline -not -exact $order $failed]]
+    }
+    return [list 0 {} $failed]
+}
+
+# Plan a whole cell: placement, pins and routes in the narrowest cell that
+# routes, spreading the gate columns apart where the tight one does not
+proc ::relatchgen::plan_cell {rows ports} {
+    variable spread_step
+    variable spread_count
+    set outputs {}
+    foreach port $ports {
+        if {[lindex $port 1] eq "output"} {
+            lappend outputs [lindex $port 0]
+        }
+    }
+    set trials {}
+    for {set step 0} {$step <= $spread_count} {incr step} {
+        set spread [expr {$step * $spread_step}]
+        set placement [place_rows $rows $spread]
+        foreach shift [cell_shifts $placement $outputs] {
+            lappend trials [list {*}$shift $spread]
+        }
+    }
+    set failure ""
+    foreach trial [lsort -integer -index 0 [lsort -integer -index 2 $trials]] {
+        lassign $trial width dx spread
+        set shifted [shift_placement [place_rows $rows $spread] $dx]
+        set groups [gate_groups $shifted]
+        set fixed [fixed_shapes $shifted $width]
+        set store [store_add [dict create] $fixed]
+        if {[catch {place_pins $store $shifted $groups $ports $width} pins]} {
+            set failure $pins
+            continue
+        }
+        set terminals [net_terminals $shifted $groups $pins]
+        lassign [route_nets [dict get $pins store] $terminals $width] ok routed net
+        if {$ok} {
+            return [dict create width $width placement $shifted \
+                shapes [concat [lmap shape $fixed {expr {[lindex $shape 6] eq "drawn" ? [continue] : $shape}}] \
+                    [dict get $pins shapes] $routed] labels [dict get $pins labels]]
+        }
+        set failure "relatchgen: net $net cannot be routed"
+    }
+    error $failure
+}

@@ -1,0 +1,62 @@
+# Test structures of the device-row placer
+
+# Unit and keeper fingers sharing diffusion, wide to narrow and narrow to
+# wide in both rows: a NOR3 whose middle input uses the feedback devices
+structure ts_steps {{A input} {B input} {C input} {Y output}} {
+    N {
+        {diff VGND} {gate MN0 A 0.65 0.15} {diff Y} {gate MN1 B 0.42 0.18}
+        {diff VGND} {gate MN2 C 0.65 0.15} {diff Y}
+    }
+    P {
+        {diff VPWR} {gate MP0 A 1.30 0.15} {diff m1 open} {gate MP1 B 0.42 0.18}
+        {diff m2 open} {gate MP2 C 1.30 0.15} {diff Y}
+    }
+} {
+    {MN0 Y A VGND n 0.65 0.15}
+    {MN1 Y B VGND n 0.42 0.18}
+    {MN2 Y C VGND n 0.65 0.15}
+    {MP0 m1 A VPWR p 1.30 0.15}
+    {MP1 m2 B m1 p 0.42 0.18}
+    {MP2 Y C m2 p 1.30 0.15}
+}
+
+# Transmission gate on opposite phases between two inverters, with the phase
+# inverter beside it
+structure ts_tgate {{C input} {D input} {Y output}} {
+    N {
+        {diff CN} {gate MN0 C 0.65 0.15} {diff VGND} {gate MN1 D 0.65 0.15} {diff A}
+        {gate MN2 C 0.65 0.15 cut} {diff Z} {diff VGND} {gate MN3 Z 0.65 0.15} {diff Y}
+    }
+    P {
+        {diff CN} {gate MP0 C 1.30 0.15} {diff VPWR} {gate MP1 D 1.30 0.15} {diff A}
+        {gate MP2 CN 1.30 0.15 cut} {diff Z} {diff VPWR} {gate MP3 Z 1.30 0.15} {diff Y}
+    }
+} {
+    {MN0 CN C VGND n 0.65 0.15}
+    {MP0 CN C VPWR p 1.30 0.15}
+    {MN1 A D VGND n 0.65 0.15}
+    {MP1 A D VPWR p 1.30 0.15}
+    {MN2 Z C A n 0.65 0.15}
+    {MP2 Z CN A p 1.30 0.15}
+    {MN3 Y Z VGND n 0.65 0.15}
+    {MP3 Y Z VPWR p 1.30 0.15}
+}
+
+# Clocked inverter of feedback devices, its clock phases from a unit inverter
+structure ts_clkinv {{A input} {C input} {Y output}} {
+    N {
+        {diff CN} {gate MN0 C 0.65 0.15} {diff VGND} {gate MN1 A 0.42 0.18}
+        {diff nx open} {gate MN2 C 0.42 0.18 cut} {diff Y}
+    }
+    P {
+        {diff CN} {gate MP0 C 1.30 0.15} {diff VPWR} {gate MP1 A 0.42 0.18}
+        {diff py open} {gate MP2 CN 0.42 0.18 cut} {diff Y}
+    }
+} {
+    {MN0 CN C VGND n 0.65 0.15}
+    {MP0 CN C VPWR p 1.30 0.15}
+    {MN1 nx A VGND n 0.42 0.18}
+    {MN2 Y C nx n 0.42 0.18}
+    {MP1 py A VPWR p 0.42 0.18}
+    {MP2 Y CN py p 0.42 0.18}
+}

@@ -1,0 +1,110 @@
+# Router tests
+
+set structures [relatchgen::read_structures [file join $cases structures.tcl]]
+
+# Plan one test structure
+proc structure_plan {name} {
+    relatchgen::plan_cell [dict get $::structures $name rows] [dict get $::structures $name ports]
+}
+
+# Layers that a net's routed shapes use
+proc net_layers {plan net} {
+    set layers {}
+    foreach shape [dict get $plan shapes] {
+        if {[lindex $shape 1] eq $net} {
+            lappend layers [lindex $shape 0]
+        }
+    }
+    lsort -unique $layers
+}
+
+# Shapes of other nets on li1 nearer than the li1 space to an input pin
+proc crowded_inputs {plan} {
+    set shapes [concat [relatchgen::fixed_shapes [dict get $plan placement] [dict get $plan width]] \
+        [dict get $plan shapes]]
+    set near {}
+    foreach label [dict get $plan labels] {
+        lassign $label name direction rect
+        if {$direction ne "input"} {
+            continue
+        }
+        lassign $rect x1 y1 x2 y2
+        foreach shape $shapes {
+            lassign $shape layer net a1 b1 a2 b2
+            if {$layer eq "li1" && $net ne $name
+                    && max($a1 - $x2, $x1 - $a2, $b1 - $y2, $y1 - $b2) < 34} {
+                lappend near "$name: $net"
+            }
+        }
+    }
+    return $near
+}
+
+# Spacing at and just past the li1 and met1 limits
+test router-li1-space "li1 of another net 0.17 um away is clear and 0.165 um away clashes" -body {
+    set store [relatchgen::store_add [dict create] {{li1 A 0 0 34 100}}]
+    list [relatchgen::clash $store {li1 B 68 0 102 100}] [llength [relatchgen::clash $store {li1 B 67 0 101 100}]]
+} -result {{} 6}
+
+test router-met1-space "met1 of another net 0.14 um away is clear and 0.135 um away clashes" -body {
+    set store [relatchgen::store_add [dict create] {{met1 A 0 0 28 100}}]
+    list [relatchgen::clash $store {met1 B 0 128 28 200}] [llength [relatchgen::clash $store {met1 B 0 127 28 200}]]
+} -result {{} 6}
+
+test router-touch "touching shapes clash across nets and join within one" -body {
+    set store [relatchgen::store_add [dict create] {{li1 A 0 0 34 100}}]
+    list [llength [relatchgen::clash $store {li1 B 34 0 68 100}]] [relatchgen::clash $store {li1 A 34 0 68 100}]
+} -result {6 {}}
+
+test router-corner "a corner nearer than the spacing in both directions clashes" -body {
+    set store [relatchgen::store_add [dict create] {{li1 A 0 0 34 34}}]
+    list [llength [relatchgen::clash $store {li1 B 50 50 84 84}]] [relatchgen::clash $store {li1 B 68 50 102 84}]
+} -result {6 {}}
+
+# Notches within a net
+test router-bridge "a gap under the spacing within a net is filled, a wider one is not" -body {
+    set store [dict create]
+    list [relatchgen::bridges $store A {{met1 A 0 0 58 46} {met1 A 9 54 100 82}}] \
+        [relatchgen::bridges $store A {{met1 A 0 0 58 46} {met1 A 9 74 100 102}}]
+} -result {{{met1 A 9 46 58 54}} {}}
+
+test router-bridge-other "a gap to another net is never filled" -body {
+    relatchgen::bridges [relatchgen::store_add [dict create] {{met1 B 9 54 100 82}}] A {{met1 A 0 0 58 46}}
+} -result {}
+
+# Crossing nets on met1, input tracks free
+test router-tgate "the transmission gate's opposite phase closes on met1 and the input pins stay clear" -body {
+    set plan [structure_plan ts_tgate]
+    list [expr {"met1" in [net_layers $plan CN]}] [crowded_inputs $plan]
+} -result {1 {}}
+
+test router-clkinv "the clocked inverter's opposite phase closes on met1 and the input pins stay clear" -body {
+    set plan [structure_plan ts_clkinv]
+    list [expr {"met1" in [net_layers $plan CN]}] [crowded_inputs $plan]
+} -result {1 {}}
+
+test router-steps "the width-change structure routes with its input pins clear" -body {
+    crowded_inputs [structure_plan ts_steps]
+} -result {}
+
+# Refusals
+test router-no-room "a cell that needs spreading is refused, naming the net, when no spread is allowed" -setup {
+    set saved $::relatchgen::spread_count
+    set ::relatchgen::spread_count 0
+} -body {
+    structure_plan ts_clkinv
+} -cleanup {
+    set ::relatchgen::spread_count $saved
+} -returnCodes error -result {relatchgen: net C cannot be routed}
+
+test router-structures-missing "a missing structures file is refused" -body {
+    relatchgen::read_structures [file join $cases nokit_structures.tcl]
+} -returnCodes error -match glob -result {relatchgen: structures file * cannot be read}
+
+test router-structure-device "a structure device of an unknown kind is refused" -body {
+    relatchgen::structure_devices ts_bad {{MN0 Y A VGND q 0.65 0.15}}
+} -returnCodes error -result {relatchgen: structure ts_bad device MN0 is of kind q, not n or p}
+
+test router-structure-narrow "a structure device under 0.42 um is refused by the CDL writer" -body {
+    relatchgen::structure_devices ts_bad {{MN0 Y A VGND n 0.41 0.18}}
+} -returnCodes error -match glob -result {relatchgen: device MN0 is 0.41 um wide*}
