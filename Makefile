@@ -90,6 +90,7 @@ views: lib
 
 unit:
 	@$(TCLSH) tests/all.tcl
+	@$(TCLSH) tests/misses.tcl
 	@$(PYTHON) -m pytest tests/char tests/make tests/block tests/study
 
 # Compare the built Liberty with a separate ngspice deck, and try the block

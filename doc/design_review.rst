@@ -1,7 +1,7 @@
 Review table
 ============
 
-This table lists every finding of the design review, of the second review of the architecture, of the first routed block (BR) and of the feedback length study (FL), with its failing case, its severity, its fix and what covers it now. Where no test or run covers a finding yet, you will find the pending key of the part or bench that brings it, and that part stands in signoff/pending until it is built.
+This table lists every finding of the design review, of the second review of the architecture, of the first routed block (BR), of the feedback length study (FL) and of the device-row placer (PL), with its failing case, its severity, its fix and what covers it now. Where no test or run covers a finding yet, you will find the pending key of the part or bench that brings it, and that part stands in signoff/pending until it is built.
 
 .. list-table::
    :header-rows: 1
@@ -101,14 +101,14 @@ This table lists every finding of the design review, of the second review of the
      - Shared diffusion across a width change
      - Where the storage node joins the 0.65 um TG NMOS and the 0.42 um feedback NMOS, the wide contact diffusion comes within 0.02 um of the keeper poly, while poly.4 asks for 0.075 um. The P side and rail diffusion shared by a keeper stack and an inverter fail in the same way.
      - major
-     - The placer puts a diffusion break or a transition contact column at every width change. Tile DRC tests cover narrow to wide and wide to narrow in both rows.
-     - Open until the device-row placer and its tile DRC tests, in ``release:cell:rlg12t__dlxtp_1``.
+     - The placer puts a narrow contact column at every width change, and the wide diffusion ends at its centre, 0.145 um from the feedback poly. An uncontacted series node across a width change gets the same contact. A diffusion break keeps 0.27 um between diffusions.
+     - Covered. The test structure ts_steps, a NOR3 whose middle input is a feedback finger, goes from wide to narrow and from narrow to wide in both rows and passes drc and lvs of :code:`signoff run signoff/structures.toml` in :code:`make structures`. The tests/placer.test cases placer-change-n-narrowing, -n-widening, -p-narrowing, -p-widening and -open check the narrow contact tile and at least 0.075 um from the wide diffusion to the narrow poly at every spread the placer tries.
    * - R2-2
      - Two li1 tracks between the rows
      - Only the li1 tracks at 1.53 and 1.87 um fit between the N and P contact li1. The Y band of inv_4 takes 1.53, which leaves the via of A with no li1 to spare, and the straps on both sides of a TG's poly contacts leave li1 no path across.
      - major
      - Sequential cells close their crossing nets on met1, as the kit's latches do, and the router keeps the input-pin tracks free. The Y band may move, or Y may be labelled on a drain strap.
-     - Partly covered. inv_4 now joins its drains with a band at y = 1.19 to 1.36 um and carries Y on a widened drain strap at a site column, so pin A covers the track at y = 1.87 um with 0.255 um of li1 below the via and 0.205 um above it. The generator refuses a pin without 0.04 um of li1 around a via on a track crossing in either row orientation (generator.test cases pin-spare-edge, pin-spare-short, pin-narrow, pin-off-column, pin-flipped and pin-garbled). The met1 path of the crossing nets comes with the placer and router, in ``release:cell:rlg12t__dlxtp_1``.
+     - Partly covered. The router places every input pin before it routes any net and keeps li1 of other nets 0.17 um from it, and it closes a net on met1 where li1 cannot. The test structures ts_tgate and ts_clkinv close their opposite clock phase on met1 and pass drc and lvs in :code:`make structures`, and the tests/router.test cases router-tgate and router-clkinv check the met1 route and the clear input pins. The latch itself does not route yet (finding PL1). inv_4 now joins its drains with a band at y = 1.19 to 1.36 um and carries Y on a widened drain strap at a site column, so pin A covers the track at y = 1.87 um with 0.255 um of li1 below the via and 0.205 um above it. The generator refuses a pin without 0.04 um of li1 around a via on a track crossing in either row orientation (generator.test cases pin-spare-edge, pin-spare-short, pin-narrow, pin-off-column, pin-flipped and pin-garbled). The latch's own crossing nets come with ``release:cell:rlg12t__dlxtp_1``.
    * - R2-3
      - CI budget without SR2 and SR3
      - The budget stood at 53 min before the second review's cases. Running gate_sweep at up to four load and slew conditions with its fault, or adding ss and ff mismatch runs of the tt size, takes CI past 60 min.
@@ -213,3 +213,21 @@ A blocking finding is one where a check or spec row could never pass or a wrong 
      - major
      - The clock gate drawn in its own issue keeps the latch's forward inverter fixed and drives the NAND2's enable through a stage sized so that the enable settles as fast at X = 4 as at X = 1, as the architecture document's section "Circuits" asks.
      - Open in ``release:cell:rlg12t__dlclkp_4``.
+   * - PL1
+     - The router cannot close the latch
+     - tests/cases/latch_rows.tcl describes dlxtp_1 as two rows: the GATE inverter pair, the D inverter into the transmission gate, the forward and output inverters on the storage node and the clocked feedback of keeper fingers. The router closes nets one at a time, on one trunk or a tree of trunks, and in every one of the 120 orders of its five nets one of the clock phases or the storage node finds no poly contact beside the transmission gate or the feedback stack, at spreads of 0, 0.08 and 0.16 um.
+     - blocking
+     - The latch issue must either order its columns so that the router closes them, or teach the router to move a poly contact off its gate column and to plan the clock phases of the cut columns together.
+     - Open in ``release:cell:rlg12t__dlxtp_1``. tests/misses.tcl runs the case as the listed miss latch-rows.
+   * - PL2
+     - A notch within one net broke met1 spacing
+     - The first route of ts_tgate joined a jumper's met1 pad and a trunk of the same net through a riser and left 0.04 um between them, which both Magic and KLayout flagged as m1.2.
+     - major
+     - The router fills every gap under the layer's spacing between two shapes of one net, and never one towards another net.
+     - Covered. The tests/router.test cases router-bridge and router-bridge-other, and the drc of ts_tgate in :code:`make structures`.
+   * - PL3
+     - Nets named apart only by case
+     - ts_clkinv first named its series nodes x and y beside the output Y. CDL names are not case sensitive, so the schematic joined y to Y, and LVS failed with one net fewer than the layout.
+     - minor
+     - The structures name their series nodes nx and py, and the placer refuses two nets of a cell whose names differ only in case.
+     - Covered. The tests/placer.test case placer-net-case and the lvs of ts_clkinv in :code:`make structures`.

@@ -161,6 +161,7 @@ proc ::relatchgen::place_rows {rows {spread 0}} {
         set parsed($side) [parse_row $side [dict get $rows $side]]
     }
     check_rows $parsed(N) $parsed(P)
+    check_net_names $rows
     set count [llength [dict get $parsed(N) gates]]
     set break_span [expr {2 * $contact_half + $diff_space}]
 
@@ -290,4 +291,22 @@ proc ::relatchgen::shift_placement {placement dx} {
         lappend xs [expr {$x + $dx}]
     }
     return [dict create fingers $fingers contacts $contacts fills $fills xs $xs]
+}
+
+# Refuse two nets whose names differ only in case, since CDL joins them
+proc ::relatchgen::check_net_names {rows} {
+    set nets {}
+    foreach side {N P} {
+        foreach item [dict get $rows $side] {
+            set net [lindex $item [expr {[lindex $item 0] eq "gate" ? 2 : 1}]]
+            foreach other $nets {
+                if {$other ne $net && [string equal -nocase $other $net]} {
+                    error "relatchgen: nets $other and $net differ only in case, which CDL does not tell apart"
+                }
+            }
+            if {$net ni $nets} {
+                lappend nets $net
+            }
+        }
+    }
 }

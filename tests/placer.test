@@ -211,3 +211,9 @@ test placer-inv4-pins "both pins of inv_4 pass the track check" -body {
         relatchgen::check_pin [lindex $label 0] {*}[lindex $label 2]
     }
 } -result {}
+
+test placer-net-case "nets whose names differ only in case are refused" -body {
+    relatchgen::place_rows [dict create \
+        N {{diff VGND} {gate MN0 A 0.42 0.18} {diff y open} {gate MN1 B 0.42 0.18} {diff Y}} \
+        P {{diff VPWR} {gate MP0 A 0.42 0.18} {diff Y} {gate MP1 B 0.42 0.18} {diff VPWR}}]
+} -returnCodes error -result {relatchgen: nets y and Y differ only in case, which CDL does not tell apart}

@@ -58,7 +58,20 @@ The generator and the CDL writer refuse a device narrower than 0.42 um, because 
 
 ### Layout of a logic cell
 
-Gates are placed at a 0.44 um pitch with a contact column between each pair. The outer contact columns sit at least 0.26 um inside the cell edge (0.27 um in inv_4), so diffusion in abutted cells keeps its 0.27 um spacing. The finger row is placed so that one drain column falls on a site column, nearest the centre, and that drain is widened to 0.26 um between the N and P contacts to carry the Y pin. A li1 band at y = 1.19 to 1.36 um joins the drains below the input pins. Each input is a poly contact at y = 1.95 um under a li1 pin from y = 1.53 to 2.16 um, on a site column that keeps a li1 space from every drain. Only two li1 tracks (y = 1.53 and 1.87 um) fit between the N and P contact li1, so the output band sits off the track grid, and the pin covers the track at y = 1.87 um with 0.255 um of li1 below the via and 0.205 um above it. The cell is refused when a pin covers no track crossing with 0.04 um of li1 to spare in either row orientation.
+Every cell is placed and routed from two rows of columns by one placer and one router (magic/rows.tcl, magic/route.tcl and magic/layout.tcl). NMOS fingers sit on y = 0.35 um and grow up, PMOS fingers end at y = 3.65 um and grow down. Neighbouring gates on one diffusion net share a contact column 0.22 um from a 0.15 um gate centre (0.235 um from a 0.18 um one), and a diffusion break puts two contact columns 0.52 um apart. Where a unit finger shares diffusion with a 0.42 um feedback finger, the contact column is the narrow one and the wide diffusion ends at its centre, so the wide diffusion keeps 0.145 um from the feedback poly (poly.4 asks 0.075 um). An uncontacted series node across a width change gets such a contact too. The outer contact columns sit at least 0.26 um inside the cell edge, so diffusion in abutted cells keeps its 0.27 um spacing.
+
+The router works in this order:
+
+1. The output is labelled on a drain column at a site column, widened to 0.26 um between the N and P contact li1. The placer shifts the rows, and spreads the gate columns apart in steps of 0.04 um, until such a column exists and every net closes, and it keeps the narrowest cell that works.
+2. Each input gets a 0.26 um li1 pin from y = 1.53 to 2.16 um on a site column over a poly contact of its gates, so it covers both on-grid tracks between the rows. No li1 of another net comes within 0.17 um of a pin.
+3. Each other net closes on a li1 trunk between the rows where it can, and on a met1 trunk on the track grid where it cannot, with li1 to met1 jumper tiles on its contacts and gate contacts. A net that a single trunk cannot close is joined terminal by terminal. Gaps under the spacing rule within one net are filled, because a notch breaks the rule as well.
+4. A net that fails is moved to the front and the cell is routed again, up to 12 times, before the next shift or spread is tried.
+
+The build stops with a message naming the net when no shift, spread or order closes it, or when a net reaches gates and nothing drives it. Metal 1 never runs on the rails.
+
+The router does not yet close a latch of the dlxtp_1 form. With the rows of tests/cases/latch_rows.tcl, no order of its nets lets both clock phases and the storage node reach their poly contacts beside the transmission gate and the feedback stack, so tests/misses.tcl lists that case as a miss until the latch is drawn.
+
+Only two li1 tracks (y = 1.53 and 1.87 um) fit between the N and P contact li1. In inv_4 the drains therefore join with a li1 trunk at y = 1.19 to 1.36 um, off the track grid, below the input pin. The cell is refused when a pin covers no track crossing with 0.04 um of li1 to spare in either row orientation.
 
 The n-well runs 0.19 um past both side edges, so a cell at a row end or beside an empty site still encloses its p-diffusion by 0.18 um. Each site carries the tile rlg12t_site, whose mask hints give nsdm below the boundary, psdm and hvtp above it, and areaid.sc over the whole site. nsdm reaches 0.19 um below the VGND edge and psdm 0.19 um above the VPWR edge, as in the kit, so the implants of two rows merge at their shared rail and keep their 0.38 um width at the die edge. The tap cell keeps the same implants along its rails and reverses them only around its taps, 0.38 um clear of the well boundary, so that no implant of a neighbour in its own row or the next meets one of its own type at a corner.
 
@@ -78,6 +91,40 @@ The CDL writer never reads the layout, so LVS compares two separate descriptions
 To build one cell, run `make build/mag/rlg12t__inv_4.mag`.
 
 The build stops with a message before Magic runs when PDK_ROOT is unset or holds no sky130A, and Magic stops when it has loaded another technology or when a tile is missing, cut off or drawn for another technology. Magic itself would only warn in these cases and write empty views.
+
+### Describing a family
+
+A family procedure describes its cell as an N row and a P row, each an ordered list of columns, and calls `relatchgen::plan_cell` with its ports. `relatchgen::inverter_rows 4` is an example.
+
+| column | meaning |
+|---|---|
+| `{diff NET}` | a contacted diffusion column |
+| `{diff NET open}` | shared diffusion of a series stack, left uncontacted |
+| `{gate NAME NET WIDTH LENGTH}` | a device, with its width and length in um |
+| `{gate NAME NET WIDTH LENGTH cut}` | the same, with its gate poly cut from the other row's |
+
+Two diffusion columns side by side are a diffusion break. The k-th gate of the N row lies under the k-th gate of the P row, and both carry one gate net unless both are cut. Gate columns on one net next to each other share a poly strap. The finger tiles set which sizes you can use:
+
+| row | width | length | tile |
+|---|---|---|---|
+| N | 0.65 um | 0.15 um | rlg12t_nfinger |
+| P | 1.30 um | 0.15 um | rlg12t_pfinger |
+| N | 0.42 um | 0.18 um | rlg12t_nkeeper |
+| P | 0.42 um | 0.18 um | rlg12t_pkeeper |
+
+The placer refuses a device under 0.42 um, a length other than 0.15 um or the keeper length, a size without a finger tile, rows with different gate counts, rows that disagree on the net or the cut of a gate column, an uncontacted column at a row end or a break, and a garbled column. The CDL writer never reads these rows, so LVS compares them with the family's own topology.
+
+### Test structures
+
+tests/cases/structures.tcl holds three structures that the placer draws beside the tap, each with its rows and a separate device list for the CDL writer:
+
+| structure | what it holds |
+|---|---|
+| ts_steps | a NOR3 whose middle input is a feedback finger, so diffusion goes from wide to narrow and from narrow to wide in both rows |
+| ts_tgate | a transmission gate on opposite phases between two inverters, with its phase inverter |
+| ts_clkinv | a clocked inverter of feedback fingers, with its phase inverter |
+
+`make structures` builds them into build/structures/ and judges them with `signoff run signoff/structures.toml --only drc,lvs`. tests/structures then requires a passing drc and lvs item for every structure in the file.
 
 ## Characterisation
 
@@ -196,7 +243,11 @@ The install time is the rest of the 127 s after the steps. The mismatch step of 
 
 ## Tests
 
-`make unit` runs the tcltest cases in tests/ and the pytest cases in tests/char/, tests/make/, tests/block/ and tests/study/. The tcltest cases cover the finger plans for drives 1 to 8 (a free input column and a drain on a site column), the pin check (a pin exactly 0.04 um past the via, one grid step short above it or in width, off a site column, on a track in only one row orientation, and garbled), refused drives (0, 2.5 and none), refused and accepted device widths (0.41, 0.415 and 0.42 um), the CDL of inv_4 against tests/cases/rlg12t__inv_4.cdl, garbled catalogues and unknown cells. The pytest cases cover the characteriser: Liberty functions, the table axes and a slew or load just past them, every missing or garbled ngspice measurement, unsettled and coarsely stepped edges, the energy of one point against a hand calculation, the slowest side state and the greater of rise and fall in either order, the Liberty reader, and the Verilog delays. The cases in tests/study/ cover the study's waveform measurements, bisection (either side passing, its step count, a bracket with no boundary), scans, regeneration fit, spread and window choice (in either order), each with garbled inputs. tests/study/test_crosscheck.py simulates tests/cases/study_gate_setup.sp, a plain ngspice deck, 2% on either side of the study's half-swing and full-pulse setup at tt and the chosen length, and both must fall on the right side. The cases in tests/make/ build inv_4 from a copy of the sources, then break the copy: PDK_ROOT unset or pointing at an empty folder, an empty Magic rcfile, a missing tile and a cut-off tile must each stop the build with its message. The cases in tests/block/ read detailed-route reports and logs: a clean route passes, while one violation, a garbled or cut-off report, a missing report or log, a log with no finished route and a report whose count disagrees with the log fail. They also run block/synth.tcl with Yosys on the committed typical Liberty, which must map the block to 64 inv_4 and refuse a missing Liberty or RTL file, an unknown cell, a double inversion left to abc and a cell that the Liberty does not hold.
+`make unit` runs the tcltest cases in tests/, the listed misses of tests/misses.tcl and the pytest cases in tests/char/, tests/make/, tests/block/ and tests/study/. The tcltest cases cover the inverter plans for drives 1 to 8 (finger and contact counts, no li1 of another net within 0.17 um of pin A, Y on a drain at a site column), the placer's refusals and tiles (tests/placer.test: widths 0.41 and 0.415 um, a length of 0.17 um, a size with no tile, rows that disagree on gate count, gate net or cut, garbled and misplaced columns, a net that nothing drives, a supply contact in the wrong row, the keeper tiles, the narrow contact and the 0.075 um poly spacing at every width change in both orders and rows, and the gate pitches), the router (tests/router.test: li1 and met1 spacing at and one grid step past the rule, touching shapes, corners, notch filling within a net and never across nets, the crossing phase of ts_tgate and ts_clkinv on met1 with no li1 near an input pin, and a cell refused when it may not spread), the pin check (a pin exactly 0.04 um past the via, one grid step short above it or in width, off a site column, on a track in only one row orientation, and garbled), refused drives (0, 2.5 and none), refused and accepted device widths (0.41, 0.415 and 0.42 um), the CDL of inv_4 against tests/cases/rlg12t__inv_4.cdl, garbled catalogues and unknown cells. The pytest cases cover the characteriser: Liberty functions, the table axes and a slew or load just past them, every missing or garbled ngspice measurement, unsettled and coarsely stepped edges, the energy of one point against a hand calculation, the slowest side state and the greater of rise and fall in either order, the Liberty reader, and the Verilog delays. The cases in tests/study/ cover the study's waveform measurements, bisection (either side passing, its step count, a bracket with no boundary), scans, regeneration fit, spread and window choice (in either order), each with garbled inputs. tests/study/test_crosscheck.py simulates tests/cases/study_gate_setup.sp, a plain ngspice deck, 2% on either side of the study's half-swing and full-pulse setup at tt and the chosen length, and both must fall on the right side. The cases in tests/make/ build inv_4 from a copy of the sources, then break the copy: PDK_ROOT unset or pointing at an empty folder, an empty Magic rcfile, a missing tile and a cut-off tile must each stop the build with its message. The cases in tests/block/ read detailed-route reports and logs: a clean route passes, while one violation, a garbled or cut-off report, a missing report or log, a log with no finished route and a report whose count disagrees with the log fail. They also run block/synth.tcl with Yosys on the committed typical Liberty, which must map the block to 64 inv_4 and refuse a missing Liberty or RTL file, an unknown cell, a double inversion left to abc and a cell that the Liberty does not hold.
+
+tests/misses.tcl runs each listed miss, a case that fails today and stays in. It prints the miss and its reason, and it fails when a miss passes, so that it leaves the list, or when it fails with another message than the listed one.
+
+`make structures` runs after `make cells` and judges the test structures (see Building a cell).
 
 `make check-lib` runs tests/built after `make lib`. It simulates tests/cases/inv_4_tt_delay.sp, an ngspice deck written apart from the characteriser, and compares its rise and fall delays of inv_4 at tt (slew 0.0531329 ns, load 0.0380825 pF) with the Liberty tables within 2%. The two delays differ by more than 8% there, so a swapped edge or a factor of 2 fails it.
 
@@ -211,7 +262,7 @@ Inputs the project writes are in tests/cases/, and files that tools wrote, such 
 | folder | holds |
 |---|---|
 | tech/ | template.tcl, the site LEF, and tracks.tcl, tapcell.tcl and pdn.tcl for OpenROAD |
-| tiles/ | leaf tiles (.mag): NMOS and PMOS fingers, contact columns, gate contact, rail contact, taps and site hints |
+| tiles/ | leaf tiles (.mag): unit and feedback NMOS and PMOS fingers, wide and narrow contact columns, gate contact, li1 to met1 jumpers, rail contact, taps and site hints |
 | magic/ | the Tcl package `relatchgen` |
 | char/ | the characteriser: decks, measurements, the Liberty and Verilog writers |
 | cdl/, lef/, lib/, verilog/ | committed views |
