@@ -170,7 +170,7 @@ proc ::relatchgen::place_pins {store placement groups ports width} {
         [lsearch -all -inline -not -index 1 $ports output]]
     foreach port $ordered {
         lassign $port name direction
-        set placed 0
+        set options {}
 
         # Widen a drain on a site column into the output pin
         if {$direction eq "output"} {
@@ -178,7 +178,6 @@ proc ::relatchgen::place_pins {store placement groups ports width} {
                 if {$x ni $columns} {
                     continue
                 }
-                set bottom ""
                 foreach contact [dict get $placement contacts] {
                     if {[dict get $contact x] == $x && [dict get $contact net] eq $name} {
                         if {[dict get $contact side] eq "N"} {
@@ -191,67 +190,56 @@ proc ::relatchgen::place_pins {store placement groups ports width} {
                     }
                 }
                 set pin [list li1 $name [expr {$x - $pin_half}] $bottom [expr {$x + $pin_half}] $top]
-                if {[fits $store [list $pin] $width]} {
-                    set store [store_add $store [list $pin]]
-                    lappend shapes $pin
-                    lappend terminals $name [list li1 $x $pin_half $low $high]
-                    lappend labels [list $name $direction [lrange $pin 2 end]]
-                    set placed 1
-                    break
-                }
+                lappend options [list [list $pin] [list li1 $x $pin_half $low $high] ""]
             }
         }
 
-        # Put an input pin over a pad of one of its gate groups
-        if {!$placed && $direction eq "input"} {
+        # Put an input pin over a pad of its first gate group that has room,
+        # nearest first
+        if {$direction eq "input"} {
+            set pads {}
             set index 0
             foreach group $groups {
-                if {[dict get $group net] ne $name || $placed} {
-                    incr index
-                    continue
-                }
-                lassign [pad_range [dict get $group kind]] low high
-                set y [clamp $pad_centre $low $high]
-                set options {}
-                foreach x [pad_columns $group] {
-                    foreach column $columns {
-                        if {abs($column - $x) < $pin_half + $li_half} {
-                            lappend options [list [expr {abs($column - $x)}] $x $column]
+                if {[dict get $group net] eq $name} {
+                    lassign [pad_range [dict get $group kind]] low high
+                    set y [clamp $pad_centre $low $high]
+                    foreach x [pad_columns $group] {
+                        foreach column $columns {
+                            if {abs($column - $x) < $pin_half + $li_half} {
+                                lappend pads [list [expr {abs($column - $x)}] $index $x $y $column]
+                            }
                         }
-                    }
-                }
-                foreach option [lsort -integer -index 0 $options] {
-                    lassign $option - x column
-                    set pin [list li1 $name [expr {$column - $pin_half}] $pin_bottom \
-                        [expr {$column + $pin_half}] $pin_top]
-                    set candidate [concat [list $pin] [pad_shapes $group $x $y]]
-                    if {[fits $store $candidate $width]} {
-                        set store [store_add $store $candidate]
-                        set shapes [concat $shapes $candidate]
-                        lappend terminals $name [list li1 $column $pin_half $pin_bottom $pin_top]
-                        lappend labels [list $name $direction [lrange $pin 2 end]]
-                        lappend used_groups $index
-                        set placed 1
-                        break
                     }
                 }
                 incr index
             }
+            foreach pad [lsort -integer -index 1 [lsort -integer -index 0 $pads]] {
+                lassign $pad - index x y column
+                set pin [list li1 $name [expr {$column - $pin_half}] $pin_bottom [expr {$column + $pin_half}] $pin_top]
+                lappend options [list [concat [list $pin] [pad_shapes [lindex $groups $index] $x $y]] \
+                    [list li1 $column $pin_half $pin_bottom $pin_top] $index]
+            }
         }
 
         # Otherwise take the first free site column
-        if {!$placed} {
-            foreach column $columns {
-                set pin [list li1 $name [expr {$column - $pin_half}] $pin_bottom \
-                    [expr {$column + $pin_half}] $pin_top]
-                if {[fits $store [list $pin] $width]} {
-                    set store [store_add $store [list $pin]]
-                    lappend shapes $pin
-                    lappend terminals $name [list li1 $column $pin_half $pin_bottom $pin_top]
-                    lappend labels [list $name $direction [lrange $pin 2 end]]
-                    set placed 1
-                    break
+        foreach column $columns {
+            set pin [list li1 $name [expr {$column - $pin_half}] $pin_bottom [expr {$column + $pin_half}] $pin_top]
+            lappend options [list [list $pin] [list li1 $column $pin_half $pin_bottom $pin_top] ""]
+        }
+
+        set placed 0
+        foreach option $options {
+            lassign $option candidate terminal group
+            if {[fits $store $candidate $width]} {
+                set store [store_add $store $candidate]
+                set shapes [concat $shapes $candidate]
+                lappend terminals $name $terminal
+                lappend labels [list $name $direction [lrange [lindex $candidate 0] 2 end]]
+                if {$group ne ""} {
+                    lappend used_groups $group
                 }
+                set placed 1
+                break
             }
         }
         if {!$placed} {
