@@ -215,7 +215,7 @@ A blocking finding is one where a check or spec row could never pass or a wrong 
      - Open in ``release:cell:rlg12t__dlclkp_4``.
    * - PL1
      - The router cannot close the latch
-     - tests/cases/latch_rows.tcl describes dlxtp_1 as two rows: the GATE inverter pair, the D inverter into the transmission gate, the forward and output inverters on the storage node and the clocked feedback of keeper fingers. The router closes nets one at a time, on one trunk or a tree of trunks, and in every one of the 120 orders of its five nets one of the clock phases or the storage node finds no poly contact beside the transmission gate or the feedback stack, at spreads of 0, 0.08 and 0.16 um.
+     - tests/cases/latch_rows.tcl describes dlxtp_1 as two rows: the GATE inverter pair, the D inverter into the transmission gate, the forward and output inverters on the storage node and the clocked feedback of keeper fingers. The router closes nets one at a time, on one trunk or a tree of trunks. With the gate columns spread 0.08 um apart, every one of the 120 orders of its five nets leaves one of the clock phases or the storage node with no room for a poly contact beside the transmission gate or the feedback stack, and the router's own restarts fail at spreads of 0, 0.08 and 0.16 um.
      - blocking
      - The latch issue must either order its columns so that the router closes them, or teach the router to move a poly contact off its gate column and to plan the clock phases of the cut columns together.
      - Open in ``release:cell:rlg12t__dlxtp_1``. tests/misses.tcl runs the case as the listed miss latch-rows.

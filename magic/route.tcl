@@ -27,7 +27,8 @@ namespace eval ::relatchgen {
 }
 
 # Pad centre range of a gate group: shared gates anywhere between the contact
-# li1 of the rows, cut N gates in the lower part and cut P gates in the upper
+# li1 of the rows, cut N gates up to a li1 space less half a pad above the
+# middle, and cut P gates as far below it
 proc ::relatchgen::pad_range {kind} {
     variable nstrip_top
     variable pstrip_bottom
