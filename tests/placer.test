@@ -212,6 +212,7 @@ test placer-inv4-pins "both pins of inv_4 pass the track check" -body {
     }
 } -result {}
 
+# Net names
 test placer-net-case "nets whose names differ only in case are refused" -body {
     relatchgen::place_rows [dict create \
         N {{diff VGND} {gate MN0 A 0.42 0.18} {diff y open} {gate MN1 B 0.42 0.18} {diff Y}} \

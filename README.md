@@ -33,7 +33,7 @@ Pin names follow sky130_fd_sc_hd, so you can swap a kit cell for one of ours in 
 
 | cell | sites | area | source |
 |---|---|---|---|
-| rlg12t__inv_4 | 5 | 9.384 um2 (2.30 x 4.08 um) | figure `rlg12t__inv_4.area_um2` of `signoff run signoff/relatchgen.toml`, in the `.ci/run` of commit 5e7a688 on a fresh clone (2026-12-19) |
+| rlg12t__inv_4 | 5 | 9.384 um2 (2.30 x 4.08 um) | figure `rlg12t__inv_4.area_um2` of `signoff run signoff/relatchgen.toml`, in the `.ci/run` of commit 531dbec on a fresh clone, the first inv_4 drawn by the placer (2026-12-20) |
 | sky130_fd_sc_hd__inv_4 | 5 | 6.26 um2 (2.30 x 2.72 um) | the kit's LEF |
 
 Both inverters are five sites wide, so the difference is the 12-track height against the kit's 2.72 um.
@@ -195,15 +195,15 @@ The place-and-route step stops on a missing view, a netlist that does not link, 
 
 Timing is checked against a virtual clock CLK of 5 ns, because no clocked cell exists yet, with 1 ns input and output delays, inv_4 driving every input and 10 fF on every output. The wire parasitics are estimated from the global routes saved in the database, with the layer resistance and capacitance of the kit's technology LEF. That nominal RC serves all three corners.
 
-The slack below is from build/block/timing.rpt of the `.ci/run` of commit 2d4ae54 on a fresh clone, under `taskset -c 0,1` with HOME empty (2026-12-20). The run of commit 3371629 gave the same figures.
+The slack below is from build/block/timing.rpt of the `.ci/run` of commit 531dbec on a fresh clone, under `taskset -c 0,1` with HOME empty (2026-12-20), the first block of inv_4 drawn by the placer.
 
 | corner | worst setup slack | worst hold slack |
 |---|---|---|
-| tt | 2.829 ns | 2.126 ns |
-| ss | 2.755 ns | 2.190 ns |
-| ff | 2.862 ns | 2.092 ns |
+| tt | 2.832 ns | 2.124 ns |
+| ss | 2.758 ns | 2.187 ns |
+| ff | 2.864 ns | 2.090 ns |
 
-`make check-block` runs tests/routed, which recomputes the tt slack from the Liberty tables alone. It follows a rising and a falling port edge through the driving inv_4 and the pair, with the pin capacitance as the only load and the driving cell started at the table's least slew. Its setup slack of 2.827 ns and hold slack of 2.134 ns must agree with OpenSTA within 15 ps, where a swapped edge would move them by about 40 ps.
+`make check-block` runs tests/routed, which recomputes the tt slack from the Liberty tables alone. It follows a rising and a falling port edge through the driving inv_4 and the pair, with the pin capacitance as the only load and the driving cell started at the table's least slew. On the Liberty of commit 531dbec its setup slack of 2.830 ns and hold slack of 2.132 ns (run with `pytest -s tests/routed`) must agree with OpenSTA within 15 ps, where a swapped edge would move them by about 40 ps.
 
 Magic reads the routed DEF with the cell layouts from build/mag/ and the tiles, never with LEF abstracts, and writes the block GDS. It stops when a cell or tile cannot be read. In that run the route had no violation, and the block held 64 inv_4 and 400 tap_1 (endcaps, taps and fillers).
 
@@ -225,21 +225,22 @@ The checks drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, lock, r
 
 ### CI on two cores
 
-`make test` runs its steps in order and prints the time each took. The times below are from the `.ci/run` of commit 2d4ae54 on a fresh clone, under `taskset -c 0,1` with HOME empty (2026-12-20), beside the budget of each step on two cores.
+`make test` runs its steps in order and prints the time each took. The times below are from the `.ci/run` of commit 531dbec on a fresh clone, under `taskset -c 0,1` with HOME empty (2026-12-20), beside the budget of each step on two cores.
 
 | step | what it runs | time | budget |
 |---|---|---|---|
-| install | Debian and Python packages, tool checks | 6 s | 3 min with the unit tests |
-| unit | tcltest, pytest of the characteriser, the build refusals, the block scripts and the study, with the study's cross-check deck | 31 s | |
-| cells | Magic, one run per cell | 1 s | 3 min with the extraction |
+| install | Debian and Python packages, tool checks | 8 s | 3 min with the unit tests |
+| unit | tcltest, the listed misses, pytest of the characteriser, the build refusals, the block scripts and the study, with the study's cross-check deck | 51 s | |
+| cells | Magic, one run per cell | 1 s | 3 min with the extraction and the structures |
+| structures | Magic on the three test structures, their drc and lvs | 20 s | |
 | lib | `signoff extract`, three corners, Verilog | 37 s | 8 min |
-| check-lib | the inv_4 delay deck, the place-and-route and GDS refusals | 17 s | |
-| block | Yosys, OpenROAD, timing, Magic GDS | 9 s | 5 min |
+| check-lib | the inv_4 delay deck, the place-and-route and GDS refusals | 18 s | |
+| block | Yosys, OpenROAD, timing, Magic GDS | 11 s | 5 min |
 | check-block | the tt slack against the Liberty tables | 1 s | |
-| signoff | `signoff run` whole | 25 s | 30 min |
-| total | | 127 s | 53 min |
+| signoff | `signoff run` whole | 28 s | 30 min |
+| total | | 175 s | 53 min |
 
-The install time is the rest of the 127 s after the steps. The mismatch step of the budget does not exist yet.
+The install time is the rest of the 175 s after the steps. The listed miss of the latch rows takes about 8 s of the unit step. The mismatch step of the budget does not exist yet.
 
 ## Tests
 
