@@ -114,7 +114,7 @@ This table lists every finding of the design review, of the second review of the
      - The budget stood at 53 min before the second review's cases. Running gate_sweep at up to four load and slew conditions with its fault, or adding ss and ff mismatch runs of the tt size, takes CI past 60 min.
      - major
      - The ss and ff guard bands come from runs outside CI with committed reports. gate_sweep is timed per condition, and the budget is recomputed when the sweep is added.
-     - Open in ``release:ci:two_core_timing``, ``release:case:gate_sweep_load_slew`` and ``release:case:guard_band_per_corner``.
+     - Open in ``release:case:gate_sweep_load_slew`` and ``release:case:guard_band_per_corner``. The README section "CI on two cores" records each step's time and budget on two cores, from the run it names.
    * - R2-4
      - One step held two issues
      - A single step held the placer, inv_4 redrawn with its views remade, and dlxtp_1 through the drawn checks and into the block, next to a full CI run.
