@@ -217,7 +217,7 @@ A blocking finding is one where a check or spec row could never pass or a wrong 
      - The router cannot close the latch
      - tests/cases/latch_rows.tcl describes dlxtp_1 as two rows: the GATE inverter pair, the D inverter into the transmission gate, the forward and output inverters on the storage node and the clocked feedback of keeper fingers. The router closes nets one at a time, on one trunk or a tree of trunks. With the gate columns spread 0.08 um apart, every one of the 120 orders of its five nets leaves one of the clock phases or the storage node with no room for a poly contact beside the transmission gate or the feedback stack, and the router's own restarts fail at spreads of 0, 0.08 and 0.16 um.
      - blocking
-     - The latch family pairs devices on one uncut gate column, as the kit's latches do: the transmission gate's NMOS with the feedback PMOS on GP, and the feedback NMOS with the transmission gate's PMOS on GN. No gate poly is then cut, and every gate can take its poly contact anywhere between the rows. The router itself still cannot close the cut arrangement.
+     - The latch family pairs devices on one uncut gate column: the transmission gate's NMOS with the feedback PMOS on GP, and the feedback NMOS with the transmission gate's PMOS on GN. No gate poly is then cut, and every gate can take its poly contact anywhere between the rows. The router itself still cannot close the cut arrangement.
      - Open in ``release:cell:rlg12t__dlxtp_1``, which draws the latch in that arrangement. tests/misses.tcl runs the cut arrangement as the listed miss latch-rows.
    * - PL2
      - A notch within one net broke met1 spacing
