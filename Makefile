@@ -20,7 +20,11 @@ BLOCK   := build/block
 TECHLEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 LIBS    := build/lib/rlg12t__tt_025C_1v80.lib build/lib/rlg12t__ss_100C_1v60.lib build/lib/rlg12t__ff_n40C_1v95.lib
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
-VERILOG := $(CELLS:%=build/verilog/%.v)
+CHARACTERISED := $(shell $(PYTHON) -m char cells)
+ifeq ($(strip $(CHARACTERISED)),)
+$(error relatchgen: the characteriser named no cell; run "$(PYTHON) -m char cells" to see why)
+endif
+VERILOG := $(CHARACTERISED:%=build/verilog/%.v)
 CHAR    := cells.yaml signoff/relatchgen.limits.toml $(wildcard char/*.py)
 STRUCTURE_FILE := tests/cases/structures.tcl
 STRUCTURES := $(shell $(TCLSH) magic/list_cells.tcl $(STRUCTURE_FILE))
@@ -83,8 +87,10 @@ $(VERILOG) &: $(LIBS)
 views: lib
 	@mkdir -p lib verilog
 	@for cell in $(CELLS); do \
-	  cp build/lef/$$cell.lef lef/ && cp build/cdl/$$cell.cdl cdl/ && \
-	  cp build/verilog/$$cell.v verilog/ && echo "relatchgen: copied $$cell views"; \
+	  cp build/lef/$$cell.lef lef/ && cp build/cdl/$$cell.cdl cdl/ && echo "relatchgen: copied $$cell views"; \
+	done
+	@for cell in $(CHARACTERISED); do \
+	  cp build/verilog/$$cell.v verilog/ && echo "relatchgen: copied $$cell Verilog"; \
 	done
 	@cp build/lib/*.lib lib/ && echo "relatchgen: copied the Liberty files"
 

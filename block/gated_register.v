@@ -2,7 +2,9 @@
 
 module gated_register (
     input  wire [7:0]  D,
-    output wire [31:0] Q
+    input  wire        GATE,
+    output wire [31:0] Q,
+    output wire [7:0]  LATCHED
 );
 
     localparam WORDS = 4;
@@ -26,6 +28,19 @@ module gated_register (
                     .Y(Q[BITS * word + index])
                 );
             end
+        end
+    endgenerate
+
+    // Latch the data bus while GATE is high. The latches are instantiated
+    // until they have a Liberty, and GATE comes from a port until the clock
+    // gates exist.
+    generate
+        for (index = 0; index < BITS; index = index + 1) begin : latches
+            rlg12t__dlxtp_1 latch (
+                .D(D[index]),
+                .GATE(GATE),
+                .Q(LATCHED[index])
+            );
         end
     endgenerate
 

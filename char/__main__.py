@@ -17,13 +17,16 @@ def main(arguments=None):
     lib.add_argument("--corners", nargs="*", default=list(library.LIBERTY_CORNERS))
     lib.add_argument("--jobs", type=int, help="ngspice runs at once (default: the usable cores)")
     commands.add_parser("verilog", help="write build/verilog/*.v from the typical Liberty")
+    commands.add_parser("cells", help="print the drawn cells that the characteriser measures")
     options = parser.parse_args(arguments)
     build = pathlib.Path(options.build)
 
     try:
         if options.command == "lib":
-            cells = options.cells or library.built_cells(library.read_catalogue())
+            cells = options.cells or library.characterised_cells(library.read_catalogue())
             characterise.build_liberty(cells, build, options.corners, options.jobs)
+        elif options.command == "cells":
+            print("\n".join(library.characterised_cells(library.read_catalogue())))
         else:
             corner = library.read_corners()["tt"]
             source = build / "lib" / f"{PREFIX}{library.liberty_name(corner)}.lib"

@@ -48,9 +48,19 @@ def read_catalogue(path=None):
     return cells
 
 
+# Families whose arcs the characteriser measures; the latch and the clock
+# gate need the constraint searches of the latch characterisation
+CHARACTERISED_FAMILIES = ("inverter", "tap")
+
+
 def built_cells(catalogue):
     """Return the names of the drawn cells, in catalogue order."""
     return [name for name, entry in catalogue.items() if entry["built"] is True]
+
+
+def characterised_cells(catalogue):
+    """Return the drawn cells of the families that the characteriser measures, in catalogue order."""
+    return [name for name in built_cells(catalogue) if catalogue[name]["family"] in CHARACTERISED_FAMILIES]
 
 
 def read_corners(path=None):

@@ -13,6 +13,10 @@ proc ::relatchgen::build {name directory} {
             set width [inverter $name $drive]
             set class CORE
         }
+        latch {
+            set width [latch $name $drive]
+            set class CORE
+        }
         tap {
             set width [tap $name]
             set class "CORE WELLTAP"

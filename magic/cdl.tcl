@@ -19,6 +19,41 @@ proc ::relatchgen::cdl_devices {entry} {
                 lappend devices [list MP$k $out $in VPWR VPB $pmos $::template::unit_pmos $length]
             }
         }
+        latch {
+            set d [lindex [dict get $entry inputs] 0]
+            set gate [lindex [dict get $entry inputs] 1]
+            set q [lindex [dict get $entry outputs] 0]
+            set unit_n $::template::unit_nmos
+            set unit_p $::template::unit_pmos
+            set keeper $::template::keeper_length
+            set narrow $::template::min_width
+
+            # Clock phases, D inverter and pass gate into the storage node
+            lappend devices [list MNC0 GN $gate VGND VNB $nmos $unit_n $length]
+            lappend devices [list MPC0 GN $gate VPWR VPB $pmos $unit_p $length]
+            lappend devices [list MNC1 GP GN VGND VNB $nmos $unit_n $length]
+            lappend devices [list MPC1 GP GN VPWR VPB $pmos $unit_p $length]
+            lappend devices [list MND db $d VGND VNB $nmos $unit_n $length]
+            lappend devices [list MPD db $d VPWR VPB $pmos $unit_p $length]
+            lappend devices [list MNT s GP db VNB $nmos $unit_n $length]
+            lappend devices [list MPT s GN db VPB $pmos $unit_p $length]
+
+            # Forward inverter and the clocked feedback, open while GATE is low
+            lappend devices [list MNF m s VGND VNB $nmos $unit_n $length]
+            lappend devices [list MPF m s VPWR VPB $pmos $unit_p $length]
+            lappend devices [list MNK1 s GN nx VNB $nmos $narrow $keeper]
+            lappend devices [list MNK0 nx m VGND VNB $nmos $narrow $keeper]
+            lappend devices [list MPK1 s GP px VPB $pmos $narrow $keeper]
+            lappend devices [list MPK0 px m VPWR VPB $pmos $narrow $keeper]
+
+            # Output inverter of X unit fingers
+            for {set k 0} {$k < $drive} {incr k} {
+                lappend devices [list MNQ$k $q s VGND VNB $nmos $unit_n $length]
+            }
+            for {set k 0} {$k < $drive} {incr k} {
+                lappend devices [list MPQ$k $q s VPWR VPB $pmos $unit_p $length]
+            }
+        }
         tap {
         }
         default {

@@ -227,11 +227,14 @@ proc ::relatchgen::place_pins {store placement groups ports width} {
             lappend options [list [list $pin] [list li1 $column $pin_half $pin_bottom $pin_top] ""]
         }
 
+        # Keep met1 clear around a via on the pin, so that the block router
+        # can reach it; the keepout is never drawn
         set placed 0
         foreach option $options {
             lassign $option candidate terminal group
-            if {[fits $store $candidate $width]} {
-                set store [store_add $store $candidate]
+            set access [pin_access $name [lindex $candidate 0]]
+            if {[fits $store [concat $candidate $access] $width]} {
+                set store [store_add $store [concat $candidate $access]]
                 set shapes [concat $shapes $candidate]
                 lappend terminals $name $terminal
                 lappend labels [list $name $direction [lrange [lindex $candidate 0] 2 end]]
@@ -247,6 +250,15 @@ proc ::relatchgen::place_pins {store placement groups ports width} {
         }
     }
     return [dict create store $store shapes $shapes terminals $terminals labels $labels used_groups $used_groups]
+}
+
+# The met1 of a via on the upper track between the rows, at the pin's site
+# column, as the block router's access to a pin
+proc ::relatchgen::pin_access {net pin} {
+    lassign $pin - - x1 - x2
+    set x [expr {($x1 + $x2) / 2}]
+    set y [expr {[units $::template::track_offset] + 5 * [units $::template::track_pitch]}]
+    return [list [lindex [jumper_shapes $net $x $y h] 1]]
 }
 
 # Terminals of every net that the router must close

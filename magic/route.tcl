@@ -23,7 +23,7 @@ namespace eval ::relatchgen {
     # gate columns apart by up to this count of steps
     variable route_restarts 12
     variable spread_step [units 0.04]
-    variable spread_count 8
+    variable spread_count 16
 }
 
 # Pad centre range of a gate group: shared gates anywhere between the contact
@@ -87,7 +87,10 @@ proc ::relatchgen::clash {store shape} {
     set space [dict get $spacing $layer]
     foreach other [dict get $store $layer] {
         lassign $other - other_net a1 b1 a2 b2
-        if {$other_net eq $net} {
+
+        # Let a net touch its own shapes, but never place two of its cuts
+        # closer than the cut spacing unless they are one cut
+        if {$other_net eq $net && ($layer ni {mcon pcon} || [list $a1 $b1 $a2 $b2] eq [list $x1 $y1 $x2 $y2])} {
             continue
         }
         set dx [expr {max(0, $a1 - $x2, $x1 - $a2)}]

@@ -64,6 +64,18 @@ proc ::relatchgen::half_pitch {length} {
     return [expr {[units $length] / 2 + [contact_offset]}]
 }
 
+# Least distance from a gate centre to the contact it shares with another
+# gate: the half pitch, or on the wider side of a width change the 0.25 um
+# that its diffusion must run past the gate (poly.7), since the wide
+# diffusion ends at the narrow contact's centre
+proc ::relatchgen::contact_reach {gate other broken} {
+    set reach [half_pitch [dict get $gate length]]
+    if {!$broken && [units [dict get $gate width]] > [units [dict get $other width]]} {
+        set reach [expr {max($reach, [units [dict get $gate length]] / 2 + [units 0.25])}]
+    }
+    return $reach
+}
+
 # Split one row into its gates and the diffusion gaps around them
 proc ::relatchgen::parse_row {side items} {
     if {[llength $items] == 0} {
@@ -170,10 +182,11 @@ proc ::relatchgen::place_rows {rows {spread 0}} {
     for {set k 0} {$k < $count - 1} {incr k} {
         set span 0
         foreach side {N P} {
-            set left [half_pitch [dict get [lindex [dict get $parsed($side) gates] $k] length]]
-            set right [half_pitch [dict get [lindex [dict get $parsed($side) gates] [expr {$k + 1}]] length]]
-            set need [expr {$left + $right}]
-            if {[llength [lindex [dict get $parsed($side) gaps] [expr {$k + 1}]]] == 2} {
+            set gap [lindex [dict get $parsed($side) gaps] [expr {$k + 1}]]
+            lassign [lrange [dict get $parsed($side) gates] $k [expr {$k + 1}]] left right
+            set broken [expr {[llength $gap] == 2}]
+            set need [expr {[contact_reach $left $right $broken] + [contact_reach $right $left $broken]}]
+            if {[llength $gap] == 2} {
                 incr need $break_span
             }
             set span [expr {max($span, $need)}]
@@ -232,8 +245,12 @@ proc ::relatchgen::place_rows {rows {spread 0}} {
             lassign [lindex $gap 0] net contacted
 
             # Contact a width change even on an open series node: the narrow
-            # contact keeps the wide diffusion 0.075 um from the narrow poly (poly.4)
-            set middle [expr {$start + ($end - $start) / 2}]
+            # contact keeps the wide diffusion 0.075 um from the narrow poly
+            # (poly.4), and the wide diffusion runs 0.25 um past its own gate
+            # (poly.7)
+            set low [expr {[dict get $left x] + [contact_reach $left $right 0]}]
+            set high [expr {[dict get $right x] - [contact_reach $right $left 0]}]
+            set middle [expr {$low + ($high - $low) / 2}]
             if {$contacted || $left_width != $right_width} {
                 lappend contacts [row_contact $side $net $middle [expr {min($left_width, $right_width)}]]
             }

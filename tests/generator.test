@@ -178,6 +178,19 @@ test cdl-inv4 "the CDL of inv_4 equals the written expectation" -body {
     expr {[relatchgen::cdl_text rlg12t__inv_4 [dict get $catalogue rlg12t__inv_4]] eq $expected}
 } -result 1
 
+test cdl-dlxtp1 "the CDL of dlxtp_1 equals the written expectation" -body {
+    set channel [open [file join $cases rlg12t__dlxtp_1.cdl]]
+    set expected [read $channel]
+    close $channel
+    expr {[relatchgen::cdl_text rlg12t__dlxtp_1 [dict get $catalogue rlg12t__dlxtp_1]] eq $expected}
+} -result 1
+
+test cdl-latch-drive "the latch of drive 2 has two output fingers on each side and the same fixed stages" -body {
+    set devices [relatchgen::cdl_devices [dict replace [dict get $catalogue rlg12t__dlxtp_1] drive 2]]
+    list [llength $devices] [llength [lsearch -all -index 1 $devices Q]] \
+        [llength [lsearch -all -index 7 $devices $::template::keeper_length]]
+} -result {18 4 4}
+
 test cdl-tap "the tap has VGND and VPWR and no device" -body {
     relatchgen::cdl_text rlg12t__tap_1 [dict get $catalogue rlg12t__tap_1]
 } -result "* rlg12t__tap_1, written by the relatchgen CDL writer from cells.yaml\n.SUBCKT rlg12t__tap_1 VGND VPWR\n.ENDS rlg12t__tap_1\n"
@@ -222,8 +235,8 @@ test cell-unknown "an unknown cell is refused" -body {
 } -returnCodes error -result {relatchgen: unknown cell rlg12t__nokit_1}
 
 test cell-not-drawn "a catalogue cell whose family is not drawn yet is refused" -body {
-    relatchgen::build rlg12t__dlxtp_1 [file join [pwd] unused]
-} -returnCodes error -result {relatchgen: rlg12t__dlxtp_1 is in the catalogue but its family is not drawn yet}
+    relatchgen::build rlg12t__dlclkp_1 [file join [pwd] unused]
+} -returnCodes error -result {relatchgen: rlg12t__dlclkp_1 is in the catalogue but its family is not drawn yet}
 
 test magic-unknown "Magic stops with a message and a failing code for an unknown cell" -body {
     set script [file join $::relatchgen::root magic make_cell.tcl]

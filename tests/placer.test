@@ -218,3 +218,34 @@ test placer-net-case "nets whose names differ only in case are refused" -body {
         N {{diff VGND} {gate MN0 A 0.42 0.18} {diff y open} {gate MN1 B 0.42 0.18} {diff Y}} \
         P {{diff VPWR} {gate MP0 A 0.42 0.18} {diff Y} {gate MP1 B 0.42 0.18} {diff VPWR}}]
 } -returnCodes error -result {relatchgen: nets y and Y differ only in case, which CDL does not tell apart}
+
+# Width changes (poly.7): the wide diffusion runs 0.25 um past its own gate
+proc wide_overhang {rows side} {
+    set least ""
+    for {set step 0} {$step <= $::relatchgen::spread_count} {incr step} {
+        set placement [relatchgen::place_rows $rows [expr {$step * $::relatchgen::spread_step}]]
+        set fingers [lsearch -all -inline -index 1 [lmap finger [dict get $placement fingers] {
+            list $finger [dict get $finger side]}] $side]
+        lassign [lmap entry $fingers {lindex $entry 0}] first second
+        set wide [expr {[dict get $first width] > [dict get $second width] ? $first : $second}]
+        foreach contact [dict get $placement contacts] {
+            if {[dict get $contact side] eq $side && [dict get $contact net] eq "X"} {
+                set reach [expr {abs([dict get $contact x] - [dict get $wide x]) - [dict get $wide gate_half]}]
+                if {$least eq "" || $reach < $least} {
+                    set least $reach
+                }
+            }
+        }
+    }
+    expr {$least >= 50 ? "clear" : "only $least"}
+}
+
+test placer-overhang-n "N unit to keeper: the unit diffusion runs 0.25 um past its gate" -body {
+    list [wide_overhang [two_gate_rows $unit_n $keeper $unit_p $unit_p] N] \
+        [wide_overhang [two_gate_rows $keeper $unit_n $unit_p $unit_p] N]
+} -result {clear clear}
+
+test placer-overhang-p "P unit to keeper: the unit diffusion runs 0.25 um past its gate" -body {
+    list [wide_overhang [two_gate_rows $unit_n $unit_n $unit_p $keeper] P] \
+        [wide_overhang [two_gate_rows $unit_n $unit_n $keeper $unit_p] P]
+} -result {clear clear}

@@ -108,3 +108,10 @@ test router-structure-device "a structure device of an unknown kind is refused" 
 test router-structure-narrow "a structure device under 0.42 um is refused by the CDL writer" -body {
     relatchgen::structure_devices ts_bad {{MN0 Y A VGND n 0.41 0.18}}
 } -returnCodes error -match glob -result {relatchgen: device MN0 is 0.41 um wide*}
+
+# Cuts of one net
+test router-cut-own "two cuts of one net nearer than 0.19 um clash, one cut on itself does not" -body {
+    set store [relatchgen::store_add [dict create] {{mcon A 0 0 34 34}}]
+    list [llength [relatchgen::clash $store {mcon A 0 34 34 68}]] [relatchgen::clash $store {mcon A 0 0 34 34}] \
+        [relatchgen::clash $store {mcon A 0 72 34 106}]
+} -result {6 {} {}}

@@ -42,7 +42,17 @@ def test_missing_limits_are_refused(tmp_path):
 
 
 def test_catalogue_lists_the_drawn_cells():
-    assert library.built_cells(library.read_catalogue()) == ["rlg12t__inv_4", "rlg12t__tap_1"]
+    assert library.built_cells(library.read_catalogue()) == ["rlg12t__inv_4", "rlg12t__dlxtp_1", "rlg12t__tap_1"]
+
+
+def test_characterised_cells_leave_out_the_latch():
+    assert library.characterised_cells(library.read_catalogue()) == ["rlg12t__inv_4", "rlg12t__tap_1"]
+
+
+def test_characterised_cells_keep_catalogue_order():
+    catalogue = {"b": {"family": "tap", "built": True}, "c": {"family": "latch", "built": True},
+                 "a": {"family": "inverter", "built": True}, "d": {"family": "inverter", "built": False}}
+    assert library.characterised_cells(catalogue) == ["b", "a"]
 
 
 def test_lef_size_is_read(tmp_path):

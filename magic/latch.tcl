@@ -1,0 +1,74 @@
+# Latch family: D latch transparent while GATE is high
+
+# Device sizes in um, {width length}, with their reasons
+namespace eval ::relatchgen {
+    variable latch_sizes [dict create \
+        clock_n   [list $::template::unit_nmos $::template::length] \
+        clock_p   [list $::template::unit_pmos $::template::length] \
+        input_n   [list $::template::unit_nmos $::template::length] \
+        input_p   [list $::template::unit_pmos $::template::length] \
+        pass_n    [list $::template::unit_nmos $::template::length] \
+        pass_p    [list $::template::unit_pmos $::template::length] \
+        keeper_n  [list $::template::min_width $::template::keeper_length] \
+        keeper_p  [list $::template::min_width $::template::keeper_length] \
+        forward_n [list $::template::unit_nmos $::template::length] \
+        forward_p [list $::template::unit_pmos $::template::length] \
+        output_n  [list $::template::unit_nmos $::template::length] \
+        output_p  [list $::template::unit_pmos $::template::length]]
+
+    # Reasons for the sizes above:
+    # - clock: the GATE inverter pair drives four gates of the transmission
+    #   gate and the feedback, so unit fingers keep both phase edges near one
+    #   inverter delay and the GATE pin at one unit input
+    # - input: a unit D inverter in series with a unit pass device writes
+    #   the node with a W/L of 2.2 (NMOS) or 4.3 (PMOS), against 1.2 for a
+    #   feedback stack of two 0.42 x 0.18 um devices; the transient deck of
+    #   the extracted cell checks the write at ss
+    # - pass: unit NMOS and PMOS, so that either device alone writes the node
+    #   near a rail, where the other one is weak
+    # - keeper: the least width and the template's feedback length, so the
+    #   feedback holds the node and is the weak side of every write
+    # - forward: one unit inverter; it drives only the two feedback gates
+    # - output: X unit fingers, the only stage that scales with the drive
+}
+
+# Rows of the latch of drive X. The devices of opposite type that share a
+# clock phase sit on one uncut gate column: the pass NMOS with the feedback
+# PMOS on GP, the feedback NMOS with the pass PMOS on GN.
+proc ::relatchgen::latch_rows {drive} {
+    variable latch_sizes
+    check_drive $drive
+    foreach role [dict keys $latch_sizes] {
+        set $role [dict get $latch_sizes $role]
+    }
+
+    # Clock phases, D inverter, pass devices and feedback
+    set n [list {diff GN} [list gate MN0 GATE {*}$clock_n] {diff VGND} [list gate MN1 GN {*}$clock_n] {diff GP} \
+        {diff VGND} [list gate MN2 D {*}$input_n] {diff db} [list gate MN3 GP {*}$pass_n] {diff s} \
+        [list gate MN4 GN {*}$keeper_n] {diff nx open} [list gate MN5 m {*}$keeper_n] {diff VGND} \
+        [list gate MN6 s {*}$forward_n] {diff m}]
+    set p [list {diff GN} [list gate MP0 GATE {*}$clock_p] {diff VPWR} [list gate MP1 GN {*}$clock_p] {diff GP} \
+        {diff VPWR} [list gate MP2 D {*}$input_p] {diff db} {diff px} [list gate MP3 GP {*}$keeper_p] {diff s} \
+        [list gate MP4 GN {*}$pass_p] {diff db} {diff VPWR} [list gate MP5 m {*}$keeper_p] {diff px} \
+        {diff VPWR} [list gate MP6 s {*}$forward_p] {diff m}]
+
+    # Output inverter of X fingers after a break
+    lappend n {diff Q}
+    lappend p {diff Q}
+    for {set k 0} {$k < $drive} {incr k} {
+        lappend n [list gate MNQ$k s {*}$output_n] [list diff [expr {$k % 2 == 0 ? "VGND" : "Q"}]]
+        lappend p [list gate MPQ$k s {*}$output_p] [list diff [expr {$k % 2 == 0 ? "VPWR" : "Q"}]]
+    }
+    return [dict create N $n P $p]
+}
+
+# Draw a latch of drive X on the placer
+proc ::relatchgen::latch {name drive} {
+    set plan [plan_cell [latch_rows $drive] {{D input} {GATE input} {Q output}}]
+    set sites [expr {[dict get $plan width] / [units $::template::site_width]}]
+    puts "relatchgen: drawing $name, output of $drive fingers in $sites sites"
+    load $name -quiet
+    draw_plan $plan
+    label_plan $plan {D GATE Q VGND VNB VPB VPWR}
+    return [dict get $plan width]
+}
