@@ -34,7 +34,9 @@ namespace eval ::relatchgen {
 
 # Rows of the latch of drive X. The devices of opposite type that share a
 # clock phase sit on one uncut gate column: the pass NMOS with the feedback
-# PMOS on GP, the feedback NMOS with the pass PMOS on GN.
+# PMOS on GP, the feedback NMOS with the pass PMOS on GN. The D inverter
+# shares a supply column with the feedback, and the forward inverter one
+# with the output, to save diffusion breaks.
 proc ::relatchgen::latch_rows {drive} {
     variable latch_sizes
     check_drive $drive
@@ -42,22 +44,20 @@ proc ::relatchgen::latch_rows {drive} {
         set $role [dict get $latch_sizes $role]
     }
 
-    # Clock phases, D inverter, pass devices and feedback
+    # Clock phases, pass devices with the feedback, and the D inverter
     set n [list {diff GN} [list gate MN0 GATE {*}$clock_n] {diff VGND} [list gate MN1 GN {*}$clock_n] {diff GP} \
-        {diff VGND} [list gate MN2 D {*}$input_n] {diff db} [list gate MN3 GP {*}$pass_n] {diff s} \
-        [list gate MN4 GN {*}$keeper_n] {diff nx open} [list gate MN5 m {*}$keeper_n] {diff VGND} \
-        [list gate MN6 s {*}$forward_n] {diff m}]
+        {diff db} [list gate MN2 GP {*}$pass_n] {diff s} [list gate MN3 GN {*}$keeper_n] {diff nx open} \
+        [list gate MN4 m {*}$keeper_n] {diff VGND} [list gate MN5 D {*}$input_n] {diff db}]
     set p [list {diff GN} [list gate MP0 GATE {*}$clock_p] {diff VPWR} [list gate MP1 GN {*}$clock_p] {diff GP} \
-        {diff VPWR} [list gate MP2 D {*}$input_p] {diff db} {diff px} [list gate MP3 GP {*}$keeper_p] {diff s} \
-        [list gate MP4 GN {*}$pass_p] {diff db} {diff VPWR} [list gate MP5 m {*}$keeper_p] {diff px} \
-        {diff VPWR} [list gate MP6 s {*}$forward_p] {diff m}]
+        {diff px} [list gate MP2 GP {*}$keeper_p] {diff s} [list gate MP3 GN {*}$pass_p] {diff db} \
+        {diff px} [list gate MP4 m {*}$keeper_p] {diff VPWR} [list gate MP5 D {*}$input_p] {diff db}]
 
-    # Output inverter of X fingers after a break
-    lappend n {diff Q}
-    lappend p {diff Q}
+    # Forward inverter and the output inverter of X fingers, sharing a supply
+    lappend n {diff m} [list gate MN6 s {*}$forward_n] {diff VGND}
+    lappend p {diff m} [list gate MP6 s {*}$forward_p] {diff VPWR}
     for {set k 0} {$k < $drive} {incr k} {
-        lappend n [list gate MNQ$k s {*}$output_n] [list diff [expr {$k % 2 == 0 ? "VGND" : "Q"}]]
-        lappend p [list gate MPQ$k s {*}$output_p] [list diff [expr {$k % 2 == 0 ? "VPWR" : "Q"}]]
+        lappend n [list gate MNQ$k s {*}$output_n] [list diff [expr {$k % 2 == 0 ? "Q" : "VGND"}]]
+        lappend p [list gate MPQ$k s {*}$output_p] [list diff [expr {$k % 2 == 0 ? "Q" : "VPWR"}]]
     }
     return [dict create N $n P $p]
 }

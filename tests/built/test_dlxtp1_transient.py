@@ -1,0 +1,160 @@
+"""dlxtp_1 transparency, hold and write at ss and ff"""
+
+import math
+import os
+import pathlib
+import re
+import subprocess
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+DECK = ROOT / "tests" / "cases" / "dlxtp_1_transient.sp"
+CORNERS = {"ss": ("1.60", "100"), "ff": ("1.95", "-40")}
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def measurements(output, names):
+    """The named .measure results in ngspice's output, refusing a missing or failed one."""
+    found = dict(re.findall(r"^(\w+)[ \t]*=[ \t]*(\S*)", output, re.M))
+    errors = [line.strip() for line in output.splitlines() if re.search(r"error|failed", line, re.I)]
+    values = {}
+    for name in names:
+        named = [line for line in errors if re.search(rf"\b{name}\b", line)] or errors
+        hint = f"; ngspice said: {' | '.join(named[:2])}" if named else ""
+        if name not in found:
+            raise MeasureError(f"ngspice printed no {name}{hint}")
+        try:
+            values[name] = float(found[name])
+        except ValueError:
+            raise MeasureError(f"{name} is '{found[name]}', not a number{hint}") from None
+        if not math.isfinite(values[name]):
+            raise MeasureError(f"{name} is {found[name]}{hint}")
+    return values
+
+
+def parameters(text):
+    """The deck's .param values that are plain numbers."""
+    found = {}
+    for line in re.findall(r"^\.param\s+(.*)$", text, re.M | re.I):
+        for name, value in re.findall(r"(\w+)=(\S+)", line):
+            try:
+                found[name] = float(value)
+            except ValueError:
+                pass
+    return found
+
+
+# Band and margin of the pass criterion, as tests/cases/dlxtp_1_transient.sp states them
+CRITERION = parameters(DECK.read_text())
+
+
+@pytest.fixture(scope="module")
+def outputs(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("dlxtp_1_transient")
+    runs = {}
+    for corner, (vdd, temperature) in CORNERS.items():
+        text = DECK.read_text()
+        for name, value in (("$PDK_ROOT", os.environ["PDK_ROOT"]), ("$CORNER", corner), ("$VDD", vdd),
+                            ("$TEMPERATURE", temperature)):
+            text = text.replace(name, value)
+        (folder / f"{corner}.sp").write_text(text)
+        print(f"running ngspice on {DECK.name} at {corner}, {vdd} V and {temperature} C")
+        with open(folder / f"{corner}.log", "w") as log:
+            runs[corner] = subprocess.Popen(["ngspice", "-b", str(folder / f"{corner}.sp")], cwd=ROOT,
+                                            stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT)
+    try:
+        for run in runs.values():
+            run.wait(timeout=300)
+    finally:
+        for run in runs.values():
+            if run.poll() is None:
+                run.kill()
+    return {corner: (folder / f"{corner}.log").read_text() for corner in CORNERS}
+
+
+def limits(corner):
+    vdd = float(CORNERS[corner][0])
+    return vdd, CRITERION["band"] * vdd
+
+
+def report(corner, name, value, unit):
+    scale = {"ps": 1e12, "V": 1}[unit]
+    print(f"{corner}: {name} = {value * scale:.3f} {unit}")
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_open_latch_passes_d_to_q(corner, outputs):
+    found = measurements(outputs[corner], ["pass_rise_delay", "pass_fall_delay", "pass_high_q", "pass_low_q"])
+    for name in ("pass_rise_delay", "pass_fall_delay"):
+        report(corner, name, found[name], "ps")
+    for name in ("pass_high_q", "pass_low_q"):
+        report(corner, name, found[name], "V")
+    vdd, band = limits(corner)
+    for name in ("pass_rise_delay", "pass_fall_delay"):
+        assert found[name] > 0, f"{name} is {found[name]:g} s, so Q moved before D"
+    assert found["pass_high_q"] >= vdd - band, f"Q reached only {found['pass_high_q']:.3f} V after D rose"
+    assert found["pass_low_q"] <= band, f"Q fell only to {found['pass_low_q']:.3f} V after D fell"
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_closed_latch_holds_q(corner, outputs):
+    found = measurements(outputs[corner], ["hold_high_q", "hold_low_q"])
+    for name, value in found.items():
+        report(corner, name, value, "V")
+    vdd, band = limits(corner)
+    assert found["hold_high_q"] >= vdd - band, f"held high Q dropped to {found['hold_high_q']:.3f} V as D toggled"
+    assert found["hold_low_q"] <= band, f"held low Q rose to {found['hold_low_q']:.3f} V as D toggled"
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_short_pulse_writes_against_feedback(corner, outputs):
+    found = measurements(outputs[corner], ["pulse_width", "s_rise_time", "s_fall_time", "written_high_s",
+                                           "written_low_q", "written_low_s", "written_high_q"])
+    for name in ("pulse_width", "s_rise_time", "s_fall_time"):
+        report(corner, name, found[name], "ps")
+    for name in ("written_high_s", "written_low_q", "written_low_s", "written_high_q"):
+        report(corner, name, found[name], "V")
+    vdd, band = limits(corner)
+    write = max(found["s_rise_time"], found["s_fall_time"])
+    assert found["pulse_width"] >= CRITERION["margin"] * write, \
+        f"the {found['pulse_width'] * 1e12:.0f} ps pulse is under {CRITERION['margin']:g} times the {write * 1e12:.0f} ps write"
+    assert found["written_high_s"] >= vdd - band, f"s reached only {found['written_high_s']:.3f} V"
+    assert found["written_low_q"] <= band, f"Q fell only to {found['written_low_q']:.3f} V"
+    assert found["written_low_s"] <= band, f"s fell only to {found['written_low_s']:.3f} V"
+    assert found["written_high_q"] >= vdd - band, f"Q reached only {found['written_high_q']:.3f} V"
+
+
+OUTPUT = """Doing analysis at TEMP = 100.000000 and TNOM = 27.000000
+hold_high_q         =  1.595940e+00 at=  4.164500e-09
+hold_low_q          =  2.696117e-03 at=  8.428500e-09
+"""
+
+
+def test_complete_output_is_read():
+    assert measurements(OUTPUT, ["hold_high_q", "hold_low_q"]) == {"hold_high_q": 1.59594, "hold_low_q": 2.696117e-3}
+
+
+def test_missing_measurement_is_refused():
+    output = OUTPUT + "Error: measure  pulse_width  trig(TARG) : out of interval\n"
+    with pytest.raises(MeasureError, match="printed no pulse_width; ngspice said: Error: measure  pulse_width"):
+        measurements(output, ["hold_high_q", "pulse_width"])
+
+
+@pytest.mark.parametrize("word, message", [
+    ("failed", "hold_high_q is 'failed', not a number"),
+    ("1.5e-0x", "hold_high_q is '1.5e-0x', not a number"),
+    ("nan", "hold_high_q is nan"),
+    ("", "hold_high_q is '', not a number"),
+])
+def test_garbled_measurement_is_refused(word, message):
+    output = OUTPUT.replace("1.595940e+00 at=  4.164500e-09", word)
+    with pytest.raises(MeasureError, match=message):
+        measurements(output, ["hold_high_q", "hold_low_q"])
+
+
+def test_deck_states_band_and_margin():
+    assert set(CRITERION) >= {"band", "margin"}
