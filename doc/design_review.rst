@@ -108,7 +108,7 @@ This table lists every finding of the design review, of the second review of the
      - Only the li1 tracks at 1.53 and 1.87 um fit between the N and P contact li1. The Y band of inv_4 takes 1.53, which leaves the via of A with no li1 to spare, and the straps on both sides of a TG's poly contacts leave li1 no path across.
      - major
      - Sequential cells close their crossing nets on met1, as the kit's latches do, and the router keeps the input-pin tracks free. The Y band may move, or Y may be labelled on a drain strap.
-     - Partly covered. The router places every input pin before it routes any net and keeps li1 of other nets 0.17 um from it, and it closes a net on met1 where li1 cannot. The test structures ts_tgate and ts_clkinv close their opposite clock phase on met1 and pass drc and lvs in :code:`make structures`, and the tests/router.test cases router-tgate and router-clkinv check the met1 route and the clear input pins. The latch itself does not route yet (finding PL1). inv_4 now joins its drains with a band at y = 1.19 to 1.36 um and carries Y on a widened drain strap at a site column, so pin A covers the track at y = 1.87 um with 0.255 um of li1 below the via and 0.205 um above it. The generator refuses a pin without 0.04 um of li1 around a via on a track crossing in either row orientation (generator.test cases pin-spare-edge, pin-spare-short, pin-narrow, pin-off-column, pin-flipped and pin-garbled). The latch's own crossing nets come with ``release:cell:rlg12t__dlxtp_1``.
+     - Covered. dlxtp_1 closes its clock phase GN, the storage node s and the nodes db and px on met1 with both input pins clear, and passes drc and lvs of :code:`signoff run`. The router places every input pin before it routes any net and keeps li1 of other nets 0.17 um from it, and it closes a net on met1 where li1 cannot. The test structures ts_tgate and ts_clkinv close their opposite clock phase on met1 and pass drc and lvs in :code:`make structures`, and the tests/router.test cases router-tgate and router-clkinv check the met1 route and the clear input pins. inv_4 now joins its drains with a band at y = 1.19 to 1.36 um and carries Y on a widened drain strap at a site column, so pin A covers the track at y = 1.87 um with 0.255 um of li1 below the via and 0.205 um above it. The generator refuses a pin without 0.04 um of li1 around a via on a track crossing in either row orientation (generator.test cases pin-spare-edge, pin-spare-short, pin-narrow, pin-off-column, pin-flipped and pin-garbled). 
    * - R2-3
      - CI budget without SR2 and SR3
      - The budget stood at 53 min before the second review's cases. Running gate_sweep at up to four load and slew conditions with its fault, or adding ss and ff mismatch runs of the tt size, takes CI past 60 min.
@@ -218,7 +218,7 @@ A blocking finding is one where a check or spec row could never pass or a wrong 
      - tests/cases/latch_rows.tcl describes dlxtp_1 as two rows: the GATE inverter pair, the D inverter into the transmission gate, the forward and output inverters on the storage node and the clocked feedback of keeper fingers. The router closes nets one at a time, on one trunk or a tree of trunks. With the gate columns spread 0.08 um apart, every one of the 120 orders of its five nets leaves one of the clock phases or the storage node with no room for a poly contact beside the transmission gate or the feedback stack, and the router's own restarts fail at spreads of 0, 0.08 and 0.16 um.
      - blocking
      - The latch family pairs devices on one uncut gate column: the transmission gate's NMOS with the feedback PMOS on GP, and the feedback NMOS with the transmission gate's PMOS on GN. No gate poly is then cut, and every gate can take its poly contact anywhere between the rows. The router itself still cannot close the cut arrangement.
-     - Open in ``release:cell:rlg12t__dlxtp_1``, which draws the latch in that arrangement. tests/misses.tcl runs the cut arrangement as the listed miss latch-rows.
+     - Covered for the latch. magic/latch.tcl draws dlxtp_1 in that arrangement, and it passes drc, abutment, lvs and routed of :code:`signoff run`. tests/misses.tcl runs the cut arrangement as the listed miss latch-rows.
    * - PL2
      - A notch within one net broke met1 spacing
      - The first route of ts_tgate joined a jumper's met1 pad and a trunk of the same net through a riser and left 0.04 um between them, which both Magic and KLayout flagged as m1.2.
@@ -231,3 +231,27 @@ A blocking finding is one where a check or spec row could never pass or a wrong 
      - minor
      - The structures name their series nodes nx and py, and the placer refuses two nets of a cell whose names differ only in case.
      - Covered. The tests/placer.test case placer-net-case and the lvs of ts_clkinv in :code:`make structures`.
+   * - PL4
+     - Wide diffusion short past its gate at a width change
+     - The first dlxtp_1 ended the pass NMOS's 0.65 um diffusion at the narrow contact's centre, 0.245 um past its gate, and Magic flagged poly.7 (0.25 um). The structures had passed only because their spread happened to be wider.
+     - major
+     - The placer keeps the contact of a width change at least 0.25 um plus half the gate length from the wider gate, besides the half pitch on the narrow side.
+     - Covered. The tests/placer.test cases placer-overhang-n and placer-overhang-p check every spread in both orders, and fail when the 0.25 um is taken out. The drc of dlxtp_1 and of ts_steps passes.
+   * - PL5
+     - Two jumpers of one net merged into one long cut
+     - The router let a net's jumpers touch each other like any of its own shapes. In dlxtp_1 two mcons 0.17 um apart merged, and KLayout flagged ct.1_b (maximum mcon length 0.17 um).
+     - major
+     - Cuts of one net keep the cut spacing unless they are the same cut.
+     - Covered. The tests/router.test case router-cut-own and the drc of dlxtp_1.
+   * - PL6
+     - Inner met1 blocked the block router's access to a pin
+     - The met1 of net GN in dlxtp_1 came within 0.03 um of a via on the GATE pin, and OpenROAD's detailed router stopped with DRT-0073, no access point for GATE.
+     - blocking
+     - The router keeps met1 of other nets clear of a via's met1 at the pin's site column on the track at y = 1.87 um. The keepout is not drawn.
+     - Covered by the routed check of :code:`signoff run`, with eight dlxtp_1 in the block.
+   * - PL7
+     - The transient deck cannot tell the latch from a dynamic one
+     - With both clocked feedback devices removed from a scratch copy of the extracted netlist, the transient deck of dlxtp_1 still passes at ss and ff, and the same copy held each state for 1 us at ss and 100 C without droop.
+     - minor
+     - None in the deck, since a transient of practical length cannot see the keeper. A missing device fails lvs instead.
+     - The lvs check of :code:`signoff run` on dlxtp_1.

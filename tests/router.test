@@ -115,3 +115,9 @@ test router-cut-own "two cuts of one net nearer than 0.19 um clash, one cut on i
     list [llength [relatchgen::clash $store {mcon A 0 34 34 68}]] [relatchgen::clash $store {mcon A 0 0 34 34}] \
         [relatchgen::clash $store {mcon A 0 72 34 106}]
 } -result {6 {} {}}
+
+# The latch
+test router-latch "dlxtp_1 closes a clock phase and its storage node on met1 and keeps its input pins clear" -body {
+    set plan [relatchgen::plan_cell [relatchgen::latch_rows 1] {{D input} {GATE input} {Q output}}]
+    list [expr {"met1" in [net_layers $plan GN]}] [expr {"met1" in [net_layers $plan s]}] [crowded_inputs $plan]
+} -result {1 1 {}}

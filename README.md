@@ -21,7 +21,7 @@ CI runs `bash .ci/run`, which installs the Debian and Python packages it uses, c
 |---|---|---|
 | rlg12t__inv_4 | Y = !A | drawn, characterised |
 | rlg12t__tap_1 | ties VPWR to the n-well and VGND to the substrate | drawn, in Liberty with area and power pins |
-| rlg12t__dlxtp_1 | D latch, transparent while GATE is high | not drawn yet |
+| rlg12t__dlxtp_1 | D latch, transparent while GATE is high | drawn, in the block, not characterised yet |
 | rlg12t__dlclkp_1, _2, _4 | clock gate, GCLK = CLK & latched GATE | not drawn yet |
 | rlg12t__inv_1, buf_2, conb_1, fill_1, dlxtn_1 | batch 2 | not drawn yet |
 
@@ -35,8 +35,10 @@ Pin names follow sky130_fd_sc_hd, so you can swap a kit cell for one of ours in 
 |---|---|---|---|
 | rlg12t__inv_4 | 5 | 9.384 um2 (2.30 x 4.08 um) | figure `rlg12t__inv_4.area_um2` of `signoff run signoff/relatchgen.toml`, in the `.ci/run` of commit 531dbec on a fresh clone, the first inv_4 drawn by the placer (2026-12-20) |
 | sky130_fd_sc_hd__inv_4 | 5 | 6.26 um2 (2.30 x 2.72 um) | the kit's LEF |
+| rlg12t__dlxtp_1 | 18 | 33.782 um2 (8.28 x 4.08 um) | figure `rlg12t__dlxtp_1.area_um2` of `signoff run signoff/relatchgen.toml`, in the `.ci/run` of commit RUNLATCH on a fresh clone (2026-12-20) |
+| sky130_fd_sc_hd__dlxtp_1 | 12 | 15.01 um2 (5.52 x 2.72 um) | the kit's LEF |
 
-Both inverters are five sites wide, so the difference is the 12-track height against the kit's 2.72 um.
+Both inverters are five sites wide, so the difference is the 12-track height against the kit's 2.72 um. The latch is 1.5 times as wide as the kit's, because its eight gate columns have three diffusion breaks and its gate columns are spread 0.24 um apart for the router (see The D latch below).
 
 ## The template
 
@@ -62,10 +64,12 @@ Every cell is placed and routed from two rows of columns by one placer and one r
 
 The router works in this order:
 
-1. The output is labelled on a drain column at a site column, widened to 0.26 um between the N and P contact li1. The placer shifts the rows, and spreads the gate columns apart in steps of 0.04 um, until such a column exists and every net closes, and it keeps the narrowest cell that works.
+1. The output is labelled on a drain column at a site column, widened to 0.26 um between the N and P contact li1. The placer shifts the rows, and spreads the gate columns apart in steps of 0.04 um up to 0.64 um, until such a column exists and every net closes, and it keeps the narrowest cell that works.
 2. Each input gets a 0.26 um li1 pin from y = 1.53 to 2.16 um on a site column over a poly contact of its gates, so it covers both on-grid tracks between the rows. No li1 of another net comes within 0.17 um of a pin.
 3. Each other net closes on a li1 trunk between the rows where it can, and on a met1 trunk on the track grid where it cannot, with li1 to met1 jumper tiles on its contacts and gate contacts. A net that a single trunk cannot close is joined terminal by terminal. Gaps under the spacing rule within one net are filled, because a notch breaks the rule as well.
 4. A net that fails is moved to the front and the cell is routed again, up to 12 times, before the next shift or spread is tried.
+
+Every pin keeps met1 of other nets clear of a via at its site column on the track at y = 1.87 um, so that the block router can reach it. Cuts of one net keep the cut spacing unless they are one cut. Where diffusion changes width, the wider device's diffusion also runs 0.25 um past its gate (poly.7) before the narrow contact.
 
 The build stops with a message naming the net when no shift, spread or order closes it, or when a net reaches gates and nothing drives it. Metal 1 never runs on the rails.
 
@@ -74,6 +78,29 @@ The router cannot close a latch whose transmission gate and clocked feedback hav
 Only two li1 tracks (y = 1.53 and 1.87 um) fit between the N and P contact li1. In inv_4 the drains therefore join with a li1 trunk at y = 1.19 to 1.36 um, off the track grid, below the input pin. The cell is refused when a pin covers no track crossing with 0.04 um of li1 to spare in either row orientation.
 
 The n-well runs 0.19 um past both side edges, so a cell at a row end or beside an empty site still encloses its p-diffusion by 0.18 um. Each site carries the tile rlg12t_site, whose mask hints give nsdm below the boundary, psdm and hvtp above it, and areaid.sc over the whole site. nsdm reaches 0.19 um below the VGND edge and psdm 0.19 um above the VPWR edge, as in the kit, so the implants of two rows merge at their shared rail and keep their 0.38 um width at the die edge. The tap cell keeps the same implants along its rails and reverses them only around its taps, 0.38 um clear of the well boundary, so that no implant of a neighbour in its own row or the next meets one of its own type at a corner.
+
+### The D latch
+
+rlg12t__dlxtp_1 holds a GATE inverter pair that makes the phases GN and GP, a D inverter into a transmission gate onto the storage node s, a forward inverter from s to m, a clocked feedback inverter from m back onto s that conducts while GATE is low, and an output inverter from s to Q. magic/latch.tcl gives each size with its reason.
+
+| stage | NMOS | PMOS |
+|---|---|---|
+| GATE inverters, D inverter, forward inverter | 0.65 x 0.15 um | 1.30 x 0.15 um |
+| transmission gate | 0.65 x 0.15 um | 1.30 x 0.15 um |
+| clocked feedback, two in series on each side | 0.42 x 0.18 um | 0.42 x 0.18 um |
+| output inverter | X fingers of 0.65 x 0.15 um | X fingers of 1.30 x 0.15 um |
+
+The devices of opposite type that share a clock phase sit on one uncut gate column: the pass NMOS with the feedback PMOS on GP, and the feedback NMOS with the pass PMOS on GN. The router cannot close the arrangement with cut columns (see above). The D inverter shares a supply column with the feedback, and the forward inverter one with the output inverter.
+
+tests/built/test_dlxtp1_transient.py runs tests/cases/dlxtp_1_transient.sp on the extracted latch at ss (1.60 V, 100 C) and ff (1.95 V, -40 C), with 5 fF on Q and 50 ps ramps. The deck states its pass criterion: with GATE high, Q reaches D's rail within 10% of VDD before D's next edge, both ways. With GATE low, Q stays within 10% of VDD of its rail while D toggles. A GATE pulse of 1.35 ns, at least three times the longer write time, writes s and Q both ways against the feedback. The run of `pytest -s tests/built/test_dlxtp1_transient.py` on commit fa1dd60 measured:
+
+| figure | ss | ff |
+|---|---|---|
+| D to Q, D rising / falling | 251 / 303 ps | 115 / 149 ps |
+| write of s, rising / falling | 421 / 292 ps | 228 / 128 ps |
+| s after the writes, high / low | 1.577 / 0.003 V | 1.946 / 0.000 V |
+
+The deck cannot see a missing feedback device, because a held node does not droop within a practical transient, so that is left to lvs.
 
 ## Building a cell
 
@@ -172,12 +199,16 @@ To characterise one cell at one corner while you work, run `python3 -m char lib 
 
 ## The gated-register block
 
-The gated-register block places and routes the drawn cells, so that the `routed` check of signoff can judge them in a real layout. Its final form is a register bank with a global dlclkp_4, one dlclkp_1 per word and eight dlxtp_1 latches per word. Until the latches and clock gates are drawn, block/gated_register.v holds only the buffers of the data bus: four words of eight bits, each bit a named pair of rlg12t__inv_4 that drives its own output. The pairs are instantiated, because abc folds a double inversion into a wire.
+The gated-register block places and routes the drawn cells, so that the `routed` check of signoff can judge them in a real layout. Its final form is a register bank with a global dlclkp_4, one dlclkp_1 per word and eight dlxtp_1 latches per word. Until the clock gates are drawn, block/gated_register.v holds the buffers of the data bus and one word of latches. The buffers are four words of eight bits, each bit a named pair of rlg12t__inv_4 that drives its own output. The pairs are instantiated, because abc folds a double inversion into a wire. The word of eight rlg12t__dlxtp_1 latches the data bus while the port GATE is high.
 
 | port | width | direction | function |
 |---|---|---|---|
 | D | 8 | input | data bus |
+| GATE | 1 | input | latch enable, high for transparent |
 | Q | 32 | output | Q[8w + b] = D[b] through two inv_4, for word w and bit b |
+| LATCHED | 8 | output | LATCHED[b] = D[b] latched while GATE is high |
+
+The latches are instantiated until they have a Liberty. block/stand_in_cells.v declares dlxtp_1 as a black box for Yosys, and OpenSTA has no arcs for it, so no path through a latch is timed yet.
 
 Run `make block`. It builds the cell views first (`make lib`) and stops with a message when a LEF or Liberty file that the block needs is missing. Every run empties build/block/ and then runs these steps:
 
@@ -189,7 +220,7 @@ Run `make block`. It builds the cell views first (`make lib`) and stops with a m
 | timing | OpenSTA in OpenROAD | block/sta.tcl | timing.rpt, sta.log |
 | GDS | Magic | block/gds.tcl | 6_final.gds, gds.log |
 
-Synthesis maps with the typical Liberty file and stops on a netlist that still holds an `assign` or a cell that the Liberty does not hold. The floorplan is 80 sites by 9 rows (36.80 x 36.72 um) in a die of 46.00 x 44.88 um, with the core origin at (4.60, 4.08) um, so that the rows, the site columns and the 0.34 um tracks line up with the cell pins. tech/tracks.tcl sets the sky130hd tracks, tech/tapcell.tcl places rlg12t__tap_1 at both row ends and staggered with the sky130hd tap distance of 14 um (27.6 um apart in a row, shifted by half that in the next), and tech/pdn.tcl builds met1 rails with 1.60 um met4 and met5 straps. The supply pins VPWR and VGND are on met5. After detailed placement tap_1 fills every gap, because a gap of one or two sites breaks the n-well spacing and leaves a well untied, and it will do so until fill_1 exists. Signals are routed on met1 to met4 with two threads and a fixed seed. Two runs, on 2 and on 4 cores, gave the same DEF.
+Synthesis maps with the typical Liberty file and stops on a netlist that still holds an `assign` or a cell that neither the Liberty nor block/stand_in_cells.v holds. The floorplan is 80 sites by 9 rows (36.80 x 36.72 um) in a die of 46.00 x 44.88 um, with the core origin at (4.60, 4.08) um, so that the rows, the site columns and the 0.34 um tracks line up with the cell pins. tech/tracks.tcl sets the sky130hd tracks, tech/tapcell.tcl places rlg12t__tap_1 at both row ends and staggered with the sky130hd tap distance of 14 um (27.6 um apart in a row, shifted by half that in the next), and tech/pdn.tcl builds met1 rails with 1.60 um met4 and met5 straps. The supply pins VPWR and VGND are on met5. After detailed placement tap_1 fills every gap, because a gap of one or two sites breaks the n-well spacing and leaves a well untied, and it will do so until fill_1 exists. Signals are routed on met1 to met4 with two threads and a fixed seed. Two runs, on 2 and on 4 cores, gave the same DEF.
 
 The place-and-route step stops on a missing view, a netlist that does not link, an unplaced instance or a placement that check_placement refuses. block/route_report.py then reads the report of `detailed_route -output_drc` and the last violation count in the route log. OpenROAD leaves the report empty for a clean route, so the two must agree, and the route passes only at zero. A missing, garbled or cut-off report or log fails.
 
@@ -221,7 +252,7 @@ signoff/relatchgen.toml includes signoff/relatchgen.limits.toml, an exact copy o
 signoff run signoff/relatchgen.toml --only models -v
 ```
 
-The checks drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, lock, rebuilt and routed pass for inv_4 and tap_1. `[routed]` names the block of `make block`, and the routed check passes its KLayout and Magic DRC and its LVS. The specification's rows are open, each with its reason in signoff/pending. That file also lists every cell, bench, study, view and fault of the specification that is not built yet. The sf and fs corners have no Liberty, so signoff runs only the logic check there.
+The checks drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, lock, rebuilt and routed pass for inv_4 and tap_1. For dlxtp_1, drc, abutment, lvs, pex, lef, original, rebuilt and routed pass, while logic, liberty and arcs stay open in signoff/pending until the latch characterisation writes its Liberty and Verilog model. `[routed]` names the block of `make block`, and the routed check passes its KLayout and Magic DRC and its LVS. The specification's rows are open, each with its reason in signoff/pending. That file also lists every cell, bench, study, view and fault of the specification that is not built yet. The sf and fs corners have no Liberty, so signoff runs only the logic check there.
 
 ### CI on two cores
 
@@ -244,7 +275,9 @@ The install time is the rest of the 175 s after the steps. The listed miss of th
 
 ## Tests
 
-`make unit` runs the tcltest cases in tests/, the listed misses of tests/misses.tcl and the pytest cases in tests/char/, tests/make/, tests/block/ and tests/study/. The tcltest cases cover the inverter plans for drives 1 to 8 (finger and contact counts, no li1 of another net within 0.17 um of pin A, Y on a drain at a site column), the placer's refusals and tiles (tests/placer.test: widths 0.41 and 0.415 um, a length of 0.17 um, a size with no tile, rows that disagree on gate count, gate net or cut, garbled and misplaced columns, a net that nothing drives, a supply contact in the wrong row, the keeper tiles, the narrow contact and the 0.075 um poly spacing at every width change in both orders and rows, and the gate pitches), the router (tests/router.test: li1 and met1 spacing at and one grid step past the rule, touching shapes, corners, notch filling within a net and never across nets, the crossing phase of ts_tgate and ts_clkinv on met1 with no li1 near an input pin, and a cell refused when it may not spread), the pin check (a pin exactly 0.04 um past the via, one grid step short above it or in width, off a site column, on a track in only one row orientation, and garbled), refused drives (0, 2.5 and none), refused and accepted device widths (0.41, 0.415 and 0.42 um), the CDL of inv_4 against tests/cases/rlg12t__inv_4.cdl, garbled catalogues and unknown cells. The pytest cases cover the characteriser: Liberty functions, the table axes and a slew or load just past them, every missing or garbled ngspice measurement, unsettled and coarsely stepped edges, the energy of one point against a hand calculation, the slowest side state and the greater of rise and fall in either order, the Liberty reader, and the Verilog delays. The cases in tests/study/ cover the study's waveform measurements, bisection (either side passing, its step count, a bracket with no boundary), scans, regeneration fit, spread and window choice (in either order), each with garbled inputs. tests/study/test_crosscheck.py simulates tests/cases/study_gate_setup.sp, a plain ngspice deck, 2% on either side of the study's half-swing and full-pulse setup at tt and the chosen length, and both must fall on the right side. The cases in tests/make/ build inv_4 from a copy of the sources, then break the copy: PDK_ROOT unset or pointing at an empty folder, an empty Magic rcfile, a missing tile and a cut-off tile must each stop the build with its message. The cases in tests/block/ read detailed-route reports and logs: a clean route passes, while one violation, a garbled or cut-off report, a missing report or log, a log with no finished route and a report whose count disagrees with the log fail. They also run block/synth.tcl with Yosys on the committed typical Liberty, which must map the block to 64 inv_4 and refuse a missing Liberty or RTL file, an unknown cell, a double inversion left to abc and a cell that the Liberty does not hold.
+`make unit` runs the tcltest cases in tests/, the listed misses of tests/misses.tcl and the pytest cases in tests/char/, tests/make/, tests/block/ and tests/study/. The tcltest cases cover the inverter plans for drives 1 to 8 (finger and contact counts, no li1 of another net within 0.17 um of pin A, Y on a drain at a site column), the placer's refusals and tiles (tests/placer.test: widths 0.41 and 0.415 um, a length of 0.17 um, a size with no tile, rows that disagree on gate count, gate net or cut, garbled and misplaced columns, a net that nothing drives, a supply contact in the wrong row, nets that differ only in case, the keeper tiles, the narrow contact, the 0.075 um poly spacing and the 0.25 um diffusion past the wider gate at every width change in both orders and rows, and the gate pitches), the router (tests/router.test: li1 and met1 spacing at and one grid step past the rule, touching shapes, corners, notch filling within a net and never across nets, cuts of one net at and under the cut spacing, the crossing phase of ts_tgate, ts_clkinv and dlxtp_1 on met1 with no li1 near an input pin, and a cell refused when it may not spread), the CDL of dlxtp_1 against tests/cases/rlg12t__dlxtp_1.cdl and the latch at drive 2, the pin check (a pin exactly 0.04 um past the via, one grid step short above it or in width, off a site column, on a track in only one row orientation, and garbled), refused drives (0, 2.5 and none), refused and accepted device widths (0.41, 0.415 and 0.42 um), the CDL of inv_4 against tests/cases/rlg12t__inv_4.cdl, garbled catalogues and unknown cells. The pytest cases cover the characteriser: Liberty functions, the table axes and a slew or load just past them, every missing or garbled ngspice measurement, unsettled and coarsely stepped edges, the energy of one point against a hand calculation, the slowest side state and the greater of rise and fall in either order, the Liberty reader, and the Verilog delays. The cases in tests/study/ cover the study's waveform measurements, bisection (either side passing, its step count, a bracket with no boundary), scans, regeneration fit, spread and window choice (in either order), each with garbled inputs. tests/study/test_crosscheck.py simulates tests/cases/study_gate_setup.sp, a plain ngspice deck, 2% on either side of the study's half-swing and full-pulse setup at tt and the chosen length, and both must fall on the right side. The cases in tests/make/ build inv_4 from a copy of the sources, then break the copy: PDK_ROOT unset or pointing at an empty folder, an empty Magic rcfile, a missing tile and a cut-off tile must each stop the build with its message. The cases in tests/block/ read detailed-route reports and logs: a clean route passes, while one violation, a garbled or cut-off report, a missing report or log, a log with no finished route and a report whose count disagrees with the log fail. They also run block/synth.tcl with Yosys on the committed typical Liberty, which must map the block to 64 inv_4 and 8 dlxtp_1 and refuse a missing Liberty, RTL or stand-in file, an unknown cell, a double inversion left to abc and a cell that the Liberty does not hold.
+
+`make check-lib` also runs tests/built/test_dlxtp1_transient.py, the latch's transient at ss and ff (see The D latch). Its parser refuses a missing measurement and a garbled one.
 
 tests/misses.tcl runs each listed miss, a case that fails today and stays in. It prints the miss and its reason, and it fails when a miss passes, so that it leaves the list, or when it fails with another message than the listed one.
 
