@@ -13,12 +13,12 @@ TARGET = "build/mag/rlg12t__inv_4.mag"
 
 @pytest.fixture
 def source(tmp_path):
-    """A copy of the generator sources, so that a test may break it."""
+    """A copy of the generator sources and the characteriser that names its cells, so that a test may break it."""
     copy = tmp_path / "relatchgen"
     copy.mkdir()
     for name in ("Makefile", "cells.yaml"):
         shutil.copy(ROOT / name, copy / name)
-    for name in ("magic", "tiles", "tech"):
+    for name in ("magic", "tiles", "tech", "char"):
         shutil.copytree(ROOT / name, copy / name)
     return copy
 
