@@ -108,7 +108,7 @@ This table lists every finding of the design review, of the second review of the
      - Only the li1 tracks at 1.53 and 1.87 um fit between the N and P contact li1. The Y band of inv_4 takes 1.53, which leaves the via of A with no li1 to spare, and the straps on both sides of a TG's poly contacts leave li1 no path across.
      - major
      - Sequential cells close their crossing nets on met1, as the kit's latches do, and the router keeps the input-pin tracks free. The Y band may move, or Y may be labelled on a drain strap.
-     - Covered. dlxtp_1 closes its clock phase GN, the storage node s and the nodes db and px on met1 with both input pins clear, and passes drc and lvs of :code:`signoff run`. The router places every input pin before it routes any net and keeps li1 of other nets 0.17 um from it, and it closes a net on met1 where li1 cannot. The test structures ts_tgate and ts_clkinv close their opposite clock phase on met1 and pass drc and lvs in :code:`make structures`, and the tests/router.test cases router-tgate and router-clkinv check the met1 route and the clear input pins. inv_4 now joins its drains with a band at y = 1.19 to 1.36 um and carries Y on a widened drain strap at a site column, so pin A covers the track at y = 1.87 um with 0.255 um of li1 below the via and 0.205 um above it. The generator refuses a pin without 0.04 um of li1 around a via on a track crossing in either row orientation (generator.test cases pin-spare-edge, pin-spare-short, pin-narrow, pin-off-column, pin-flipped and pin-garbled). 
+     - Covered. dlxtp_1 closes its clock phase GP, the storage node s and the nodes db and px on met1 with both input pins clear, and passes drc and lvs of :code:`signoff run`. The router places every input pin before it routes any net and keeps li1 of other nets 0.17 um from it, and it closes a net on met1 where li1 cannot. The test structures ts_tgate and ts_clkinv close their opposite clock phase on met1 and pass drc and lvs in :code:`make structures`, and the tests/router.test cases router-tgate and router-clkinv check the met1 route and the clear input pins. inv_4 now joins its drains with a band at y = 1.19 to 1.36 um and carries Y on a widened drain strap at a site column, so pin A covers the track at y = 1.87 um with 0.255 um of li1 below the via and 0.205 um above it. The generator refuses a pin without 0.04 um of li1 around a via on a track crossing in either row orientation (generator.test cases pin-spare-edge, pin-spare-short, pin-narrow, pin-off-column, pin-flipped and pin-garbled). 
    * - R2-3
      - CI budget without SR2 and SR3
      - The budget stood at 53 min before the second review's cases. Running gate_sweep at up to four load and slew conditions with its fault, or adding ss and ff mismatch runs of the tt size, takes CI past 60 min.

@@ -358,8 +358,47 @@ proc ::relatchgen::route_nets {store terminals width} {
     return [list 0 {} $failed]
 }
 
+# Try one placement at each shift, narrowest first; return {1 plan}, or
+# {0 message span} with the x span of the net that failed
+proc ::relatchgen::try_placement {rows spread ports outputs} {
+    set placement [place_rows $rows $spread]
+    set result [list 0 "relatchgen: no shift of the rows was tried" {}]
+    foreach shift [cell_shifts $placement $outputs] {
+        lassign $shift width dx
+        set shifted [shift_placement $placement $dx]
+        set groups [gate_groups $shifted]
+        set fixed [fixed_shapes $shifted $width]
+        set store [store_add [dict create] $fixed]
+        if {[catch {place_pins $store $shifted $groups $ports $width} pins]} {
+            set result [list 0 $pins {}]
+            continue
+        }
+        set terminals [net_terminals $shifted $groups $pins]
+        lassign [route_nets [dict get $pins store] $terminals $width] ok routed net
+        if {$ok} {
+            return [list 1 [dict create width $width placement $shifted \
+                shapes [concat [lmap shape $fixed {expr {[lindex $shape 6] eq "drawn" ? [continue] : $shape}}] \
+                    [dict get $pins shapes] $routed] labels [dict get $pins labels]]]
+        }
+        set xs {}
+        foreach terminal [dict get $terminals $net] {
+            if {[lindex $terminal 0] eq "li1"} {
+                lappend xs [expr {[lindex $terminal 1] - $dx}]
+            } else {
+                foreach gate [dict get [lindex $terminal 1] gates] {
+                    lappend xs [expr {[lindex $gate 0] - $dx}]
+                }
+            }
+        }
+        set result [list 0 "relatchgen: net $net cannot be routed" \
+            [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]]
+    }
+    return $result
+}
+
 # Plan a whole cell: placement, pins and routes in the narrowest cell that
-# routes, spreading the gate columns apart where the tight one does not
+# routes. Spread apart only the gate columns under a net that fails, step by
+# step, and then all of them evenly, keeping the narrower cell that routes.
 proc ::relatchgen::plan_cell {rows ports} {
     variable spread_step
     variable spread_count
@@ -369,33 +408,51 @@ proc ::relatchgen::plan_cell {rows ports} {
             lappend outputs [lindex $port 0]
         }
     }
-    set trials {}
+    set gaps [expr {[llength [dict get [place_rows $rows] xs]] - 1}]
+    set best ""
+    set failure ""
+
+    # Spread the gaps under the failing net
+    set spreads [expr {$gaps > 0 ? [lrepeat $gaps 0] : 0}]
+    for {set attempt 0} {$attempt <= $spread_count} {incr attempt} {
+        lassign [try_placement $rows $spreads $ports $outputs] ok result span
+        if {$ok} {
+            set best $result
+            break
+        }
+        set failure $result
+        if {$gaps == 0 || [llength $span] == 0} {
+            break
+        }
+        lassign $span low high
+        set xs [dict get [place_rows $rows $spreads] xs]
+        for {set k 0} {$k < $gaps} {incr k} {
+            if {[lindex $xs $k] < $high && [lindex $xs [expr {$k + 1}]] > $low} {
+                lset spreads $k [expr {[lindex $spreads $k] + $spread_step}]
+            }
+        }
+    }
+
+    # Spread every gap evenly, and keep it where it is narrower
     for {set step 0} {$step <= $spread_count} {incr step} {
         set spread [expr {$step * $spread_step}]
-        set placement [place_rows $rows $spread]
-        foreach shift [cell_shifts $placement $outputs] {
-            lappend trials [list {*}$shift $spread]
+        if {$best ne "" && [dict get $best width] <= [lindex [lsort -integer -index 0 \
+                [cell_shifts [place_rows $rows $spread] $outputs]] 0 0]} {
+            break
         }
-    }
-    set failure ""
-    foreach trial [lsort -integer -index 0 [lsort -integer -index 2 $trials]] {
-        lassign $trial width dx spread
-        set shifted [shift_placement [place_rows $rows $spread] $dx]
-        set groups [gate_groups $shifted]
-        set fixed [fixed_shapes $shifted $width]
-        set store [store_add [dict create] $fixed]
-        if {[catch {place_pins $store $shifted $groups $ports $width} pins]} {
-            set failure $pins
-            continue
-        }
-        set terminals [net_terminals $shifted $groups $pins]
-        lassign [route_nets [dict get $pins store] $terminals $width] ok routed net
+        lassign [try_placement $rows $spread $ports $outputs] ok result
         if {$ok} {
-            return [dict create width $width placement $shifted \
-                shapes [concat [lmap shape $fixed {expr {[lindex $shape 6] eq "drawn" ? [continue] : $shape}}] \
-                    [dict get $pins shapes] $routed] labels [dict get $pins labels]]
+            if {$best eq "" || [dict get $result width] < [dict get $best width]} {
+                set best $result
+            }
+            break
         }
-        set failure "relatchgen: net $net cannot be routed"
+        if {$best eq ""} {
+            set failure $result
+        }
     }
-    error $failure
+    if {$best eq ""} {
+        error $failure
+    }
+    return $best
 }

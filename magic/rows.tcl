@@ -160,7 +160,7 @@ proc ::relatchgen::check_rows {nrow prow} {
 
 # Place both rows: gate columns, contact columns, fingers and diffusion fill,
 # with the first gate column at x = 0 and every pair of gate columns a
-# further spread apart
+# further spread apart, one spread for all pairs or a list of one a pair
 proc ::relatchgen::place_rows {rows {spread 0}} {
     variable contact_half
     variable diff_space
@@ -191,7 +191,8 @@ proc ::relatchgen::place_rows {rows {spread 0}} {
             }
             set span [expr {max($span, $need)}]
         }
-        lappend xs [expr {[lindex $xs end] + $span + $spread}]
+        set extra [expr {[llength $spread] == 1 ? $spread : [lindex $spread $k]}]
+        lappend xs [expr {[lindex $xs end] + $span + $extra}]
     }
 
     set fingers {}

@@ -119,5 +119,6 @@ test router-cut-own "two cuts of one net nearer than 0.19 um clash, one cut on i
 # The latch
 test router-latch "dlxtp_1 closes a clock phase and its storage node on met1 and keeps its input pins clear" -body {
     set plan [relatchgen::plan_cell [relatchgen::latch_rows 1] {{D input} {GATE input} {Q output}}]
-    list [expr {"met1" in [net_layers $plan GN]}] [expr {"met1" in [net_layers $plan s]}] [crowded_inputs $plan]
+    list [expr {"met1" in [concat [net_layers $plan GN] [net_layers $plan GP]]}] \
+        [expr {"met1" in [net_layers $plan s]}] [crowded_inputs $plan]
 } -result {1 1 {}}

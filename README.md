@@ -35,7 +35,7 @@ Pin names follow sky130_fd_sc_hd, so you can swap a kit cell for one of ours in 
 |---|---|---|---|
 | rlg12t__inv_4 | 5 | 9.384 um2 (2.30 x 4.08 um) | figure `rlg12t__inv_4.area_um2` of `signoff run signoff/relatchgen.toml`, in the `.ci/run` of commit 531dbec on a fresh clone, the first inv_4 drawn by the placer (2026-12-20) |
 | sky130_fd_sc_hd__inv_4 | 5 | 6.26 um2 (2.30 x 2.72 um) | the kit's LEF |
-| rlg12t__dlxtp_1 | 18 | 33.782 um2 (8.28 x 4.08 um) | figure `rlg12t__dlxtp_1.area_um2` of `signoff run signoff/relatchgen.toml`, in the `.ci/run` of commit RUNLATCH on a fresh clone (2026-12-20) |
+| rlg12t__dlxtp_1 | 18 | 33.782 um2 (8.28 x 4.08 um) | figure `rlg12t__dlxtp_1.area_um2` of `signoff run signoff/relatchgen.toml`, in the `.ci/run` of commit 8522d10 on a fresh clone (2026-12-20) |
 | sky130_fd_sc_hd__dlxtp_1 | 12 | 15.01 um2 (5.52 x 2.72 um) | the kit's LEF |
 
 Both inverters are five sites wide, so the difference is the 12-track height against the kit's 2.72 um. The latch is 1.5 times as wide as the kit's, because its eight gate columns have three diffusion breaks and its gate columns are spread 0.24 um apart for the router (see The D latch below).
@@ -226,13 +226,13 @@ The place-and-route step stops on a missing view, a netlist that does not link, 
 
 Timing is checked against a virtual clock CLK of 5 ns, because no clocked cell exists yet, with 1 ns input and output delays, inv_4 driving every input and 10 fF on every output. The wire parasitics are estimated from the global routes saved in the database, with the layer resistance and capacitance of the kit's technology LEF. That nominal RC serves all three corners.
 
-The slack below is from build/block/timing.rpt of the `.ci/run` of commit 531dbec on a fresh clone, under `taskset -c 0,1` with HOME empty (2026-12-20), the first block of inv_4 drawn by the placer.
+The slack below is from build/block/timing.rpt of the `.ci/run` of commit 8522d10 on a fresh clone with HOME empty (2026-12-20), the first block with the word of latches.
 
 | corner | worst setup slack | worst hold slack |
 |---|---|---|
-| tt | 2.832 ns | 2.124 ns |
-| ss | 2.758 ns | 2.187 ns |
-| ff | 2.864 ns | 2.090 ns |
+| tt | 2.835 ns | 2.124 ns |
+| ss | 2.762 ns | 2.188 ns |
+| ff | 2.867 ns | 2.091 ns |
 
 `make check-block` runs tests/routed, which recomputes the tt slack from the Liberty tables alone. It follows a rising and a falling port edge through the driving inv_4 and the pair, with the pin capacitance as the only load and the driving cell started at the table's least slew. On the Liberty of commit 531dbec its setup slack of 2.830 ns and hold slack of 2.132 ns (run with `pytest -s tests/routed`) must agree with OpenSTA within 15 ps, where a swapped edge would move them by about 40 ps.
 
