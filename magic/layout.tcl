@@ -426,10 +426,15 @@ proc ::relatchgen::plan_cell {rows ports} {
         }
         lassign $span low high
         set xs [dict get [place_rows $rows $spreads] xs]
+        set grown 0
         for {set k 0} {$k < $gaps} {incr k} {
             if {[lindex $xs $k] < $high && [lindex $xs [expr {$k + 1}]] > $low} {
                 lset spreads $k [expr {[lindex $spreads $k] + $spread_step}]
+                set grown 1
             }
+        }
+        if {!$grown} {
+            break
         }
     }
 

@@ -260,7 +260,7 @@ The checks drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, lock, r
 
 | step | what it runs | time | budget |
 |---|---|---|---|
-| install | Debian and Python packages, tool checks | 10 s | 3 min with the unit tests |
+| install | Debian and Python packages, tool checks | 5 s | 3 min with the unit tests |
 | unit | tcltest with the router on the latch, the listed misses, pytest of the characteriser, the build refusals, the block scripts and the study, with the study's cross-check deck | 69 s | |
 | cells | Magic, one run per cell | 20 s | 3 min with the extraction and the structures |
 | structures | Magic on the three test structures, their drc and lvs | 23 s | |
