@@ -35,7 +35,7 @@ Pin names follow sky130_fd_sc_hd, so you can swap a kit cell for one of ours in 
 |---|---|---|---|
 | rlg12t__inv_4 | 5 | 9.384 um2 (2.30 x 4.08 um) | figure `rlg12t__inv_4.area_um2` of `signoff run signoff/relatchgen.toml`, in the `.ci/run` of commit 531dbec on a fresh clone, the first inv_4 drawn by the placer (2026-12-20) |
 | sky130_fd_sc_hd__inv_4 | 5 | 6.26 um2 (2.30 x 2.72 um) | the kit's LEF |
-| rlg12t__dlxtp_1 | 15 | 28.152 um2 (6.90 x 4.08 um) | figure `rlg12t__dlxtp_1.area_um2` of `signoff run signoff/relatchgen.toml`, in the `.ci/run` of commit RUNFINAL on a fresh clone (2026-12-20) |
+| rlg12t__dlxtp_1 | 15 | 28.152 um2 (6.90 x 4.08 um) | figure `rlg12t__dlxtp_1.area_um2` of `signoff run signoff/relatchgen.toml`, in the `.ci/run` of commit ff4ef48 on a fresh clone (2026-12-20) |
 | sky130_fd_sc_hd__dlxtp_1 | 12 | 15.01 um2 (5.52 x 2.72 um) | the kit's LEF |
 
 Both inverters are five sites wide, so the difference is the 12-track height against the kit's 2.72 um. The latch is 1.25 times as wide as the kit's, because its eight gate columns have three diffusion breaks and some of them are spread apart for the router (see The D latch below).
