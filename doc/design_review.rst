@@ -215,7 +215,7 @@ A blocking finding is one where a check or spec row could never pass or a wrong 
      - Open in ``release:cell:rlg12t__dlclkp_4``.
    * - PL1
      - The router cannot close the latch
-     - tests/cases/latch_rows.tcl describes dlxtp_1 as two rows: the GATE inverter pair, the D inverter into the transmission gate, the forward and output inverters on the storage node and the clocked feedback of keeper fingers. The router closes nets one at a time, on one trunk or a tree of trunks. With the gate columns spread 0.08 um apart, every one of the 120 orders of its five nets leaves one of the clock phases or the storage node with no room for a poly contact beside the transmission gate or the feedback stack, and the router's own restarts fail at spreads of 0, 0.08 and 0.16 um.
+     - tests/cases/latch_rows.tcl describes dlxtp_1 as two rows: the GATE inverter pair, the D inverter into the transmission gate, the forward and output inverters on the storage node and the clocked feedback of keeper fingers. The router closes nets one at a time, on one trunk or a tree of trunks. With the router of commit 531dbec and the gate columns spread 0.08 um apart, every one of the 120 orders of its five nets left one of the clock phases or the storage node with no room for a poly contact beside the transmission gate or the feedback stack, and the router's own restarts failed at spreads of 0, 0.08 and 0.16 um. The router of ff4ef48 still fails it, on net db, at the spreads that the listed miss allows.
      - blocking
      - The latch family pairs devices on one uncut gate column: the transmission gate's NMOS with the feedback PMOS on GP, and the feedback NMOS with the transmission gate's PMOS on GN. No gate poly is then cut, and every gate can take its poly contact anywhere between the rows. The router itself still cannot close the cut arrangement.
      - Covered for the latch. magic/latch.tcl draws dlxtp_1 in that arrangement, and it passes drc, abutment, lvs and routed of :code:`signoff run`. tests/misses.tcl runs the cut arrangement as the listed miss latch-rows.

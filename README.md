@@ -73,7 +73,7 @@ Every pin keeps met1 of other nets clear of a via at its site column on the trac
 
 The build stops with a message naming the net when no shift, spread or order closes it, or when a net reaches gates and nothing drives it. Metal 1 never runs on the rails.
 
-The router cannot close a latch whose transmission gate and clocked feedback have cut gate columns. With the rows of tests/cases/latch_rows.tcl, no order of its nets lets both clock phases and the storage node reach their poly contacts beside those columns, so tests/misses.tcl lists that case as a miss. Pair the devices of opposite type that share a clock phase on one uncut column instead.
+The router cannot close a latch whose transmission gate and clocked feedback have cut gate columns. With the rows of tests/cases/latch_rows.tcl it finds no room for every net around those columns, so tests/misses.tcl lists that case as a miss. Pair the devices of opposite type that share a clock phase on one uncut column instead.
 
 Only two li1 tracks (y = 1.53 and 1.87 um) fit between the N and P contact li1. In inv_4 the drains therefore join with a li1 trunk at y = 1.19 to 1.36 um, off the track grid, below the input pin. The cell is refused when a pin covers no track crossing with 0.04 um of li1 to spare in either row orientation.
 
