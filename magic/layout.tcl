@@ -6,6 +6,7 @@ proc ::relatchgen::fixed_shapes {placement width} {
     variable poly_endcap
     set height [units $::template::cell_height]
     set rail [expr {[units $::template::rail_width] / 2}]
+
     # Mark the shapes that the rails and tiles already draw
     set shapes [list \
         [list li1 VGND 0 -$li_half $width $li_half drawn] \

@@ -254,6 +254,8 @@ proc ::relatchgen::access_variants {net terminal layer level} {
 
     # Gate group: a pad at each position, joined by li1 or met1
     set group [lindex $terminal 1]
+    set li1_levels [trunk_levels li1]
+    set between [expr {$level >= [lindex $li1_levels 0] && $level <= [lindex $li1_levels end]}]
     lassign [pad_range [dict get $group kind]] low high
     set y [clamp $level $low $high]
     foreach x [pad_columns $group] {
@@ -266,7 +268,7 @@ proc ::relatchgen::access_variants {net terminal layer level} {
             lappend variants [list [concat $pad [jumper_shapes $net $x $y h]] $x]
         } else {
             lappend variants [list [concat $pad [jumper_shapes $net $x $y v] [met1_riser $net $x $y $level]] $x]
-            if {$level >= [lindex [trunk_levels li1] 0] && $level <= [lindex [trunk_levels li1] end]} {
+            if {$between} {
                 lappend variants [list [concat $pad $joint [jumper_shapes $net $x $level h]] $x]
             }
         }

@@ -7,7 +7,8 @@ set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join $here .. magic]
 package require relatchgen
 
-# Run every .test file here and print one closing count
+# Load the plan helpers, then run every .test file here and print one closing count
+source [file join $here plans.tcl]
 configure -testdir $here -file *.test -verbose {start pass error}
 foreach file [lsort [glob -directory $here *.test]] {
     puts "relatchgen tests: [file tail $file]"

@@ -32,25 +32,8 @@ test fingers-cdl "the CDL of drive 1 and drive 4 has one unit finger per drive o
 test input-clear "every drive from 1 to 8 keeps li1 of other nets a li1 space from pin A" -body {
     set bad {}
     foreach drive {1 2 3 4 5 6 7 8} {
-        set plan [relatchgen::inverter_plan $drive]
-        set shapes [concat [relatchgen::fixed_shapes [dict get $plan placement] [dict get $plan width]] \
-            [dict get $plan shapes]]
-        foreach label [dict get $plan labels] {
-            lassign $label name - rect
-            if {$name ne "A"} {
-                continue
-            }
-            lassign $rect x1 y1 x2 y2
-            foreach shape $shapes {
-                lassign $shape layer net a1 b1 a2 b2
-                if {$layer ne "li1" || $net eq "A"} {
-                    continue
-                }
-                set gap [expr {max($a1 - $x2, $x1 - $a2, $b1 - $y2, $y1 - $b2)}]
-                if {$gap < 34} {
-                    lappend bad "$drive: $net at $a1 $b1 $a2 $b2"
-                }
-            }
+        foreach near [crowded_inputs [relatchgen::inverter_plan $drive]] {
+            lappend bad "$drive: $near"
         }
     }
     set bad
