@@ -31,17 +31,14 @@ module gated_register (
         end
     endgenerate
 
-    // Latch the data bus while GATE is high. The latches are instantiated
-    // until they have a Liberty, and GATE comes from a port until the clock
-    // gates exist.
-    generate
-        for (index = 0; index < BITS; index = index + 1) begin : latches
-            rlg12t__dlxtp_1 latch (
-                .D(D[index]),
-                .GATE(GATE),
-                .Q(LATCHED[index])
-            );
-        end
-    endgenerate
+    // Latch the data bus while GATE is high. Yosys maps the latches with the
+    // typical Liberty; GATE comes from a port until the clock gates exist.
+    reg [7:0] latched;
+
+    always @(D or GATE)
+        if (GATE)
+            latched = D;
+
+    assign LATCHED = latched;
 
 endmodule

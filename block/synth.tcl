@@ -5,7 +5,6 @@ package require json
 
 set liberty build/lib/rlg12t__tt_025C_1v80.lib
 set rtl     block/gated_register.v
-set stand_ins block/stand_in_cells.v
 set top     gated_register
 set netlist build/block/gated_register.v
 
@@ -15,15 +14,14 @@ proc stop {message} {
 }
 
 # Check the inputs
-foreach {what path} [list Liberty $liberty RTL $rtl "stand-in cell" $stand_ins] {
+foreach {what path} [list Liberty $liberty RTL $rtl] {
     if {![file isfile $path]} {
         stop "the $what file $path is missing"
     }
 }
 
-# Read the cells, the black boxes of cells without a Liberty and the RTL
+# Read the cells and the RTL
 read_liberty -lib $liberty
-read_verilog -lib $stand_ins
 read_verilog -sv $rtl
 hierarchy -check -top $top
 
@@ -33,12 +31,9 @@ dfflibmap -liberty $liberty
 abc -liberty $liberty
 opt_clean -purge
 
-# Refuse a cell that neither the Liberty nor the stand-ins hold
+# Refuse a cell that the Liberty does not hold
 set handle [open $liberty]
 set cells [lmap {match cell} [regexp -all -inline {\mcell\s*\(\s*"?([^")\s]+)} [read $handle]] {set cell}]
-close $handle
-set handle [open $stand_ins]
-lappend cells {*}[lmap {match cell} [regexp -all -inline {\mmodule\s+(\w+)} [read $handle]] {set cell}]
 close $handle
 file mkdir [file dirname $netlist]
 write_json [file rootname $netlist].json
@@ -52,7 +47,7 @@ dict for {name cell} [dict get $design modules $top cells] {
     }
 }
 if {$foreign ne ""} {
-    stop "the netlist holds [llength $foreign] cells that are not in $liberty or $stand_ins: [lrange $foreign 0 4]"
+    stop "the netlist holds [llength $foreign] cells that are not in $liberty: [lrange $foreign 0 4]"
 }
 
 # Write the netlist

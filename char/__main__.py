@@ -4,7 +4,7 @@ import argparse
 import pathlib
 import sys
 
-from . import characterise, library, verilog
+from . import characterise, library, spice, verilog
 from .library import PREFIX, ROOT
 
 
@@ -18,6 +18,9 @@ def main(arguments=None):
     lib.add_argument("--jobs", type=int, help="ngspice runs at once (default: the usable cores)")
     commands.add_parser("verilog", help="write build/verilog/*.v from the typical Liberty")
     commands.add_parser("cells", help="print the drawn cells that the characteriser measures")
+    sequential = commands.add_parser("sequential", help="measure one sequential cell at one corner (run by lib)")
+    sequential.add_argument("cell")
+    sequential.add_argument("corner")
     options = parser.parse_args(arguments)
     build = pathlib.Path(options.build)
 
@@ -25,13 +28,15 @@ def main(arguments=None):
         if options.command == "lib":
             cells = options.cells or library.characterised_cells(library.read_catalogue())
             characterise.build_liberty(cells, build, options.corners, options.jobs)
+        elif options.command == "sequential":
+            characterise.measure_sequential(options.cell, options.corner, build)
         elif options.command == "cells":
             print("\n".join(library.characterised_cells(library.read_catalogue())))
         else:
             corner = library.read_corners()["tt"]
             source = build / "lib" / f"{PREFIX}{library.liberty_name(corner)}.lib"
             verilog.write_all(source, build / "verilog")
-    except (characterise.RunError, library.LibraryError, verilog.VerilogError, ValueError) as error:
+    except (characterise.RunError, library.LibraryError, verilog.VerilogError, spice.SpiceError, ValueError) as error:
         print(f"char: FAILED: {error}", file=sys.stderr)
         return 1
     return 0

@@ -5,9 +5,10 @@ import json
 import os
 import pathlib
 import subprocess
+import sys
 import time
 
-from . import axes, deck, liberty, library, logic, measure, tables
+from . import axes, deck, latch, liberty, library, logic, measure, tables
 from .library import POWER_PORTS, PREFIX, ROOT
 
 
@@ -33,6 +34,9 @@ def workers():
 
 def simulate(cell, entry, corner, build):
     """Run one cell at one corner in its own folder and return its measurements."""
+    if entry["family"] in SEQUENTIAL:
+        return simulate_sequential(cell, corner, build)
+
     # Write the deck into the run folder
     folder = build / "char" / cell / corner["name"]
     folder.mkdir(parents=True, exist_ok=True)
@@ -65,6 +69,48 @@ def simulate(cell, entry, corner, build):
     return found
 
 
+# Families measured by a search on an ngspice instance of their own process
+SEQUENTIAL = ("latch",)
+
+
+def simulate_sequential(cell, corner, build):
+    """Run one sequential cell at one corner in a process of its own, which holds one ngspice instance."""
+    folder = build / "char" / cell / corner["name"]
+    folder.mkdir(parents=True, exist_ok=True)
+    started = time.monotonic()
+    environment = dict(os.environ, OMP_NUM_THREADS="1", PYTHONPATH=str(ROOT))
+    command = [sys.executable, "-m", "char", "--build", str(build), "sequential", cell, corner["name"]]
+    with open(folder / "run.log", "w") as log:
+        result = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT, env=environment,
+                                stdin=subprocess.DEVNULL)
+    if result.returncode != 0:
+        tail = (folder / "run.log").read_text().strip().splitlines()[-1:] or ["no output"]
+        raise RunError(f"{cell} at {corner['name']}: the sequential run exited with {result.returncode} "
+                       f"({tail[0]}); see {folder / 'run.log'}")
+    found = json.loads((folder / "measured.json").read_text())
+    found["seconds"] = round(time.monotonic() - started, 1)
+    return found
+
+
+def measure_sequential(cell, corner_name, build):
+    """Measure one sequential cell at one corner in this process and write its measured.json."""
+    catalogue = library.read_catalogue()
+    if cell not in catalogue or catalogue[cell]["family"] not in SEQUENTIAL:
+        raise RunError(f"{cell} is not a sequential cell of the catalogue")
+    corners = library.read_corners()
+    if corner_name not in corners:
+        raise RunError(f"corner {corner_name} is not in the limits")
+    corner = dict(corners[corner_name], name=corner_name)
+    build = pathlib.Path(build)
+    netlist = (build / "extracted" / f"{cell}.spice").resolve()
+    ports = library.subckt_ports(netlist, cell)
+    folder = build / "char" / cell / corner_name
+    try:
+        return latch.measure(cell, catalogue[cell], corner, netlist, ports, model_library(), folder)
+    except (latch.LatchError, axes.AxisError) as error:
+        raise RunError(f"{cell} at {corner_name}: {error}") from None
+
+
 def cell_lines(cell, entry, corner, measured, area):
     """Return the Liberty lines of one cell from its measurements."""
     ports = set(POWER_PORTS) if entry["family"] != "tap" else {"VPWR", "VGND"}
@@ -73,6 +119,12 @@ def cell_lines(cell, entry, corner, measured, area):
             raise RunError(f"{cell} has outputs but no measurements at {corner['name']}")
         return liberty.cell(cell, area, ports)
     vdd = corner["vdd"]
+    if entry["family"] in SEQUENTIAL:
+        try:
+            data = latch.liberty_data(measured, entry, vdd)
+        except latch.LatchError as error:
+            raise RunError(f"{cell} at {corner['name']}: {error}") from None
+        return liberty.latch_cell(cell, area, cell.rsplit("_", 1)[0], data)
     slews, loads = measured["slews"], measured["loads"]
     states = deck.leakage_states(entry)
     leakage_w = [vdd * amperes for amperes in measured["leakage"]]
@@ -150,7 +202,8 @@ def build_liberty(cells, build, corner_names, jobs=None):
     for name in corner_names:
         corner = corners[name]
         library_name = f"{PREFIX}{library.liberty_name(corner)}"
-        lines = liberty.header(library_name, corner, axes.SLEWS_NS, axes.UNIT_LOADS_PF)
+        lines = liberty.header(library_name, corner, axes.SLEWS_NS, axes.UNIT_LOADS_PF,
+                               constraint_slews=latch.CONSTRAINT_SLEWS_NS, criterion=latch.CRITERION)
         for cell in cells:
             width, height = sizes[cell]
             lines += cell_lines(cell, catalogue[cell], corner, measured.get((cell, name)), round(width * height, 6))

@@ -29,13 +29,15 @@ def write_table(name, template, slews, loads, values, indent):
             f"{pad}}}"]
 
 
-def header(library_name, corner, slews, unit_loads, origin=None):
+def header(library_name, corner, slews, unit_loads, origin=None, constraint_slews=None, criterion=None):
     """Return the opening lines of a library at a corner."""
     name = library_name
     vdd = number(corner["vdd"])
     temp = number(corner["temp"])
     origin = origin or [f"{name}: written by the relatchgen characteriser (python3 -m char) from ngspice runs",
                         "on the netlists of signoff extract. Remake it with make lib; do not edit it."]
+    if criterion:
+        origin = [*origin, *wrap(criterion)]
     lines = [
         f"/* {origin[0]}", *(f"   {line}" for line in origin[1:-1]), f"   {origin[-1]} */",
         f"library (\"{name}\") {{",
@@ -82,8 +84,37 @@ def header(library_name, corner, slews, unit_loads, origin=None):
         f"    index_1 ({_row(slews)});",
         f"    index_2 ({_row(unit_loads)});",
         "  }",
+        "  power_lut_template (\"energy_7\") {",
+        "    variable_1 : input_transition_time;",
+        f"    index_1 ({_row(slews)});",
+        "  }",
     ]
+    if constraint_slews:
+        lines += [
+            "  lu_table_template (\"constraint_3x3\") {",
+            "    variable_1 : related_pin_transition;",
+            "    variable_2 : constrained_pin_transition;",
+            f"    index_1 ({_row(constraint_slews)});",
+            f"    index_2 ({_row(constraint_slews)});",
+            "  }",
+            "  lu_table_template (\"width_3\") {",
+            "    variable_1 : related_pin_transition;",
+            f"    index_1 ({_row(constraint_slews)});",
+            "  }",
+        ]
     return lines
+
+
+def wrap(text, width=96):
+    """Split a sentence into lines of at most width characters for a comment."""
+    lines, line = [], ""
+    for word in text.split():
+        if line and len(line) + 1 + len(word) > width:
+            lines.append(line)
+            line = word
+        else:
+            line = f"{line} {word}" if line else word
+    return lines + [line] if line else lines
 
 
 PG_PINS = (("VGND", "primary_ground", "VNB"), ("VNB", "pwell", None), ("VPB", "nwell", None),
@@ -156,6 +187,76 @@ def cell(name, area, power_pins, inputs=(), outputs=(), leakage=(), footprint=No
             lines.append("      }")
         lines.append("    }")
     lines.append("  }")
+    return lines
+
+
+def write_vector(name, template, slews, values, indent):
+    pad = " " * indent
+    return [f"{pad}{name} (\"{template}\") {{", f"{pad}  index_1 ({_row(slews)});",
+            f"{pad}  values ({_row(values)});", f"{pad}}}"]
+
+
+def latch_cell(name, area, footprint, data):
+    """Return the lines of a latch transparent while its enable is high.
+
+    data holds "leakage" [(when, nW)], "latch" (enable, data pin), "inputs" [pin], "output" and the tables,
+    as latch.liberty_data writes them."""
+    enable, data_pin = data["latch"]
+    lines = [f"  cell (\"{name}\") {{", f"    area : {number(area)};", f"    cell_footprint : \"{footprint}\";"]
+    mean = sum(value for _, value in data["leakage"]) / len(data["leakage"])
+    lines.append(f"    cell_leakage_power : {number(mean)};")
+    for when, value in data["leakage"]:
+        lines += ["    leakage_power () {", f"      when : \"{when}\";", f"      value : {number(value)};", "    }"]
+    lines += ["    latch (\"IQ\", \"IQN\") {", f"      enable : \"{enable}\";", f"      data_in : \"{data_pin}\";", "    }"]
+    lines += _pg_pins(set(data["power_pins"]))
+    slews, constraint_slews = data["slews"], data["constraint_slews"]
+    for pin in data["inputs"]:
+        lines += [f"    pin (\"{pin['name']}\") {{",
+                  "      direction : input;"]
+        if pin["name"] == enable:
+            lines.append("      clock : true;")
+        lines += [f"      capacitance : {number(max(pin['rise'], pin['fall']))};",
+                  f"      rise_capacitance : {number(pin['rise'])};",
+                  f"      fall_capacitance : {number(pin['fall'])};",
+                  "      max_transition : 1.5;",
+                  "      related_power_pin : \"VPWR\";",
+                  "      related_ground_pin : \"VGND\";",
+                  "      internal_power () {"]
+        if pin.get("when"):
+            lines.append(f"        when : \"{pin['when']}\";")
+        lines += write_vector("rise_power", "energy_7", slews, pin["rise_power"], 8)
+        lines += write_vector("fall_power", "energy_7", slews, pin["fall_power"], 8)
+        lines.append("      }")
+        for kind, rise, fall in pin.get("constraints", []):
+            lines += ["      timing () {", f"        related_pin : \"{enable}\";", f"        timing_type : {kind};"]
+            lines += write_table("rise_constraint", "constraint_3x3", constraint_slews, constraint_slews, rise, 8)
+            lines += write_table("fall_constraint", "constraint_3x3", constraint_slews, constraint_slews, fall, 8)
+            lines.append("      }")
+        if pin.get("min_pulse_width_high"):
+            lines += ["      timing () {", f"        related_pin : \"{enable}\";", "        timing_type : min_pulse_width;"]
+            lines += write_vector("rise_constraint", "width_3", constraint_slews, pin["min_pulse_width_high"], 8)
+            lines.append("      }")
+        lines.append("    }")
+    output = data["output"]
+    lines += [f"    pin (\"{output['name']}\") {{",
+              "      direction : output;",
+              "      function : \"IQ\";",
+              f"      max_capacitance : {number(output['max_capacitance'])};",
+              f"      max_transition : {number(output['max_transition'])};",
+              "      related_power_pin : \"VPWR\";",
+              "      related_ground_pin : \"VGND\";"]
+    for related, sense, kind, tables in output["arcs"]:
+        lines += ["      timing () {", f"        related_pin : \"{related}\";", f"        timing_sense : {sense};",
+                  f"        timing_type : {kind};"]
+        for table in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+            lines += write_table(table, "delay_7x7", slews, output["loads"], tables[table], 8)
+        lines.append("      }")
+    for related, _, _, tables in output["arcs"]:
+        lines += ["      internal_power () {", f"        related_pin : \"{related}\";"]
+        for table in ("rise_power", "fall_power"):
+            lines += write_table(table, "energy_7x7", slews, output["loads"], tables[table], 8)
+        lines.append("      }")
+    lines += ["    }", "  }"]
     return lines
 
 
@@ -279,6 +380,20 @@ def floats(text, what):
         return [float(word) for word in text.split(",")]
     except ValueError:
         raise LibertyError(f"{what} holds a row that is not numbers: {text[:40]!r}") from None
+
+
+def vector(group, what):
+    """Return (index_1, rows) of a table group of one or two indices, each row a list of numbers."""
+    try:
+        index_1 = floats(group.complex["index_1"][0][0], f"{what} index_1")
+        rows = [floats(row, f"{what} values") for row in group.complex["values"][0]]
+    except (KeyError, IndexError):
+        raise LibertyError(f"{what} lacks index_1 or values") from None
+    width = len(floats(group.complex["index_2"][0][0], f"{what} index_2")) if "index_2" in group.complex else len(index_1)
+    count = len(index_1) if "index_2" in group.complex else 1
+    if len(rows) != count or any(len(row) != width for row in rows):
+        raise LibertyError(f"{what} has {len(rows)} rows that do not fit its indices")
+    return index_1, rows
 
 
 def table(group, what):

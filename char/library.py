@@ -48,9 +48,9 @@ def read_catalogue(path=None):
     return cells
 
 
-# Families whose arcs the characteriser measures; the latch and the clock
-# gate need the constraint searches of the latch characterisation
-CHARACTERISED_FAMILIES = ("inverter", "tap")
+# Families whose arcs the characteriser measures; the clock gate still needs
+# its own constraint searches
+CHARACTERISED_FAMILIES = ("inverter", "latch", "tap")
 
 
 def built_cells(catalogue):

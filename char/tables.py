@@ -22,7 +22,7 @@ def worst(tables):
     return [[max(table[i][j] for table in tables) for j in range(width)] for i, width in enumerate(shape)]
 
 
-def arc_tables(arc, points, slews, loads, vdd, drive, leakage_w):
+def arc_tables(arc, points, slews, loads, vdd, drive, leakage_w, timing=deck.timing):
     """Return the tables and the middle point's input capacitance of one arc.
 
     An edge that did not settle in its window, or that took fewer than ten time
@@ -34,7 +34,7 @@ def arc_tables(arc, points, slews, loads, vdd, drive, leakage_w):
         for j, load in enumerate(loads):
             point = points[i][j]
             where = f"{arc['input']} to {arc['output']} at slew {slew:g} ns, load {load:g} pF"
-            window, step = deck.timing(slew, load, drive)
+            window, step = timing(slew, load, drive)
             for number, edge in ((1, first), (2, second)):
                 end = point[f"end{number}"]
                 target = vdd if edge == "rise" else 0.0

@@ -8,7 +8,7 @@ from multiprocessing import Pool
 
 from char.characterise import RunError
 from study.feedback_length import jobs, measure
-from study.feedback_length.spice import SpiceError
+from char.spice import SpiceError
 
 
 def call(task):

@@ -11,7 +11,7 @@ import numpy
 from char.liberty import header, number, write_table
 from study.feedback_length import benches, circuits, jobs, measure
 from char.characterise import RunError
-from study.feedback_length.spice import SpiceError
+from char.spice import SpiceError
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 OUT = ROOT / "build" / "study" / "arcs"

@@ -4,7 +4,7 @@ import os
 
 from char.characterise import model_library
 from study.feedback_length import circuits, measure
-from study.feedback_length.spice import Ngspice, SpiceError
+from char.spice import Ngspice, SpiceError
 
 PERIOD = 10e-9
 CLOCK_EDGE = 3e-9

@@ -12,12 +12,10 @@ RTL = (ROOT / "block" / "gated_register.v").read_text()
 PORTS = "module gated_register (input wire [7:0] D, output wire [31:0] Q);\n"
 
 
-def synthesise(folder, rtl=RTL, liberty=True, stand_ins=True):
+def synthesise(folder, rtl=RTL, liberty=True):
     """Run block/synth.tcl in a copy of the project layout; the exit code and everything it printed."""
     (folder / "block").mkdir()
     shutil.copy(ROOT / "block" / "synth.tcl", folder / "block")
-    if stand_ins:
-        shutil.copy(ROOT / "block" / "stand_in_cells.v", folder / "block")
     if rtl is not None:
         (folder / "block" / "gated_register.v").write_text(rtl)
     if liberty:
@@ -30,19 +28,14 @@ def synthesise(folder, rtl=RTL, liberty=True, stand_ins=True):
     return run.returncode, run.stdout + run.stderr
 
 
-def test_gated_register_maps_to_inverter_pairs_and_latches(tmp_path):
+def test_gated_register_maps_to_inverter_pairs_and_latches_from_rtl(tmp_path):
     code, output = synthesise(tmp_path)
     assert code == 0, output
     netlist = (tmp_path / "build" / "block" / "gated_register.v").read_text()
     assert netlist.count("rlg12t__inv_4 ") == 64
     assert netlist.count("rlg12t__dlxtp_1 ") == 8
     assert "assign" not in netlist
-
-
-def test_missing_stand_ins_stop(tmp_path):
-    code, output = synthesise(tmp_path, stand_ins=False)
-    assert code != 0
-    assert "the stand-in cell file block/stand_in_cells.v is missing" in output
+    assert "rlg12t__dlxtp_1" not in RTL
 
 
 def test_missing_liberty_stops(tmp_path):

@@ -32,7 +32,7 @@ def run(folder, command, environment=None):
 @pytest.fixture(scope="module")
 def netlist(tmp_path_factory):
     folder = tmp_path_factory.mktemp("synth")
-    copy(folder, "block/synth.tcl", "block/gated_register.v", "block/stand_in_cells.v",
+    copy(folder, "block/synth.tcl", "block/gated_register.v",
          "build/lib/rlg12t__tt_025C_1v80.lib")
     environment = {name: value for name, value in os.environ.items() if name != "TMPDIR"}
     code, output = run(folder, ["yosys", "-q", "-c", "block/synth.tcl"], environment)

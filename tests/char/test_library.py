@@ -45,14 +45,16 @@ def test_catalogue_lists_the_drawn_cells():
     assert library.built_cells(library.read_catalogue()) == ["rlg12t__inv_4", "rlg12t__dlxtp_1", "rlg12t__tap_1"]
 
 
-def test_characterised_cells_leave_out_the_latch():
-    assert library.characterised_cells(library.read_catalogue()) == ["rlg12t__inv_4", "rlg12t__tap_1"]
+def test_characterised_cells_take_the_latch_and_leave_out_the_clock_gates():
+    cells = library.characterised_cells(library.read_catalogue())
+    assert cells == ["rlg12t__inv_4", "rlg12t__dlxtp_1", "rlg12t__tap_1"]
 
 
 def test_characterised_cells_keep_catalogue_order():
-    catalogue = {"b": {"family": "tap", "built": True}, "c": {"family": "latch", "built": True},
-                 "a": {"family": "inverter", "built": True}, "d": {"family": "inverter", "built": False}}
-    assert library.characterised_cells(catalogue) == ["b", "a"]
+    catalogue = {"b": {"family": "tap", "built": True}, "c": {"family": "clkgate", "built": True},
+                 "a": {"family": "inverter", "built": True}, "d": {"family": "inverter", "built": False},
+                 "e": {"family": "latch", "built": True}}
+    assert library.characterised_cells(catalogue) == ["b", "a", "e"]
 
 
 def test_lef_size_is_read(tmp_path):

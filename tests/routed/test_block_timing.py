@@ -40,8 +40,10 @@ def sta():
 
 @pytest.fixture(scope="module")
 def hand():
-    cell = liberty.parse(LIBERTY.read_text()).one("cell", "rlg12t__inv_4")
+    library = liberty.parse(LIBERTY.read_text())
+    cell = library.one("cell", "rlg12t__inv_4")
     pin_cap = float(cell.one("pin", "A").attribute("capacitance"))
+    latch_cap = float(library.one("cell", "rlg12t__dlxtp_1").one("pin", "D").attribute("capacitance"))
     timing = cell.one("pin", "Y").one("timing")
 
     def arc(edge, slew, load):
@@ -49,10 +51,12 @@ def hand():
         transition = liberty.table(timing.one(f"{edge}_transition"), f"{edge}_transition")
         return lookup(delay[2], delay[0], delay[1], slew, load), lookup(transition[2], transition[0], transition[1], slew, load)
 
-    # Follow each port edge through the driving inv_4 and the pair
+    # Follow each port edge through the driving inv_4, which also loads a latch's D, and the pair.
+    # The latches are left out, because GATE is a port and no clock, so OpenSTA leaves their paths
+    # unconstrained.
     paths = []
     for edge in ("rise", "fall"):
-        port, slew = arc(edge, 0.01, WORDS * pin_cap)
+        port, slew = arc(edge, 0.01, WORDS * pin_cap + latch_cap)
         first, slew = arc(other(edge), slew, pin_cap)
         second, _ = arc(edge, slew, OUTPUT_LOAD)
         paths.append(port + first + second)
