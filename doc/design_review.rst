@@ -1,7 +1,7 @@
 Review table
 ============
 
-This table lists every finding of the design review, of the second review of the architecture, of the first routed block (BR), of the feedback length study (FL) and of the device-row placer (PL), with its failing case, its severity, its fix and what covers it now. Where no test or run covers a finding yet, you will find the pending key of the part or bench that brings it, and that part stands in signoff/pending until it is built.
+This table lists every finding of the design review, of the second review of the architecture, of the first routed block (BR), of the feedback length study (FL), of the device-row placer (PL) and of the latch characterisation (LC), with its failing case, its severity, its fix and what covers it now. Where no test or run covers a finding yet, you will find the pending key of the part or bench that brings it, and that part stands in signoff/pending until it is built.
 
 .. list-table::
    :header-rows: 1
@@ -66,7 +66,7 @@ This table lists every finding of the design review, of the second review of the
      - About 360 bisection transients per sequential cell and corner came to about 27 min on two cores, far over the characterisation budget.
      - major
      - One ngspice process per cell and corner loads the models once. Each search starts from the bracket of its neighbouring grid point, stops after a fixed count of steps and simulates only the race window from a stored state.
-     - Partly covered. The characteriser (:code:`make lib`) runs one ngspice process per cell and corner, which loads the combined model library once, measures every table point in ``.control`` loops with ``alter`` and frees each result with ``destroy all``. Each corner of inv_4 took 12 to 17 s of one core in the run of :code:`make lib` that the README names. The bracketed setup, hold and pulse-width searches with a fixed count of steps come with the latch characterisation, in ``release:cell:rlg12t__dlxtp_1``.
+     - Covered for the latch. Each latch and corner runs in one process with one ngspice instance, which loads the combined model library once. Every setup, hold and pulse-width search takes its bracket from its neighbouring grid point and bisects it in a fixed 10 steps, and each run starts from the operating point with GATE open and simulates only the closing edge, the data edge and the settling time. A corner of dlxtp_1 takes about 650 transients, and the README gives the time of :code:`make lib` on all cores and on two. tests/char/test_latch.py checks the bracket, its widening and its step count on a pass function with a known boundary.
    * - DR10
      - signoff run over budget
      - Running the gate sweep as 128 separate simulations per corner, with faults that rebuild every cell, came to about 33 min on two cores.
@@ -90,7 +90,7 @@ This table lists every finding of the design review, of the second review of the
      - :code:`make -j` without a count, and ngspice keeping every transient, could pass the 24 GiB of the machine once the later cells are added.
      - major
      - At most one process per core, and every result is freed once it is measured.
-     - Covered. The Makefile runs at most :code:`nproc` Magic processes. The characteriser runs no more ngspice processes than the cores it may use (os.sched_getaffinity), each with ``set num_threads=1``, and frees every result with ``destroy all``. tests/char/test_deck.py checks that the deck sets num_threads=1 and destroys every result.
+     - Covered. The Makefile runs at most :code:`nproc` Magic processes. The characteriser runs no more ngspice processes than the cores it may use (os.sched_getaffinity), each with ``set num_threads=1``, and frees every result with ``destroy all``, the latch's shared-library runs included. tests/char/test_deck.py checks that the deck sets num_threads=1 and destroys every result.
    * - DR14
      - Liberty comparison at corners without Liberty
      - The delay sweep rows ran at sf and fs, where there is no Liberty to compare with, so they could never pass.
@@ -181,8 +181,6 @@ This table lists every finding of the design review, of the second review of the
      - blocking
      - The mismatch rows stay at tt, and each Liberty corner gets its own band, from mismatch runs at that corner or from the simulated sensitivity of setup and hold to threshold shifts. Each Liberty header states its band.
      - Open in ``release:case:guard_band_per_corner``.
-
-A blocking finding is one where a check or spec row could never pass or a wrong part would sign off. A major finding fails a check or budget until it is fixed, and a minor one costs time, area, clarity or margin.
    * - BR1
      - Tap implants meet diagonally across rows
      - The first routed block failed KLayout's nsdm.1, nsdm.2, psdm.1, psdm.2, hvtp.1 and hvtp.2 at four points. tap_1 drew nsdm and psdm of its taps up to its rails and no hvtp, so where a tap and an inv_4 swap places from one row to the next, two implants of one type touched only at a corner.
@@ -200,13 +198,13 @@ A blocking finding is one where a check or spec row could never pass or a wrong 
      - A sky130_fd_pr__pfet_01v8_hvt of 0.42 um width and 0.50 um length stops ngspice at ss with a BSIM4 parameter error (Dsub and Pclm out of range). A keeper PMOS of the template's least width at the old feedback length could not be simulated at the slow corner.
      - major
      - The study's feedback PMOS is 0.55 um wide, which every corner accepts at every studied length. A probe of widths 0.42 to 0.84 um and lengths 0.15 to 0.50 um at tt, ss, ff, sf and fs found no other refused size, so at the chosen 0.18 um the keeper tiles may use 0.42 um.
-     - The feedback length study's runs at ss. The keeper tiles come with the placer, in ``release:cell:rlg12t__dlxtp_1``.
+     - The feedback length study's runs at ss, and the latch characterisation, which runs the extracted dlxtp_1 with its 0.42 x 0.18 um keeper devices at ss, tt and ff.
    * - FL2
      - The arcs check accepts a setup ten times too long
      - On the study's clock gate, a rising setup stated at 3 and 10 times its full-pulse value still passed signoff's arcs check, because the gate was disturbed 30% short by the push-out of a late pulse. Only 30 times failed.
      - minor
      - The characteriser states the full-pulse setup, which the gate sweep bounds from below. A setup that is too long is the project's own to catch, by the cross-check deck of each constraint.
-     - tests/study/test_crosscheck.py checks the study's setup at tt 2% on either side. The latch and clock-gate constraint decks come with ``release:cell:rlg12t__dlxtp_1`` and ``release:cell:rlg12t__dlclkp_1``.
+     - tests/study/test_crosscheck.py checks the study's setup at tt 2% on either side, and tests/built/test_dlxtp1_setup.py runs tests/cases/dlxtp_1_tt_setup.sp 4% on either side of the latch's setup of a falling D at tt (GATE slew 0.01 ns, D slew 0.5 ns). The clock gate's constraint deck comes with ``release:cell:rlg12t__dlclkp_1``.
    * - FL3
      - The X-finger enable stage loads the latch
      - In the study's clock gate the forward inverter that drives the NAND2's enable has X fingers, so at X = 4 it loads the storage node four times as much. The full-pulse setup at ss grows from about 200 ps at X = 1 to about 275 ps at X = 4, and the time constant grows with it.
@@ -255,3 +253,23 @@ A blocking finding is one where a check or spec row could never pass or a wrong 
      - minor
      - None in the deck, since a transient of practical length cannot see the keeper. A missing device fails lvs instead.
      - The lvs check of :code:`signoff run` on dlxtp_1.
+   * - LC1
+     - A stored state's leakage from a short transient
+     - The first leakage runs of dlxtp_1 held a state with GATE low for 30 ns to 1 ms with the trapezoidal method and read the VPWR current at the end. It came out between -12.6 uW and +12.6 uW, against 6.3 pW from an operating point. The inner nodes of the off stacks settle only through leakage, with a time constant near a millisecond, and the method rings on long steps.
+     - major
+     - States with GATE high come from ``op``. Each stored state is held for 10 ms with the gear method at gmin = 1e-15 S, where it agrees with an operating point within 0.1%.
+     - The leakage items of the arcs check of :code:`signoff run`, which simulates two held states of dlxtp_1 at each Liberty corner.
+   * - LC2
+     - A GATE pulse narrower than its ramp
+     - At GATE slews of 0.5 and 1.5 ns, a pulse of the ramp's length (0.833 and 2.5 ns) already writes dlxtp_1, and a narrower one cannot reach the rail with that slope. The search has no boundary to find there.
+     - minor
+     - min_pulse_width is at least the ramp, as in the kit's dlxtp_1, and the search starts from that floor. The table holds the floor at those slews.
+     - tests/char/test_latch.py (a pulse narrower than its ramp is refused, and a search that passes at its floor takes the floor). The arcs check of :code:`signoff run` tries the pulse width at a GATE slew of 0.01 ns only, where the floor does not bind.
+   * - LC3
+     - The latch's output step followed its input slew
+     - The first arc windows took the inverter's time step, which grows with the input ramp. At a GATE slew of 1.5 ns it was 4 ps, while Q still rose in 30 ps, because inner nodes drive it, and the table check refused the edge.
+     - minor
+     - The latch's time step follows the output load alone, at least 2 ps, which moved no delay or slew by more than 0.1 ps at three points at tt.
+     - The arcs check of :code:`signoff run`, whose delay and slew items of dlxtp_1 pass at each Liberty corner.
+
+A blocking finding is one where a check or spec row could never pass or a wrong part would sign off. A major finding fails a check or budget until it is fixed, and a minor one costs time, area, clarity or margin.

@@ -6,7 +6,7 @@ import math
 import numpy
 import pytest
 
-from char import axes, latch
+from char import axes, latch, liberty
 
 VDD = 1.8
 TIME = numpy.linspace(0, 2e-9, 2001)
@@ -233,3 +233,27 @@ def test_constraint_slew_past_the_tables_stops_before_ngspice(monkeypatch, tmp_p
     corner = {"name": "tt", "process": "tt", "vdd": VDD, "temp": 25.0}
     with pytest.raises(axes.AxisError, match="constraint slew 1.6 lies outside the table range"):
         latch.measure("rlg12t__dlxtp_1", ENTRY, corner, "nokit.spice", [], "nokit.lib", tmp_path)
+
+
+def test_latch_cell_reads_back_with_its_groups():
+    corner = {"name": "tt", "process": "tt", "vdd": VDD, "temp": 25.0}
+    lines = liberty.header("rlg12t__tt_025C_1v80", corner, axes.SLEWS_NS, axes.UNIT_LOADS_PF,
+                           constraint_slews=latch.CONSTRAINT_SLEWS_NS, criterion=latch.CRITERION)
+    lines += liberty.latch_cell("rlg12t__dlxtp_1", 28.152, "rlg12t__dlxtp", latch.liberty_data(measurements(), ENTRY, VDD))
+    text = "\n".join(lines + ["}", ""])
+    assert "full-pulse criterion of the feedback length study" in text.split("*/")[0]
+    cell = liberty.parse(text).one("cell", "rlg12t__dlxtp_1")
+    assert cell.one("latch").attributes == {"enable": "GATE", "data_in": "D"}
+    kinds = [group.attribute("timing_type") for group in cell.one("pin", "D").find("timing")]
+    assert kinds == ["setup_falling", "hold_falling"]
+    width = cell.one("pin", "GATE").one("timing").one("rise_constraint")
+    assert liberty.vector(width, "width")[1] == [[0.12, 0.83, 2.5]]
+    assert [group.attribute("timing_type") for group in cell.one("pin", "Q").find("timing")] == ["combinational", "rising_edge"]
+    assert len(cell.find("leakage_power")) == 6
+
+
+@pytest.mark.parametrize("values, message", [('"0.1, 0.2"', "do not fit"), ('"0.1, x, 0.3"', "not numbers")])
+def test_garbled_width_table_is_refused(values, message):
+    table = liberty.parse(f'library (x) {{ t ("w") {{ index_1 ("0.01, 0.5, 1.5"); values ({values}); }} }}').one("t")
+    with pytest.raises(liberty.LibertyError, match=message):
+        liberty.vector(table, "width")

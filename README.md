@@ -10,7 +10,7 @@ You need Magic 8.3, Netgen, KLayout, ngspice 45, Yosys, OpenROAD, tcllib, Python
 
 ```
 make          # build and characterise every drawn cell, then run signoff on it
-make test     # unit tests, every cell from source, Liberty, the delay cross-check, the block and its slack check, then the whole sign-off run
+make test     # unit tests, every cell from source, Liberty, the delay and setup cross-checks, the block and its slack check, then the whole sign-off run
 ```
 
 CI runs `bash .ci/run`, which installs the Debian and Python packages it uses, calls `make test` and prints signoff/pending and the verdict line.
@@ -21,7 +21,7 @@ CI runs `bash .ci/run`, which installs the Debian and Python packages it uses, c
 |---|---|---|
 | rlg12t__inv_4 | Y = !A | drawn, characterised |
 | rlg12t__tap_1 | ties VPWR to the n-well and VGND to the substrate | drawn, in Liberty with area and power pins |
-| rlg12t__dlxtp_1 | D latch, transparent while GATE is high | drawn, in the block, not characterised yet |
+| rlg12t__dlxtp_1 | D latch, transparent while GATE is high | drawn, characterised, mapped from RTL in the block |
 | rlg12t__dlclkp_1, _2, _4 | clock gate, GCLK = CLK & latched GATE | not drawn yet |
 | rlg12t__inv_1, buf_2, conb_1, fill_1, dlxtn_1 | batch 2 | not drawn yet |
 
@@ -102,6 +102,20 @@ tests/built/test_dlxtp1_transient.py runs tests/cases/dlxtp_1_transient.sp on th
 
 The deck cannot see a missing feedback device, because a held node does not droop within a practical transient, so that is left to lvs.
 
+The latch's Liberty gives these figures. The delays are at a D or GATE slew of 0.0531329 ns and a load of 3.57 fF (the third entries of their tables), setup and hold at the least slews of the constraint tables (GATE and D 0.01 ns), and the pulse width at a GATE slew of 0.01 ns. They are from the Liberty files that `make lib` wrote at commit a8931b3, which lib/ holds.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| D to Q, Q rising / falling | 158 / 199 ps | 245 / 299 ps | 114 / 150 ps |
+| GATE to Q, Q rising / falling | 199 / 213 ps | 306 / 323 ps | 147 / 153 ps |
+| setup of D rising / falling | 13.3 / 104.0 ps | 35.4 / 161.8 ps | 0.0 / 71.8 ps |
+| hold of D rising / falling | 0.0 / -52.6 ps | -10.8 / -114.1 ps | 9.4 / -28.5 ps |
+| min_pulse_width of GATE | 121.8 ps | 191.0 ps | 80.3 ps |
+| capacitance of D / GATE | 2.93 / 3.05 fF | 2.87 / 2.99 fF | 2.97 / 3.09 fF |
+| cell leakage | 9.3 pW | 38.2 pW | 28.7 pW |
+
+The kit's dlxtp_1 states its min_pulse_width as the full ramp at GATE slews of 0.5 and 1.5 ns, and so does this latch, because a shorter pulse cannot reach the rail (see Characterisation).
+
 ## Building a cell
 
 `make cells` runs Magic once per drawn cell, each in its own folder under build/work/, and at most `nproc` at a time. Each run writes:
@@ -163,7 +177,7 @@ tests/cases/structures.tcl holds three structures that the placer draws beside t
 | ss | ss | 1.60 V | 100 C | build/lib/rlg12t__ss_100C_1v60.lib |
 | ff | ff | 1.95 V | -40 C | build/lib/rlg12t__ff_n40C_1v95.lib |
 
-The voltages and temperatures are read from the locked limits, signoff/relatchgen.limits.toml. Each cell and corner is one ngspice process in its own folder, build/char/CELL/CORNER/, which keeps its deck, its output and the measurements as JSON. The process loads the models once and runs every measurement through `.control` loops, changing the input ramp and the load with `alter` and freeing each result with `destroy all`. It runs with `set num_threads=1`, and the characteriser starts at most as many processes as it has usable cores, so `taskset` limits it too. The combinational tables need no search.
+The voltages and temperatures are read from the locked limits, signoff/relatchgen.limits.toml. Each combinational cell and corner is one ngspice process in its own folder, build/char/CELL/CORNER/, which keeps its deck, its output and the measurements as JSON. The process loads the models once and runs every measurement through `.control` loops, changing the input ramp and the load with `alter` and freeing each result with `destroy all`. It runs with `set num_threads=1`, and the characteriser starts at most as many processes as it has usable cores, so `taskset` limits it too. The combinational tables need no search.
 
 Units and thresholds follow the kit's Liberty: 1 ns, 1 pF, 1 nW, delays between 50% points and slews from 20% to 80% of the swing. The input is a straight ramp whose full length is the table slew divided by 0.6. Each arc gets 7 x 7 tables of delay, transition and internal energy.
 
@@ -184,22 +198,47 @@ The figures other than the tables are defined as follows.
 
 A multi-input cell is measured in every side state that lets the input move the output, and each table keeps the slowest. An edge that does not settle within 2% of the rail, or that spans fewer than ten time steps, stops the run with a message, as does a missing or garbled measurement.
 
+### Latches
+
+A latch needs searches, so each latch and corner runs in a Python process of its own (`python3 -m char sequential CELL CORNER`), which drives one ngspice shared-library instance. The instance loads the models once, and every run changes the PWL sources on D and GATE and the load on Q with `alter`, runs one transient and frees it with `destroy all`. The process counts as one of the runs that the usable cores allow, and it writes build/char/CELL/CORNER/run.log and measured.json.
+
+| table | how it is measured |
+|---|---|
+| D to Q, `combinational`, positive_unate | D rises and falls with GATE high, 7 x 7 over D slew and load |
+| GATE to Q, `rising_edge`, non_unate | GATE closes on the old level, D moves, and GATE opens with the table slew, once for each Q edge, 7 x 7 over GATE slew and load |
+| D `setup_falling` and `hold_falling` | D rises (rise_constraint) or falls (fall_constraint) at an offset from the closing GATE edge, 3 x 3 over GATE slew (index_1) and D slew (index_2), both 0.01, 0.5 and 1.5 ns as in the kit |
+| GATE `min_pulse_width`, high | a GATE pulse of a given width at half swing writes D over the opposite stored level, for each GATE slew of the constraint tables, and the table keeps the greater of both writes |
+| internal energy | each Q edge of both arcs, and D (when `!GATE`) and GATE toggling while Q stands, 1-D over the slew, keeping the greater of both stored levels |
+| leakage | all six states of D, GATE and Q that the latch can hold |
+
+Every search uses one pass criterion, which char/latch.py states once as CRITERION and every Liberty header repeats. An edge that Q must make ends within 10% of VDD of its new rail, and its 50% point comes no more than 10% of its delay later than the same edge far from the closing GATE edge, or after a wide GATE pulse. Where Q must stand, it stays within 10% of VDD of its rail. This carries the full-pulse criterion of the feedback length study over to a latch, whose output has no pulse to keep whole: the 90% swing and the 10% bound stay, and the pulse width becomes a bound on how late the edge may come. The stated value is the least passing offset or width. `signoff`'s arcs check tries each constraint at one grid point, where the cell must work a little beyond it and be disturbed 30% short of it.
+
+Each search brackets its boundary and then bisects over a fixed count of steps. The first grid point (both slews 0.01 ns) takes its bracket from a coarse search of 6 steps over -1 to 1 ns (or 1 ns above the least pulse width), and every other point takes a bracket around its neighbour's value, 25 ps wide on each side plus half the change of both ramps. A bracket that holds no boundary is widened up to four times, and then the run stops with the name of the search. Each bracket is bisected in 10 steps, to 0.11 ps at the first point and to 1.7 ps or finer elsewhere, unless a bracket had to be widened. Each run starts from the operating point with GATE open on the old level and simulates only the closing edge, the data edge and the settling time, so a corner of dlxtp_1 takes about 650 transients.
+
+A GATE pulse narrower than its ramp cannot reach the rail, so min_pulse_width is at least the ramp (slew / 0.6). At GATE slews of 0.5 and 1.5 ns, dlxtp_1 writes with the narrowest such pulse, so its table holds 0.833 and 2.5 ns there, the same figures as the kit's dlxtp_1.
+
+In a state that GATE does not set, the inner node of each off stack settles only through leakage, with a time constant near a millisecond, so `op` cannot tell the stored level and a short transient reads a current far from the leakage. The characteriser therefore takes the states with GATE high from `op` and holds each stored state for 10 ms with the gear method, which does not ring on long steps, at gmin = 1e-15 S. At tt, the two held states that `signoff`'s arcs check simulates agree with its figures to 0.1%.
+
+The arc windows are those of an inverter with 0.5 ns added for the latch's inner stages. Their time step follows the output alone, because Q is driven by inner nodes whatever the input slew, and it is at least 2 ps. D and GATE capacitance is the greater of rise and fall over every run at the middle slew, with Q moving (D) or standing (both pins).
+
 The Verilog model of each cell, build/verilog/CELL.v, is written from the typical Liberty file. Its function is the Liberty function, and each specify path takes the middle entry (the fourth slew and the fourth load) of the cell_rise and cell_fall tables. The power pins are ports only when `USE_POWER_PINS` is defined, as in the kit's models.
 
-The run of `make lib` from an empty build folder, with cells, extraction, the three corners of inv_4 and both Verilog models, takes:
+A latch's model holds its state IQ in a reg that takes D while GATE is high, and drives Q from it. Its specify block has the paths `(D => Q)` and `(posedge GATE => (Q +: D))`, a `$setuphold` of each D edge to the falling GATE and a `$width` of the GATE high pulse, each taken from the middle entry of its table (both slews 0.5 ns). A setup or hold may be negative there, as the tables allow.
+
+The run of `make lib` from an empty build folder, with cells, extraction, the three corners of inv_4 and dlxtp_1 and the three Verilog models, takes:
 
 | cores | wall time | source |
 |---|---|---|
-| 8 (this machine) | 21 s | `make clean; time make lib` in a fresh clone of commit 16d36ed |
-| 2 (`taskset -c 0,1`) | 31 s | `make clean; time taskset -c 0,1 make lib` in the same clone |
+| 8 (this machine) | 139 s | `make clean; time make lib` in a fresh clone of commit a8931b3 |
+| 2 (`taskset -c 0,1`) | 287 s | `make clean; time taskset -c 0,1 make lib` in the same clone |
 
-In those runs each ngspice process took 12 to 17 s, of which loading the models is about 7 s. The whole `.ci/run` of that clone, with HOME empty, took 53 s on 8 cores.
+In those runs each corner of inv_4 took 12 to 17 s, and each corner of dlxtp_1 took 114 to 122 s on 8 cores and 120 to 145 s on 2, of which loading the models is about 10 s. The two-core run wrote the same Liberty files as lib/ holds, byte for byte.
 
 To characterise one cell at one corner while you work, run `python3 -m char lib --cells rlg12t__inv_4 --corners tt`.
 
 ## The gated-register block
 
-The gated-register block places and routes the drawn cells, so that the `routed` check of signoff can judge them in a real layout. Its final form is a register bank with a global dlclkp_4, one dlclkp_1 per word and eight dlxtp_1 latches per word. Until the clock gates are drawn, block/gated_register.v holds the buffers of the data bus and one word of latches. The buffers are four words of eight bits, each bit a named pair of rlg12t__inv_4 that drives its own output. The pairs are instantiated, because abc folds a double inversion into a wire. The word of eight rlg12t__dlxtp_1 latches the data bus while the port GATE is high.
+The gated-register block places and routes the drawn cells, so that the `routed` check of signoff can judge them in a real layout. Its final form is a register bank with a global dlclkp_4, one dlclkp_1 per word and eight dlxtp_1 latches per word. Until the clock gates are drawn, block/gated_register.v holds the buffers of the data bus and one word of latches. The buffers are four words of eight bits, each bit a named pair of rlg12t__inv_4 that drives its own output. The pairs are instantiated, because abc folds a double inversion into a wire. The RTL describes the word of latches as a level-sensitive `always` block that takes the data bus while the port GATE is high, and Yosys maps it to eight rlg12t__dlxtp_1 with `dfflibmap` and the typical Liberty.
 
 | port | width | direction | function |
 |---|---|---|---|
@@ -207,8 +246,6 @@ The gated-register block places and routes the drawn cells, so that the `routed`
 | GATE | 1 | input | latch enable, high for transparent |
 | Q | 32 | output | Q[8w + b] = D[b] through two inv_4, for word w and bit b |
 | LATCHED | 8 | output | LATCHED[b] = D[b] latched while GATE is high |
-
-The latches are instantiated until they have a Liberty. block/stand_in_cells.v declares dlxtp_1 as a black box for Yosys, and OpenSTA has no arcs for it, so no path through a latch is timed yet.
 
 Run `make block`. It builds the cell views first (`make lib`) and stops with a message when a LEF or Liberty file that the block needs is missing. Every run empties build/block/ and then runs these steps:
 
@@ -220,11 +257,11 @@ Run `make block`. It builds the cell views first (`make lib`) and stops with a m
 | timing | OpenSTA in OpenROAD | block/sta.tcl | timing.rpt, sta.log |
 | GDS | Magic | block/gds.tcl | 6_final.gds, gds.log |
 
-Synthesis maps with the typical Liberty file and stops on a netlist that still holds an `assign` or a cell that neither the Liberty nor block/stand_in_cells.v holds. The floorplan is 80 sites by 9 rows (36.80 x 36.72 um) in a die of 46.00 x 44.88 um, with the core origin at (4.60, 4.08) um, so that the rows, the site columns and the 0.34 um tracks line up with the cell pins. tech/tracks.tcl sets the sky130hd tracks, tech/tapcell.tcl places rlg12t__tap_1 at both row ends and staggered with the sky130hd tap distance of 14 um (27.6 um apart in a row, shifted by half that in the next), and tech/pdn.tcl builds met1 rails with 1.60 um met4 and met5 straps. The supply pins VPWR and VGND are on met5. After detailed placement tap_1 fills every gap, because a gap of one or two sites breaks the n-well spacing and leaves a well untied, and it will do so until fill_1 exists. Signals are routed on met1 to met4 with two threads and a fixed seed. The `.ci/run` of commit 8522d10 gave the same DEF on 8 cores and under `taskset -c 0,1`.
+Synthesis maps with the typical Liberty file, the latches with `dfflibmap` and the logic with abc, and stops on a netlist that still holds an `assign` or a cell that the Liberty does not hold, such as a latch that `dfflibmap` could not map. The floorplan is 80 sites by 9 rows (36.80 x 36.72 um) in a die of 46.00 x 44.88 um, with the core origin at (4.60, 4.08) um, so that the rows, the site columns and the 0.34 um tracks line up with the cell pins. tech/tracks.tcl sets the sky130hd tracks, tech/tapcell.tcl places rlg12t__tap_1 at both row ends and staggered with the sky130hd tap distance of 14 um (27.6 um apart in a row, shifted by half that in the next), and tech/pdn.tcl builds met1 rails with 1.60 um met4 and met5 straps. The supply pins VPWR and VGND are on met5. After detailed placement tap_1 fills every gap, because a gap of one or two sites breaks the n-well spacing and leaves a well untied, and it will do so until fill_1 exists. Signals are routed on met1 to met4 with two threads and a fixed seed. The `.ci/run` of commit 8522d10 gave the same DEF on 8 cores and under `taskset -c 0,1`.
 
 The place-and-route step stops on a missing view, a netlist that does not link, an unplaced instance or a placement that check_placement refuses. block/route_report.py then reads the report of `detailed_route -output_drc` and the last violation count in the route log. OpenROAD leaves the report empty for a clean route, so the two must agree, and the route passes only at zero. A missing, garbled or cut-off report or log fails.
 
-Timing is checked against a virtual clock CLK of 5 ns, because no clocked cell exists yet, with 1 ns input and output delays, inv_4 driving every input and 10 fF on every output. The wire parasitics are estimated from the global routes saved in the database, with the layer resistance and capacitance of the kit's technology LEF. That nominal RC serves all three corners.
+Timing is checked against a virtual clock CLK of 5 ns, because no clock gate exists yet, with 1 ns input and output delays, inv_4 driving every input and 10 fF on every output. The latches' GATE comes from a port that carries no clock, so OpenSTA leaves the eight latch D pins and the LATCHED outputs unconstrained (`check_setup -unconstrained_endpoints` lists those 16), and the slack is that of the inverter pairs until the clock gates drive GATE. The wire parasitics are estimated from the global routes saved in the database, with the layer resistance and capacitance of the kit's technology LEF. That nominal RC serves all three corners.
 
 The slack below is from build/block/timing.rpt of `make block` on commit bf6c5a2, with the word of latches in 15 sites each (2026-12-20).
 
@@ -242,7 +279,7 @@ Magic reads the routed DEF with the cell layouts from build/mag/ and the tiles, 
 
 study/feedback_length/ holds the schematic study that chose the feedback length. It runs a clock gate and a latch with the kit's devices at feedback lengths of 0.15 (a reference), 0.18, 0.25, 0.35 and 0.50 um, at tt and ss, and measures the regeneration time constant, the setup and hold of GATE by three criteria, the write pulse and the spread over 40 mismatch seeds. Its README explains the criteria and how signoff's arcs check judges a constraint, and report.md holds every figure with the commit it was written at. The study takes about an hour on 7 cores and is not part of CI.
 
-At ss the 0.18 um length gave the narrowest setup and hold window with three sigma of mismatch (166.2 ps, against 196.0 ps at 0.50 um), so tech/template.tcl sets keeper_length to 0.18 um. The characteriser will state setup and hold by the study's full-pulse criterion.
+At ss the 0.18 um length gave the narrowest setup and hold window with three sigma of mismatch (166.2 ps, against 196.0 ps at 0.50 um), so tech/template.tcl sets keeper_length to 0.18 um. The characteriser states the latch's setup, hold and pulse width by the study's full-pulse criterion, carried over to a latch (see Characterisation).
 
 ## Sign-off
 
@@ -252,7 +289,7 @@ signoff/relatchgen.toml includes signoff/relatchgen.limits.toml, an exact copy o
 signoff run signoff/relatchgen.toml --only models -v
 ```
 
-The checks drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, lock, rebuilt and routed pass for inv_4 and tap_1. For dlxtp_1, drc, abutment, lvs, pex, lef, original, rebuilt and routed pass, while logic, liberty and arcs stay open in signoff/pending until the latch characterisation writes its Liberty and Verilog model. `[routed]` names the block of `make block`, and the routed check passes its KLayout and Magic DRC and its LVS. The specification's rows are open, each with its reason in signoff/pending. That file also lists every cell, bench, study, view and fault of the specification that is not built yet. The sf and fs corners have no Liberty, so signoff runs only the logic check there.
+The checks drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, lock, rebuilt and routed pass for inv_4, dlxtp_1 and tap_1. For dlxtp_1 the arcs check simulates each delay and slew table, the setup and hold of both D edges and the GATE pulse width at one grid point, the pin capacitances, three leakage states and the energy of each pin, at tt, ss and ff. `[routed]` names the block of `make block`, and the routed check passes its KLayout and Magic DRC and its LVS. The specification's rows are open, each with its reason in signoff/pending. That file also lists every cell, bench, study, view and fault of the specification that is not built yet. The sf and fs corners have no Liberty, so signoff runs only the logic check there.
 
 ### CI on two cores
 
@@ -275,9 +312,11 @@ The install time is the rest of the 296 s after the steps. The latch takes about
 
 ## Tests
 
-`make unit` runs the tcltest cases in tests/, the listed misses of tests/misses.tcl and the pytest cases in tests/char/, tests/make/, tests/block/ and tests/study/. The tcltest cases cover the inverter plans for drives 1 to 8 (finger and contact counts, no li1 of another net within 0.17 um of pin A, Y on a drain at a site column), the placer's refusals and tiles (tests/placer.test: widths 0.41 and 0.415 um, a length of 0.17 um, a size with no tile, rows that disagree on gate count, gate net or cut, garbled and misplaced columns, a net that nothing drives, a supply contact in the wrong row, nets that differ only in case, the keeper tiles, the narrow contact, the 0.075 um poly spacing and the 0.25 um diffusion past the wider gate at every width change in both orders and rows, and the gate pitches), the router (tests/router.test: li1 and met1 spacing at and one grid step past the rule, touching shapes, corners, notch filling within a net and never across nets, cuts of one net at and under the cut spacing, the crossing phase of ts_tgate, ts_clkinv and dlxtp_1 on met1 with no li1 near an input pin, and a cell refused when it may not spread), the CDL of dlxtp_1 against tests/cases/rlg12t__dlxtp_1.cdl and the latch at drive 2, the pin check (a pin exactly 0.04 um past the via, one grid step short above it or in width, off a site column, on a track in only one row orientation, and garbled), refused drives (0, 2.5 and none), refused and accepted device widths (0.41, 0.415 and 0.42 um), the CDL of inv_4 against tests/cases/rlg12t__inv_4.cdl, garbled catalogues and unknown cells. The pytest cases cover the characteriser: Liberty functions, the table axes and a slew or load just past them, every missing or garbled ngspice measurement, unsettled and coarsely stepped edges, the energy of one point against a hand calculation, the slowest side state and the greater of rise and fall in either order, the Liberty reader, and the Verilog delays. The cases in tests/study/ cover the study's waveform measurements, bisection (either side passing, its step count, a bracket with no boundary), scans, regeneration fit, spread and window choice (in either order), each with garbled inputs. tests/study/test_crosscheck.py simulates tests/cases/study_gate_setup.sp, a plain ngspice deck, 2% on either side of the study's half-swing and full-pulse setup at tt and the chosen length, and both must fall on the right side. The cases in tests/make/ build inv_4 from a copy of the sources, then break the copy: PDK_ROOT unset or pointing at an empty folder, an empty Magic rcfile, a missing tile and a cut-off tile must each stop the build with its message. The cases in tests/block/ read detailed-route reports and logs: a clean route passes, while one violation, a garbled or cut-off report, a missing report or log, a log with no finished route and a report whose count disagrees with the log fail. They also run block/synth.tcl with Yosys on the committed typical Liberty, which must map the block to 64 inv_4 and 8 dlxtp_1 and refuse a missing Liberty, RTL or stand-in file, an unknown cell, a double inversion left to abc and a cell that the Liberty does not hold.
+`make unit` runs the tcltest cases in tests/, the listed misses of tests/misses.tcl and the pytest cases in tests/char/, tests/make/, tests/block/ and tests/study/. The tcltest cases cover the inverter plans for drives 1 to 8 (finger and contact counts, no li1 of another net within 0.17 um of pin A, Y on a drain at a site column), the placer's refusals and tiles (tests/placer.test: widths 0.41 and 0.415 um, a length of 0.17 um, a size with no tile, rows that disagree on gate count, gate net or cut, garbled and misplaced columns, a net that nothing drives, a supply contact in the wrong row, nets that differ only in case, the keeper tiles, the narrow contact, the 0.075 um poly spacing and the 0.25 um diffusion past the wider gate at every width change in both orders and rows, and the gate pitches), the router (tests/router.test: li1 and met1 spacing at and one grid step past the rule, touching shapes, corners, notch filling within a net and never across nets, cuts of one net at and under the cut spacing, the crossing phase of ts_tgate, ts_clkinv and dlxtp_1 on met1 with no li1 near an input pin, and a cell refused when it may not spread), the CDL of dlxtp_1 against tests/cases/rlg12t__dlxtp_1.cdl and the latch at drive 2, the pin check (a pin exactly 0.04 um past the via, one grid step short above it or in width, off a site column, on a track in only one row orientation, and garbled), refused drives (0, 2.5 and none), refused and accepted device widths (0.41, 0.415 and 0.42 um), the CDL of inv_4 against tests/cases/rlg12t__inv_4.cdl, garbled catalogues and unknown cells. The pytest cases cover the characteriser: Liberty functions, the table axes and a slew or load just past them, every missing or garbled ngspice measurement, unsettled and coarsely stepped edges, the energy of one point against a hand calculation, the slowest side state and the greater of rise and fall in either order, the Liberty reader, and the Verilog delays. tests/char/test_waves.py covers the waveform measurements and the bisection (either side passing, its step count, a bracket with no boundary), each with garbled inputs. tests/char/test_latch.py covers the latch: the bracketed search on a pass function with a known boundary (its step count, a bracket widened downwards and upwards, one that finds no boundary after four widenings, and the pulse-width floor), the grid's brackets from each neighbour, the criterion just inside and just past each of its limits (an edge 1.099 and 1.101 times its reference delay, Q ending 0.099 and 0.101 of VDD from its rail, and a glitch of 0.099 and 0.101 of VDD), garbled waveforms, the greater of two values in either order (the pulse width of both writes, the D capacitance of the arc and of a stored state, and the energy of both stored levels), missing, garbled and misshapen measurements, axes past the tables, and a constraint slew past the tables, which stops before ngspice starts. tests/char/test_verilog.py also covers the latch model: its state, its paths, the setup and hold of each D edge from its own table, and refusals of a garbled latch. The cases in tests/study/ cover the study's scans, regeneration fit, spread and window choice (in either order), each with garbled inputs. tests/study/test_crosscheck.py simulates tests/cases/study_gate_setup.sp, a plain ngspice deck, 2% on either side of the study's half-swing and full-pulse setup at tt and the chosen length, and both must fall on the right side. The cases in tests/make/ build inv_4 from a copy of the sources, then break the copy: PDK_ROOT unset or pointing at an empty folder, an empty Magic rcfile, a missing tile and a cut-off tile must each stop the build with its message. The cases in tests/block/ read detailed-route reports and logs: a clean route passes, while one violation, a garbled or cut-off report, a missing report or log, a log with no finished route and a report whose count disagrees with the log fail. They also run block/synth.tcl with Yosys on the committed typical Liberty, which must map the block to 64 inv_4 and, from the RTL's latch, 8 dlxtp_1, and refuse a missing Liberty or RTL file, an unknown cell, a double inversion left to abc and a cell that the Liberty does not hold.
 
 `make check-lib` also runs tests/built/test_dlxtp1_transient.py, the latch's transient at ss and ff (see The D latch). Its parser refuses a missing measurement and a garbled one.
+
+tests/built/test_dlxtp1_setup.py reads the setup of a falling D at tt (GATE slew 0.01 ns, D slew 0.5 ns) from the built Liberty and runs tests/cases/dlxtp_1_tt_setup.sp, a plain ngspice deck that states the criterion in its comments, with D moving 4% earlier and 4% later than that setup, and once far ahead of GATE for the reference delay. The earlier run must pass and the later one fail, and the setup of a rising D at the same point must differ from it by more than twice that margin, so a factor of 2 or a swapped edge fails. At this point the setup is bounded by Q's swing (Q falls and springs back), not by its push-out.
 
 tests/misses.tcl runs each listed miss, a case that fails today and stays in. It prints the miss and its reason, and it fails when a miss passes, so that it leaves the list, or when it fails with another message than the listed one.
 
@@ -298,7 +337,7 @@ Inputs the project writes are in tests/cases/, and files that tools wrote, such 
 | tech/ | template.tcl, the site LEF, and tracks.tcl, tapcell.tcl and pdn.tcl for OpenROAD |
 | tiles/ | leaf tiles (.mag): unit and feedback NMOS and PMOS fingers, wide and narrow contact columns, gate contact, li1 to met1 jumpers, rail contact, taps and site hints |
 | magic/ | the Tcl package `relatchgen` |
-| char/ | the characteriser: decks, measurements, the Liberty and Verilog writers |
+| char/ | the characteriser: decks, the latch's searches, waveform measurements, the Liberty and Verilog writers |
 | cdl/, lef/, lib/, verilog/ | committed views |
 | block/ | the gated-register RTL and SDC, the Yosys, OpenROAD and Magic scripts and the route report reader |
 | signoff/ | the configuration, the locked limits and the open items |
