@@ -87,7 +87,11 @@ def simulate_sequential(cell, corner, build):
         tail = (folder / "run.log").read_text().strip().splitlines()[-1:] or ["no output"]
         raise RunError(f"{cell} at {corner['name']}: the sequential run exited with {result.returncode} "
                        f"({tail[0]}); see {folder / 'run.log'}")
-    found = json.loads((folder / "measured.json").read_text())
+    text = library.read_text(folder / "measured.json", "measurements", RunError)
+    try:
+        found = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise RunError(f"{cell} at {corner['name']}: {folder / 'measured.json'} is not valid JSON: {error}") from None
     found["seconds"] = round(time.monotonic() - started, 1)
     return found
 

@@ -271,5 +271,11 @@ This table lists every finding of the design review, of the second review of the
      - minor
      - The latch's time step follows the output load alone, at least 2 ps, which moved no delay or slew by more than 0.1 ps at three points at tt.
      - The arcs check of :code:`signoff run`, whose delay and slew items of dlxtp_1 pass at each Liberty corner.
+   * - LC4
+     - A latch corner takes four times the planned time
+     - DR9 planned about 30 s of one core per sequential cell and corner. A corner of dlxtp_1 takes 114 to 145 s in the runs of :code:`make lib` that the README names: about 10 s to load the models, about 45 s for the 126 runs of the delay and energy tables and about 60 s for the 520 runs of the searches. :code:`make lib` then takes 287 s on two cores, inside the 8 min of characterisation, but the two clock gates at the same cost would take it to about 10 min.
+     - major
+     - None yet. A larger time step (10 or 20 ps) and a shorter settling time left the setup of a rising D and the hold of a falling D of dlxtp_1 at tt unchanged at every grid point and saved about a fifth of their time, so the time is in the simulations that the searches need. The clock-gate characterisation must measure its own cost and cut the runs, for example by sharing one search between neighbouring table points, before the budget holds for three sequential cells.
+     - Open in ``release:cell:rlg12t__dlclkp_1``, whose characterisation is timed on two cores.
 
 A blocking finding is one where a check or spec row could never pass or a wrong part would sign off. A major finding fails a check or budget until it is fixed, and a minor one costs time, area, clarity or margin.

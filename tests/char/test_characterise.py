@@ -1,8 +1,10 @@
 """Characterisation runs"""
 
+import subprocess
+
 import pytest
 
-from char import characterise
+from char import characterise, library
 
 
 def test_missing_kit_is_refused(monkeypatch):
@@ -47,3 +49,33 @@ def test_failed_ngspice_run_fails_with_its_folder(monkeypatch, tmp_path):
     corner = {"name": "tt", "process": "tt", "vdd": 1.8, "temp": 25.0}
     with pytest.raises(characterise.RunError, match="rlg12t__inv_4 at tt"):
         characterise.simulate("rlg12t__inv_4", entry, corner, tmp_path)
+
+
+def test_failed_sequential_run_names_its_reason(tmp_path):
+    corner = {"name": "tt", "process": "tt", "vdd": 1.8, "temp": 25.0}
+    with pytest.raises(characterise.RunError, match="sequential run exited with 1 .*rlg12t__inv_4 is not a sequential cell"):
+        characterise.simulate_sequential("rlg12t__inv_4", corner, tmp_path)
+
+
+def test_sequential_run_at_an_unknown_corner_is_refused(tmp_path):
+    with pytest.raises(characterise.RunError, match="corner nokit is not in the limits"):
+        characterise.measure_sequential("rlg12t__dlxtp_1", "nokit", tmp_path)
+
+
+def test_sequential_run_without_a_netlist_is_refused(tmp_path):
+    with pytest.raises(library.LibraryError, match="netlist .* cannot be read"):
+        characterise.measure_sequential("rlg12t__dlxtp_1", "tt", tmp_path)
+
+
+@pytest.mark.parametrize("written, message", [(None, "measurements .* cannot be read"), ("{garbled", "is not valid JSON")])
+def test_sequential_run_without_readable_measurements_fails(monkeypatch, tmp_path, written, message):
+    corner = {"name": "tt", "process": "tt", "vdd": 1.8, "temp": 25.0}
+
+    def finished(command, **options):
+        if written is not None:
+            (tmp_path / "char" / "rlg12t__dlxtp_1" / "tt" / "measured.json").write_text(written)
+        return subprocess.CompletedProcess(command, 0)
+
+    monkeypatch.setattr(characterise.subprocess, "run", finished)
+    with pytest.raises(characterise.RunError, match=message):
+        characterise.simulate_sequential("rlg12t__dlxtp_1", corner, tmp_path)

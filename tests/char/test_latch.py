@@ -7,6 +7,7 @@ import numpy
 import pytest
 
 from char import axes, latch, liberty
+from char.spice import SpiceError
 
 VDD = 1.8
 TIME = numpy.linspace(0, 2e-9, 2001)
@@ -257,3 +258,52 @@ def test_garbled_width_table_is_refused(values, message):
     table = liberty.parse(f'library (x) {{ t ("w") {{ index_1 ("0.01, 0.5, 1.5"); values ({values}); }} }}').one("t")
     with pytest.raises(liberty.LibertyError, match=message):
         liberty.vector(table, "width")
+
+
+class Spice:
+    """A stand-in for the ngspice instance that returns the vectors it is given."""
+
+    def __init__(self, vectors):
+        self.vectors = vectors
+        self.commands = []
+
+    def command(self, text):
+        self.commands.append(text)
+
+    def vector(self, name):
+        if name not in self.vectors:
+            raise SpiceError(f"ngspice has no vector {name}")
+        return self.vectors[name]
+
+
+def bench(vectors):
+    made = latch.Bench.__new__(latch.Bench)
+    made.vdd, made.spice, made.runs = VDD, Spice(vectors), 0
+    return made
+
+
+VECTORS = {"time": TIME, "q": TIME * 0, "vpwr#branch": TIME * 0, "vgnd#branch": TIME * 0,
+           "vd#branch": TIME * 0, "vgate#branch": TIME * 0}
+
+
+def test_transient_frees_its_run():
+    found = bench(VECTORS).transient([0, 0, 1, 0], [0, VDD, 1, VDD], 0.0005, 2e-9)
+    assert set(found) == {"time", "q", "supply", "ground", "d", "gate"}
+
+
+def test_transient_without_a_vector_fails():
+    vectors = {name: value for name, value in VECTORS.items() if name != "vgate#branch"}
+    with pytest.raises(SpiceError, match="no vector vgate#branch"):
+        bench(vectors).transient([0, 0, 1, 0], [0, VDD, 1, VDD], 0.0005, 2e-9)
+
+
+def test_transient_that_stops_early_fails():
+    with pytest.raises(latch.LatchError, match="stopped at 2e-09 s of 3e-09 s"):
+        bench(VECTORS).transient([0, 0, 1, 0], [0, VDD, 1, VDD], 0.0005, 3e-9)
+
+
+def test_edge_that_never_comes_fails():
+    run = {"time": TIME, "q": TIME * 0, "supply": TIME * 0, "ground": TIME * 0, "d": TIME * 0,
+           "d_level": edge(0.5e-9, 0, VDD), "step": 1e-12}
+    with pytest.raises(latch.LatchError, match="Q does not rise through 0.9 V"):
+        latch.edge_quantities(run, VDD, "d", "rise", 0.2e-9, 1.9e-9, "rise")

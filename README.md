@@ -263,17 +263,17 @@ The place-and-route step stops on a missing view, a netlist that does not link, 
 
 Timing is checked against a virtual clock CLK of 5 ns, because no clock gate exists yet, with 1 ns input and output delays, inv_4 driving every input and 10 fF on every output. The latches' GATE comes from a port that carries no clock, so OpenSTA leaves the eight latch D pins and the LATCHED outputs unconstrained (`check_setup -unconstrained_endpoints` lists those 16), and the slack is that of the inverter pairs until the clock gates drive GATE. The wire parasitics are estimated from the global routes saved in the database, with the layer resistance and capacitance of the kit's technology LEF. That nominal RC serves all three corners.
 
-The slack below is from build/block/timing.rpt of `make block` on commit bf6c5a2, with the word of latches in 15 sites each (2026-12-20).
+The slack below is from build/block/timing.rpt of the `.ci/run` of commit 560c64b under `taskset -c 0,1` (2026-12-20). Its DEF was byte for byte the one of `make block` on 8 cores at the same sources.
 
 | corner | worst setup slack | worst hold slack |
 |---|---|---|
-| tt | 2.833 ns | 2.124 ns |
-| ss | 2.761 ns | 2.187 ns |
-| ff | 2.866 ns | 2.091 ns |
+| tt | 2.828 ns | 2.128 ns |
+| ss | 2.753 ns | 2.193 ns |
+| ff | 2.861 ns | 2.093 ns |
 
-`make check-block` runs tests/routed, which recomputes the tt slack from the Liberty tables alone. It follows a rising and a falling port edge through the driving inv_4 and the pair, with the pin capacitance as the only load and the driving cell started at the table's least slew. On the Liberty of commit 531dbec its setup slack of 2.830 ns and hold slack of 2.132 ns (run with `pytest -s tests/routed`) must agree with OpenSTA within 15 ps, where a swapped edge would move them by about 40 ps.
+`make check-block` runs tests/routed, which recomputes the tt slack from the Liberty tables alone. It follows a rising and a falling port edge through the driving inv_4 and the pair, with the pin capacitances of four inv_4 and one dlxtp_1 D as the port's load, the next pin as each other load, and the driving cell started at the table's least slew. On the Liberty of commit a8931b3 its setup slack of 2.824 ns and hold slack of 2.136 ns (run with `pytest -s tests/routed`) must agree with OpenSTA within 15 ps, where a swapped edge would move them by about 40 ps.
 
-Magic reads the routed DEF with the cell layouts from build/mag/ and the tiles, never with LEF abstracts, and writes the block GDS. It stops when a cell or tile cannot be read. In that run the route had no violation, and the block held 64 inv_4 and 400 tap_1 (endcaps, taps and fillers).
+Magic reads the routed DEF with the cell layouts from build/mag/ and the tiles, never with LEF abstracts, and writes the block GDS. It stops when a cell or tile cannot be read. In that run the route had no violation, and the block held 64 inv_4, 8 dlxtp_1 and 280 tap_1 (endcaps, taps and fillers).
 
 ## Feedback length study
 
@@ -293,26 +293,26 @@ The checks drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, lock, r
 
 ### CI on two cores
 
-`make test` runs its steps in order and prints the time each took. The times below are from the `.ci/run` of commit 8522d10 on a fresh clone, under `taskset -c 0,1` with HOME empty (2026-12-20), beside the budget of each step on two cores.
+`make test` runs its steps in order and prints the time each took. The times below are from the `.ci/run` of commit 560c64b on a fresh clone, under `taskset -c 0,1` with HOME empty (2026-12-20), beside the budget of each step on two cores.
 
 | step | what it runs | time | budget |
 |---|---|---|---|
-| install | Debian and Python packages, tool checks | 5 s | 3 min with the unit tests |
-| unit | tcltest with the router on the latch, the listed misses, pytest of the characteriser, the build refusals, the block scripts and the study, with the study's cross-check deck | 69 s | |
+| install | Debian and Python packages, tool checks | 6 s | 3 min with the unit tests |
+| unit | tcltest with the router on the latch, the listed misses, pytest of the characteriser, the build refusals, the block scripts and the study, with the study's cross-check deck | 64 s | |
 | cells | Magic, one run per cell | 20 s | 3 min with the extraction and the structures |
-| structures | Magic on the three test structures, their drc and lvs | 23 s | |
-| lib | `signoff extract`, three corners, Verilog | 38 s | 8 min |
-| check-lib | the inv_4 delay deck, the latch transient at ss and ff, the place-and-route and GDS refusals | 95 s | |
+| structures | Magic on the three test structures, their drc and lvs | 25 s | |
+| lib | `signoff extract`, three corners of inv_4 and dlxtp_1, Verilog | 256 s | 8 min |
+| check-lib | the inv_4 delay deck, the latch setup deck at tt, the latch transient at ss and ff, the place-and-route and GDS refusals | 243 s | |
 | block | Yosys, OpenROAD, timing, Magic GDS | 11 s | 5 min |
 | check-block | the tt slack against the Liberty tables | 1 s | |
-| signoff | `signoff run` whole | 34 s | 30 min |
-| total | | 296 s | 53 min |
+| signoff | `signoff run` whole | 37 s | 30 min |
+| total | | 663 s | 53 min |
 
-The install time is the rest of the 296 s after the steps. The latch takes about 15 s of Magic's time in `make cells`, because the router tries several spreads, and as long again in the unit tests. The mismatch step of the budget does not exist yet.
+The install time is the rest of the 663 s after the steps. In the lib step each corner of dlxtp_1 takes about two minutes of one core, so the three corners of one latch fill about half of the two cores' 8 min, and two more sequential cells at that cost would pass it (finding LC4 of the review table). In check-lib, the setup deck took 99 s of that run, because it stepped at 1 ps. It now steps at 5 ps, with the same outcome and delays within 1 ps, and `taskset -c 2,3 python3 -m pytest tests/built/test_dlxtp1_setup.py` takes 22 s. The latch transient deck, which steps at 1 ps over 13 ns at two corners, took 145 s of a later `taskset -c 2,3` run of tests/built. The mismatch step of the budget does not exist yet.
 
 ## Tests
 
-`make unit` runs the tcltest cases in tests/, the listed misses of tests/misses.tcl and the pytest cases in tests/char/, tests/make/, tests/block/ and tests/study/. The tcltest cases cover the inverter plans for drives 1 to 8 (finger and contact counts, no li1 of another net within 0.17 um of pin A, Y on a drain at a site column), the placer's refusals and tiles (tests/placer.test: widths 0.41 and 0.415 um, a length of 0.17 um, a size with no tile, rows that disagree on gate count, gate net or cut, garbled and misplaced columns, a net that nothing drives, a supply contact in the wrong row, nets that differ only in case, the keeper tiles, the narrow contact, the 0.075 um poly spacing and the 0.25 um diffusion past the wider gate at every width change in both orders and rows, and the gate pitches), the router (tests/router.test: li1 and met1 spacing at and one grid step past the rule, touching shapes, corners, notch filling within a net and never across nets, cuts of one net at and under the cut spacing, the crossing phase of ts_tgate, ts_clkinv and dlxtp_1 on met1 with no li1 near an input pin, and a cell refused when it may not spread), the CDL of dlxtp_1 against tests/cases/rlg12t__dlxtp_1.cdl and the latch at drive 2, the pin check (a pin exactly 0.04 um past the via, one grid step short above it or in width, off a site column, on a track in only one row orientation, and garbled), refused drives (0, 2.5 and none), refused and accepted device widths (0.41, 0.415 and 0.42 um), the CDL of inv_4 against tests/cases/rlg12t__inv_4.cdl, garbled catalogues and unknown cells. The pytest cases cover the characteriser: Liberty functions, the table axes and a slew or load just past them, every missing or garbled ngspice measurement, unsettled and coarsely stepped edges, the energy of one point against a hand calculation, the slowest side state and the greater of rise and fall in either order, the Liberty reader, and the Verilog delays. tests/char/test_waves.py covers the waveform measurements and the bisection (either side passing, its step count, a bracket with no boundary), each with garbled inputs. tests/char/test_latch.py covers the latch: the bracketed search on a pass function with a known boundary (its step count, a bracket widened downwards and upwards, one that finds no boundary after four widenings, and the pulse-width floor), the grid's brackets from each neighbour, the criterion just inside and just past each of its limits (an edge 1.099 and 1.101 times its reference delay, Q ending 0.099 and 0.101 of VDD from its rail, and a glitch of 0.099 and 0.101 of VDD), garbled waveforms, the greater of two values in either order (the pulse width of both writes, the D capacitance of the arc and of a stored state, and the energy of both stored levels), missing, garbled and misshapen measurements, axes past the tables, and a constraint slew past the tables, which stops before ngspice starts. tests/char/test_verilog.py also covers the latch model: its state, its paths, the setup and hold of each D edge from its own table, and refusals of a garbled latch. The cases in tests/study/ cover the study's scans, regeneration fit, spread and window choice (in either order), each with garbled inputs. tests/study/test_crosscheck.py simulates tests/cases/study_gate_setup.sp, a plain ngspice deck, 2% on either side of the study's half-swing and full-pulse setup at tt and the chosen length, and both must fall on the right side. The cases in tests/make/ build inv_4 from a copy of the sources, then break the copy: PDK_ROOT unset or pointing at an empty folder, an empty Magic rcfile, a missing tile and a cut-off tile must each stop the build with its message. The cases in tests/block/ read detailed-route reports and logs: a clean route passes, while one violation, a garbled or cut-off report, a missing report or log, a log with no finished route and a report whose count disagrees with the log fail. They also run block/synth.tcl with Yosys on the committed typical Liberty, which must map the block to 64 inv_4 and, from the RTL's latch, 8 dlxtp_1, and refuse a missing Liberty or RTL file, an unknown cell, a double inversion left to abc and a cell that the Liberty does not hold.
+`make unit` runs the tcltest cases in tests/, the listed misses of tests/misses.tcl and the pytest cases in tests/char/, tests/make/, tests/block/ and tests/study/. The tcltest cases cover the inverter plans for drives 1 to 8 (finger and contact counts, no li1 of another net within 0.17 um of pin A, Y on a drain at a site column), the placer's refusals and tiles (tests/placer.test: widths 0.41 and 0.415 um, a length of 0.17 um, a size with no tile, rows that disagree on gate count, gate net or cut, garbled and misplaced columns, a net that nothing drives, a supply contact in the wrong row, nets that differ only in case, the keeper tiles, the narrow contact, the 0.075 um poly spacing and the 0.25 um diffusion past the wider gate at every width change in both orders and rows, and the gate pitches), the router (tests/router.test: li1 and met1 spacing at and one grid step past the rule, touching shapes, corners, notch filling within a net and never across nets, cuts of one net at and under the cut spacing, the crossing phase of ts_tgate, ts_clkinv and dlxtp_1 on met1 with no li1 near an input pin, and a cell refused when it may not spread), the CDL of dlxtp_1 against tests/cases/rlg12t__dlxtp_1.cdl and the latch at drive 2, the pin check (a pin exactly 0.04 um past the via, one grid step short above it or in width, off a site column, on a track in only one row orientation, and garbled), refused drives (0, 2.5 and none), refused and accepted device widths (0.41, 0.415 and 0.42 um), the CDL of inv_4 against tests/cases/rlg12t__inv_4.cdl, garbled catalogues and unknown cells. The pytest cases cover the characteriser: Liberty functions, the table axes and a slew or load just past them, every missing or garbled ngspice measurement, unsettled and coarsely stepped edges, the energy of one point against a hand calculation, the slowest side state and the greater of rise and fall in either order, the Liberty reader, and the Verilog delays. tests/char/test_waves.py covers the waveform measurements and the bisection (either side passing, its step count, a bracket with no boundary), each with garbled inputs. tests/char/test_latch.py covers the latch: the bracketed search on a pass function with a known boundary (its step count, a bracket widened downwards and upwards, one that finds no boundary after four widenings, and the pulse-width floor), the grid's brackets from each neighbour, the criterion just inside and just past each of its limits (an edge 1.099 and 1.101 times its reference delay, Q ending 0.099 and 0.101 of VDD from its rail, and a glitch of 0.099 and 0.101 of VDD), garbled waveforms, the greater of two values in either order (the pulse width of both writes, the D capacitance of the arc and of a stored state, and the energy of both stored levels), missing, garbled and misshapen measurements, axes past the tables, and a constraint slew past the tables, which stops before ngspice starts. The same file runs the bench on a stand-in for ngspice, which must refuse a missing vector and a transient that stopped early, and tests/char/test_characterise.py refuses a sequential run that fails, one at an unknown corner or without a netlist, and measurements that are missing or not JSON. tests/char/test_verilog.py also covers the latch model: its state, its paths, the setup and hold of each D edge from its own table, and refusals of a garbled latch. The cases in tests/study/ cover the study's scans, regeneration fit, spread and window choice (in either order), each with garbled inputs. tests/study/test_crosscheck.py simulates tests/cases/study_gate_setup.sp, a plain ngspice deck, 2% on either side of the study's half-swing and full-pulse setup at tt and the chosen length, and both must fall on the right side. The cases in tests/make/ build inv_4 from a copy of the sources, then break the copy: PDK_ROOT unset or pointing at an empty folder, an empty Magic rcfile, a missing tile and a cut-off tile must each stop the build with its message. The cases in tests/block/ read detailed-route reports and logs: a clean route passes, while one violation, a garbled or cut-off report, a missing report or log, a log with no finished route and a report whose count disagrees with the log fail. They also run block/synth.tcl with Yosys on the committed typical Liberty, which must map the block to 64 inv_4 and, from the RTL's latch, 8 dlxtp_1, and refuse a missing Liberty or RTL file, an unknown cell, a double inversion left to abc and a cell that the Liberty does not hold.
 
 `make check-lib` also runs tests/built/test_dlxtp1_transient.py, the latch's transient at ss and ff (see The D latch). Its parser refuses a missing measurement and a garbled one.
 
