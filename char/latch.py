@@ -301,14 +301,8 @@ class Latch:
         return moved, self.run(d_points, gate_points, self.least_load, stop)
 
     def hold_run(self, edge, offset, gate_slew, d_slew):
-        old = 0 if edge == "rise" else 1
-        d_ramp, gate_ramp = ramp(d_slew), ramp(gate_slew)
-        closing = LEAD + max(gate_ramp / 2, d_ramp / 2 - offset)
-        moved = closing + offset
-        d_points = pwl(old, [(moved, 1 - old, d_ramp)], self.vdd)
-        gate_points = pwl(1, [(closing, 0, gate_ramp)], self.vdd)
-        stop = max(moved + d_ramp / 2, closing + gate_ramp / 2) + self.settle(d_slew)
-        return self.run(d_points, gate_points, self.least_load, stop)
+        """D moves offset s after the closing GATE edge, which is a setup run of -offset."""
+        return self.setup_run(edge, -offset, gate_slew, d_slew)[1]
 
     def pulse_run(self, edge, width, gate_slew):
         """GATE closes on the old level, D moves, then a GATE pulse of width at half swing writes it."""
@@ -561,8 +555,8 @@ def pin_tables(runs, vdd, leakage_w):
     for levels in runs:
         energies = []
         for edges in levels:
-            energies.append([(vdd * (-edge["supply"] + edge["ground"]) / 2 - leakage_w * edge["window"]) * 1e12
-                             for edge in edges])
+            energies.append([tables.internal_energy(edge["supply"], edge["ground"], vdd, leakage_w,
+                                                    edge["window"]) * 1e12 for edge in edges])
         rise.append(max(energy[0] for energy in energies))
         fall.append(max(energy[1] for energy in energies))
     middle = runs[len(runs) // 2]

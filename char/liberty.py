@@ -137,8 +137,54 @@ def _pg_pins(names):
     return lines
 
 
+def _leakage(leakage):
+    mean = sum(value for _, value in leakage) / len(leakage)
+    lines = [f"    cell_leakage_power : {number(mean)};"]
+    for when, value in leakage:
+        lines += ["    leakage_power () {", f"      when : \"{when}\";", f"      value : {number(value)};", "    }"]
+    return lines
+
+
+def _input_pin(pin, rise, fall, clock=False):
+    """The opening lines of an input pin, left open for its power and timing groups."""
+    return [f"    pin (\"{pin}\") {{", "      direction : input;", *(["      clock : true;"] if clock else []),
+            f"      capacitance : {number(max(rise, fall))};",
+            f"      rise_capacitance : {number(rise)};",
+            f"      fall_capacitance : {number(fall)};",
+            "      max_transition : 1.5;",
+            "      related_power_pin : \"VPWR\";",
+            "      related_ground_pin : \"VGND\";"]
+
+
+def _output_pin(pin, function, max_capacitance, max_transition, arcs):
+    """An output pin with a timing and an internal_power group for each arc.
+
+    An arc is (related pin, sense, timing type, slews, loads, tables)."""
+    lines = [f"    pin (\"{pin}\") {{",
+             "      direction : output;",
+             f"      function : \"{function}\";",
+             f"      max_capacitance : {number(max_capacitance)};",
+             f"      max_transition : {number(max_transition)};",
+             "      related_power_pin : \"VPWR\";",
+             "      related_ground_pin : \"VGND\";"]
+    for related, sense, kind, slews, loads, tables in arcs:
+        lines += ["      timing () {",
+                  f"        related_pin : \"{related}\";",
+                  f"        timing_sense : {sense};",
+                  f"        timing_type : {kind};"]
+        for table in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+            lines += write_table(table, "delay_7x7", slews, loads, tables[table], 8)
+        lines.append("      }")
+    for related, _, _, slews, loads, tables in arcs:
+        lines += ["      internal_power () {", f"        related_pin : \"{related}\";"]
+        for table in ("rise_power", "fall_power"):
+            lines += write_table(table, "energy_7x7", slews, loads, tables[table], 8)
+        lines.append("      }")
+    return lines + ["    }"]
+
+
 def cell(name, area, power_pins, inputs=(), outputs=(), leakage=(), footprint=None):
-    """Return the lines of one cell.
+    """Return the lines of one combinational cell.
 
     inputs: [(pin, rise_capacitance, fall_capacitance)]
     outputs: [(pin, function, max_capacitance, max_transition, [arc])], where an arc is
@@ -149,43 +195,13 @@ def cell(name, area, power_pins, inputs=(), outputs=(), leakage=(), footprint=No
     if footprint:
         lines.append(f"    cell_footprint : \"{footprint}\";")
     if leakage:
-        mean = sum(value for _, value in leakage) / len(leakage)
-        lines.append(f"    cell_leakage_power : {number(mean)};")
-        for when, value in leakage:
-            lines += ["    leakage_power () {", f"      when : \"{when}\";", f"      value : {number(value)};", "    }"]
+        lines += _leakage(leakage)
     lines += _pg_pins(power_pins)
     for pin, rise, fall in inputs:
-        lines += [f"    pin (\"{pin}\") {{",
-                  "      direction : input;",
-                  f"      capacitance : {number(max(rise, fall))};",
-                  f"      rise_capacitance : {number(rise)};",
-                  f"      fall_capacitance : {number(fall)};",
-                  "      max_transition : 1.5;",
-                  "      related_power_pin : \"VPWR\";",
-                  "      related_ground_pin : \"VGND\";",
-                  "    }"]
+        lines += _input_pin(pin, rise, fall) + ["    }"]
     for pin, function, max_capacitance, max_transition, arcs in outputs:
-        lines += [f"    pin (\"{pin}\") {{",
-                  "      direction : output;",
-                  f"      function : \"{function}\";",
-                  f"      max_capacitance : {number(max_capacitance)};",
-                  f"      max_transition : {number(max_transition)};",
-                  "      related_power_pin : \"VPWR\";",
-                  "      related_ground_pin : \"VGND\";"]
-        for related, sense, slews, loads, tables in arcs:
-            lines += ["      timing () {",
-                      f"        related_pin : \"{related}\";",
-                      f"        timing_sense : {sense};",
-                      "        timing_type : combinational;"]
-            for table in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                lines += write_table(table, "delay_7x7", slews, loads, tables[table], 8)
-            lines.append("      }")
-        for related, sense, slews, loads, tables in arcs:
-            lines += ["      internal_power () {", f"        related_pin : \"{related}\";"]
-            for table in ("rise_power", "fall_power"):
-                lines += write_table(table, "energy_7x7", slews, loads, tables[table], 8)
-            lines.append("      }")
-        lines.append("    }")
+        lines += _output_pin(pin, function, max_capacitance, max_transition,
+                             [(related, sense, "combinational", *rest) for related, sense, *rest in arcs])
     lines.append("  }")
     return lines
 
@@ -203,25 +219,13 @@ def latch_cell(name, area, footprint, data):
     as latch.liberty_data writes them."""
     enable, data_pin = data["latch"]
     lines = [f"  cell (\"{name}\") {{", f"    area : {number(area)};", f"    cell_footprint : \"{footprint}\";"]
-    mean = sum(value for _, value in data["leakage"]) / len(data["leakage"])
-    lines.append(f"    cell_leakage_power : {number(mean)};")
-    for when, value in data["leakage"]:
-        lines += ["    leakage_power () {", f"      when : \"{when}\";", f"      value : {number(value)};", "    }"]
+    lines += _leakage(data["leakage"])
     lines += ["    latch (\"IQ\", \"IQN\") {", f"      enable : \"{enable}\";", f"      data_in : \"{data_pin}\";", "    }"]
     lines += _pg_pins(set(data["power_pins"]))
     slews, constraint_slews = data["slews"], data["constraint_slews"]
     for pin in data["inputs"]:
-        lines += [f"    pin (\"{pin['name']}\") {{",
-                  "      direction : input;"]
-        if pin["name"] == enable:
-            lines.append("      clock : true;")
-        lines += [f"      capacitance : {number(max(pin['rise'], pin['fall']))};",
-                  f"      rise_capacitance : {number(pin['rise'])};",
-                  f"      fall_capacitance : {number(pin['fall'])};",
-                  "      max_transition : 1.5;",
-                  "      related_power_pin : \"VPWR\";",
-                  "      related_ground_pin : \"VGND\";",
-                  "      internal_power () {"]
+        lines += _input_pin(pin["name"], pin["rise"], pin["fall"], clock=pin["name"] == enable)
+        lines.append("      internal_power () {")
         if pin.get("when"):
             lines.append(f"        when : \"{pin['when']}\";")
         lines += write_vector("rise_power", "energy_7", slews, pin["rise_power"], 8)
@@ -238,25 +242,10 @@ def latch_cell(name, area, footprint, data):
             lines.append("      }")
         lines.append("    }")
     output = data["output"]
-    lines += [f"    pin (\"{output['name']}\") {{",
-              "      direction : output;",
-              "      function : \"IQ\";",
-              f"      max_capacitance : {number(output['max_capacitance'])};",
-              f"      max_transition : {number(output['max_transition'])};",
-              "      related_power_pin : \"VPWR\";",
-              "      related_ground_pin : \"VGND\";"]
-    for related, sense, kind, tables in output["arcs"]:
-        lines += ["      timing () {", f"        related_pin : \"{related}\";", f"        timing_sense : {sense};",
-                  f"        timing_type : {kind};"]
-        for table in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-            lines += write_table(table, "delay_7x7", slews, output["loads"], tables[table], 8)
-        lines.append("      }")
-    for related, _, _, tables in output["arcs"]:
-        lines += ["      internal_power () {", f"        related_pin : \"{related}\";"]
-        for table in ("rise_power", "fall_power"):
-            lines += write_table(table, "energy_7x7", slews, output["loads"], tables[table], 8)
-        lines.append("      }")
-    lines += ["    }", "  }"]
+    lines += _output_pin(output["name"], "IQ", output["max_capacitance"], output["max_transition"],
+                         [(related, sense, kind, slews, output["loads"], tables)
+                          for related, sense, kind, tables in output["arcs"]])
+    lines.append("  }")
     return lines
 
 
@@ -398,12 +387,7 @@ def vector(group, what):
 
 def table(group, what):
     """Return (index_1, index_2, values) of a table group."""
-    try:
-        index_1 = floats(group.complex["index_1"][0][0], f"{what} index_1")
-        index_2 = floats(group.complex["index_2"][0][0], f"{what} index_2")
-        values = [floats(row, f"{what} values") for row in group.complex["values"][0]]
-    except (KeyError, IndexError):
-        raise LibertyError(f"{what} lacks index_1, index_2 or values") from None
-    if len(values) != len(index_1) or any(len(row) != len(index_2) for row in values):
-        raise LibertyError(f"{what} has {len(values)} rows that do not fit its indices")
-    return index_1, index_2, values
+    if "index_2" not in group.complex:
+        raise LibertyError(f"{what} lacks index_2")
+    index_1, values = vector(group, what)
+    return index_1, floats(group.complex["index_2"][0][0], f"{what} index_2"), values

@@ -22,6 +22,12 @@ def worst(tables):
     return [[max(table[i][j] for table in tables) for j in range(width)] for i, width in enumerate(shape)]
 
 
+def internal_energy(supply, ground, vdd, leakage_w, window):
+    """Energy in J of one edge: the mean of the charge drawn from VPWR and returned to VGND, times VDD,
+    less leakage over the window."""
+    return vdd * (-supply + ground) / 2 - leakage_w * window
+
+
 def arc_tables(arc, points, slews, loads, vdd, drive, leakage_w, timing=deck.timing):
     """Return the tables and the middle point's input capacitance of one arc.
 
@@ -47,11 +53,10 @@ def arc_tables(arc, points, slews, loads, vdd, drive, leakage_w, timing=deck.tim
                 tables[f"cell_{edge}"][i][j] = point[f"delay{number}"] * 1e9
                 tables[f"{edge}_transition"][i][j] = transition * 1e9
 
-                # Count the mean of the charge drawn from VPWR and returned to VGND,
-                # less the half of the load's CV^2 that tools add per edge
-                drawn = vdd * (-point[f"supply{number}"] + point[f"ground{number}"]) / 2
+                # Leave out the half of the load's CV^2 that tools add per edge
                 stored = 0.5 * load * 1e-12 * vdd * vdd
-                tables[f"{edge}_power"][i][j] = (drawn - stored - leakage_w * window) * 1e12
+                drawn = internal_energy(point[f"supply{number}"], point[f"ground{number}"], vdd, leakage_w, window)
+                tables[f"{edge}_power"][i][j] = (drawn - stored) * 1e12
     middle = points[len(slews) // 2][len(loads) // 2]
     capacitance = {"rise": -middle["input1"] / vdd * 1e12, "fall": middle["input2"] / vdd * 1e12}
     return tables, capacitance

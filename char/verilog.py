@@ -14,12 +14,7 @@ class VerilogError(ValueError):
 
 def specify_delay(timing, table, what):
     """Return the middle entry of one delay table, in ns, as the model's delay."""
-    groups = timing.find(table)
-    if len(groups) != 1:
-        raise VerilogError(f"{what} has {len(groups)} {table} tables, not one")
-    _, _, values = liberty.table(groups[0], f"{what} {table}")
-    middle = values[len(values) // 2]
-    delay = middle[len(middle) // 2]
+    delay = middle(timing, table, what)
     if delay < 0:
         raise VerilogError(f"{what} {table} is {delay} ns at the middle of its table, and a specify delay cannot be negative")
     return delay
