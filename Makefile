@@ -30,7 +30,7 @@ STRUCTURE_FILE := tests/cases/structures.tcl
 STRUCTURES := $(shell $(TCLSH) magic/list_cells.tcl $(STRUCTURE_FILE))
 STEPS   := unit cells structures lib check-lib block check-block signoff
 
-.PHONY: all cells kit lib views unit structures check-lib block check-block signoff test clean
+.PHONY: all cells kit lib views unit structures schematics study-clock-gate check-lib block check-block signoff test clean
 
 all: lib signoff
 
@@ -93,6 +93,19 @@ views: lib
 	  cp build/verilog/$$cell.v verilog/ && echo "relatchgen: copied $$cell Verilog"; \
 	done
 	@cp build/lib/*.lib lib/ && echo "relatchgen: copied the Liberty files"
+
+# Write the CDL of the clock gates and the ring's inverters, drawn or not,
+# and extract the kit cells that the clock gate study compares them with
+SCHEMATICS := rlg12t__dlclkp_1 rlg12t__dlclkp_2 rlg12t__dlclkp_4 rlg12t__inv_1 rlg12t__inv_4
+KIT_CELLS  := $(addprefix sky130_fd_sc_hd__,dlclkp_1 dlclkp_2 dlclkp_4 inv_1 inv_4)
+
+schematics:
+	@$(TCLSH) magic/schematic.tcl build/schematic $(SCHEMATICS)
+
+study-clock-gate: schematics build/extracted/rlg12t__dlxtp_1.spice
+	@$(SIGNOFF) extract $(CONFIG) $(KIT_CELLS)
+	@$(PYTHON) -m study.clock_gate run
+	@$(PYTHON) -m study.clock_gate report
 
 unit:
 	@$(TCLSH) tests/all.tcl

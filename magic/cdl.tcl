@@ -54,6 +54,66 @@ proc ::relatchgen::cdl_devices {entry} {
                 lappend devices [list MPQ$k $q s VPWR VPB $pmos $unit_p $length]
             }
         }
+        clkgate {
+            set clk [lindex [dict get $entry inputs] 0]
+            set gate [lindex [dict get $entry inputs] 1]
+            set gclk [lindex [dict get $entry outputs] 0]
+            variable clkgate_sizes
+            foreach role [dict keys $clkgate_sizes] {
+                set $role [dict get $clkgate_sizes $role]
+            }
+
+            # Clock phases: CKN of X fingers on the pin, CKP of one
+            for {set k 0} {$k < $drive} {incr k} {
+                lappend devices [list MNC$k ckn $clk VGND VNB $nmos {*}$phase_n]
+            }
+            for {set k 0} {$k < $drive} {incr k} {
+                lappend devices [list MPC$k ckn $clk VPWR VPB $pmos {*}$phase_p]
+            }
+            lappend devices [list MNCP ckp ckn VGND VNB $nmos {*}$second_n]
+            lappend devices [list MPCP ckp ckn VPWR VPB $pmos {*}$second_p]
+
+            # Enable latch, open while CLK is low: GATE inverter, pass gate,
+            # forward inverter and the clocked feedback, on while CLK is high
+            lappend devices [list MNG gn $gate VGND VNB $nmos {*}$input_n]
+            lappend devices [list MPG gn $gate VPWR VPB $pmos {*}$input_p]
+            lappend devices [list MNT s ckn gn VNB $nmos {*}$pass_n]
+            lappend devices [list MPT s ckp gn VPB $pmos {*}$pass_p]
+            lappend devices [list MNF m s VGND VNB $nmos {*}$forward_n]
+            lappend devices [list MPF m s VPWR VPB $pmos {*}$forward_p]
+            lappend devices [list MNK1 s ckp nx VNB $nmos {*}$keeper_n]
+            lappend devices [list MNK0 nx m VGND VNB $nmos {*}$keeper_n]
+            lappend devices [list MPK1 s ckn px VPB $pmos {*}$keeper_p]
+            lappend devices [list MPK0 px m VPWR VPB $pmos {*}$keeper_p]
+
+            # Enable inverter from the storage node to the NAND2
+            set fingers [clkgate_enable_fingers $drive]
+            for {set k 0} {$k < $fingers} {incr k} {
+                lappend devices [list MNE$k en s VGND VNB $nmos {*}$enable_n]
+            }
+            for {set k 0} {$k < $fingers} {incr k} {
+                lappend devices [list MPE$k en s VPWR VPB $pmos {*}$enable_p]
+            }
+
+            # NAND2 of X fingers per input, CLK next to its output
+            for {set k 0} {$k < $drive} {incr k} {
+                lappend devices [list MNA$k nb $clk na$k VNB $nmos {*}$nand_n]
+                lappend devices [list MNB$k na$k en VGND VNB $nmos {*}$nand_n]
+            }
+            for {set k 0} {$k < $drive} {incr k} {
+                lappend devices [list MPA$k nb $clk VPWR VPB $pmos {*}$nand_p]
+                lappend devices [list MPB$k nb en VPWR VPB $pmos {*}$hold_p]
+            }
+
+            # Output inverter, more PMOS fingers than NMOS
+            lassign [clkgate_output_fingers $drive] n_fingers p_fingers
+            for {set k 0} {$k < $n_fingers} {incr k} {
+                lappend devices [list MNO$k $gclk nb VGND VNB $nmos {*}$output_n]
+            }
+            for {set k 0} {$k < $p_fingers} {incr k} {
+                lappend devices [list MPO$k $gclk nb VPWR VPB $pmos {*}$output_p]
+            }
+        }
         tap {
         }
         default {

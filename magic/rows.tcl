@@ -2,10 +2,14 @@
 
 namespace eval ::relatchgen {
     # Finger tiles by row, width and length in um. The keeper tiles are drawn
-    # for the template's keeper_length, 0.18 um.
+    # for the template's keeper_length, 0.18 um. The narrow fingers serve the
+    # clock gate: the NMOS of its output stage and the PMOS of its NAND2's
+    # enable input.
     variable finger_tiles {
         {N 0.65 0.15 rlg12t_nfinger}
         {P 1.30 0.15 rlg12t_pfinger}
+        {N 0.42 0.15 rlg12t_nfinger_narrow}
+        {P 0.42 0.15 rlg12t_pfinger_narrow}
         {N 0.42 0.18 rlg12t_nkeeper}
         {P 0.42 0.18 rlg12t_pkeeper}
     }

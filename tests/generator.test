@@ -174,6 +174,66 @@ test cdl-latch-drive "the latch of drive 2 has two output fingers on each side a
         [llength [lsearch -all -index 7 $devices $::template::keeper_length]]
 } -result {18 4 4}
 
+# CDL of the clock gate
+test cdl-dlclkp1 "the CDL of dlclkp_1 equals the written expectation" -body {
+    set channel [open [file join $cases rlg12t__dlclkp_1.cdl]]
+    set expected [read $channel]
+    close $channel
+    expr {[relatchgen::cdl_text rlg12t__dlclkp_1 [dict get $catalogue rlg12t__dlclkp_1]] eq $expected}
+} -result 1
+
+test cdl-clkgate-fingers "CKN, the NAND2 and the output NMOS have X fingers, the output PMOS 2X and CKP one" -body {
+    set counts {}
+    foreach drive {1 2 4} {
+        set devices [relatchgen::cdl_devices [dict replace [dict get $catalogue rlg12t__dlclkp_1] drive $drive]]
+        set names [lmap device $devices {lindex $device 0}]
+        set row {}
+        foreach prefix {MNC MPC MNCP MNA MNB MPA MPB MNO MPO} {
+            lappend row [llength [lsearch -all -regexp $names "^$prefix\\d*\$"]]
+        }
+        lappend counts $row
+    }
+    set counts
+} -result {{1 1 1 1 1 1 1 1 2} {2 2 1 2 2 2 2 2 4} {4 4 1 4 4 4 4 4 8}}
+
+test cdl-clkgate-clock-pin "the CLK pin drives only CKN and the NAND2, four unit gates per X" -body {
+    set found {}
+    foreach drive {1 4} {
+        set devices [relatchgen::cdl_devices [dict replace [dict get $catalogue rlg12t__dlclkp_1] drive $drive]]
+        set on_clock [lsearch -all -inline -index 2 $devices CLK]
+        set roles [lsort -unique [lmap device $on_clock {regsub {\d+$} [lindex $device 0] ""}]]
+        lappend found [llength $on_clock] $roles
+    }
+    set found
+} -result {4 {MNA MNC MPA MPC} 16 {MNA MNC MPA MPC}}
+
+test cdl-clkgate-latch-fixed "the enable latch and CKP are the same devices at X = 1 and X = 4" -body {
+    set latches {}
+    foreach drive {1 4} {
+        set devices [relatchgen::cdl_devices [dict replace [dict get $catalogue rlg12t__dlclkp_1] drive $drive]]
+        lappend latches [lsearch -all -inline -regexp -index 0 $devices {^M[NP](CP|G|T|F|K[01])$}]
+    }
+    list [llength [lindex $latches 0]] [expr {[lindex $latches 0] eq [lindex $latches 1]}]
+} -result {12 1}
+
+test cdl-clkgate-tiles "every clock-gate device of drive 1 to 4 has a finger tile" -body {
+    set missing {}
+    foreach drive {1 2 3 4} {
+        foreach device [relatchgen::cdl_devices [dict replace [dict get $catalogue rlg12t__dlclkp_1] drive $drive]] {
+            lassign $device name - - - - model width length
+            set side [expr {$model eq $::template::nmos_model ? "N" : "P"}]
+            if {[catch {relatchgen::finger_tile $side $name $width $length} message]} {
+                lappend missing $message
+            }
+        }
+    }
+    set missing
+} -result {}
+
+test cdl-clkgate-drive "the clock gate refuses a drive of 0" -body {
+    relatchgen::cdl_devices [dict replace [dict get $catalogue rlg12t__dlclkp_1] drive 0]
+} -returnCodes error -result {relatchgen: drive '0' is not a whole number of at least 1}
+
 test cdl-tap "the tap has VGND and VPWR and no device" -body {
     relatchgen::cdl_text rlg12t__tap_1 [dict get $catalogue rlg12t__tap_1]
 } -result "* rlg12t__tap_1, written by the relatchgen CDL writer from cells.yaml\n.SUBCKT rlg12t__tap_1 VGND VPWR\n.ENDS rlg12t__tap_1\n"

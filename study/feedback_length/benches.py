@@ -73,15 +73,25 @@ def ramp_source(name, low, high, start_level, end_level, edge, slew, vdd):
 
 
 class GateBench(Bench):
-    def __init__(self, folder, drive, length, corner, seed=None, gate_slew=GATE_SLEW):
+    """A clock gate with sources on CLK and GATE and a capacitor on GCLK.
+
+    circuit, when given, holds the subcircuits, the instance line of Xdut
+    and the name of the latch node that holds the enable; the default is the
+    study's own gate at the given drive and feedback length."""
+
+    def __init__(self, folder, drive, length, corner, seed=None, gate_slew=GATE_SLEW, circuit=None, extra=()):
         self.drive = drive
         self.vdd = corner["vdd"]
         self.gate_slew = gate_slew
-        subckt = circuits.clock_gate(drive, length)
-        extra = ["Vclk CLK 0 PULSE(0 1 1n 10p 10p 1u 2u)", "Vgate GATE 0 PULSE(0 1 1n 10p 10p 1u 2u)",
-                 "Cload GCLK 0 1f"]
-        super().__init__(folder, deck(f"feedback length study, clock gate X = {drive}, L = {length} um, {corner['name']}",
-                                      subckt, f"Xdut CLK GATE GCLK VPWR VGND gate_x{drive}", corner, seed, extra))
+        if circuit is None:
+            circuit = {"subckt": circuits.clock_gate(drive, length), "latch": "q",
+                       "instance": f"Xdut CLK GATE GCLK VPWR VGND gate_x{drive}",
+                       "title": f"feedback length study, clock gate X = {drive}, L = {length} um, {corner['name']}"}
+        self.latch = f"xdut.{circuit['latch']}"
+        self.full_width = PERIOD / 2
+        sources = ["Vclk CLK 0 PULSE(0 1 1n 10p 10p 1u 2u)", "Vgate GATE 0 PULSE(0 1 1n 10p 10p 1u 2u)",
+                   "Cload GCLK 0 1f", *extra]
+        super().__init__(folder, deck(circuit["title"], circuit["subckt"], circuit["instance"], corner, seed, sources))
         self.condition(0.0005, 0.01e-9)
 
     def condition(self, load_pf, clock_slew):
@@ -99,16 +109,16 @@ class GateBench(Bench):
         ramp = self.clock_slew * RAMP
         closing = CLOCK_EDGE + PERIOD / 2 - ramp / 2
         stop = CLOCK_EDGE + PERIOD / 2 + ramp + TAIL
-        waves = self.transient(stop, ("gclk", "xdut.q"))
+        waves = self.transient(stop, ("gclk", self.latch))
         time = waves["time"]
         peak, width = measure.pulse(time, waves["gclk"], self.vdd, CLOCK_EDGE - ramp / 2, time[-1])
-        captured = measure.value_at(time, waves["xdut.q"], closing - 0.1e-9) > self.vdd / 2
+        captured = measure.value_at(time, waves[self.latch], closing - 0.1e-9) > self.vdd / 2
         rises = [moment for moment in measure.crossings(time, waves["gclk"], self.vdd / 2, "rise")
                  if moment >= CLOCK_EDGE - ramp / 2]
         stands = bool(rises) and rises[0] + width >= closing
         if spec["pulse"]:
             judged = {"decision": captured, "half": stands if case == "hold_fall" else peak >= 0.5,
-                      "full": peak >= 0.9 and width >= PERIOD / 2}
+                      "full": peak >= 0.9 and width >= self.full_width}
         else:
             judged = {"decision": not captured, "half": peak < 0.5, "full": peak < 0.1}
         return judged, peak, width, waves
@@ -117,7 +127,7 @@ class GateBench(Bench):
         """Time from the CLK rise until q settles past half swing, for the regeneration fit."""
         judged, _, _, waves = self.run(case, offset)
         direction = "rise" if CASES[case]["to"] else "fall"
-        moments = measure.crossings(waves["time"], waves["xdut.q"], self.vdd / 2, direction)
+        moments = measure.crossings(waves["time"], waves[self.latch], self.vdd / 2, direction)
         if not moments:
             raise measure.MeasureError(f"q never crossed half swing at offset {offset:g} s")
         return judged["decision"], moments[-1] - CLOCK_EDGE

@@ -60,3 +60,35 @@ structure ts_clkinv {{A input} {C input} {Y output}} {
     {MP1 py A VPWR p 0.42 0.18}
     {MP2 Y CN py p 0.42 0.18}
 }
+
+# Output stage of the clock gate: a narrow NMOS finger under a unit PMOS
+# finger, with a unit inverter beside it across a width change
+structure ts_skew {{A input} {Y output}} {
+    N {
+        {diff B} {gate MN0 A 0.65 0.15} {diff VGND} {gate MN1 B 0.42 0.15} {diff Y}
+    }
+    P {
+        {diff B} {gate MP0 A 1.30 0.15} {diff VPWR} {gate MP1 B 1.30 0.15} {diff Y}
+    }
+} {
+    {MN0 B A VGND n 0.65 0.15}
+    {MP0 B A VPWR p 1.30 0.15}
+    {MN1 Y B VGND n 0.42 0.15}
+    {MP1 Y B VPWR p 1.30 0.15}
+}
+
+# NAND2 of the clock gate: CLK next to the output, a narrow PMOS on the
+# enable beside a unit PMOS across a width change
+structure ts_nand {{A input} {B input} {Y output}} {
+    N {
+        {diff Y} {gate MN0 A 0.65 0.15} {diff n1 open} {gate MN1 B 0.65 0.15} {diff VGND}
+    }
+    P {
+        {diff Y} {gate MP0 A 1.30 0.15} {diff VPWR} {gate MP1 B 0.42 0.15} {diff Y}
+    }
+} {
+    {MN0 Y A n1 n 0.65 0.15}
+    {MN1 n1 B VGND n 0.65 0.15}
+    {MP0 Y A VPWR p 1.30 0.15}
+    {MP1 Y B VPWR p 0.42 0.15}
+}

@@ -1,0 +1,62 @@
+# Clock gate family: GCLK = CLK & GATE latched while CLK is low
+
+# Device sizes in um, {width length}, with their reasons
+namespace eval ::relatchgen {
+    variable clkgate_sizes [dict create \
+        phase_n    [list $::template::unit_nmos $::template::length] \
+        phase_p    [list $::template::unit_pmos $::template::length] \
+        second_n   [list $::template::unit_nmos $::template::length] \
+        second_p   [list $::template::unit_pmos $::template::length] \
+        input_n    [list $::template::unit_nmos $::template::length] \
+        input_p    [list $::template::unit_pmos $::template::length] \
+        pass_n     [list $::template::unit_nmos $::template::length] \
+        pass_p     [list $::template::unit_pmos $::template::length] \
+        forward_n  [list $::template::unit_nmos $::template::length] \
+        forward_p  [list $::template::unit_pmos $::template::length] \
+        keeper_n   [list $::template::min_width $::template::keeper_length] \
+        keeper_p   [list $::template::min_width $::template::keeper_length] \
+        enable_n   [list $::template::unit_nmos $::template::length] \
+        enable_p   [list $::template::unit_pmos $::template::length] \
+        nand_n     [list $::template::unit_nmos $::template::length] \
+        nand_p     [list $::template::unit_pmos $::template::length] \
+        hold_p     [list $::template::min_width $::template::length] \
+        output_n   [list $::template::min_width $::template::length] \
+        output_p   [list $::template::unit_pmos $::template::length]]
+
+    # Reasons for the sizes above:
+    # - phase: CKN is the only latch stage on the CLK pin, so it takes X unit
+    #   fingers and the pin load grows with X; CKP (second) is one unit
+    #   inverter at every X, since it drives the same four latch gates at
+    #   every X and each scaled stage costs X gate columns
+    # - input, pass, forward and keeper: the enable latch of dlxtp_1, one
+    #   circuit at every X, so its regeneration and its spread do not move
+    #   with the drive
+    # - enable: a separate inverter from the storage node drives the NAND2's
+    #   enable input, so that the forward inverter loads the latch alone; it
+    #   has one finger up to X = 2 and two at X = 4, which gave the shortest
+    #   setup at X = 4 among one to four fingers and among two-stage drivers
+    #   from the forward inverter in a schematic probe at tt
+    # - nand: X unit fingers per input, CLK next to the output so that the
+    #   late input switches the shorter path
+    # - hold: the NAND2's enable PMOS has the least width; it only holds the
+    #   NAND2 output high while GCLK is gated, since the enable moves only
+    #   while CLK is low and the CLK PMOS then pulls the output up, and a
+    #   narrow device takes load off the enable (a schematic probe at tt
+    #   shortened the full-pulse setup of X = 1 from 115 to 104 ps)
+    # - output: X NMOS fingers of the least width and 2X unit PMOS fingers,
+    #   so that GCLK rises no later than it falls over the whole load and
+    #   CLK slew range at all five corners; a PMOS finger cannot be much
+    #   wider than 1.30 um inside the n-well, so the rise gains by fingers
+}
+
+# Fingers of the enable inverter at drive X
+proc ::relatchgen::clkgate_enable_fingers {drive} {
+    check_drive $drive
+    return [expr {$drive >= 4 ? 2 : 1}]
+}
+
+# Fingers of the output inverter at drive X, as {NMOS PMOS}
+proc ::relatchgen::clkgate_output_fingers {drive} {
+    check_drive $drive
+    return [list $drive [expr {2 * $drive}]]
+}

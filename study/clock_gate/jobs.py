@@ -1,0 +1,182 @@
+"""Jobs of the clock gate study: one ngspice instance each"""
+
+import json
+
+from study.clock_gate import benches, measure, netlists
+from study.feedback_length import jobs as feedback
+from study.feedback_length.benches import CASES
+
+OUT = netlists.ROOT / "build" / "study" / "clock_gate"
+HALF_FOLDER = netlists.SCHEMATIC / "half_fingers"
+
+CORNERS = ("tt", "ss", "ff", "sf", "fs")
+SETUP_CORNERS = ("tt", "ss")
+SETUP_DRIVES = (1, 4)
+RING_CORNERS = ("tt", "ss")
+
+# Least and greatest load of the kit's dlclkp_1, dlclkp_2 and dlclkp_4
+# tables in pF, and the least and greatest CLK slew of their slew axis in s
+LOADS = {1: (0.0005, 0.152903), 2: (0.0005, 0.2957252), 4: (0.0005, 0.5081275)}
+SLEWS = (0.01e-9, 1.5e-9)
+SETUP_SLEW = 0.01e-9
+LOAD_STEPS = 8
+
+# Our CDL with each wiring, and the kit's extracted cells
+SOURCES = (("ours", "node"), ("ours", "drawn"), ("kit", "extracted"))
+
+# The kit's dlclkp_1 gives a pulse 0.3% short of the CLK high phase at ss
+# with GATE steady, so no GATE offset meets the full-pulse criterion. Its
+# constraints, and ours beside them, are searched with a pulse of 99% of the
+# CLK high phase as a whole one.
+ALLOWANCE = 0.01
+CONSTRAINTS = (("ours", "node", 0.0), ("ours", "drawn", 0.0), ("ours", "node", ALLOWANCE),
+               ("kit", "extracted", ALLOWANCE))
+KIT_DRIVES = (1, 4)
+RINGS = {"ours_node": ("ours", "node", None), "ours_drawn": ("ours", "drawn", None),
+         "half_node": ("ours", "node", HALF_FOLDER), "half_drawn": ("ours", "drawn", HALF_FOLDER),
+         "kit": ("kit", "extracted", None)}
+
+
+def folder(name):
+    return OUT / name
+
+
+def done(name):
+    return (folder(name) / "result.json").is_file()
+
+
+def save(name, result):
+    path = folder(name)
+    path.mkdir(parents=True, exist_ok=True)
+    (path / "result.json").write_text(json.dumps(result, indent=1))
+    return result
+
+
+def load(name):
+    path = folder(name) / "result.json"
+    if not path.is_file():
+        raise measure.WaveError(f"{path} is missing; run python3 -m study.clock_gate run")
+    return json.loads(path.read_text())
+
+
+def gate_name(source, wiring, drive, corner):
+    return f"gate_{source}_{wiring}_x{drive}_{corner}"
+
+
+def ring_name(variant, corner):
+    return f"ring_{variant}_{corner}"
+
+
+def constraint_name(source, wiring, drive, corner, allowance):
+    return f"constraints_{source}_{wiring}_x{drive}_{corner}" + (f"_allow{allowance:g}" if allowance else "")
+
+
+def task_name(task):
+    function, arguments = task
+    return {"gate": gate_name, "ring": ring_name, "constraints": constraint_name}[function](*arguments)
+
+
+def constraint_tasks():
+    return [("constraints", (source, wiring, drive, corner, allowance)) for source, wiring, allowance in CONSTRAINTS
+            for drive in SETUP_DRIVES for corner in SETUP_CORNERS]
+
+
+def gate_tasks():
+    tasks = []
+    for source, wiring in SOURCES:
+        drives = KIT_DRIVES if source == "kit" else netlists.DRIVES
+        for drive in drives:
+            for corner in CORNERS:
+                tasks.append(("gate", (source, wiring, drive, corner)))
+    return tasks
+
+
+def ring_tasks():
+    return [("ring", (variant, corner)) for variant in RINGS for corner in RING_CORNERS]
+
+
+def library(source, wiring, schematic=netlists.SCHEMATIC):
+    return netlists.library(source, "node" if source == "kit" else wiring, schematic)
+
+
+def gate(source, wiring, drive, corner_name):
+    name = gate_name(source, wiring, drive, corner_name)
+    print(f"study: {name}", flush=True)
+    corner = feedback.corner_settings(corner_name)
+    bench = benches.StudyGate(folder(name), drive, corner, source, wiring, library(source, wiring))
+    vdd = corner["vdd"]
+    result = {"source": source, "wiring": wiring, "drive": drive, "corner": corner_name}
+
+    # C(CLK) per X with GATE held high and held low
+    bench.condition(LOADS[drive][0], benches.CHARGE_SLEW)
+    result["clock_capacitance"] = {}
+    for high in (True, False):
+        rise, fall = bench.clock_charge(high)
+        result["clock_capacitance"]["high" if high else "low"] = measure.clock_capacitance(rise, fall, vdd, drive)
+
+    # GCLK pulse over the CLK high phase at both loads and slews
+    pulses = []
+    for load in LOADS[drive]:
+        for slew in SLEWS:
+            bench.condition(load, slew)
+            pulses.append({"load_pf": load, "clock_slew": slew, "ratio": bench.pulse_ratio()})
+    result["pulses"] = pulses
+
+    # Bisect the greatest load that holds the pulse rule, where the greatest of the table does not
+    result["load_limits"] = []
+    for slew in SLEWS:
+        least, greatest = [entry for entry in pulses if entry["clock_slew"] == slew]
+        if greatest["ratio"] >= measure.PULSE_LIMIT:
+            continue
+        if least["ratio"] < measure.PULSE_LIMIT:
+            result["load_limits"].append({"clock_slew": slew, "load_pf": None})
+            continue
+
+        def holds(load, slew=slew):
+            bench.condition(load, slew)
+            return bench.pulse_ratio() >= measure.PULSE_LIMIT
+        _, passing = feedback.measure.bisect(holds, greatest["load_pf"], least["load_pf"], LOAD_STEPS)
+        result["load_limits"].append({"clock_slew": slew, "load_pf": passing})
+
+    # FO3 delay and the energy of one clock period
+    rise, fall, high_energy = bench.fo3(True)
+    _, _, low_energy = bench.fo3(False)
+    result["fo3"] = {"rise": rise, "fall": fall, "energy_high": high_energy, "energy_low": low_energy}
+
+    result["runs"] = bench.runs
+    return save(name, result)
+
+
+def constraints(source, wiring, drive, corner_name, allowance):
+    """Full-pulse setup and hold of both GATE edges at both loads and the least CLK slew."""
+    name = constraint_name(source, wiring, drive, corner_name, allowance)
+    print(f"study: {name}", flush=True)
+    corner = feedback.corner_settings(corner_name)
+    bench = benches.StudyGate(folder(name), drive, corner, source, wiring, library(source, wiring), with_fo3=False)
+    bench.full_width *= 1 - allowance
+    found = []
+    for load in LOADS[drive]:
+        bench.condition(load, SETUP_SLEW)
+        cases = {}
+        for case in CASES:
+            try:
+                cases[case] = feedback.search_case(bench, case)["full"]
+            except measure.WaveError as error:
+                cases[case] = {"value": None, "error": str(error)}
+        found.append({"load_pf": load, "clock_slew": SETUP_SLEW, "cases": cases})
+        print(f"study: {name} at {load} pF done after {bench.runs} runs", flush=True)
+    return save(name, {"source": source, "wiring": wiring, "drive": drive, "corner": corner_name,
+                       "allowance": allowance, "constraints": found, "runs": bench.runs})
+
+
+def ring(variant, corner_name):
+    name = ring_name(variant, corner_name)
+    print(f"study: {name}", flush=True)
+    source, wiring, schematic = RINGS[variant]
+    corner = feedback.corner_settings(corner_name)
+    text = library(source, wiring, schematic or netlists.SCHEMATIC)
+    figures = benches.ring(folder(name), corner, text, f"clock gate study, step-up ring, {variant}, {corner_name}")
+    change = measure.ring_error(figures["period_stepup_ps"], figures["period_reference_ps"])
+    if abs(abs(change) - figures["period_error_pct"]) > 1e-3:
+        raise measure.WaveError(f"the deck's error of {figures['period_error_pct']:g}% disagrees with its periods")
+    return save(name, {"variant": variant, "corner": corner_name, "change_pct": change, **figures})

@@ -1,0 +1,63 @@
+"""The clock gate study's pulse, FO3 delay and energy against a separate ngspice deck"""
+
+import json
+import os
+import pathlib
+import re
+import subprocess
+
+import pytest
+
+from study.clock_gate import netlists
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+DECK = ROOT / "tests" / "cases" / "dlclkp_1_tt_crosscheck.sp"
+SUMMARY = ROOT / "study" / "clock_gate" / "summary.json"
+VDD = 1.8
+CLOCK_WIDTH = 5e-9
+
+# The pulse is 13 ps longer than the CLK high phase, and rise and fall
+# differ by about 20 ps, so 1.5 ps on the width and 3% on each delay and
+# on the energy catch a swapped edge, a lost margin or a factor of 2
+WIDTH_MARGIN = 1.5e-12
+MARGIN = 0.03
+
+
+@pytest.fixture(scope="module")
+def deck_result(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("crosscheck")
+    written = subprocess.run(["tclsh", str(ROOT / "magic" / "schematic.tcl"), str(folder),
+                              "rlg12t__dlclkp_1", "rlg12t__dlclkp_2", "rlg12t__dlclkp_4", "rlg12t__inv_1", "rlg12t__inv_4"],
+                             capture_output=True, text=True)
+    assert written.returncode == 0, written.stderr
+    (folder / "library.sp").write_text(netlists.library("ours", "node", folder, folder))
+    (folder / "deck.sp").write_text(DECK.read_text().replace("$PDK_ROOT", os.environ["PDK_ROOT"]))
+    print("clock gate: running the cross-check deck", flush=True)
+    output = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=600).stdout
+    found = re.search(r"^RESULT width (\S+) rise (\S+) fall (\S+) charge (\S+)$", output, re.M)
+    assert found, f"the deck printed no result:\n{output[-2000:]}"
+    return {name: float(value) for name, value in zip(("width", "rise", "fall", "charge"), found.groups())}
+
+
+@pytest.fixture(scope="module")
+def study():
+    assert SUMMARY.is_file(), f"{SUMMARY} is missing; run make study-clock-gate"
+    return json.loads(SUMMARY.read_text())["crosscheck_x1_tt"]
+
+
+def test_pulse_width(deck_result, study):
+    width = study["ratio"] * CLOCK_WIDTH
+    print(f"clock gate: GCLK pulse {width * 1e12:.1f} ps in the study, {deck_result['width'] * 1e12:.1f} ps in the deck")
+    assert deck_result["width"] == pytest.approx(width, abs=WIDTH_MARGIN)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_fo3_delay(deck_result, study, edge):
+    print(f"clock gate: FO3 {edge} {study[edge] * 1e12:.1f} ps in the study, {deck_result[edge] * 1e12:.1f} ps in the deck")
+    assert deck_result[edge] == pytest.approx(study[edge], rel=MARGIN)
+
+
+def test_energy_per_cycle(deck_result, study):
+    energy = -VDD * deck_result["charge"]
+    print(f"clock gate: {study['energy_high'] * 1e15:.1f} fJ a cycle in the study, {energy * 1e15:.1f} fJ in the deck")
+    assert energy == pytest.approx(study["energy_high"], rel=MARGIN)
