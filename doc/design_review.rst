@@ -1,7 +1,7 @@
 Review table
 ============
 
-This table lists every finding of the design review, of the second review of the architecture, of the first routed block (BR), of the feedback length study (FL), of the device-row placer (PL) and of the latch characterisation (LC), with its failing case, its severity, its fix and what covers it now. Where no test or run covers a finding yet, you will find the pending key of the part or bench that brings it, and that part stands in signoff/pending until it is built.
+This table lists every finding of the design review, of the second review of the architecture, of the first routed block (BR), of the feedback length study (FL), of the device-row placer (PL), of the latch characterisation (LC) and of the clock gate's schematic study (CG), with its failing case, its severity, its fix and what covers it now. Where no test or run covers a finding yet, you will find the pending key of the part or bench that brings it, and that part stands in signoff/pending until it is built.
 
 .. list-table::
    :header-rows: 1
@@ -126,7 +126,7 @@ This table lists every finding of the design review, of the second review of the
      - With two inverters from CLK to CLKD and the latch held shut until CLKD falls, the latch closes through the NOR2 just as CLKD reaches the NAND2, so a slow latch gains no time. The line also makes CLK to GCLK 1.8 times slower and costs twice the energy with GATE high and 5 to 10 times with GATE low.
      - minor
      - The clock-gate topology of the architecture document, section "Circuits". The latch is transparent while CLK is low, GCLK is the inverse of NAND2(CLK, Q), and the output path is skewed so that the pulse is never shorter than the CLK high phase.
-     - Covered once the clock gate is drawn, in ``release:cell:rlg12t__dlclkp_1``.
+     - The CDL writer writes this topology for the clkgate family at any X (magic/cdl.tcl, with the sizes of magic/clkgate.tcl), and the generator.test cases cdl-dlclkp1 and cdl-clkgate-* check its devices. The clock gate study (doc/clock_gate.rst) runs it at five corners. The drawn cells are open in ``release:cell:rlg12t__dlclkp_1`` and ``release:cell:rlg12t__dlclkp_4``.
    * - R2-6
      - A sweep bisected into the capture point fails every latch
      - Bisection onto the pass/gate boundary always finds a runt, in every topology and at every corner, the kit's cell included, because a latch sampled at its decision point can take any time to resolve. The pulse row could never be met.
@@ -144,7 +144,7 @@ This table lists every finding of the design review, of the second review of the
      - With an output path skewed at FO3, GATE held and the greatest Liberty load on GCLK, the pulse is 151 ps shorter than the CLK high phase at tt and 248 ps shorter at sf. The rise delay grows faster with load than the fall delay.
      - major
      - GCLK rises no later than it falls over the whole Liberty load and slew range at all five corners, or max_capacitance caps the load. This is checked on the schematic and on the first extracted dlclkp_1.
-     - Open in ``release:case:gate_sweep_load_slew`` and ``release:cell:rlg12t__dlclkp_1``.
+     - On the schematic, the clock gate study gives a least GCLK pulse of 1.0015 times the CLK high phase at the least and greatest load and CLK slews of 0.01 and 1.5 ns, at X = 1, 2 and 4, five corners and both wirings (doc/clock_gate.rst). The extracted dlclkp_1 is open in ``release:cell:rlg12t__dlclkp_1``, and the sweep at both loads and slews in ``release:case:gate_sweep_load_slew``.
    * - R3-2
      - The sweep window and the arcs check pull apart
      - The sweep needs a full-pulse setup of 139 ps where GCLK is gated below 49.9 ps (A1 at tt), and 306 ps against 84 ps (A4 at ss). At 70% of such a setup the pulse is still whole, so the arcs check cannot see the cell disturbed. The 20 ps runt window of the schematic study was its search limit and not a measurement.
@@ -156,13 +156,43 @@ This table lists every finding of the design review, of the second review of the
      - The fixed latch clock load makes C(CLK) 3.27 unit inputs at X = 1 but 1.88 per X at X = 4. The schematic ring then errs by -2.12% at tt with the correct dlclkp_4 and by +2.35% with half its fingers, so the 3% row passes the fault.
      - blocking
      - Every load on CLK scales with X. The schematic ring must show the correct cells within 2% and the fault above 4% at tt and ss before the clock gates are drawn (one such gate gave -1.5% and +4.9%).
-     - Open in ``release:bench:ring_stepup`` and ``release:fault:dlclkp4_half_fingers``.
+     - On the schematic, the clock gate study gives C(CLK) per X within 0.01% at X = 1, 2 and 4, and benches/ring_stepup.sp errs by -1.58% to +0.03% with the correct cells and by +8.09% to +9.22% with tests/faults/dlclkp4_half_fingers.patch, at tt and ss with both wirings (doc/clock_gate.rst, and finding CG2). The bench on the extracted cells is open in ``release:bench:ring_stepup``, and the [[fault]] entry in ``release:fault:dlclkp4_half_fingers``.
    * - R3-4
      - A clock-gate ring can stay stuck
      - ring_gate at 1x and ss settles at CLK high, Q low and GCLK low and never oscillates.
      - major
      - ring_gate and ring_stepup set ``.ic`` on the top-level CLK net to 0.
-     - Open in ``release:bench:ring_gate`` and ``release:bench:ring_stepup``.
+     - benches/ring_stepup.sp sets ``.ic`` on every CLK net, and the clock gate study runs it at tt and ss (doc/clock_gate.rst). ring_gate is open in ``release:bench:ring_gate``, and ring_stepup on the extracted cells in ``release:bench:ring_stepup``.
+   * - R4-1
+     - The ring margin rides on the NAND2 output wire
+     - 1.5 fF of fixed wire on nb moved a schematic step-up ring by -3.5 points at tt, while 2 fF on each latch net moved it by 0.02. The drawn dlxtp_1 carries 1.1 to 2.35 fF on each internal net, so a fixed nb wire of that size would take the correct ring past the 3% row.
+     - major
+     - Each NAND2 finger sits beside its output-inverter finger, so that the nb wire grows with X, and the drawn gates keep nb wire per X within 0.3 fF of each other. The circuit study runs every rule with 0.5 fF a net and again with the drawn latch's wiring, and the ring runs on the extracted dlclkp_1 and dlclkp_4 until ring_stepup runs.
+     - The clock gate study runs every rule twice, the second time with the extracted wiring of dlxtp_1 on the latch nets and 2.35 fF per NAND2 finger on nb and the enable. The step-up ring errs by +0.03% and +0.02% at tt and ss with that wiring (doc/clock_gate.rst). The nb wire of the drawn gates and the mixed ring are open in ``release:cell:rlg12t__dlclkp_1`` and ``release:cell:rlg12t__dlclkp_4``.
+   * - R4-2
+     - Spread sizing can undo the ring's fault margin
+     - Doubling CKN moved the half-finger ring by -1.8 points at tt and -1.6 at ss, which would leave a +4.9% fault at 3.1 to 4.0%.
+     - major
+     - The spread study grows CKN only by whole fingers per X, and the circuit rules of the clock gate study (C(CLK) per X, pulse, setup at X = 4, the ring and its half-finger case) are its exit test on the chosen sizes.
+     - Open in ``release:study:enable_latch_spread``. The rules and their figures today are in doc/clock_gate.rst.
+   * - R4-3
+     - A bounded router may not close a patched cell
+     - The probe closed the X = 4 gate only with an even spread, and closure was not monotonic in it. The half-finger and enable_and patches change the column lists, so their builds route again, and a build that runs out of trials crashes instead of being caught.
+     - blocking
+     - The even spread stays as the router's last stage. Each cell's solved spreads are recorded and replayed, and each fault patch carries the spreads of its own rows, which a test builds.
+     - Open in ``release:cell:rlg12t__dlclkp_4`` and ``release:fault:dlclkp4_half_fingers``. The patch in tests/faults/ changes the drive in the catalogue today and carries no spreads, because the clock gate has no rows yet.
+   * - R4-4
+     - A trial count does not bound CI time
+     - The probe took 19 to 21 minutes of one core for each X = 4 gate, in ``make cells`` and again for each fault. Even at a quarter of that time, CI would end near 68 minutes against 60.
+     - major
+     - The replayed spreads make each build one route, and the CI budget gains a line for Magic per cell, timed on two cores.
+     - Open in ``release:cell:rlg12t__dlclkp_4``.
+   * - R4-5
+     - Changing the router rebuilds the cells that exist
+     - inv_4 and dlxtp_1 are routed by the same code. Per-gap spreading and npc clearance can change dlxtp_1's spreads or width, and then rebuilt fails on its LEF and Liberty.
+     - major
+     - The change that alters the router remakes and commits the views, Liberty and Verilog of every cell whose drawing changes, and runs the block again.
+     - Open in ``release:cell:rlg12t__dlclkp_1``, whose drawing brings the router change.
    * - SR1
      - Clock gate pulse width
      - A short CLK high phase lets the enable latch reopen before its internal clock rises, so a GATE edge after hold can cut or drop the GCLK pulse. A short low phase leaves the latch open too briefly to take a GATE edge that met setup.
@@ -210,7 +240,7 @@ This table lists every finding of the design review, of the second review of the
      - In the study's clock gate the forward inverter that drives the NAND2's enable has X fingers, so at X = 4 it loads the storage node four times as much. The full-pulse setup at ss grows from about 200 ps at X = 1 to about 275 ps at X = 4, and the time constant grows with it.
      - major
      - The clock gate drawn in its own issue keeps the latch's forward inverter fixed and drives the NAND2's enable through a stage sized so that the enable settles as fast at X = 4 as at X = 1, as the architecture document's section "Circuits" asks.
-     - Open in ``release:cell:rlg12t__dlclkp_4``.
+     - Not met on the schematic. The clock gate keeps the latch's forward inverter fixed and drives the NAND2's enable through a separate inverter, yet its full-pulse setup at X = 4 is 22% to 53% longer than at X = 1 at tt and ss (finding CG1). Open in ``release:case:enable_settle_x4``.
    * - PL1
      - The router cannot close the latch
      - tests/cases/latch_rows.tcl describes dlxtp_1 as two rows: the GATE inverter pair, the D inverter into the transmission gate, the forward and output inverters on the storage node and the clocked feedback of keeper fingers. The router closes nets one at a time, on one trunk or a tree of trunks. With the router of commit 531dbec and the gate columns spread 0.08 um apart, every one of the 120 orders of its five nets left one of the clock phases or the storage node with no room for a poly contact beside the transmission gate or the feedback stack, and the router's own restarts failed at spreads of 0, 0.08 and 0.16 um. The router of ff4ef48 still fails it, on net db, at the spreads that the listed miss allows.
@@ -277,5 +307,29 @@ This table lists every finding of the design review, of the second review of the
      - major
      - None yet. A larger time step (10 or 20 ps) and a shorter settling time left the setup of a rising D and the hold of a falling D of dlxtp_1 at tt unchanged at every grid point and saved about a fifth of their time, so the time is in the simulations that the searches need. The clock-gate characterisation must measure its own cost and cut the runs, for example by sharing one search between neighbouring table points, before the budget holds for three sequential cells.
      - Open in ``release:cell:rlg12t__dlclkp_1``, whose characterisation is timed on two cores.
+   * - CG1
+     - The enable settles slower at X = 4
+     - In the clock gate study, the full-pulse setup of a falling GATE at ss and the greatest load is 108.1 ps at X = 1 and 165.6 ps at X = 4 (+53%). Over every setup case, load, corner and wiring the growth is +22% to +53%, against the 5% that the circuit rules allow.
+     - major
+     - None found. The enable inverter drives X NAND2 inputs from a storage node of fixed size, so its delay or its load on the node grows with X. Probes of one to X enable fingers, two inverters from the forward inverter, a third phase inverter and a narrow enable PMOS in the NAND2 (kept, it shortened every setup) left X = 4 at least 17% longer (doc/clock_gate.rst, section Findings). A GATE inverter and transmission gate of two fingers shorten every setup by about 20 ps, which the spread study may take up.
+     - Open in ``release:case:enable_settle_x4``.
+   * - CG2
+     - Clock-gate dummy loads hide the half-finger fault
+     - With two dummy clock gates on each CLK net of the step-up ring, dlclkp_4 at the fingers of dlclkp_2 gave a ring error of -0.44% at tt and +0.44% at ss (0.5 fF a net), against -0.88% and -0.96% with the correct cells. The faulted gate's input shrinks with its output, so its driver speeds up about as much as the gate slows down, and the ring row could never fail the fault.
+     - blocking
+     - Every dummy load in benches/ring_stepup.sp is an inverter, so that the next stage's input is a third of its driver's load.
+     - The clock gate study's ring runs: the half-finger ring errs by +8.09% to +9.22% and the correct one by -1.58% to +0.03%, at tt and ss with both wirings (doc/clock_gate.rst). The bench joins signoff in ``release:bench:ring_stepup``.
+   * - CG3
+     - The ring's first periods carry several edges
+     - From the initial conditions each ring runs with several edges in flight, which merge only after four or five periods at ss. Timed from the fourth to the eighth rise, the 1x ring at ss ran 12% faster with the drawn wiring than with 0.5 fF a net.
+     - major
+     - benches/ring_stepup.sp times the tenth to the fourteenth rise of a 50 ns transient.
+     - The clock gate study's ring runs at tt and ss, where both wirings now give a 1x ring that is slower with the larger wiring (doc/clock_gate.rst).
+   * - CG4
+     - The kit's dlclkp_1 has no full-pulse setup at ss
+     - With GATE steady the kit's dlclkp_1 gives a GCLK pulse 0.3% shorter than the CLK high phase at ss, so no GATE offset meets the full-pulse criterion, and at the greatest load its pulse is 6% to 18% short at every corner.
+     - minor
+     - The kit's column of the study counts a pulse of 99% of the CLK high phase as whole, and the same allowance is applied to our gate beside it. The rules themselves are judged without the allowance.
+     - The clock gate study's constraint runs with the allowance (doc/clock_gate.rst, section Results).
 
 A blocking finding is one where a check or spec row could never pass or a wrong part would sign off. A major finding fails a check or budget until it is fixed, and a minor one costs time, area, clarity or margin.

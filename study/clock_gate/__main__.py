@@ -3,21 +3,20 @@
 import argparse
 import os
 import sys
-from multiprocessing import Pool
 
 from char.characterise import RunError
 from char.spice import SpiceError
 from char.waves import WaveError
 from study.clock_gate import jobs, netlists
+from study.feedback_length import __main__ as feedback
 
 
 def call(task):
     function, arguments = task
     try:
-        getattr(jobs, function)(*arguments)
-        return None
+        return getattr(jobs, function)(*arguments)
     except (WaveError, SpiceError, RunError, netlists.NetlistError) as error:
-        return f"{function}{arguments}: {error}"
+        return {"error": f"{function}{arguments}: {error}"}
 
 
 def main(arguments):
@@ -42,12 +41,7 @@ def main(arguments):
         return 1
     tasks = [task for task in jobs.constraint_tasks() + jobs.ring_tasks() + jobs.gate_tasks() if not jobs.done(jobs.task_name(task))]
     print(f"study: {len(tasks)} jobs on {options.jobs} processes", flush=True)
-    failures = []
-    with Pool(options.jobs, maxtasksperchild=1) as pool:
-        for failure in pool.imap_unordered(call, tasks):
-            if failure:
-                print(f"study: FAILED {failure}", flush=True)
-                failures.append(failure)
+    failures = feedback.run(tasks, options.jobs, call)
     if failures:
         print(f"study: {len(failures)} jobs failed", file=sys.stderr)
         return 1

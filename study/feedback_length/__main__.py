@@ -19,7 +19,7 @@ def call(task):
         return {"error": f"{function}{arguments[:3]}: {error}"}
 
 
-def run(tasks, workers):
+def run(tasks, workers, call=call):
     """Run each task in a process of its own, since one process holds one ngspice."""
     failures = []
     with Pool(workers, maxtasksperchild=1) as pool:

@@ -116,11 +116,11 @@ def test_excursion_outside_the_waveform_fails():
 
 
 def test_integral_of_a_constant_between_samples():
-    assert waves.integral(TIME, numpy.full(len(TIME), 2e-3), 0.105e-9, 0.705e-9) == pytest.approx(1.2e-12, rel=1e-9)
+    assert waves.integral(TIME, numpy.full(len(TIME), 2e-3), 0.105e-9, 0.705e-9) == pytest.approx(1.2e-12, rel=1e-9, abs=0)
 
 
 def test_integral_of_a_ramp():
-    assert waves.integral(TIME, TIME, 0.0, 4e-9) == pytest.approx(8e-18, rel=1e-9)
+    assert waves.integral(TIME, TIME, 0.0, 4e-9) == pytest.approx(8e-18, rel=1e-9, abs=0)
 
 
 def test_integral_of_a_garbled_current_fails():

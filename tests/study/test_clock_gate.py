@@ -12,7 +12,7 @@ from study.clock_gate import measure, netlists
 # C(CLK) per X
 def test_clock_capacitance_per_drive():
     # 10 fF of CLK load at X = 2 and 1.8 V moves 18 fC on each edge
-    assert measure.clock_capacitance(18e-15, 18e-15, 1.8, 2) == pytest.approx(5e-15)
+    assert measure.clock_capacitance(18e-15, 18e-15, 1.8, 2) == pytest.approx(5e-15, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("rise, fall", [(-18e-15, 18e-15), (18e-15, 0.0), (float("nan"), 18e-15)])
@@ -134,7 +134,7 @@ def test_drawn_wiring_maps_latch_nets_and_scales_the_rest():
     assert netlists.fingers(text) == 2
     wiring = netlists.drawn_wiring(text, 2, LATCH)
     assert wiring["ckn"] == LATCH["gn"] and wiring["gn"] == LATCH["db"] and wiring["s"] == LATCH["s"]
-    assert wiring["nb"] == pytest.approx(2 * 2.35e-15) and wiring["en"] == pytest.approx(2 * 2.35e-15)
+    assert wiring["nb"] == pytest.approx(2 * 2.35e-15, rel=1e-9, abs=0) and wiring["en"] == pytest.approx(2 * 2.35e-15, rel=1e-9, abs=0)
     assert wiring["na0"] == LATCH["nx"]
 
 
@@ -152,7 +152,7 @@ def test_node_wiring_puts_half_a_femtofarad_on_every_internal_net():
 
 def test_wire_caps_count_a_coupling_on_both_nets():
     caps = netlists.wire_caps("Cw0 s m 1e-16\nCw1 s VGND 2e-16\n")
-    assert caps["s"] == pytest.approx(3e-16) and caps["m"] == pytest.approx(1e-16)
+    assert caps["s"] == pytest.approx(3e-16, rel=1e-9, abs=0) and caps["m"] == pytest.approx(1e-16, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("text", ["X0 a b c d e\n", "Cw0 s m garbled\n"])
@@ -165,3 +165,25 @@ def test_adapter_refuses_other_ports():
     kit = ".subckt sky130_fd_sc_hd__dlclkp_1 CLK GATE VGND VNB VPB VPWR Q\n.ends\n"
     with pytest.raises(netlists.NetlistError, match="ports"):
         netlists.adapter("rlg12t__dlclkp_1", "sky130_fd_sc_hd__dlclkp_1", "clkgate", kit)
+
+
+# C(CLK) on the study's bench, with a capacitor standing in for the gate
+STAND_IN = """.subckt rlg12t__dlclkp_2 CLK GATE GCLK VGND VNB VPB VPWR
+Cclock CLK VGND 20f
+Rgate GATE VGND 1meg
+Rout GCLK VGND 1meg
+.ends rlg12t__dlclkp_2
+"""
+
+
+def test_clock_capacitance_of_a_known_capacitor(tmp_path):
+    from study.clock_gate import benches
+    from study.feedback_length import jobs
+    corner = jobs.corner_settings("tt")
+    bench = benches.StudyGate(tmp_path, 2, corner, "ours", "stand-in", STAND_IN, with_fo3=False)
+    bench.condition(0.0005, benches.CHARGE_SLEW)
+    rise, fall = bench.clock_charge(True)
+    per_drive = measure.clock_capacitance(rise, fall, corner["vdd"], 2)
+    print(f"clock gate: 20 fF at X = 2 measures {per_drive * 1e15:.3f} fF per X")
+    assert per_drive == pytest.approx(10e-15, rel=0.01, abs=0)
+    assert per_drive != pytest.approx(5e-15, rel=0.01, abs=0) and per_drive != pytest.approx(20e-15, rel=0.01, abs=0)

@@ -54,10 +54,10 @@ def test_pulse_width(deck_result, study):
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_fo3_delay(deck_result, study, edge):
     print(f"clock gate: FO3 {edge} {study[edge] * 1e12:.1f} ps in the study, {deck_result[edge] * 1e12:.1f} ps in the deck")
-    assert deck_result[edge] == pytest.approx(study[edge], rel=MARGIN)
+    assert deck_result[edge] == pytest.approx(study[edge], rel=MARGIN, abs=0)
 
 
 def test_energy_per_cycle(deck_result, study):
     energy = -VDD * deck_result["charge"]
     print(f"clock gate: {study['energy_high'] * 1e15:.1f} fJ a cycle in the study, {energy * 1e15:.1f} fJ in the deck")
-    assert energy == pytest.approx(study["energy_high"], rel=MARGIN)
+    assert energy == pytest.approx(study["energy_high"], rel=MARGIN, abs=0)

@@ -60,7 +60,7 @@ def test_hand_calculation_recovers_a_known_device():
     # One 1 um x 1 um NMOS: 8.3 fF of oxide and 0.49 fF of overlap
     oxide, overlap = model_figures("sky130_fd_pr__nfet_01v8")
     assert oxide == pytest.approx(8.325e-3, rel=1e-3)
-    assert hand_capacitance([(1e-6, 1e-6, "sky130_fd_pr__nfet_01v8")]) == pytest.approx(8.815e-15, rel=1e-3)
+    assert hand_capacitance([(1e-6, 1e-6, "sky130_fd_pr__nfet_01v8")]) == pytest.approx(8.815e-15, rel=1e-3, abs=0)
 
 
 def test_clock_load_of_dlclkp_1_against_the_hand_figure(tmp_path):
@@ -69,7 +69,7 @@ def test_clock_load_of_dlclkp_1_against_the_hand_figure(tmp_path):
     hand = hand_capacitance(devices)
     assert SUMMARY.is_file(), f"{SUMMARY} is missing; run make study-clock-gate"
     simulated = json.loads(SUMMARY.read_text())["clock_capacitance_x1_tt"]["ours_node"]["high"]
-    print(f"clock gate: C(CLK) of dlclkp_1 at tt is {simulated * 1e15:.2f} fF simulated and {hand * 1e15:.2f} fF by hand")
+    print(f"clock gate: C(CLK) of dlclkp_1 at tt is {simulated * 1e15:.2f} fF simulated and {hand * 1e15:.2f} fF from the gate areas")
     assert hand / TOLERANCE <= simulated <= hand * TOLERANCE
     assert not hand / TOLERANCE <= 2 * simulated <= hand * TOLERANCE
     assert not hand / TOLERANCE <= simulated / 2 <= hand * TOLERANCE

@@ -31,7 +31,7 @@ def test_regeneration_recovers_tau():
     distances = [1e-14, 1e-13, 1e-12]
     delays = [1e-9 - 150e-12 * math.log(distance) for distance in distances]
     tau, intercept, residual = measure.regeneration(distances, delays)
-    assert tau == pytest.approx(150e-12, rel=1e-9)
+    assert tau == pytest.approx(150e-12, rel=1e-9, abs=0)
     assert residual < 1e-18
 
 
@@ -99,7 +99,7 @@ def test_edge_without_a_crossing_fails():
 def test_charge_of_a_constant_current():
     from study.feedback_length import arcs_liberty
     time = numpy.linspace(0, 1e-9, 1001)
-    assert arcs_liberty.charge(time, numpy.full(1001, -2e-3), 0.2e-9, 0.7e-9) == pytest.approx(1e-12, rel=1e-6)
+    assert arcs_liberty.charge(time, numpy.full(1001, -2e-3), 0.2e-9, 0.7e-9) == pytest.approx(1e-12, rel=1e-6, abs=0)
 
 
 KIT_CELL = """library ("kit") {

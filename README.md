@@ -22,7 +22,7 @@ CI runs `bash .ci/run`, which installs the Debian and Python packages it uses, c
 | rlg12t__inv_4 | Y = !A | drawn, characterised |
 | rlg12t__tap_1 | ties VPWR to the n-well and VGND to the substrate | drawn, in Liberty with area and power pins |
 | rlg12t__dlxtp_1 | D latch, transparent while GATE is high | drawn, characterised, mapped from RTL in the block |
-| rlg12t__dlclkp_1, _2, _4 | clock gate, GCLK = CLK & latched GATE | not drawn yet |
+| rlg12t__dlclkp_1, _2, _4 | clock gate, GCLK = CLK & latched GATE | CDL written and studied on its schematic (doc/clock_gate.rst), not drawn yet |
 | rlg12t__inv_1, buf_2, conb_1, fill_1, dlxtn_1 | batch 2 | not drawn yet |
 
 The catalogue cells.yaml lists every cell with its family, drive, pins, Liberty function and batch. A cell marked `built: false` is refused by the generator until its family is drawn.
@@ -152,18 +152,22 @@ Two diffusion columns side by side are a diffusion break. The k-th gate of the N
 | P | 1.30 um | 0.15 um | rlg12t_pfinger |
 | N | 0.42 um | 0.18 um | rlg12t_nkeeper |
 | P | 0.42 um | 0.18 um | rlg12t_pkeeper |
+| N | 0.42 um | 0.15 um | rlg12t_nfinger_narrow |
+| P | 0.42 um | 0.15 um | rlg12t_pfinger_narrow |
 
 The placer refuses a device under 0.42 um, a length other than 0.15 um or the keeper length, a size without a finger tile, rows with different gate counts, rows that disagree on the net or the cut of a gate column, an uncontacted column at a row end or a break, and a garbled column. The CDL writer never reads these rows, so LVS compares them with the family's own topology.
 
 ### Test structures
 
-tests/cases/structures.tcl holds three structures that the placer draws beside the tap, each with its rows and a separate device list for the CDL writer:
+tests/cases/structures.tcl holds five structures that the placer draws beside the tap, each with its rows and a separate device list for the CDL writer:
 
 | structure | what it holds |
 |---|---|
 | ts_steps | a NOR3 whose middle input is a feedback finger, so diffusion goes from wide to narrow and from narrow to wide in both rows |
 | ts_tgate | a transmission gate on opposite phases between two inverters, with its phase inverter |
 | ts_clkinv | a clocked inverter of feedback fingers, with its phase inverter |
+| ts_skew | the clock gate's output stage, a narrow NMOS finger under a unit PMOS finger, after a unit inverter |
+| ts_nand | the clock gate's NAND2, with a narrow PMOS on its second input beside a unit PMOS |
 
 `make structures` builds them into build/structures/ and judges them with `signoff run signoff/structures.toml --only drc,lvs`. tests/structures then requires a passing drc and lvs item for every structure in the file.
 
@@ -281,6 +285,12 @@ study/feedback_length/ holds the schematic study that chose the feedback length.
 
 At ss the 0.18 um length gave the narrowest setup and hold window with three sigma of mismatch (166.2 ps, against 196.0 ps at 0.50 um), so tech/template.tcl sets keeper_length to 0.18 um. The characteriser states the latch's setup, hold and pulse width by the study's full-pulse criterion, carried over to a latch (see Characterisation).
 
+## Clock gate
+
+The clock gates dlclkp_1, _2 and _4 exist as schematics: the CDL writer writes them from the catalogue and magic/clkgate.tcl, which gives every size with its reason, and `make schematics` writes them with inv_1 and inv_4 to build/schematic/. doc/clock_gate.rst describes the circuit and the schematic study of study/clock_gate/, which runs every rule of the circuit at five corners with 0.5 fF on each internal net and again with the wiring of the drawn dlxtp_1, beside the kit's dlclkp_1 and dlclkp_4. Run it with `make study-clock-gate` (about 35 minutes on 8 cores, not part of CI). It writes study/clock_gate/report.md and summary.json, which name the commit of the runs.
+
+On the schematic, C(CLK) per X is the same at X = 1, 2 and 4, the GCLK pulse is at least 1.0015 times the CLK high phase over the kit's load and slew range, and the step-up ring of benches/ring_stepup.sp errs by at most 1.58% with the correct cells and by at least 8.09% with dlclkp_4 at the fingers of dlclkp_2. The full-pulse setup at X = 4 is 22% to 53% longer than at X = 1, against 5%, and stands in signoff/pending.
+
 ## Sign-off
 
 signoff/relatchgen.toml includes signoff/relatchgen.limits.toml, an exact copy of the locked limits, and lists the cells, their views, the Liberty file of each corner and the `[[rebuilt]]` pairs. Run it whole with `make signoff`, or one group while you work:
@@ -298,7 +308,7 @@ The checks drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, lock, r
 | step | what it runs | time | budget |
 |---|---|---|---|
 | install | Debian and Python packages, tool checks | 6 s | 3 min with the unit tests |
-| unit | tcltest with the router on the latch, the listed misses, pytest of the characteriser, the build refusals, the block scripts and the study, with the study's cross-check deck | 64 s | |
+| unit | tcltest with the router on the latch, the listed misses, pytest of the characteriser, the build refusals, the block scripts and the studies, with the feedback length study's cross-check deck | 64 s | |
 | cells | Magic, one run per cell | 20 s | 3 min with the extraction and the structures |
 | structures | Magic on the three test structures, their drc and lvs | 25 s | |
 | lib | `signoff extract`, three corners of inv_4 and dlxtp_1, Verilog | 256 s | 8 min |
@@ -312,7 +322,7 @@ The install time is the rest of the 663 s after the steps. In the lib step each 
 
 ## Tests
 
-`make unit` runs the tcltest cases in tests/, the listed misses of tests/misses.tcl and the pytest cases in tests/char/, tests/make/, tests/block/ and tests/study/. The tcltest cases cover the inverter plans for drives 1 to 8 (finger and contact counts, no li1 of another net within 0.17 um of pin A, Y on a drain at a site column), the placer's refusals and tiles (tests/placer.test: widths 0.41 and 0.415 um, a length of 0.17 um, a size with no tile, rows that disagree on gate count, gate net or cut, garbled and misplaced columns, a net that nothing drives, a supply contact in the wrong row, nets that differ only in case, the keeper tiles, the narrow contact, the 0.075 um poly spacing and the 0.25 um diffusion past the wider gate at every width change in both orders and rows, and the gate pitches), the router (tests/router.test: li1 and met1 spacing at and one grid step past the rule, touching shapes, corners, notch filling within a net and never across nets, cuts of one net at and under the cut spacing, the crossing phase of ts_tgate, ts_clkinv and dlxtp_1 on met1 with no li1 near an input pin, and a cell refused when it may not spread), the CDL of dlxtp_1 against tests/cases/rlg12t__dlxtp_1.cdl and the latch at drive 2, the pin check (a pin exactly 0.04 um past the via, one grid step short above it or in width, off a site column, on a track in only one row orientation, and garbled), refused drives (0, 2.5 and none), refused and accepted device widths (0.41, 0.415 and 0.42 um), the CDL of inv_4 against tests/cases/rlg12t__inv_4.cdl, garbled catalogues and unknown cells. The pytest cases cover the characteriser: Liberty functions, the table axes and a slew or load just past them, every missing or garbled ngspice measurement, unsettled and coarsely stepped edges, the energy of one point against a hand calculation, the slowest side state and the greater of rise and fall in either order, the Liberty reader, and the Verilog delays. tests/char/test_waves.py covers the waveform measurements and the bisection (either side passing, its step count, a bracket with no boundary), each with garbled inputs. tests/char/test_latch.py covers the latch: the bracketed search on a pass function with a known boundary (its step count, a bracket widened downwards and upwards, one that finds no boundary after four widenings, and the pulse-width floor), the grid's brackets from each neighbour, the criterion just inside and just past each of its limits (an edge 1.099 and 1.101 times its reference delay, Q ending 0.099 and 0.101 of VDD from its rail, and a glitch of 0.099 and 0.101 of VDD), garbled waveforms, the greater of two values in either order (the pulse width of both writes, the D capacitance of the arc and of a stored state, and the energy of both stored levels), missing, garbled and misshapen measurements, axes past the tables, and a constraint slew past the tables, which stops before ngspice starts. The same file runs the bench on a stand-in for ngspice, which must refuse a missing vector and a transient that stopped early, and tests/char/test_characterise.py refuses a sequential run that fails, one at an unknown corner or without a netlist, and measurements that are missing or not JSON. tests/char/test_verilog.py also covers the latch model: its state, its paths, the setup and hold of each D edge from its own table, and refusals of a garbled latch. The cases in tests/study/ cover the study's scans, regeneration fit, spread and window choice (in either order), each with garbled inputs. tests/study/test_crosscheck.py simulates tests/cases/study_gate_setup.sp, a plain ngspice deck, 2% on either side of the study's half-swing and full-pulse setup at tt and the chosen length, and both must fall on the right side. The cases in tests/make/ build inv_4 from a copy of the sources, then break the copy: PDK_ROOT unset or pointing at an empty folder, an empty Magic rcfile, a missing tile and a cut-off tile must each stop the build with its message. The cases in tests/block/ read detailed-route reports and logs: a clean route passes, while one violation, a garbled or cut-off report, a missing report or log, a log with no finished route and a report whose count disagrees with the log fail. They also run block/synth.tcl with Yosys on the committed typical Liberty, which must map the block to 64 inv_4 and, from the RTL's latch, 8 dlxtp_1, and refuse a missing Liberty or RTL file, an unknown cell, a double inversion left to abc and a cell that the Liberty does not hold.
+`make unit` runs the tcltest cases in tests/, the listed misses of tests/misses.tcl and the pytest cases in tests/char/, tests/make/, tests/block/ and tests/study/. The tcltest cases cover the inverter plans for drives 1 to 8 (finger and contact counts, no li1 of another net within 0.17 um of pin A, Y on a drain at a site column), the placer's refusals and tiles (tests/placer.test: widths 0.41 and 0.415 um, a length of 0.17 um, a size with no tile, rows that disagree on gate count, gate net or cut, garbled and misplaced columns, a net that nothing drives, a supply contact in the wrong row, nets that differ only in case, the keeper tiles, the narrow contact, the 0.075 um poly spacing and the 0.25 um diffusion past the wider gate at every width change in both orders and rows, and the gate pitches), the router (tests/router.test: li1 and met1 spacing at and one grid step past the rule, touching shapes, corners, notch filling within a net and never across nets, cuts of one net at and under the cut spacing, the crossing phase of ts_tgate, ts_clkinv and dlxtp_1 on met1 with no li1 near an input pin, and a cell refused when it may not spread), the CDL of dlxtp_1 against tests/cases/rlg12t__dlxtp_1.cdl and the latch at drive 2, the CDL of dlclkp_1 against tests/cases/rlg12t__dlclkp_1.cdl and the clock gate's finger counts at drives 1, 2 and 4, its CLK pin on CKN and the NAND2 only, its latch unchanged from X = 1 to 4, a finger tile for every device and a refused drive of 0, the pin check (a pin exactly 0.04 um past the via, one grid step short above it or in width, off a site column, on a track in only one row orientation, and garbled), refused drives (0, 2.5 and none), refused and accepted device widths (0.41, 0.415 and 0.42 um), the CDL of inv_4 against tests/cases/rlg12t__inv_4.cdl, garbled catalogues and unknown cells. The pytest cases cover the characteriser: Liberty functions, the table axes and a slew or load just past them, every missing or garbled ngspice measurement, unsettled and coarsely stepped edges, the energy of one point against a hand calculation, the slowest side state and the greater of rise and fall in either order, the Liberty reader, and the Verilog delays. tests/char/test_waves.py covers the waveform measurements and the bisection (either side passing, its step count, a bracket with no boundary), each with garbled inputs. tests/char/test_latch.py covers the latch: the bracketed search on a pass function with a known boundary (its step count, a bracket widened downwards and upwards, one that finds no boundary after four widenings, and the pulse-width floor), the grid's brackets from each neighbour, the criterion just inside and just past each of its limits (an edge 1.099 and 1.101 times its reference delay, Q ending 0.099 and 0.101 of VDD from its rail, and a glitch of 0.099 and 0.101 of VDD), garbled waveforms, the greater of two values in either order (the pulse width of both writes, the D capacitance of the arc and of a stored state, and the energy of both stored levels), missing, garbled and misshapen measurements, axes past the tables, and a constraint slew past the tables, which stops before ngspice starts. The same file runs the bench on a stand-in for ngspice, which must refuse a missing vector and a transient that stopped early, and tests/char/test_characterise.py refuses a sequential run that fails, one at an unknown corner or without a netlist, and measurements that are missing or not JSON. tests/char/test_verilog.py also covers the latch model: its state, its paths, the setup and hold of each D edge from its own table, and refusals of a garbled latch. The cases in tests/study/ cover the feedback length study's scans, regeneration fit, spread and window choice (in either order), each with garbled inputs. tests/study/test_clock_gate.py covers the clock gate study: C(CLK) per X from a known charge and from a 20 fF capacitor standing in for dlclkp_2 on the study's bench, which must measure 10 fF per X and neither 5 nor 20 fF, the spread of C(CLK) just inside and just past 5% in either order, the pulse ratio just past 1.0 on either side and a runt counted as width 0, the worst pick over loads, slews and corners in three orders, the setup growth just past 5% for positive and negative constraints, the ring error from a known pair of periods in both orders, missing, repeated, garbled and non-finite figures of the ring deck, and the wiring of the drawn latch mapped onto the clock gate, with an unknown net refused. tests/study/test_clock_load_hand.py compares the study's C(CLK) of dlclkp_1 at tt with a hand calculation from the gate areas on CLK in its CDL and the models' oxide and overlap capacitance (within 30%, so a factor of 2 fails). tests/study/test_clock_gate_crosscheck.py runs tests/cases/dlclkp_1_tt_crosscheck.sp, a plain ngspice deck, and compares its GCLK pulse width within 1.5 ps and its FO3 delays and energy per cycle within 3% with the study's figures. tests/study/test_crosscheck.py simulates tests/cases/study_gate_setup.sp, a plain ngspice deck, 2% on either side of the feedback length study's half-swing and full-pulse setup at tt and the chosen length, and both must fall on the right side. The cases in tests/make/ build inv_4 from a copy of the sources, then break the copy: PDK_ROOT unset or pointing at an empty folder, an empty Magic rcfile, a missing tile and a cut-off tile must each stop the build with its message. The cases in tests/block/ read detailed-route reports and logs: a clean route passes, while one violation, a garbled or cut-off report, a missing report or log, a log with no finished route and a report whose count disagrees with the log fail. They also run block/synth.tcl with Yosys on the committed typical Liberty, which must map the block to 64 inv_4 and, from the RTL's latch, 8 dlxtp_1, and refuse a missing Liberty or RTL file, an unknown cell, a double inversion left to abc and a cell that the Liberty does not hold.
 
 `make check-lib` also runs tests/built/test_dlxtp1_transient.py, the latch's transient at ss and ff (see The D latch). Its parser refuses a missing measurement and a garbled one.
 
@@ -341,6 +351,7 @@ Inputs the project writes are in tests/cases/, and files that tools wrote, such 
 | cdl/, lef/, lib/, verilog/ | committed views |
 | block/ | the gated-register RTL and SDC, the Yosys, OpenROAD and Magic scripts and the route report reader |
 | signoff/ | the configuration, the locked limits and the open items |
-| study/ | the feedback length study, with its README and report |
-| doc/ | the review table, design_review.rst |
-| tests/ | tcltest and pytest cases, and their inputs in tests/cases/ |
+| study/ | the feedback length study and the clock gate study, each with its report |
+| benches/ | the ngspice decks of the specification's benches, so far ring_stepup |
+| doc/ | the review table (design_review.rst) and the clock gate's circuit and study (clock_gate.rst) |
+| tests/ | tcltest and pytest cases, their inputs in tests/cases/ and deliberate test bugs in tests/faults/ |
