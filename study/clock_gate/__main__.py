@@ -41,11 +41,7 @@ def main(arguments):
         return 1
     tasks = [task for task in jobs.constraint_tasks() + jobs.ring_tasks() + jobs.gate_tasks() if not jobs.done(jobs.task_name(task))]
     print(f"study: {len(tasks)} jobs on {options.jobs} processes", flush=True)
-    failures = feedback.run(tasks, options.jobs, call)
-    if failures:
-        print(f"study: {len(failures)} jobs failed", file=sys.stderr)
-        return 1
-    return 0
+    return feedback.finish(tasks, options.jobs, call)
 
 
 if __name__ == "__main__":

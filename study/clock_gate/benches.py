@@ -1,6 +1,7 @@
 """Clock gate benches on one ngspice instance"""
 
 from char import waves
+from char.characterise import model_library
 from study.feedback_length import benches
 from study.feedback_length.benches import CLOCK_EDGE, PERIOD, RAMP, TAIL
 from study.clock_gate import measure, netlists
@@ -94,7 +95,6 @@ RING_FIGURES = ("period_stepup_ps", "period_reference_ps", "period_error_pct")
 
 def ring_text(corner, library, title):
     """The ring_stepup deck with the models, temperature, VDD and cells that signoff would supply."""
-    from char.characterise import model_library
     body = RING_DECK.read_text().split("\n", 1)[1]
     return "\n".join([f"* {title}", f".lib {model_library()} {corner['section']}", f".temp {corner['temp']:g}",
                       f".param vdd={corner['vdd']:g}", library, body])
@@ -102,15 +102,6 @@ def ring_text(corner, library, title):
 
 def ring(folder, corner, library, title):
     """The figures that the ring_stepup deck prints, from one run."""
-    import os
-    from char.spice import Ngspice, SpiceError
-    os.makedirs(folder, exist_ok=True)
-    path = os.path.join(folder, "ring.sp")
-    with open(path, "w") as handle:
-        handle.write(ring_text(corner, library, title))
-    spice = Ngspice()
-    spice.command("set num_threads=1")
-    spice.command(f"source {path}")
-    spice.command("run")
-    return measure.read_figures(spice.lines, RING_FIGURES)
-
+    bench = benches.Bench(folder, ring_text(corner, library, title))
+    bench.spice.command("run")
+    return measure.read_figures(bench.spice.lines, RING_FIGURES)

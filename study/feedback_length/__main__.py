@@ -30,6 +30,15 @@ def run(tasks, workers, call=call):
     return failures
 
 
+def finish(tasks, workers, call=call):
+    """Run the tasks and give the exit status: 1 when any of them failed."""
+    failures = run(tasks, workers, call)
+    if failures:
+        print(f"study: {len(failures)} jobs failed", file=sys.stderr)
+        return 1
+    return 0
+
+
 def done(name):
     return (jobs.job_folder(name) / "result.json").is_file()
 
@@ -82,11 +91,7 @@ def main(arguments):
         print(f"study: {error}", file=sys.stderr)
         return 1
     print(f"study: {len(tasks)} {options.step} jobs on {options.jobs} processes", flush=True)
-    failures = run(tasks, options.jobs)
-    if failures:
-        print(f"study: {len(failures)} jobs failed", file=sys.stderr)
-        return 1
-    return 0
+    return finish(tasks, options.jobs)
 
 
 if __name__ == "__main__":

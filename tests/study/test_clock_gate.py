@@ -187,3 +187,10 @@ def test_clock_capacitance_of_a_known_capacitor(tmp_path):
     print(f"clock gate: 20 fF at X = 2 measures {per_drive * 1e15:.3f} fF per X")
     assert per_drive == pytest.approx(10e-15, rel=0.01, abs=0)
     assert per_drive != pytest.approx(5e-15, rel=0.01, abs=0) and per_drive != pytest.approx(20e-15, rel=0.01, abs=0)
+
+
+def test_missing_schematic_or_subcircuit_fails(tmp_path):
+    with pytest.raises(netlists.NetlistError, match="missing"):
+        netlists.library("ours", "node", tmp_path, tmp_path)
+    with pytest.raises(netlists.NetlistError, match="no subcircuit rlg12t__dlclkp_4"):
+        netlists.subckt(CDL, "rlg12t__dlclkp_4")
