@@ -30,7 +30,7 @@ STRUCTURE_FILE := tests/cases/structures.tcl
 STRUCTURES := $(shell $(TCLSH) magic/list_cells.tcl $(STRUCTURE_FILE))
 STEPS   := unit cells structures lib check-lib block check-block signoff
 
-.PHONY: all cells kit lib views unit structures schematics study-clock-gate check-lib block check-block signoff test clean
+.PHONY: all cells kit lib views unit structures schematics study-clock-gate study-enable-spread check-lib block check-block signoff test clean
 
 all: lib signoff
 
@@ -106,6 +106,12 @@ study-clock-gate: schematics build/extracted/rlg12t__dlxtp_1.spice
 	@$(SIGNOFF) extract $(CONFIG) $(KIT_CELLS)
 	@$(PYTHON) -m study.clock_gate run
 	@$(PYTHON) -m study.clock_gate report
+
+# Run the enable latch spread study on the clock gates and the kit's
+study-enable-spread: schematics
+	@$(SIGNOFF) extract $(CONFIG) $(KIT_CELLS)
+	@$(PYTHON) -m study.enable_spread run
+	@$(PYTHON) -m study.enable_spread report
 
 unit:
 	@$(TCLSH) tests/all.tcl

@@ -27,7 +27,7 @@ The drives 1 and 4 are batch 1 and drive 2 is batch 2. All three exist today as 
 Circuit
 -------
 
-CLK drives only the NAND2 and the first phase inverter (CKN), both of X fingers, so the CLK pin load grows exactly with X. CKN drives the second phase inverter (CKP) and the latch, which are the same circuit at every X. The latch is that of dlxtp_1: a GATE inverter, a transmission gate open while CLK is low, a forward inverter and a clocked feedback inverter of four keeper-length devices. A separate enable inverter takes the storage node to the NAND2's enable input, so that the forward inverter loads the latch alone. The NAND2 output (nb) drives the output inverter, which has twice as many PMOS fingers as NMOS fingers.
+CLK drives only the NAND2 and the first phase inverter (CKN), both of X fingers, so the CLK pin load grows exactly with X. CKN drives the second phase inverter (CKP) and the latch, which are the same circuit at every X. The latch is that of dlxtp_1 with a GATE inverter of two fingers: the GATE inverter, a transmission gate open while CLK is low, a forward inverter and a clocked feedback inverter of four keeper-length devices. A separate enable inverter takes the storage node to the NAND2's enable input, so that the forward inverter loads the latch alone. The NAND2 output (nb) drives the output inverter, which has twice as many PMOS fingers as NMOS fingers.
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +51,7 @@ CLK drives only the NAND2 and the first phase inverter (CKN), both of X fingers,
      - GATE to gn
      - 0.65 x 0.15
      - 1.30 x 0.15
-     - 1
+     - 2
    * - transmission gate
      - gn to s, NMOS on ckn, PMOS on ckp
      - 0.65 x 0.15
@@ -93,6 +93,7 @@ The sizes have these reasons:
 - The output inverter keeps GCLK rising no later than it falls, so that the GCLK pulse is never shorter than the CLK high phase over the whole load and CLK slew range at all five corners. A PMOS finger cannot be much wider than 1.30 um inside the n-well, so the rise gains by fingers, and the fall is slowed by the least NMOS width.
 - The NAND2's enable PMOS only holds nb high while GCLK is gated. The enable moves only while CLK is low, when the CLK PMOS pulls nb up, so the least width serves, and it takes load off the enable. In a schematic probe at tt it shortened the full-pulse setup of a rising GATE at X = 1 from 115 to 104 ps.
 - The enable inverter has one finger up to X = 2 and two at X = 4. Each finger loads the storage node, and each NAND2 finger loads the enable, so neither one finger nor X fingers keeps the enable as fast at X = 4 as at X = 1 (see Findings).
+- The GATE inverter has two unit fingers. Its devices held the largest share of the setup and hold variance at the least CLK slew, and two fingers halve their variance and shorten every setup by 20 to 30 ps, with no load on CLK and no energy per cycle (see Spread under mismatch). It costs one gate column at every X.
 - CKP and the latch are one circuit at every X, because every scaled stage costs X gate columns, and the latch's regeneration and spread then do not move with the drive.
 
 The narrow NMOS and PMOS fingers (0.42 x 0.15 um) have tiles of their own, rlg12t_nfinger_narrow and rlg12t_pfinger_narrow. The test structures ts_skew and ts_nand draw them beside unit fingers across a width change and pass drc and lvs in ``make structures``.

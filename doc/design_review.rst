@@ -150,7 +150,7 @@ This table lists every finding of the design review, of the second review of the
      - The sweep needs a full-pulse setup of 139 ps where GCLK is gated below 49.9 ps (A1 at tt), and 306 ps against 84 ps (A4 at ss). At 70% of such a setup the pulse is still whole, so the arcs check cannot see the cell disturbed. The 20 ps runt window of the schematic study was its search limit and not a measurement.
      - major
      - The characteriser uses the sweep's criterion for setup. The feedback length study ranks lengths by full-pulse setup over boundary setup, which must stay at or below 1.43, and finds how signoff judges a disturbed cell. The window exclusion is stated as a deviation.
-     - Partly covered. The feedback length study ran signoff's arcs check on its own clock gate. The check counted a whole but late pulse as disturbed once its push-out reached 1% of the delay, so the full-pulse setup passes it with no 1.43 bound, and the characteriser takes the sweep's full-pulse criterion (study/feedback_length/README.md, section "How signoff judges a constraint"). The window exclusion comes with ``release:bench:gate_sweep``.
+     - Partly covered. The feedback length study ran signoff's arcs check on its own clock gate. The check counted a whole but late pulse as disturbed once its push-out reached 1% of the delay, so the full-pulse setup passes it with no 1.43 bound, and the characteriser takes the sweep's full-pulse criterion (Feedback length document, section "How signoff judges a constraint"). The window exclusion comes with ``release:bench:gate_sweep``.
    * - R3-3
      - The step-up ring misses the named fault
      - The fixed latch clock load makes C(CLK) 3.27 unit inputs at X = 1 but 1.88 per X at X = 4. The schematic ring then errs by -2.12% at tt with the correct dlclkp_4 and by +2.35% with half its fingers, so the 3% row passes the fault.

@@ -1,5 +1,13 @@
 # CDL writer: schematics from the catalogue and the family topology
 
+# Append the fingers of one clock-gate stage device, named name0, name1 and on
+proc ::relatchgen::add_fingers {list_name stage drive name drain gate source bulk model size} {
+    upvar 1 $list_name devices
+    for {set k 0} {$k < [clkgate_fingers $stage $drive]} {incr k} {
+        lappend devices [list $name$k $drain $gate $source $bulk $model {*}$size]
+    }
+}
+
 # List the devices of a cell as {name drain gate source bulk model width length}
 proc ::relatchgen::cdl_devices {entry} {
     set family [dict get $entry family]
@@ -63,56 +71,43 @@ proc ::relatchgen::cdl_devices {entry} {
                 set $role [dict get $clkgate_sizes $role]
             }
 
-            # Clock phases: CKN of X fingers on the pin, CKP of one
-            for {set k 0} {$k < $drive} {incr k} {
-                lappend devices [list MNC$k ckn $clk VGND VNB $nmos {*}$phase_n]
-            }
-            for {set k 0} {$k < $drive} {incr k} {
-                lappend devices [list MPC$k ckn $clk VPWR VPB $pmos {*}$phase_p]
-            }
-            lappend devices [list MNCP ckp ckn VGND VNB $nmos {*}$second_n]
-            lappend devices [list MPCP ckp ckn VPWR VPB $pmos {*}$second_p]
+            # Clock phases: CKN of X fingers on the pin, then CKP
+            add_fingers devices phase_n $drive MNC ckn $clk VGND VNB $nmos $phase_n
+            add_fingers devices phase_p $drive MPC ckn $clk VPWR VPB $pmos $phase_p
+            add_fingers devices second $drive MNCP ckp ckn VGND VNB $nmos $second_n
+            add_fingers devices second $drive MPCP ckp ckn VPWR VPB $pmos $second_p
 
             # Enable latch, open while CLK is low: GATE inverter, pass gate,
             # forward inverter and the clocked feedback, on while CLK is high
-            lappend devices [list MNG gn $gate VGND VNB $nmos {*}$input_n]
-            lappend devices [list MPG gn $gate VPWR VPB $pmos {*}$input_p]
-            lappend devices [list MNT s ckn gn VNB $nmos {*}$pass_n]
-            lappend devices [list MPT s ckp gn VPB $pmos {*}$pass_p]
-            lappend devices [list MNF m s VGND VNB $nmos {*}$forward_n]
-            lappend devices [list MPF m s VPWR VPB $pmos {*}$forward_p]
+            add_fingers devices input $drive MNG gn $gate VGND VNB $nmos $input_n
+            add_fingers devices input $drive MPG gn $gate VPWR VPB $pmos $input_p
+            add_fingers devices pass $drive MNT s ckn gn VNB $nmos $pass_n
+            add_fingers devices pass $drive MPT s ckp gn VPB $pmos $pass_p
+            add_fingers devices forward $drive MNF m s VGND VNB $nmos $forward_n
+            add_fingers devices forward $drive MPF m s VPWR VPB $pmos $forward_p
             lappend devices [list MNK1 s ckp nx VNB $nmos {*}$keeper_n]
             lappend devices [list MNK0 nx m VGND VNB $nmos {*}$keeper_n]
             lappend devices [list MPK1 s ckn px VPB $pmos {*}$keeper_p]
             lappend devices [list MPK0 px m VPWR VPB $pmos {*}$keeper_p]
 
             # Enable inverter from the storage node to the NAND2
-            set fingers [clkgate_enable_fingers $drive]
-            for {set k 0} {$k < $fingers} {incr k} {
-                lappend devices [list MNE$k en s VGND VNB $nmos {*}$enable_n]
-            }
-            for {set k 0} {$k < $fingers} {incr k} {
-                lappend devices [list MPE$k en s VPWR VPB $pmos {*}$enable_p]
-            }
+            add_fingers devices enable $drive MNE en s VGND VNB $nmos $enable_n
+            add_fingers devices enable $drive MPE en s VPWR VPB $pmos $enable_p
 
             # NAND2 of X fingers per input, CLK next to its output
-            for {set k 0} {$k < $drive} {incr k} {
+            set fingers [clkgate_fingers nand $drive]
+            for {set k 0} {$k < $fingers} {incr k} {
                 lappend devices [list MNA$k nb $clk na$k VNB $nmos {*}$nand_n]
                 lappend devices [list MNB$k na$k en VGND VNB $nmos {*}$nand_n]
             }
-            for {set k 0} {$k < $drive} {incr k} {
+            for {set k 0} {$k < $fingers} {incr k} {
                 lappend devices [list MPA$k nb $clk VPWR VPB $pmos {*}$nand_p]
                 lappend devices [list MPB$k nb en VPWR VPB $pmos {*}$hold_p]
             }
 
             # Output inverter, more PMOS fingers than NMOS
-            lassign [clkgate_output_fingers $drive] n_fingers p_fingers
-            for {set k 0} {$k < $n_fingers} {incr k} {
-                lappend devices [list MNO$k $gclk nb VGND VNB $nmos {*}$output_n]
-            }
-            for {set k 0} {$k < $p_fingers} {incr k} {
-                lappend devices [list MPO$k $gclk nb VPWR VPB $pmos {*}$output_p]
-            }
+            add_fingers devices output_n $drive MNO $gclk nb VGND VNB $nmos $output_n
+            add_fingers devices output_p $drive MPO $gclk nb VPWR VPB $pmos $output_p
         }
         tap {
         }

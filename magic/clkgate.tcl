@@ -31,6 +31,12 @@ namespace eval ::relatchgen {
     # - input, pass, forward and keeper: the enable latch of dlxtp_1, one
     #   circuit at every X, so its regeneration and its spread do not move
     #   with the drive
+    # - input fingers: the GATE inverter has two unit fingers. Its NMOS and
+    #   PMOS held the largest share of the setup and hold variance at the
+    #   least CLK slew in the enable latch spread study, and two fingers
+    #   halve their variance and shorten every setup by 20 to 30 ps at no
+    #   cost on CLK; doubling the NMOS of CKN, which sets the spread at the
+    #   greatest CLK slew, added 21% to C(CLK) and four gate columns at X = 4
     # - enable: a separate inverter from the storage node drives the NAND2's
     #   enable input, so that the forward inverter loads the latch alone; it
     #   has one finger up to X = 2 and two at X = 4, which gave the shortest
@@ -49,14 +55,28 @@ namespace eval ::relatchgen {
     #   wider than 1.30 um inside the n-well, so the rise gains by fingers
 }
 
-# Fingers of the enable inverter at drive X
-proc ::relatchgen::clkgate_enable_fingers {drive} {
+# Fingers of one clock-gate stage at drive X; a stage named with _n or _p
+# is one side of an inverter, and the keeper has one finger always
+proc ::relatchgen::clkgate_fingers {stage drive} {
     check_drive $drive
-    return [expr {$drive >= 4 ? 2 : 1}]
-}
-
-# Fingers of the output inverter at drive X, as {NMOS PMOS}
-proc ::relatchgen::clkgate_output_fingers {drive} {
-    check_drive $drive
-    return [list $drive [expr {2 * $drive}]]
+    switch -- $stage {
+        phase_n - phase_p - nand - output_n {
+            return $drive
+        }
+        output_p {
+            return [expr {2 * $drive}]
+        }
+        enable {
+            return [expr {$drive >= 4 ? 2 : 1}]
+        }
+        input {
+            return 2
+        }
+        second - pass - forward {
+            return 1
+        }
+        default {
+            error "relatchgen: the clock gate has no stage '$stage'"
+        }
+    }
 }

@@ -211,10 +211,19 @@ test cdl-clkgate-latch-fixed "the enable latch and CKP are the same devices at X
     set latches {}
     foreach drive {1 4} {
         set devices [relatchgen::cdl_devices [dict replace [dict get $catalogue rlg12t__dlclkp_1] drive $drive]]
-        lappend latches [lsearch -all -inline -regexp -index 0 $devices {^M[NP](CP|G|T|F|K[01])$}]
+        lappend latches [lsearch -all -inline -regexp -index 0 $devices {^M[NP]((CP|G|T|F)\d+|K[01])$}]
     }
     list [llength [lindex $latches 0]] [expr {[lindex $latches 0] eq [lindex $latches 1]}]
-} -result {12 1}
+} -result {14 1}
+
+test cdl-clkgate-gate-inverter "the GATE inverter has two unit fingers at every X" -body {
+    set found {}
+    foreach drive {1 2 4} {
+        set devices [relatchgen::cdl_devices [dict replace [dict get $catalogue rlg12t__dlclkp_1] drive $drive]]
+        lappend found [llength [lsearch -all -index 2 $devices GATE]]
+    }
+    set found
+} -result {4 4 4}
 
 test cdl-clkgate-tiles "every clock-gate device of drive 1 to 4 has a finger tile" -body {
     set missing {}
@@ -229,6 +238,10 @@ test cdl-clkgate-tiles "every clock-gate device of drive 1 to 4 has a finger til
     }
     set missing
 } -result {}
+
+test cdl-clkgate-stage "the clock gate refuses a stage it does not have" -body {
+    relatchgen::clkgate_fingers keeper 1
+} -returnCodes error -result {relatchgen: the clock gate has no stage 'keeper'}
 
 test cdl-clkgate-drive "the clock gate refuses a drive of 0" -body {
     relatchgen::cdl_devices [dict replace [dict get $catalogue rlg12t__dlclkp_1] drive 0]

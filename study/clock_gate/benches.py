@@ -28,12 +28,12 @@ def fo3_lines(drive):
 class StudyGate(benches.GateBench):
     """One clock gate of our netlist or the kit's, with the FO3 copy beside it."""
 
-    def __init__(self, folder, drive, corner, source, wiring, library, with_fo3=True):
+    def __init__(self, folder, drive, corner, source, wiring, library, with_fo3=True, seed=None):
         gate = netlists.GATES[drive]
         circuit = {"subckt": library, "latch": netlists.LATCH_NODE[source][drive],
                    "instance": f"Xdut CLK GATE GCLK VGND VGND VPWR VPWR {gate}",
                    "title": f"clock gate study, {source} {gate}, {wiring} wiring, {corner['name']}"}
-        super().__init__(folder, drive, None, corner, circuit=circuit, extra=fo3_lines(drive) if with_fo3 else ())
+        super().__init__(folder, drive, None, corner, seed=seed, circuit=circuit, extra=fo3_lines(drive) if with_fo3 else ())
         if with_fo3:
             self.spice.command(f"alter vdut dc = {self.vdd:g}")
 

@@ -7,6 +7,7 @@ import sys
 from multiprocessing import Pool
 
 from char.characterise import RunError
+from study.clock_gate.netlists import NetlistError
 from study.feedback_length import jobs, measure
 from char.spice import SpiceError
 
@@ -15,7 +16,7 @@ def call(task):
     function, arguments = task
     try:
         return getattr(jobs, function)(*arguments)
-    except (measure.MeasureError, SpiceError, RunError) as error:
+    except (measure.MeasureError, SpiceError, RunError, NetlistError) as error:
         return {"error": f"{function}{arguments[:3]}: {error}"}
 
 
@@ -70,9 +71,14 @@ def mismatch_tasks(seeds):
     return tasks
 
 
+def kit_tasks():
+    return [("kit_gate", (drive, corner)) for corner in jobs.CORNERS for drive in jobs.KIT_DRIVES
+            if not done(jobs.kit_name(drive, corner))]
+
+
 def main(arguments):
     parser = argparse.ArgumentParser(prog="python3 -m study.feedback_length")
-    parser.add_argument("step", choices=("nominal", "refit", "mismatch", "report"))
+    parser.add_argument("step", choices=("nominal", "refit", "mismatch", "kit", "report"))
     parser.add_argument("--seeds", type=int, default=40)
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     options = parser.parse_args(arguments)
@@ -85,6 +91,8 @@ def main(arguments):
             tasks = nominal_tasks()
         elif options.step == "refit":
             tasks = [("refit", (path.parent.name,)) for path in sorted(jobs.OUT.glob("*_x*_l*/result.json"))]
+        elif options.step == "kit":
+            tasks = kit_tasks()
         else:
             tasks = mismatch_tasks(options.seeds)
     except measure.MeasureError as error:

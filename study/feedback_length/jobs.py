@@ -1,4 +1,4 @@
-"""Study jobs: nominal searches, regeneration fits, write margin and mismatch"""
+"""Study jobs: nominal searches, regeneration fits, write margin, mismatch and the kit"""
 
 import json
 import math
@@ -6,6 +6,7 @@ import os
 import pathlib
 
 from char.library import read_corners
+from study.clock_gate import netlists
 from study.feedback_length import benches, measure
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
@@ -30,6 +31,13 @@ FIT_SPAN = 20e-12
 MISMATCH_SPAN = 150e-12
 MISMATCH_STEPS = 10
 
+# The kit's dlclkp_1 gives a GCLK pulse 0.3% short of the CLK high phase at ss
+# with GATE steady, so no offset meets the full-pulse criterion. The kit's
+# cells are judged with a pulse of 99% of the half period as a whole one, the
+# allowance of the clock gate study.
+KIT_DRIVES = (1, 4)
+KIT_ALLOWANCE = 0.01
+
 
 def corner_settings(name, mismatch=False):
     corner = dict(read_corners()[name])
@@ -49,20 +57,27 @@ def save(name, result):
     return result
 
 
-def search_case(bench, case, offsets=SCAN, steps=SCAN_STEPS):
-    """Scan one case, then bisect the last boundary of each criterion. Values in s."""
+def scan_case(bench, case, offsets=SCAN):
+    """The judgement of every criterion at each scanned offset."""
     results = {criterion: [] for criterion in CRITERIA}
     for offset in offsets:
         judged = bench.run(case, offset)[0]
         for criterion in CRITERIA:
             results[criterion].append(judged[criterion])
-    found = {}
-    for criterion in CRITERIA:
-        failing, passing = measure.last_pass(offsets, results[criterion])
-        failing, passing = measure.bisect(lambda offset: bench.run(case, offset)[0][criterion], failing, passing, steps)
-        found[criterion] = {"value": passing, "bracket": [failing, passing],
-                            "boundaries": len(measure.boundaries(offsets, results[criterion]))}
-    return found
+    return results
+
+
+def narrow(bench, case, criterion, offsets, results, steps=SCAN_STEPS):
+    """Bisect the last boundary of one criterion's scan. Values in s."""
+    failing, passing = measure.last_pass(offsets, results)
+    failing, passing = measure.bisect(lambda offset: bench.run(case, offset)[0][criterion], failing, passing, steps)
+    return {"value": passing, "bracket": [failing, passing], "boundaries": len(measure.boundaries(offsets, results))}
+
+
+def search_case(bench, case, offsets=SCAN, steps=SCAN_STEPS):
+    """Scan one case, then bisect the last boundary of each criterion. Values in s."""
+    results = scan_case(bench, case, offsets)
+    return {criterion: narrow(bench, case, criterion, offsets, results[criterion], steps) for criterion in CRITERIA}
 
 
 def fit_gate(bench, bracket):
@@ -175,6 +190,69 @@ def mismatch_gate(length, corner_name, seed, brackets):
     print(f"study: {name} " + " ".join(f"{case} {value * 1e12:.1f} ps" for case, value in found.items()), flush=True)
     return save(name, {"kind": "mismatch", "length": length, "corner": corner_name, "seed": seed,
                        "cases": found, "runs": bench.runs})
+
+
+def kit_name(drive, corner_name):
+    return f"kit_x{drive}_{corner_name}"
+
+
+def kit_circuit(drive, corner_name):
+    """The kit's extracted dlclkp behind the clock gate study's adapter, and its latch node."""
+    gate = netlists.GATES[drive]
+    return {"subckt": netlists.library("kit"), "latch": netlists.LATCH_NODE["kit"][drive],
+            "instance": f"Xdut CLK GATE GCLK VGND VGND VPWR VPWR {gate}",
+            "title": f"feedback length study, kit sky130_fd_sc_hd__dlclkp_{drive}, {corner_name}"}
+
+
+def latch_sense(bench):
+    """Refuse a latch node that does not follow GATE while CLK is high.
+
+    The decision criterion and the fit's delay both take the node to rise
+    with a rising GATE."""
+    risen = bool(bench.run("setup_rise", SCAN[-1])[0]["decision"])
+    fallen = bool(bench.run("setup_fall", SCAN[-1])[0]["decision"])
+    if not (risen and fallen):
+        raise measure.MeasureError(f"the latch node {bench.latch} does not follow GATE while CLK is high "
+                                   f"(high after GATE rose: {risen}, low after GATE fell: {fallen})")
+    return {"node": bench.latch, "high_after_gate_rose": risen, "low_after_gate_fell": fallen}
+
+
+def kit_gate(drive, corner_name):
+    """Setup of a rising GATE and the regeneration fit of the kit's dlclkp at the least load and CLK slew."""
+    name = kit_name(drive, corner_name)
+    print(f"study: {name}", flush=True)
+    corner = corner_settings(corner_name)
+    bench = benches.GateBench(job_folder(name), drive, None, corner, circuit=kit_circuit(drive, corner_name))
+    bench.full_width *= 1 - KIT_ALLOWANCE
+    load, slew = LOADS[drive][0], SLEWS[0]
+    bench.condition(load, slew)
+    sense = latch_sense(bench)
+
+    # Search each criterion on its own, so that one without a boundary leaves the others
+    results = scan_case(bench, "setup_rise")
+    found = {}
+    for criterion in CRITERIA:
+        try:
+            found[criterion] = narrow(bench, "setup_rise", criterion, SCAN, results[criterion])
+        except measure.MeasureError as error:
+            found[criterion] = {"value": None, "error": str(error)}
+        value = found[criterion]["value"]
+        print(f"study: {name} {criterion} " + (f"{value * 1e12:.1f} ps" if value is not None
+                                               else f"has no boundary: {found[criterion]['error']}"), flush=True)
+
+    # Fit on the decision bracket, as the nominal jobs do
+    if found["decision"]["value"] is None:
+        fit = {"tau": None, "error": "no decision boundary to fit from"}
+    else:
+        try:
+            fit = fit_gate(bench, found["decision"]["bracket"])
+        except measure.MeasureError as error:
+            fit = {"tau": None, "error": str(error)}
+    print(f"study: {name} tau " + (f"{fit['tau'] * 1e12:.1f} ps" if fit["tau"] is not None else f"not fitted: {fit['error']}"),
+          flush=True)
+    return save(name, {"kind": "kit", "cell": f"{netlists.KIT}dlclkp_{drive}", "drive": drive, "corner": corner_name,
+                       "load_pf": load, "clock_slew": slew, "allowance": KIT_ALLOWANCE, "latch_sense": sense,
+                       "setup_rise": found, "fit": fit, "runs": bench.runs})
 
 
 def load_results(prefix):

@@ -2,7 +2,9 @@
 
 import datetime
 import json
+import math
 import pathlib
+import re
 import subprocess
 
 from char import liberty
@@ -13,6 +15,7 @@ SUMMARY = pathlib.Path(__file__).resolve().parent / "summary.json"
 SIGMAS = 3
 RATIO_LIMIT = 1 / 0.70
 KIT_LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib"
+TEMPLATE = jobs.ROOT / "tech" / "template.tcl"
 
 
 def ps(value):
@@ -41,6 +44,86 @@ def kit_write_pulse(pdk_root):
     except (OSError, liberty.LibertyError, IndexError, KeyError) as error:
         raise measure.MeasureError(f"the kit's dlxtp_1 at ss gives no least GATE pulse: {error}") from None
     return liberty.floats(values, "dlxtp_1 min_pulse_width")[0] * 1e-9
+
+
+def keeper_length(path=TEMPLATE):
+    """keeper_length of the template, in um."""
+    try:
+        found = re.search(r"^[ \t]*variable[ \t]+keeper_length[ \t]+(\S+)[ \t]*$", pathlib.Path(path).read_text(), re.M)
+        return float(found[1])
+    except (OSError, TypeError, ValueError) as error:
+        raise measure.MeasureError(f"{path} gives no keeper_length: {error}") from None
+
+
+def figure(value, error, what):
+    """A value in s, or None when its record gives the reason it has none."""
+    if value is None:
+        if not isinstance(error, str) or not error:
+            raise measure.MeasureError(f"{what} has no value and no reason")
+        return None
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise measure.MeasureError(f"{what} is not a finite number: {value!r}")
+    return float(value)
+
+
+def load_kit(drive, corner, folder=None):
+    """The kit job's result, refused when it is missing, garbled or of another cell."""
+    path = (folder or jobs.job_folder(jobs.kit_name(drive, corner))) / "result.json"
+    if not path.is_file():
+        raise measure.MeasureError(f"{path} is missing; run python3 -m study.feedback_length kit")
+    try:
+        result = json.loads(path.read_text())
+        if (result["kind"], result["drive"], result["corner"]) != ("kit", drive, corner):
+            raise measure.MeasureError(f"{path} holds {result['kind']} X = {result['drive']} at {result['corner']}")
+        full = result["setup_rise"]["full"]
+        fit = result["fit"]
+        found = {"tau": figure(fit["tau"], fit.get("error"), f"{path}: tau"),
+                 "residual": figure(fit.get("residual"), fit.get("error"), f"{path}: residual"),
+                 "points": len(fit.get("distances", [])),
+                 "full": figure(full["value"], full.get("error"), f"{path}: full-pulse setup"),
+                 "allowance": figure(result["allowance"], None, f"{path}: allowance"),
+                 "errors": [f"{name}: {record['error']}" for name, record in
+                            (("time constant", fit), *((f"{criterion} setup", result["setup_rise"][criterion])
+                                                      for criterion in jobs.CRITERIA)) if record.get("error")]}
+    except measure.MeasureError:
+        raise
+    except (ValueError, KeyError, TypeError, AttributeError) as error:
+        raise measure.MeasureError(f"{path} is garbled: {error!r}") from None
+    return found
+
+
+def least_condition(result):
+    """The condition of a nominal gate job at the least load and CLK slew."""
+    load, slew = jobs.LOADS[result["drive"]][0], jobs.SLEWS[0]
+    for condition in result["conditions"]:
+        if math.isclose(condition["load_pf"], load) and math.isclose(condition["clock_slew"], slew):
+            return condition
+    raise measure.MeasureError(f"gate X = {result['drive']}, L = {result['length']} um at {result['corner']} "
+                               "has no run at the least load and CLK slew")
+
+
+def kit_rows(gates, kits, keeper):
+    """Our gate at X = 1 at every length and at X = 4 at the keeper length, then the kit's cells.
+
+    kits maps (drive, corner) to load_kit's record. Every row needs tt and ss."""
+    ours = {}
+    for result in gates:
+        if result["drive"] == 1 or math.isclose(result["length"], keeper):
+            ours.setdefault((result["drive"], round(result["length"], 3)), {})[result["corner"]] = result
+    rows = []
+    for (drive, length), corners in sorted(ours.items()):
+        if set(corners) != set(jobs.CORNERS):
+            raise measure.MeasureError(f"gate X = {drive}, L = {length:.2f} um has results at {sorted(corners)} only")
+        full = {corner: least_condition(corners[corner])["cases"]["setup_rise"]["full"]["value"] for corner in corners}
+        rows.append({"netlist": "ours", "drive": drive, "length": length, "tau_tt": corners["tt"]["fit"]["tau"],
+                     "tau_ss": corners["ss"]["fit"]["tau"], "full_tt": full["tt"], "full_ss": full["ss"],
+                     "allowance": 0.0, "errors": []})
+    for drive in jobs.KIT_DRIVES:
+        tt, ss = kits[drive, "tt"], kits[drive, "ss"]
+        errors = [f"{corner}, {error}" for corner, found in (("tt", tt), ("ss", ss)) for error in found["errors"]]
+        rows.append({"netlist": "kit", "drive": drive, "length": None, "tau_tt": tt["tau"], "tau_ss": ss["tau"],
+                     "full_tt": tt["full"], "full_ss": ss["full"], "allowance": ss["allowance"], "errors": errors})
+    return rows
 
 
 def window(samples):
@@ -93,7 +176,9 @@ def write(pdk_root=None):
     samples = jobs.load_results("mismatch_")
     if not gates or not latches:
         raise measure.MeasureError(f"no nominal results under {jobs.OUT}; run the nominal step first")
-    print(f"study: {len(gates)} gate, {len(latches)} latch and {len(samples)} mismatch results")
+    kits = {(drive, corner): load_kit(drive, corner) for drive in jobs.KIT_DRIVES for corner in jobs.CORNERS}
+    keeper = keeper_length()
+    print(f"study: {len(gates)} gate, {len(latches)} latch, {len(kits)} kit and {len(samples)} mismatch results")
 
     summary = {"written_by": "python3 -m study.feedback_length report", "revision": revision(),
                "setup_rise_tt_x1_least_load_and_slew_ps": {
@@ -125,6 +210,10 @@ def write(pdk_root=None):
         fit = result["fit"]
         rows.append([result["corner"], result["kind"], result["drive"], f"{result['length']:.2f}",
                      ps(fit["tau"]), ps(fit["residual"]), len(fit["distances"])])
+    for drive, corner in sorted(kits, key=lambda key: (key[1], key[0])):
+        found = kits[drive, corner]
+        rows.append([corner, f"kit dlclkp_{drive}", drive, "-", "none" if found["tau"] is None else ps(found["tau"]),
+                     "-" if found["residual"] is None else ps(found["residual"]), found["points"]])
     lines.append(table(["corner", "circuit", "X", "L (um)", "tau (ps)", "worst residual (ps)", "points"], rows))
     lines.append("A point at which the latch did not capture, because the solver's noise moved the boundary past it, "
                  "is left out of the fit, so some fits have fewer than "
@@ -146,6 +235,35 @@ def write(pdk_root=None):
         header = ["corner", "X", "L (um)", "load (pF)", "CLK slew (ns)",
                   f"{edges[0]}: boundary", "half", "full", "ratio", f"{edges[1]}: boundary", "half", "clean", "ratio"]
         lines += [f"## {title}", "", text, "", table(header, gate_rows(gates, cases, ("decision", "half", "full")))]
+
+    comparison = kit_rows(gates, kits, keeper)
+    allowance = kits[jobs.KIT_DRIVES[0], "ss"]["allowance"]
+    rows = []
+    for row in comparison:
+        name = "ours" if row["netlist"] == "ours" else f"kit dlclkp_{row['drive']}"
+        rows.append([name, row["drive"], "-" if row["length"] is None else f"{row['length']:.2f}",
+                     *("none" if row[key] is None else ps(row[key]) for key in ("tau_tt", "tau_ss", "full_tt", "full_ss")),
+                     f"{row['allowance'] * 100:g}%"])
+    lines += [
+        "## The kit's clock gates",
+        "",
+        "The kit's sky130_fd_sc_hd__dlclkp_1 and dlclkp_4, extracted by signoff, ran on the same bench at the least "
+        f"load and CLK slew ({jobs.SLEWS[0] * 1e9:g} ns). Their latch node is the inverter output that drives the "
+        "NAND2, and each kit job checks that it follows GATE while CLK is high. The time constants are fitted as "
+        "above, and the setups are full-pulse setups of a rising GATE. The kit's dlclkp_1 gives a GCLK pulse 0.3% "
+        "short of the CLK high phase at ss with GATE steady, so the kit's cells count a pulse short of the half "
+        f"period by the allowance ({allowance * 100:g}%) as whole. Ours are judged with no allowance, at X = 1 at every "
+        f"length and at X = 4 at the template's keeper_length ({keeper:.2f} um).",
+        "",
+        table(["netlist", "X", "L (um)", "tau tt (ps)", "tau ss (ps)", "full-pulse setup tt (ps)",
+               "full-pulse setup ss (ps)", "allowance"], rows),
+    ]
+    errors = [f"- kit dlclkp_{row['drive']} at {error}" for row in comparison for error in row["errors"]]
+    lines += ["Where a figure reads none, the search or fit found no boundary:", "", *errors, ""] if errors else []
+    summary["kit_beside_ours_least_load_and_slew_ps"] = [
+        {"netlist": row["netlist"], "drive": row["drive"], "length": row["length"],
+         **{key: None if row[key] is None else row[key] * 1e12 for key in ("tau_tt", "tau_ss", "full_tt", "full_ss")},
+         "allowance": row["allowance"], "errors": row["errors"]} for row in comparison]
 
     kit_pulse = kit_write_pulse(pdk_root)
     rows = []

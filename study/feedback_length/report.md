@@ -1,6 +1,6 @@
 # Feedback length study: results
 
-Written by `python3 -m study.feedback_length report` from the runs in build/study/feedback_length/ at commit c29b493 on 2026-12-20. To change it, run the study again.
+Written by `python3 -m study.feedback_length report` from the runs in build/study/feedback_length/ at commit 4c36f2e with uncommitted changes under study/ on 2026-12-20. To change it, run the study again.
 
 ## Circuits
 
@@ -61,6 +61,10 @@ Decision delay from the closing edge to q (clock gate) or Q (latch) at half swin
 | tt | latch | 1 | 0.25 | 93.3 | 3.7 | 5 |
 | tt | latch | 1 | 0.35 | 123.8 | 5.9 | 5 |
 | tt | latch | 1 | 0.50 | 178.4 | 10.9 | 5 |
+| ss | kit dlclkp_1 | 1 | - | 164.6 | 11.9 | 5 |
+| ss | kit dlclkp_4 | 4 | - | 164.5 | 13.0 | 5 |
+| tt | kit dlclkp_1 | 1 | - | 62.1 | 3.4 | 5 |
+| tt | kit dlclkp_4 | 4 | - | 61.3 | 3.6 | 5 |
 
 A point at which the latch did not capture, because the solver's noise moved the boundary past it, is left out of the fit, so some fits have fewer than 5 points. Every fit has three or more, spanning a decade.
 
@@ -237,6 +241,21 @@ Offsets in ps after the CLK rise. Half is the least offset from which GCLK stand
 | tt | 4 | 0.50 | 0.0005 | 1.5 | -141.6 | -140.9 | -140.9 | n/a | -159.1 | -159.1 | -159.1 | n/a |
 | tt | 4 | 0.50 | 0.5081275 | 0.01 | -156.9 | -156.9 | -155.9 | n/a | -98.8 | -98.8 | -98.8 | n/a |
 | tt | 4 | 0.50 | 0.5081275 | 1.5 | -141.6 | -141.6 | -141.2 | n/a | -159.1 | -159.1 | -159.1 | n/a |
+
+## The kit's clock gates
+
+The kit's sky130_fd_sc_hd__dlclkp_1 and dlclkp_4, extracted by signoff, ran on the same bench at the least load and CLK slew (0.01 ns). Their latch node is the inverter output that drives the NAND2, and each kit job checks that it follows GATE while CLK is high. The time constants are fitted as above, and the setups are full-pulse setups of a rising GATE. The kit's dlclkp_1 gives a GCLK pulse 0.3% short of the CLK high phase at ss with GATE steady, so the kit's cells count a pulse short of the half period by the allowance (1%) as whole. Ours are judged with no allowance, at X = 1 at every length and at X = 4 at the template's keeper_length (0.18 um).
+
+| netlist | X | L (um) | tau tt (ps) | tau ss (ps) | full-pulse setup tt (ps) | full-pulse setup ss (ps) | allowance |
+|---|---|---|---|---|---|---|---|
+| ours | 1 | 0.15 | 57.6 | 131.8 | 123.7 | 195.9 | 0% |
+| ours | 1 | 0.18 | 69.3 | 167.9 | 126.2 | 198.7 | 0% |
+| ours | 1 | 0.25 | 82.1 | 185.1 | 130.6 | 205.3 | 0% |
+| ours | 1 | 0.35 | 115.3 | 256.9 | 135.6 | 212.8 | 0% |
+| ours | 1 | 0.50 | 173.8 | 414.6 | 142.5 | 224.1 | 0% |
+| ours | 4 | 0.18 | 94.6 | 238.7 | 164.4 | 274.4 | 0% |
+| kit dlclkp_1 | 1 | - | 62.1 | 164.6 | 103.8 | 231.6 | 1% |
+| kit dlclkp_4 | 4 | - | 61.3 | 164.5 | 94.1 | 229.4 | 1% |
 
 ## The latch as dlxtp_1
 
