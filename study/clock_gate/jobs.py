@@ -1,7 +1,6 @@
 """Jobs of the clock gate study: one ngspice instance each"""
 
-import json
-
+from study import results
 from study.clock_gate import benches, measure, netlists
 from study.feedback_length import jobs as feedback
 from study.feedback_length.benches import CASES
@@ -42,21 +41,15 @@ def folder(name):
 
 
 def done(name):
-    return (folder(name) / "result.json").is_file()
+    return results.done(folder(name))
 
 
 def save(name, result):
-    path = folder(name)
-    path.mkdir(parents=True, exist_ok=True)
-    (path / "result.json").write_text(json.dumps(result, indent=1))
-    return result
+    return results.save(folder(name), result)
 
 
 def load(name):
-    path = folder(name) / "result.json"
-    if not path.is_file():
-        raise measure.WaveError(f"{path} is missing; run python3 -m study.clock_gate run")
-    return json.loads(path.read_text())
+    return results.load(folder(name), "python3 -m study.clock_gate run")
 
 
 def gate_name(source, wiring, drive, corner):

@@ -28,7 +28,7 @@ def main(arguments):
     parser = argparse.ArgumentParser(prog="python3 -m study.enable_spread")
     parser.add_argument("step", choices=("run", "report"))
     parser.add_argument("--variants", nargs="+", default=["kit", *jobs.VARIANTS])
-    parser.add_argument("--sensitivities", nargs="*", default=["initial"])
+    parser.add_argument("--sensitivities", nargs="*", default=["initial", jobs.CHOSEN])
     parser.add_argument("--seeds", type=int, default=jobs.SEEDS)
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     options = parser.parse_args(arguments)

@@ -1,8 +1,7 @@
 """Jobs of the enable latch spread study: one ngspice instance each"""
 
-import json
-
 from char.waves import WaveError, bisect
+from study import results
 from study.clock_gate import benches as gate_benches, jobs as gate_jobs, measure as gate_measure
 from study.clock_gate import netlists as gate_netlists
 from study.enable_spread import benches, measure, netlists
@@ -48,7 +47,7 @@ CHOSEN = "input2"
 
 # Variants run at every condition and drive; the others at X = 1 and the
 # least load, with the least and the greatest CLK slew
-FULL = ("initial",)
+FULL = ("initial", CHOSEN)
 TRADE = (0, 2)
 
 
@@ -57,21 +56,15 @@ def folder(name):
 
 
 def done(name):
-    return (folder(name) / "result.json").is_file()
+    return results.done(folder(name))
 
 
 def save(name, result):
-    path = folder(name)
-    path.mkdir(parents=True, exist_ok=True)
-    (path / "result.json").write_text(json.dumps(result, indent=1))
-    return result
+    return results.save(folder(name), result)
 
 
 def load(name):
-    path = folder(name) / "result.json"
-    if not path.is_file():
-        raise WaveError(f"{path} is missing; run python3 -m study.enable_spread run")
-    return json.loads(path.read_text())
+    return results.load(folder(name), "python3 -m study.enable_spread run")
 
 
 def variant_folder(variant):

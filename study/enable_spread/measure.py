@@ -3,6 +3,7 @@
 import math
 
 from char.waves import WaveError
+from study.clock_gate.measure import worst as least
 
 AGREEMENT = 0.20
 
@@ -91,12 +92,3 @@ def greatest(items, key):
         finite(item[key])
     return max(items, key=lambda item: item[key])
 
-
-def least(items, key):
-    """The item with the least value of key, refusing an empty list."""
-    items = list(items)
-    if not items:
-        raise WaveError("there is nothing to pick the least from")
-    for item in items:
-        finite(item[key])
-    return min(items, key=lambda item: item[key])

@@ -99,11 +99,13 @@ def pulse_rows(seeds):
                 for index in jobs.variant_conditions(variant):
                     ratios = {seed: found[seed][str(index)] for seed in found}
                     least = measure.least([{"seed": seed, "ratio": ratio} for seed, ratio in ratios.items()], "ratio")
+                    mean, sigma = measure.spread(ratios.values())
                     short = sorted(seed for seed, ratio in ratios.items() if ratio < PULSE_LIMIT)
-                    rows.append([name_of(variant), drive, corner, condition_text(drive, index), f"{least['ratio']:.4f}",
-                                 least["seed"], ", ".join(map(str, short)) or "none"])
+                    rows.append([name_of(variant), drive, corner, condition_text(drive, index), f"{mean:.4f}",
+                                 f"{sigma:.4f}", f"{least['ratio']:.4f}", least["seed"], ", ".join(map(str, short)) or "none"])
                     figures.append({"variant": variant, "drive": drive, "corner": corner, "condition": index,
-                                    "least": least["ratio"], "seed": least["seed"], "short": short})
+                                    "mean": mean, "sigma": sigma, "least": least["ratio"], "seed": least["seed"],
+                                    "short": short})
     return rows, figures
 
 
@@ -245,14 +247,13 @@ def variant_text(variant):
     return ", ".join(f"{stage} {count}" for stage, count in sorted(changed.items())) or "initial"
 
 
-def write(seeds=jobs.SEEDS, sensitivity_variant="initial"):
+def write(seeds=jobs.SEEDS):
     name = commit()
     with tempfile.TemporaryDirectory() as scratch:
         check_family(pathlib.Path(scratch))
     spread, spread_figures = spread_rows(seeds)
-    share_header, shares, agreements, share_figures = share_tables(sensitivity_variant, seeds)
     trade_header, trade, trade_figures = trade_rows(seeds)
-    offsets, offset_figures = offset_rows(sensitivity_variant, seeds)
+    offsets, offset_figures = offset_rows("initial", seeds)
     pulses, pulse_figures = pulse_rows(seeds)
     lines = ["# Enable latch spread study", "",
              f"Written by `python3 -m study.enable_spread report` at commit {name} from the jobs in "
@@ -261,18 +262,22 @@ def write(seeds=jobs.SEEDS, sensitivity_variant="initial"):
              *table(["cell", "X", "corner", "load, CLK slew", "case", "nominal", "mean", "sigma", "least", "greatest"],
                     spread),
              "## GCLK pulse over the CLK high phase with GATE high, under mismatch", "",
-             *table(["cell", "X", "corner", "load, CLK slew", "least over the seeds", "its seed", "seeds under 1.0"],
-                    pulses),
-             f"## Shares of the variance by stage, dlclkp_1 ({name_of(sensitivity_variant)}), least load", "",
-             *table(share_header, shares),
-             "## Root sum of squares of the sensitivities against the seeds' sigma (ps)", "",
-             *table(["corner", "load, CLK slew", "case", "from sensitivities", f"{seeds} seeds", "ratio", "within 20%",
-                     "sigma predicted from the seeds' offsets", "RMS error of that prediction"], agreements),
-             f"## Threshold offsets of dlclkp_1 ({name_of(sensitivity_variant)}) in the seeds (mV)", "",
-             *table(["device", "stage", "W x L (um)", "sigma of the kit's models",
-                     *(f"sigma of {seeds} seeds, {corner}" for corner in jobs.CORNERS)], offsets),
-             "## Trade of the sizes, dlclkp_1 at the least load (sigma in ps, the greater of the two edges)", "",
-             *table(trade_header, trade)]
+             *table(["cell", "X", "corner", "load, CLK slew", "mean", "sigma", "least over the seeds", "its seed",
+                     "seeds under 1.0"], pulses)]
+    share_figures = {}
+    for variant in ("initial", jobs.CHOSEN):
+        share_header, shares, agreements, share_figures[variant] = share_tables(variant, seeds)
+        lines += [f"## Shares of the variance by stage, dlclkp_1 ({name_of(variant)}), least load", "",
+                  *table(share_header, shares),
+                  f"## Root sum of squares of the sensitivities against the seeds' sigma, {name_of(variant)} (ps)", "",
+                  *table(["corner", "load, CLK slew", "case", "from sensitivities", f"{seeds} seeds", "ratio",
+                          "within 20%", "sigma predicted from the seeds' offsets", "RMS error of that prediction"],
+                         agreements)]
+    lines += [f"## Threshold offsets of dlclkp_1 ({name_of('initial')}) in the seeds (mV)", "",
+              *table(["device", "stage", "W x L (um)", "sigma of the kit's models",
+                      *(f"sigma of {seeds} seeds, {corner}" for corner in jobs.CORNERS)], offsets),
+              "## Trade of the sizes, dlclkp_1 at the least load (sigma in ps, the greater of the two edges)", "",
+              *table(trade_header, trade)]
     (HERE / "report.md").write_text("\n".join(lines))
     summary = {"commit": name, "seeds": seeds, "spread": spread_figures, "shares": share_figures,
                "trade": trade_figures, "offsets": offset_figures, "pulses": pulse_figures}

@@ -8,6 +8,7 @@ from multiprocessing import Pool
 
 from char.characterise import RunError
 from study.clock_gate.netlists import NetlistError
+from study import results
 from study.feedback_length import jobs, measure
 from char.spice import SpiceError
 
@@ -41,7 +42,7 @@ def finish(tasks, workers, call=call):
 
 
 def done(name):
-    return (jobs.job_folder(name) / "result.json").is_file()
+    return results.done(jobs.job_folder(name))
 
 
 def nominal_tasks():

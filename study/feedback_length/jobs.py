@@ -6,6 +6,7 @@ import os
 import pathlib
 
 from char.library import read_corners
+from study import results
 from study.clock_gate import netlists
 from study.feedback_length import benches, measure
 
@@ -51,10 +52,7 @@ def job_folder(name):
 
 
 def save(name, result):
-    folder = job_folder(name)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "result.json").write_text(json.dumps(result, indent=1))
-    return result
+    return results.save(job_folder(name), result)
 
 
 def scan_case(bench, case, offsets=SCAN):

@@ -1,6 +1,6 @@
 # Feedback length study: results
 
-Written by `python3 -m study.feedback_length report` from the runs in build/study/feedback_length/ at commit 4c36f2e with uncommitted changes under study/ on 2026-12-20. To change it, run the study again.
+Written by `python3 -m study.feedback_length report` from the runs in build/study/feedback_length/ at commit 3b79c52 on 2026-12-20. To change it, run the study again.
 
 ## Circuits
 
