@@ -31,10 +31,10 @@ namespace eval ::relatchgen {
     # - input, pass, forward and keeper: the enable latch of dlxtp_1, one
     #   circuit at every X, so its regeneration and its spread do not move
     #   with the drive
-    # - input fingers: the GATE inverter has two unit fingers. Its NMOS and
-    #   PMOS held the largest share of the setup and hold variance at the
-    #   least CLK slew in the enable latch spread study, and two fingers
-    #   halve their variance and shorten every setup by 20 to 30 ps at no
+    # - input fingers: the GATE inverter has two unit fingers. It was the
+    #   only stage with a share of the variance of every setup and hold at
+    #   the least CLK slew in the enable latch spread study, and two fingers
+    #   halve its variance and shorten every setup by 16 to 42 ps at no
     #   cost on CLK; doubling the NMOS of CKN, which sets the spread at the
     #   greatest CLK slew, added 21% to C(CLK) and four gate columns at X = 4
     # - enable: a separate inverter from the storage node drives the NAND2's

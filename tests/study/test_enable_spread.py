@@ -275,3 +275,12 @@ def test_pulse_rows_name_the_short_seeds(tmp_path, monkeypatch):
     (tmp_path / jobs.pulse_name("kit", 1, "tt", 2) / "result.json").unlink()
     with pytest.raises(WaveError):
         report.pulse_rows(2)
+
+
+def test_report_refuses_a_family_other_than_the_chosen_variant(tmp_path, monkeypatch):
+    monkeypatch.setattr(jobs, "VARIANT_ROOT", tmp_path / "variants")
+    jobs.write_variants(["initial", jobs.CHOSEN])
+    report.check_family(tmp_path / "family")
+    monkeypatch.setattr(jobs, "CHOSEN", "initial")
+    with pytest.raises(WaveError, match="differs from the study's chosen variant initial"):
+        report.check_family(tmp_path / "family")
