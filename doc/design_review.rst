@@ -1,7 +1,7 @@
 Review table
 ============
 
-This table lists every finding of the design review, of the second review of the architecture, of the first routed block (BR), of the feedback length study (FL), of the device-row placer (PL), of the latch characterisation (LC) and of the clock gate's schematic study (CG), with its failing case, its severity, its fix and what covers it now. Where no test or run covers a finding yet, you will find the pending key of the part or bench that brings it, and that part stands in signoff/pending until it is built.
+This table lists every finding of the design review, of the second review of the architecture, of the first routed block (BR), of the feedback length study (FL), of the device-row placer (PL), of the latch characterisation (LC), of the clock gate's schematic study (CG) and of the enable latch spread study (ES), with its failing case, its severity, its fix and what covers it now. Where no test or run covers a finding yet, you will find the pending key of the part or bench that brings it, and that part stands in signoff/pending until it is built.
 
 .. list-table::
    :header-rows: 1
@@ -309,9 +309,9 @@ This table lists every finding of the design review, of the second review of the
      - Open in ``release:cell:rlg12t__dlclkp_1``, whose characterisation is timed on two cores.
    * - CG1
      - The enable settles slower at X = 4
-     - In the clock gate study, the full-pulse setup of a falling GATE at ss and the greatest load is 108.1 ps at X = 1 and 165.6 ps at X = 4 (+53%). Over every setup case, load, corner and wiring the growth is +22% to +53%, against the 5% that the circuit rules allow.
+     - In the clock gate study, the full-pulse setup of a falling GATE at ss and the greatest load is 108.1 ps at X = 1 and 165.6 ps at X = 4 (+53%). Over every setup case, load, corner and wiring the growth is +22% to +53%, against the 5% that the circuit rules allow. With the two-finger GATE inverter chosen by the enable latch spread study it is +23% to +71% (66.6 against 114.1 ps for the same case), because the faster GATE path shortens the setup at X = 1 more than at X = 4.
      - major
-     - None found. The enable inverter drives X NAND2 inputs from a storage node of fixed size, so its delay or its load on the node grows with X. Probes of one to X enable fingers, two inverters from the forward inverter, a third phase inverter and a narrow enable PMOS in the NAND2 (kept, it shortened every setup) left X = 4 at least 17% longer (doc/clock_gate.rst, section Findings). A GATE inverter and transmission gate of two fingers shorten every setup by about 20 ps, which the spread study may take up.
+     - None found. The enable inverter drives X NAND2 inputs from a storage node of fixed size, so its delay or its load on the node grows with X. Probes of one to X enable fingers, two inverters from the forward inverter, a third phase inverter and a narrow enable PMOS in the NAND2 (kept, it shortened every setup) left X = 4 at least 17% longer (doc/clock_gate.rst, section Findings). The two-finger GATE inverter of the spread study shortens every setup at both drives but leaves the growth.
      - Open in ``release:case:enable_settle_x4``.
    * - CG2
      - Clock-gate dummy loads hide the half-finger fault
@@ -331,5 +331,29 @@ This table lists every finding of the design review, of the second review of the
      - minor
      - The kit's column of the study counts a pulse of 99% of the CLK high phase as whole, and the same allowance is applied to our gate beside it. The rules themselves are judged without the allowance.
      - The clock gate study's constraint runs with the allowance (doc/clock_gate.rst, section Results).
+   * - ES1
+     - The GATE inverter set much of the spread at the least CLK slew
+     - In the enable latch spread study, dlclkp_1 with one GATE inverter finger had a setup and hold sigma of 2.8 to 5.2 ps at tt over 40 seeds (least load and CLK slew). The GATE inverter held 11% to 71% of the variance of the four constraints at tt and ss, the only stage with a share in all four, beside the output inverter and the NAND2 for a rising setup, the enable inverter for a falling setup and the forward inverter for a falling hold.
+     - minor
+     - The GATE inverter has two unit fingers at every X (magic/clkgate.tcl). At tt the sigma became 2.3 to 3.1 ps, and every setup at the least CLK slew 16 to 42 ps shorter, with no change in C(CLK), FO3 delay or energy per cycle.
+     - The enable latch spread study's trade table (Clock gate document, section Spread under mismatch), and the clock gate study's rules run again on these sizes.
+   * - ES2
+     - CKN's NMOS sets the spread at the greatest CLK slew
+     - With a 1.5 ns CLK slew the setup and hold sigma of dlclkp_1 is 32 to 45 ps at tt and 40 to 55 ps at ss, and the threshold of CKN's NMOS holds 95% to 99% of the variance (the NAND2's CLK NMOS holds 94% of a falling setup). A 32.2 mV offset on a 0.72 mV/ps ramp moves the latch's closing by about 45 ps. At X = 4, with four CKN fingers, the sigma is 14 to 23 ps. The kit's dlclkp_1 has 62 to 80 ps.
+     - major
+     - None in the sizes. Two CKN NMOS fingers per X cut the sigma to 24 to 29 ps at tt and 30 to 35 ps at ss, but add 21% to C(CLK), 11 ps to the FO3 rise and four gate columns at X = 4, which the drawn gate's width budget cannot spare. A guard band of one value per Liberty corner must cover the greatest slew.
+     - Open in ``release:make:mismatch``, which sets each Liberty corner's guard band.
+   * - ES3
+     - Mismatch can shorten the GCLK pulse below the CLK high phase
+     - With the initial sizes, seed 15 of 40 at ss gave a GCLK pulse of 0.9996 of the CLK high phase with GATE high (X = 1, least load and CLK slew), so no offset meets the full-pulse criterion for the setup of a rising GATE or the hold of a falling one. The nominal pulse has 0.25% to spare there, and the NAND2 and the output inverter set its spread.
+     - major
+     - None yet. The chosen sizes draw other offsets under the same seeds and gave no short pulse in 40 seeds at tt and ss, which is chance and not margin. The latch_mismatch bench bisects the full-pulse setup of 20 seeds and fails a seed without a boundary.
+     - Open in ``release:case:pulse_mismatch_margin``.
+   * - ES4
+     - The sensitivities miss the sigma of one falling setup
+     - The root sum of squares of the threshold sensitivities agrees with the 40-seed sigma within 20% in 60 of 64 samples, but not for the falling setup of the chosen dlclkp_1 at the greatest load and least CLK slew: 2.9 ps against 2.3 ps at tt (1.25) and 2.9 against 4.0 ps at ss (0.74). Two more samples of the initial sizes failed with seed 15 (ES3).
+     - minor
+     - None. The seeds' own offsets predict those two samples with an RMS error of 1.2 and 1.8 ps, so the setup there is not linear in the offsets, and the shares of that one constraint carry that error. The seeds' sigma, not the sensitivities, is the figure the study reports.
+     - Listed as misses in the enable latch spread study's report (study/enable_spread/report.md) and in the Clock gate document, section Spread under mismatch.
 
 A blocking finding is one where a check or spec row could never pass or a wrong part would sign off. A major finding fails a check or budget until it is fixed, and a minor one costs time, area, clarity or margin.

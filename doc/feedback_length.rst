@@ -180,7 +180,7 @@ These runs were made with the script of commit 861c374 on 2026-12-20, and they g
 Results
 -------
 
-The figures below are from ``python3 -m study.feedback_length nominal``, ``mismatch``, ``kit`` and ``report`` on 3 processes, at commit 4c36f2e with uncommitted changes under study/ (study/feedback_length/report.md holds every figure). These runs gave every figure of the earlier report, written at commit c29b493, again. The setups are those of a rising GATE at the least load and CLK slew.
+The figures below are from ``python3 -m study.feedback_length nominal``, ``mismatch``, ``kit`` and ``report`` on 3 processes, with the code of commit 3b79c52, and written up by its report step at that commit (study/feedback_length/report.md holds every figure). These runs gave every figure of the earlier report, written at commit c29b493, again. The setups are those of a rising GATE at the least load and CLK slew.
 
 .. list-table:: Our clock gate at X = 1
    :header-rows: 1

@@ -1,6 +1,6 @@
 # Clock gate study: results
 
-Written by `python3 -m study.clock_gate report` from the runs in build/study/clock_gate/ at commit d40c79b. To change it, run the study again.
+Written by `python3 -m study.clock_gate report` from the runs in build/study/clock_gate/ at commit 3b79c52. To change it, run the study again.
 
 ## Wiring
 
@@ -60,7 +60,7 @@ GATE held high, 10 ns period. Each entry is the least ratio over the least and g
 | netlist | X | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
 | ours, 0.5 fF a net | 1 | 1.0027 | 1.0025 | 1.0033 | 1.0036 | 1.0019 |
-| ours, 0.5 fF a net | 2 | 1.0026 | 1.0024 | 1.0032 | 1.0034 | 1.0018 |
+| ours, 0.5 fF a net | 2 | 1.0026 | 1.0024 | 1.0032 | 1.0035 | 1.0018 |
 | ours, 0.5 fF a net | 4 | 1.0026 | 1.0024 | 1.0031 | 1.0034 | 1.0018 |
 | ours, drawn latch wiring | 1 | 1.0028 | 1.0021 | 1.0038 | 1.0039 | 1.0017 |
 | ours, drawn latch wiring | 2 | 1.0027 | 1.0020 | 1.0038 | 1.0039 | 1.0016 |
@@ -99,54 +99,54 @@ Full-pulse criterion at the least CLK slew (0.01 ns) and the least and greatest 
 
 | netlist | allowance | corner | load X = 1 / X = 4 (pF) | case | X = 1 (ps) | X = 4 (ps) | growth (%) |
 |---|---|---|---|---|---|---|---|
-| ours, 0.5 fF a net | 0% | tt | 0.0005 / 0.0005 | setup_rise | 104.4 | 127.2 | +21.9 |
-| ours, 0.5 fF a net | 0% | tt | 0.0005 / 0.0005 | setup_fall | 103.4 | 137.2 | +32.6 |
-| ours, 0.5 fF a net | 0% | tt | 0.0005 / 0.0005 | hold_fall | -74.1 | -104.7 | -41.4 |
-| ours, 0.5 fF a net | 0% | tt | 0.0005 / 0.0005 | hold_rise | -59.4 | -74.7 | -25.8 |
-| ours, 0.5 fF a net | 0% | tt | 0.152903 / 0.508127 | setup_rise | 60.0 | 75.3 | +25.5 |
-| ours, 0.5 fF a net | 0% | tt | 0.152903 / 0.508127 | setup_fall | 78.7 | 115.3 | +46.4 |
-| ours, 0.5 fF a net | 0% | tt | 0.152903 / 0.508127 | hold_fall | -74.1 | -104.7 | -41.4 |
-| ours, 0.5 fF a net | 0% | tt | 0.152903 / 0.508127 | hold_rise | -59.4 | -74.7 | -25.8 |
-| ours, 0.5 fF a net | 0% | ss | 0.0005 / 0.0005 | setup_rise | 166.2 | 206.2 | +24.1 |
-| ours, 0.5 fF a net | 0% | ss | 0.0005 / 0.0005 | setup_fall | 146.6 | 197.5 | +34.8 |
-| ours, 0.5 fF a net | 0% | ss | 0.0005 / 0.0005 | hold_fall | -99.7 | -146.9 | -47.3 |
-| ours, 0.5 fF a net | 0% | ss | 0.0005 / 0.0005 | hold_rise | -88.8 | -111.2 | -25.4 |
-| ours, 0.5 fF a net | 0% | ss | 0.152903 / 0.508127 | setup_rise | 89.1 | 112.2 | +26.0 |
-| ours, 0.5 fF a net | 0% | ss | 0.152903 / 0.508127 | setup_fall | 108.1 | 165.6 | +53.2 |
-| ours, 0.5 fF a net | 0% | ss | 0.152903 / 0.508127 | hold_fall | -99.7 | -146.9 | -47.3 |
-| ours, 0.5 fF a net | 0% | ss | 0.152903 / 0.508127 | hold_rise | -88.8 | -111.2 | -25.4 |
-| ours, drawn latch wiring | 0% | tt | 0.0005 / 0.0005 | setup_rise | 144.1 | 194.4 | +34.9 |
-| ours, drawn latch wiring | 0% | tt | 0.0005 / 0.0005 | setup_fall | 132.5 | 176.6 | +33.3 |
-| ours, drawn latch wiring | 0% | tt | 0.0005 / 0.0005 | hold_fall | -95.3 | -127.8 | -34.1 |
-| ours, drawn latch wiring | 0% | tt | 0.0005 / 0.0005 | hold_rise | -77.8 | -94.4 | -21.3 |
-| ours, drawn latch wiring | 0% | tt | 0.152903 / 0.508127 | setup_rise | 78.1 | 95.9 | +22.8 |
-| ours, drawn latch wiring | 0% | tt | 0.152903 / 0.508127 | setup_fall | 105.6 | 153.8 | +45.6 |
-| ours, drawn latch wiring | 0% | tt | 0.152903 / 0.508127 | hold_fall | -95.3 | -127.8 | -34.1 |
-| ours, drawn latch wiring | 0% | tt | 0.152903 / 0.508127 | hold_rise | -77.8 | -94.4 | -21.3 |
-| ours, drawn latch wiring | 0% | ss | 0.0005 / 0.0005 | setup_rise | 236.2 | 325.9 | +38.0 |
-| ours, drawn latch wiring | 0% | ss | 0.0005 / 0.0005 | setup_fall | 188.8 | 254.4 | +34.8 |
-| ours, drawn latch wiring | 0% | ss | 0.0005 / 0.0005 | hold_fall | -130.9 | -182.8 | -39.6 |
-| ours, drawn latch wiring | 0% | ss | 0.0005 / 0.0005 | hold_rise | -117.8 | -142.2 | -20.7 |
-| ours, drawn latch wiring | 0% | ss | 0.152903 / 0.508127 | setup_rise | 118.8 | 145.3 | +22.4 |
-| ours, drawn latch wiring | 0% | ss | 0.152903 / 0.508127 | setup_fall | 147.8 | 221.6 | +49.9 |
-| ours, drawn latch wiring | 0% | ss | 0.152903 / 0.508127 | hold_fall | -130.9 | -182.8 | -39.6 |
-| ours, drawn latch wiring | 0% | ss | 0.152903 / 0.508127 | hold_rise | -117.8 | -142.2 | -20.7 |
-| ours, 0.5 fF a net | 1% | tt | 0.0005 / 0.0005 | setup_rise | 67.2 | 90.9 | +35.3 |
-| ours, 0.5 fF a net | 1% | tt | 0.0005 / 0.0005 | setup_fall | 103.4 | 137.2 | +32.6 |
-| ours, 0.5 fF a net | 1% | tt | 0.0005 / 0.0005 | hold_fall | -74.1 | -104.7 | -41.4 |
-| ours, 0.5 fF a net | 1% | tt | 0.0005 / 0.0005 | hold_rise | -59.4 | -74.7 | -25.8 |
-| ours, 0.5 fF a net | 1% | tt | 0.152903 / 0.508127 | setup_rise | 59.7 | 75.0 | +25.7 |
-| ours, 0.5 fF a net | 1% | tt | 0.152903 / 0.508127 | setup_fall | 78.7 | 115.3 | +46.4 |
-| ours, 0.5 fF a net | 1% | tt | 0.152903 / 0.508127 | hold_fall | -74.1 | -104.7 | -41.4 |
-| ours, 0.5 fF a net | 1% | tt | 0.152903 / 0.508127 | hold_rise | -59.4 | -74.7 | -25.8 |
-| ours, 0.5 fF a net | 1% | ss | 0.0005 / 0.0005 | setup_rise | 114.7 | 158.1 | +37.9 |
-| ours, 0.5 fF a net | 1% | ss | 0.0005 / 0.0005 | setup_fall | 146.6 | 197.5 | +34.8 |
-| ours, 0.5 fF a net | 1% | ss | 0.0005 / 0.0005 | hold_fall | -99.7 | -146.9 | -47.3 |
-| ours, 0.5 fF a net | 1% | ss | 0.0005 / 0.0005 | hold_rise | -88.8 | -111.2 | -25.4 |
-| ours, 0.5 fF a net | 1% | ss | 0.152903 / 0.508127 | setup_rise | 89.1 | 112.2 | +26.0 |
-| ours, 0.5 fF a net | 1% | ss | 0.152903 / 0.508127 | setup_fall | 108.1 | 165.6 | +53.2 |
-| ours, 0.5 fF a net | 1% | ss | 0.152903 / 0.508127 | hold_fall | -99.7 | -146.9 | -47.3 |
-| ours, 0.5 fF a net | 1% | ss | 0.152903 / 0.508127 | hold_rise | -88.8 | -111.2 | -25.4 |
+| ours, 0.5 fF a net | 0% | tt | 0.0005 / 0.0005 | setup_rise | 86.6 | 106.6 | +23.1 |
+| ours, 0.5 fF a net | 0% | tt | 0.0005 / 0.0005 | setup_fall | 78.4 | 103.4 | +31.9 |
+| ours, 0.5 fF a net | 0% | tt | 0.0005 / 0.0005 | hold_fall | -46.2 | -70.9 | -53.4 |
+| ours, 0.5 fF a net | 0% | tt | 0.0005 / 0.0005 | hold_rise | -43.8 | -57.5 | -31.4 |
+| ours, 0.5 fF a net | 0% | tt | 0.152903 / 0.508127 | setup_rise | 44.4 | 58.1 | +31.0 |
+| ours, 0.5 fF a net | 0% | tt | 0.152903 / 0.508127 | setup_fall | 50.9 | 80.6 | +58.3 |
+| ours, 0.5 fF a net | 0% | tt | 0.152903 / 0.508127 | hold_fall | -46.2 | -70.9 | -53.4 |
+| ours, 0.5 fF a net | 0% | tt | 0.152903 / 0.508127 | hold_rise | -43.8 | -57.5 | -31.4 |
+| ours, 0.5 fF a net | 0% | ss | 0.0005 / 0.0005 | setup_rise | 137.5 | 170.0 | +23.6 |
+| ours, 0.5 fF a net | 0% | ss | 0.0005 / 0.0005 | setup_fall | 107.5 | 148.1 | +37.8 |
+| ours, 0.5 fF a net | 0% | ss | 0.0005 / 0.0005 | hold_fall | -59.1 | -97.5 | -65.1 |
+| ours, 0.5 fF a net | 0% | ss | 0.0005 / 0.0005 | hold_rise | -66.2 | -82.2 | -24.1 |
+| ours, 0.5 fF a net | 0% | ss | 0.152903 / 0.508127 | setup_rise | 66.6 | 83.4 | +25.4 |
+| ours, 0.5 fF a net | 0% | ss | 0.152903 / 0.508127 | setup_fall | 66.6 | 114.1 | +71.4 |
+| ours, 0.5 fF a net | 0% | ss | 0.152903 / 0.508127 | hold_fall | -59.1 | -97.5 | -65.1 |
+| ours, 0.5 fF a net | 0% | ss | 0.152903 / 0.508127 | hold_rise | -66.2 | -82.2 | -24.1 |
+| ours, drawn latch wiring | 0% | tt | 0.0005 / 0.0005 | setup_rise | 119.7 | 164.4 | +37.3 |
+| ours, drawn latch wiring | 0% | tt | 0.0005 / 0.0005 | setup_fall | 94.1 | 129.1 | +37.2 |
+| ours, drawn latch wiring | 0% | tt | 0.0005 / 0.0005 | hold_fall | -57.5 | -84.1 | -46.2 |
+| ours, drawn latch wiring | 0% | tt | 0.0005 / 0.0005 | hold_rise | -57.2 | -69.7 | -21.9 |
+| ours, drawn latch wiring | 0% | tt | 0.152903 / 0.508127 | setup_rise | 57.5 | 71.2 | +23.9 |
+| ours, drawn latch wiring | 0% | tt | 0.152903 / 0.508127 | setup_fall | 66.9 | 105.6 | +57.9 |
+| ours, drawn latch wiring | 0% | tt | 0.152903 / 0.508127 | hold_fall | -57.5 | -84.1 | -46.2 |
+| ours, drawn latch wiring | 0% | tt | 0.152903 / 0.508127 | hold_rise | -57.2 | -69.7 | -21.9 |
+| ours, drawn latch wiring | 0% | ss | 0.0005 / 0.0005 | setup_rise | 193.8 | 272.8 | +40.8 |
+| ours, drawn latch wiring | 0% | ss | 0.0005 / 0.0005 | setup_fall | 132.2 | 184.7 | +39.7 |
+| ours, drawn latch wiring | 0% | ss | 0.0005 / 0.0005 | hold_fall | -76.2 | -119.1 | -56.1 |
+| ours, drawn latch wiring | 0% | ss | 0.0005 / 0.0005 | hold_rise | -84.4 | -103.1 | -22.2 |
+| ours, drawn latch wiring | 0% | ss | 0.152903 / 0.508127 | setup_rise | 85.3 | 105.6 | +23.8 |
+| ours, drawn latch wiring | 0% | ss | 0.152903 / 0.508127 | setup_fall | 89.7 | 151.9 | +69.3 |
+| ours, drawn latch wiring | 0% | ss | 0.152903 / 0.508127 | hold_fall | -76.2 | -119.1 | -56.1 |
+| ours, drawn latch wiring | 0% | ss | 0.152903 / 0.508127 | hold_rise | -84.4 | -103.1 | -22.2 |
+| ours, 0.5 fF a net | 1% | tt | 0.0005 / 0.0005 | setup_rise | 52.5 | 70.9 | +35.1 |
+| ours, 0.5 fF a net | 1% | tt | 0.0005 / 0.0005 | setup_fall | 78.4 | 103.4 | +31.9 |
+| ours, 0.5 fF a net | 1% | tt | 0.0005 / 0.0005 | hold_fall | -46.2 | -70.9 | -53.4 |
+| ours, 0.5 fF a net | 1% | tt | 0.0005 / 0.0005 | hold_rise | -43.8 | -57.5 | -31.4 |
+| ours, 0.5 fF a net | 1% | tt | 0.152903 / 0.508127 | setup_rise | 44.1 | 57.8 | +31.2 |
+| ours, 0.5 fF a net | 1% | tt | 0.152903 / 0.508127 | setup_fall | 50.9 | 80.6 | +58.3 |
+| ours, 0.5 fF a net | 1% | tt | 0.152903 / 0.508127 | hold_fall | -46.2 | -70.9 | -53.4 |
+| ours, 0.5 fF a net | 1% | tt | 0.152903 / 0.508127 | hold_rise | -43.8 | -57.5 | -31.4 |
+| ours, 0.5 fF a net | 1% | ss | 0.0005 / 0.0005 | setup_rise | 86.9 | 121.9 | +40.3 |
+| ours, 0.5 fF a net | 1% | ss | 0.0005 / 0.0005 | setup_fall | 107.5 | 148.1 | +37.8 |
+| ours, 0.5 fF a net | 1% | ss | 0.0005 / 0.0005 | hold_fall | -59.1 | -97.5 | -65.1 |
+| ours, 0.5 fF a net | 1% | ss | 0.0005 / 0.0005 | hold_rise | -66.2 | -82.2 | -24.1 |
+| ours, 0.5 fF a net | 1% | ss | 0.152903 / 0.508127 | setup_rise | 66.6 | 83.4 | +25.4 |
+| ours, 0.5 fF a net | 1% | ss | 0.152903 / 0.508127 | setup_fall | 66.6 | 114.1 | +71.4 |
+| ours, 0.5 fF a net | 1% | ss | 0.152903 / 0.508127 | hold_fall | -59.1 | -97.5 | -65.1 |
+| ours, 0.5 fF a net | 1% | ss | 0.152903 / 0.508127 | hold_rise | -66.2 | -82.2 | -24.1 |
 | kit, extracted | 1% | tt | 0.0005 / 0.0005 | setup_rise | 103.8 | 94.1 | -9.3 |
 | kit, extracted | 1% | tt | 0.0005 / 0.0005 | setup_fall | 187.5 | 158.4 | -15.5 |
 | kit, extracted | 1% | tt | 0.0005 / 0.0005 | hold_fall | -159.4 | -152.2 | +4.5 |
@@ -170,14 +170,14 @@ benches/ring_stepup.sp with every cell from the named netlist. half is dlclkp_4 
 
 | ring | corner | step-up period (ps) | 1x period (ps) | error (%) |
 |---|---|---|---|---|
-| ours_node | tt | 1347.1 | 1368.2 | -1.54 |
-| ours_node | ss | 2056.0 | 2088.9 | -1.58 |
+| ours_node | tt | 1347.1 | 1368.1 | -1.54 |
+| ours_node | ss | 2056.0 | 2088.9 | -1.57 |
 | ours_drawn | tt | 1481.2 | 1480.8 | +0.03 |
-| ours_drawn | ss | 2265.1 | 2264.6 | +0.02 |
+| ours_drawn | ss | 2265.0 | 2264.6 | +0.02 |
 | half_node | tt | 1478.9 | 1368.1 | +8.09 |
 | half_node | ss | 2272.3 | 2088.9 | +8.78 |
 | half_drawn | tt | 1607.8 | 1480.8 | +8.58 |
-| half_drawn | ss | 2473.6 | 2264.7 | +9.22 |
+| half_drawn | ss | 2473.6 | 2264.6 | +9.23 |
 | kit | tt | 1963.8 | 1876.3 | +4.66 |
 | kit | ss | 3011.2 | 2908.5 | +3.53 |
 
@@ -188,9 +188,9 @@ CLK from an inverter of drive X loaded by three gates of drive X, GCLK loaded by
 | netlist | X | rise tt (ps) | fall tt (ps) | mean tt (ps) | ss / ff | energy GATE high (fJ) | energy GATE low (fJ) |
 |---|---|---|---|---|---|---|---|
 | ours, 0.5 fF a net | 1 | 112.8 | 126.4 | 119.6 | 2.13 | 69.4 | 28.6 |
-| ours, 0.5 fF a net | 2 | 111.5 | 125.0 | 118.3 | 2.14 | 114.9 | 33.0 |
+| ours, 0.5 fF a net | 2 | 111.5 | 125.0 | 118.3 | 2.13 | 115.0 | 33.0 |
 | ours, 0.5 fF a net | 4 | 110.8 | 124.7 | 117.8 | 2.14 | 205.8 | 41.5 |
-| ours, drawn latch wiring | 1 | 133.2 | 144.3 | 138.7 | 2.12 | 80.8 | 32.1 |
+| ours, drawn latch wiring | 1 | 133.2 | 144.3 | 138.7 | 2.12 | 80.9 | 32.1 |
 | ours, drawn latch wiring | 2 | 135.0 | 145.6 | 140.3 | 2.12 | 134.2 | 35.6 |
 | ours, drawn latch wiring | 4 | 135.7 | 146.6 | 141.2 | 2.12 | 240.4 | 42.3 |
 | kit, extracted | 1 | 193.5 | 154.0 | 173.7 | 2.20 | 71.4 | 26.2 |
