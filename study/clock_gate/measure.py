@@ -45,14 +45,24 @@ def spread(values):
     return max(values) / min(values) - 1
 
 
-def worst(items, key):
-    """The item with the least value of key, refusing an empty list."""
+def pick(items, key, choose):
+    """The item that choose (min or max) takes by key, refusing an empty list or a value that is not finite."""
     items = list(items)
     if not items:
-        raise WaveError("there is nothing to pick the worst from")
+        raise WaveError("there is nothing to pick from")
     for item in items:
         finite(item[key])
-    return min(items, key=lambda item: item[key])
+    return choose(items, key=lambda item: item[key])
+
+
+def worst(items, key):
+    """The item with the least value of key."""
+    return pick(items, key, min)
+
+
+def greatest(items, key):
+    """The item with the greatest value of key."""
+    return pick(items, key, max)
 
 
 def setup_growth(x1, x4):

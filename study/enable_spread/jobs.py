@@ -17,7 +17,7 @@ DRIVES = (1, 4)
 KIT_ALLOWANCE = gate_jobs.ALLOWANCE
 
 # Least and greatest load and CLK slew of the kit's tables, as four
-# conditions; the first is where the sensitivities and the trade are read
+# conditions (load, slew); the trade runs the least load at both slews
 LOADS = gate_jobs.LOADS
 SLEWS = gate_jobs.SLEWS
 CONDITIONS = ((0, 0), (1, 0), (0, 1), (1, 1))

@@ -3,7 +3,7 @@
 import math
 
 from char.waves import WaveError
-from study.clock_gate.measure import worst as least
+from study.clock_gate.measure import greatest, worst as least
 
 AGREEMENT = 0.20
 
@@ -81,14 +81,4 @@ def agreement(predicted, sampled, limit=AGREEMENT):
         raise WaveError(f"a sampled sigma of {sampled:g} has no ratio")
     ratio = predicted / sampled
     return ratio, abs(ratio - 1) <= limit
-
-
-def greatest(items, key):
-    """The item with the greatest value of key, refusing an empty list."""
-    items = list(items)
-    if not items:
-        raise WaveError("there is nothing to pick the greatest from")
-    for item in items:
-        finite(item[key])
-    return max(items, key=lambda item: item[key])
 
