@@ -43,7 +43,7 @@ def condition_text(drive, index):
 
 
 def sample(variant, drive, corner, index, case, seeds):
-    """The seeds' values of one constraint; a missing or failed seed fails the report."""
+    """The seeds' values of one constraint; a missing or failed seed fails the sample."""
     found = {}
     for seed in range(1, seeds + 1):
         path = jobs.folder(jobs.seed_name(variant, drive, corner, seed)) / "result.json"
