@@ -21,3 +21,23 @@ def load(folder, command):
     if not path.is_file():
         raise WaveError(f"{path} is missing; run {command}")
     return json.loads(path.read_text())
+
+
+class Store:
+    """The jobs of one study, a folder each under root, and the command that runs them."""
+
+    def __init__(self, root, command):
+        self.root = root
+        self.command = command
+
+    def folder(self, name):
+        return self.root / name
+
+    def done(self, name):
+        return done(self.folder(name))
+
+    def save(self, name, result):
+        return save(self.folder(name), result)
+
+    def load(self, name):
+        return load(self.folder(name), self.command)

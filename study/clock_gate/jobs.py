@@ -6,6 +6,8 @@ from study.feedback_length import jobs as feedback
 from study.feedback_length.benches import CASES
 
 OUT = netlists.ROOT / "build" / "study" / "clock_gate"
+STORE = results.Store(OUT, "python3 -m study.clock_gate run")
+folder, done, save, load = STORE.folder, STORE.done, STORE.save, STORE.load
 HALF_FOLDER = netlists.SCHEMATIC / "half_fingers"
 
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
@@ -34,22 +36,6 @@ KIT_DRIVES = (1, 4)
 RINGS = {"ours_node": ("ours", "node", None), "ours_drawn": ("ours", "drawn", None),
          "half_node": ("ours", "node", HALF_FOLDER), "half_drawn": ("ours", "drawn", HALF_FOLDER),
          "kit": ("kit", "extracted", None)}
-
-
-def folder(name):
-    return OUT / name
-
-
-def done(name):
-    return results.done(folder(name))
-
-
-def save(name, result):
-    return results.save(folder(name), result)
-
-
-def load(name):
-    return results.load(folder(name), "python3 -m study.clock_gate run")
 
 
 def gate_name(source, wiring, drive, corner):
@@ -153,7 +139,7 @@ def constraints(source, wiring, drive, corner_name, allowance):
         cases = {}
         for case in CASES:
             try:
-                cases[case] = feedback.search_case(bench, case)["full"]
+                cases[case] = feedback.search_criterion(bench, case, "full")
             except measure.WaveError as error:
                 cases[case] = {"value": None, "error": str(error)}
         found.append({"load_pf": load, "clock_slew": SETUP_SLEW, "cases": cases})

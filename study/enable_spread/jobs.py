@@ -9,6 +9,8 @@ from study.feedback_length import jobs as feedback
 from study.feedback_length.benches import CASES
 
 OUT = netlists.ROOT / "build" / "study" / "enable_spread"
+STORE = results.Store(OUT, "python3 -m study.enable_spread run")
+folder, done, save, load = STORE.folder, STORE.done, STORE.save, STORE.load
 VARIANT_ROOT = OUT / "variants"
 
 CORNERS = ("tt", "ss")
@@ -49,22 +51,6 @@ CHOSEN = "input2"
 # least load, with the least and the greatest CLK slew
 FULL = ("initial", CHOSEN)
 TRADE = (0, 2)
-
-
-def folder(name):
-    return OUT / name
-
-
-def done(name):
-    return results.done(folder(name))
-
-
-def save(name, result):
-    return results.save(folder(name), result)
-
-
-def load(name):
-    return results.load(folder(name), "python3 -m study.enable_spread run")
 
 
 def variant_folder(variant):
@@ -139,7 +125,7 @@ def nominal(variant, drive, corner_name):
         cases = {}
         for case in CASES:
             try:
-                cases[case] = feedback.search_case(bench, case)["full"]
+                cases[case] = feedback.search_criterion(bench, case, "full")
             except WaveError as error:
                 cases[case] = {"value": None, "error": str(error)}
         found.append({"load_pf": load_pf, "clock_slew": slew, "cases": cases})

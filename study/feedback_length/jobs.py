@@ -72,6 +72,11 @@ def narrow(bench, case, criterion, offsets, results, steps=SCAN_STEPS):
     return {"value": passing, "bracket": [failing, passing], "boundaries": len(measure.boundaries(offsets, results))}
 
 
+def search_criterion(bench, case, criterion, offsets=SCAN, steps=SCAN_STEPS):
+    """Scan one case, then bisect the last boundary of one criterion. Values in s."""
+    return narrow(bench, case, criterion, offsets, scan_case(bench, case, offsets)[criterion], steps)
+
+
 def search_case(bench, case, offsets=SCAN, steps=SCAN_STEPS):
     """Scan one case, then bisect the last boundary of each criterion. Values in s."""
     results = scan_case(bench, case, offsets)

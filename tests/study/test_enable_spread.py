@@ -195,7 +195,7 @@ def test_threshold_refuses_a_missing_or_garbled_answer(lines):
 
 # Report
 def test_report_fails_on_a_failed_seed(tmp_path, monkeypatch):
-    monkeypatch.setattr(jobs, "OUT", tmp_path)
+    monkeypatch.setattr(jobs.STORE, "root", tmp_path)
     for seed, value in ((1, 1e-10), (2, None)):
         jobs.save(jobs.seed_name("initial", 1, "tt", seed), {"conditions": {"0": {"setup_rise": value}}})
     with pytest.raises(WaveError, match="failed"):
@@ -203,7 +203,7 @@ def test_report_fails_on_a_failed_seed(tmp_path, monkeypatch):
 
 
 def test_report_fails_on_a_seed_without_the_case(tmp_path, monkeypatch):
-    monkeypatch.setattr(jobs, "OUT", tmp_path)
+    monkeypatch.setattr(jobs.STORE, "root", tmp_path)
     for seed in (1, 2):
         jobs.save(jobs.seed_name("initial", 1, "tt", seed), {"conditions": {"0": {"setup_rise": 1e-10}}})
     with pytest.raises(WaveError):
@@ -213,14 +213,14 @@ def test_report_fails_on_a_seed_without_the_case(tmp_path, monkeypatch):
 
 
 def test_report_reads_the_seeds_in_order(tmp_path, monkeypatch):
-    monkeypatch.setattr(jobs, "OUT", tmp_path)
+    monkeypatch.setattr(jobs.STORE, "root", tmp_path)
     for seed, value in ((2, 2e-10), (1, 1e-10)):
         jobs.save(jobs.seed_name("initial", 1, "tt", seed), {"conditions": {"0": {"setup_rise": value}}})
     assert report.sample("initial", 1, "tt", 0, "setup_rise", 2) == [1e-10, 2e-10]
 
 
 def test_a_missing_job_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(jobs, "OUT", tmp_path)
+    monkeypatch.setattr(jobs.STORE, "root", tmp_path)
     with pytest.raises(WaveError, match="missing"):
         jobs.load(jobs.nominal_name("initial", 1, "tt"))
     (tmp_path / "broken").mkdir()
@@ -231,7 +231,7 @@ def test_a_missing_job_fails(tmp_path, monkeypatch):
 
 def test_linear_prediction_of_a_made_up_sample(tmp_path, monkeypatch):
     # Two devices at 1 and -2 ps/mV; seeds 1 and 3 follow the line, seed 2 is 3 ps off it
-    monkeypatch.setattr(jobs, "OUT", tmp_path)
+    monkeypatch.setattr(jobs.STORE, "root", tmp_path)
     found = {"MNG0": {"conditions": {"0": {"setup_rise": {"slope": 1e-9}}}},
              "MPG0": {"conditions": {"0": {"setup_rise": {"slope": -2e-9}}}}}
     jobs.save(jobs.nominal_name("initial", 1, "tt"), {"conditions": [{"cases": {"setup_rise": {"value": 100e-12}}}],
@@ -261,7 +261,7 @@ def test_least_refuses_an_empty_list_or_a_missing_value():
 
 def test_pulse_rows_name_the_short_seeds(tmp_path, monkeypatch):
     # Seed 2 is just under the rule and seed 1 just over it
-    monkeypatch.setattr(jobs, "OUT", tmp_path)
+    monkeypatch.setattr(jobs.STORE, "root", tmp_path)
     monkeypatch.setattr(jobs, "VARIANTS", {})
     monkeypatch.setattr(jobs, "CORNERS", ("tt",))
     monkeypatch.setattr(jobs, "DRIVES", (1,))
