@@ -32,7 +32,10 @@ STEPS   := unit cells structures lib check-lib block check-block signoff
 
 .PHONY: all cells kit lib views unit structures schematics study-clock-gate study-enable-spread check-lib block check-block signoff test clean
 
-all: lib signoff
+# Build every cell with its views and Liberty, route the block, then judge it all.
+# signoff runs in a second make so that it waits for the block even under -j.
+all: block
+	@$(MAKE) --no-print-directory signoff
 
 # Draw each cell in its own Magic run and work folder
 cells:
