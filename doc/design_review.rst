@@ -1,7 +1,7 @@
 Review table
 ============
 
-This table lists every finding of the design review, of the second review of the architecture, of the first routed block (BR), of the feedback length study (FL), of the device-row placer (PL), of the latch characterisation (LC), of the clock gate's schematic study (CG) and of the enable latch spread study (ES), with its failing case, its severity, its fix and what covers it now. Where no test or run covers a finding yet, you will find the pending key of the part or bench that brings it, and that part stands in signoff/pending until it is built.
+This table lists every finding of the design review, of the second review of the architecture, of the first routed block (BR), of the feedback length study (FL), of the device-row placer (PL), of the latch characterisation (LC), of the clock gate's schematic study (CG), of the enable latch spread study (ES) and of a trial of the README's commands on a fresh clone (MK), with its failing case, its severity, its fix and what covers it now. Where no test or run covers a finding yet, you will find the pending key of the part or bench that brings it, and that part stands in signoff/pending until it is built.
 
 .. list-table::
    :header-rows: 1
@@ -355,5 +355,11 @@ This table lists every finding of the design review, of the second review of the
      - minor
      - None. The seeds' own offsets predict those two samples with an RMS error of 1.2 and 1.8 ps, so the setup there is not linear in the offsets, and the shares of that one constraint carry that error. The seeds' sigma, not the sensitivities, is the figure the study reports.
      - Listed as misses in the enable latch spread study's report (study/enable_spread/report.md) and in the Clock gate document, section Spread under mismatch.
+   * - MK1
+     - The default goal signs off without a block
+     - In a trial on a fresh clone of commit 61d53e9 with HOME empty, under :code:`taskset -c 0,1`, :code:`make` ran for 4 min 25 s and ended in SIGNOFF FAIL with the routed check failed and exit 2. Its goal ran :code:`lib` and :code:`signoff` but not :code:`block`, so the routed check found no build/block/6_final.odb. :code:`make test` routes the block, so CI never saw it.
+     - major
+     - The default goal builds the block, which needs :code:`lib`, and then runs :code:`signoff` in a second make, so that it waits for the block under :code:`-j` too. On a fresh clone of commit 6477b40 with HOME empty, :code:`taskset -c 0,1 make` ended in SIGNOFF OPEN with exit 0 after 4 min 59 s.
+     - tests/make/test_default_goal.py, which requires the block's place and route before the whole signoff run in :code:`make -n`, and fails on a copy patched with tests/faults/make_all_without_block.patch.
 
 A blocking finding is one where a check or spec row could never pass or a wrong part would sign off. A major finding fails a check or budget until it is fixed, and a minor one costs time, area, clarity or margin.

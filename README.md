@@ -9,9 +9,11 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 You need Magic 8.3, Netgen, KLayout, ngspice 45, Yosys, OpenROAD, tcllib, Python 3.11 with PyYAML and pytest, and the sky130A kit under `$PDK_ROOT`. The sign-off tool `signoff` must be on your PATH, because the build also uses its `signoff extract` command. On a fresh machine these two commands are the whole set-up:
 
 ```
-make          # build and characterise every drawn cell, then run signoff on it
+make          # build and characterise every drawn cell, route the block, then run signoff on it
 make test     # unit tests, every cell from source, Liberty, the delay and setup cross-checks, the block and its slack check, then the whole sign-off run
 ```
+
+`make` draws every cell with Magic, extracts it with `signoff extract`, characterises it at tt, ss and ff and writes its Verilog (`make lib`), then synthesises, places, routes and times the gated-register block (`make block`), and last runs `signoff run signoff/relatchgen.toml` whole. It ends in the same verdict as `make test`, which today is SIGNOFF OPEN with exit 0, because the specification's rows in signoff/pending are still open. On a fresh clone of commit 6477b40 with HOME empty, `taskset -c 0,1 make` took 4 min 59 s on two cores (2026-12-21).
 
 CI runs `bash .ci/run`, which installs the Debian and Python packages it uses, calls `make test` and prints signoff/pending and the verdict line.
 
@@ -324,7 +326,7 @@ The total is the wall time of `.ci/run`, and the install time is the rest of it 
 
 ## Tests
 
-`make unit` runs the tcltest cases in tests/, the listed misses of tests/misses.tcl and the pytest cases in tests/char/, tests/make/, tests/block/ and tests/study/. The tcltest cases cover the inverter plans for drives 1 to 8 (finger and contact counts, no li1 of another net within 0.17 um of pin A, Y on a drain at a site column), the placer's refusals and tiles (tests/placer.test: widths 0.41 and 0.415 um, a length of 0.17 um, a size with no tile, rows that disagree on gate count, gate net or cut, garbled and misplaced columns, a net that nothing drives, a supply contact in the wrong row, nets that differ only in case, the keeper tiles, the narrow contact, the 0.075 um poly spacing and the 0.25 um diffusion past the wider gate at every width change in both orders and rows, and the gate pitches), the router (tests/router.test: li1 and met1 spacing at and one grid step past the rule, touching shapes, corners, notch filling within a net and never across nets, cuts of one net at and under the cut spacing, the crossing phase of ts_tgate, ts_clkinv and dlxtp_1 on met1 with no li1 near an input pin, and a cell refused when it may not spread), the CDL of dlxtp_1 against tests/cases/rlg12t__dlxtp_1.cdl and the latch at drive 2, the CDL of dlclkp_1 against tests/cases/rlg12t__dlclkp_1.cdl and the clock gate's finger counts at drives 1, 2 and 4, its CLK pin on CKN and the NAND2 only, its latch unchanged from X = 1 to 4, a finger tile for every device and a refused drive of 0, the pin check (a pin exactly 0.04 um past the via, one grid step short above it or in width, off a site column, on a track in only one row orientation, and garbled), refused drives (0, 2.5 and none), refused and accepted device widths (0.41, 0.415 and 0.42 um), the CDL of inv_4 against tests/cases/rlg12t__inv_4.cdl, garbled catalogues and unknown cells. The pytest cases cover the characteriser: Liberty functions, the table axes and a slew or load just past them, every missing or garbled ngspice measurement, unsettled and coarsely stepped edges, the energy of one point against a hand calculation, the slowest side state and the greater of rise and fall in either order, the Liberty reader, and the Verilog delays. tests/char/test_waves.py covers the waveform measurements and the bisection (either side passing, its step count, a bracket with no boundary), each with garbled inputs. tests/char/test_latch.py covers the latch: the bracketed search on a pass function with a known boundary (its step count, a bracket widened downwards and upwards, one that finds no boundary after four widenings, and the pulse-width floor), the grid's brackets from each neighbour, the criterion just inside and just past each of its limits (an edge 1.099 and 1.101 times its reference delay, Q ending 0.099 and 0.101 of VDD from its rail, and a glitch of 0.099 and 0.101 of VDD), garbled waveforms, the greater of two values in either order (the pulse width of both writes, the D capacitance of the arc and of a stored state, and the energy of both stored levels), missing, garbled and misshapen measurements, axes past the tables, and a constraint slew past the tables, which stops before ngspice starts. The same file runs the bench on a stand-in for ngspice, which must refuse a missing vector and a transient that stopped early, and tests/char/test_characterise.py refuses a sequential run that fails, one at an unknown corner or without a netlist, and measurements that are missing or not JSON. tests/char/test_verilog.py also covers the latch model: its state, its paths, the setup and hold of each D edge from its own table, and refusals of a garbled latch. The cases in tests/study/ cover the feedback length study's scans, regeneration fit, spread and window choice (in either order), each with garbled inputs. tests/study/test_kit_column.py runs the study's kit job on a stand-in bench, which must keep a criterion without a boundary as none with its reason and refuse a latch node that does not follow GATE, and it refuses a missing or garbled kit result and checks which of our runs and corners the report sets beside the kit's. tests/study/test_clock_gate.py covers the clock gate study: C(CLK) per X from a known charge and from a 20 fF capacitor standing in for dlclkp_2 on the study's bench, which must measure 10 fF per X and neither 5 nor 20 fF, the spread of C(CLK) just inside and just past 5% in either order, the pulse ratio just past 1.0 on either side and a runt counted as width 0, the worst pick over loads, slews and corners in three orders, the setup growth just past 5% for positive and negative constraints, the ring error from a known pair of periods in both orders, missing, repeated, garbled and non-finite figures of the ring deck, and the wiring of the drawn latch mapped onto the clock gate, with an unknown net refused. tests/study/test_enable_spread.py covers the enable latch spread study: the sigma of a four-value sample against its hand calculation, a failed or missing seed that fails its sample, the variance shares of a made-up set of terms and of a sampled linear sum, the agreement just inside and past 20% on both sides, the greatest and least picks in either order, the linear prediction of a made-up sample, the seeds under a pulse ratio of 1.0, the device and stage of each CDL line with garbled and unknown ones refused, the variant writer, and a threshold answer of ngspice that is missing or garbled. tests/study/test_threshold_spread.py reads the threshold offsets of three device sizes over ten seeds from ngspice and compares their sigma with the study's (0.7 to 1.4, so a factor of 2 fails), and tests/study/test_enable_spread_hand.py compares the study's sigma at a 1.5 ns CLK slew with CKN's threshold sigma over the CLK ramp rate. tests/study/test_clock_load_hand.py compares the study's C(CLK) of dlclkp_1 at tt with a hand calculation from the gate areas on CLK in its CDL and the models' oxide and overlap capacitance (within 30%, so a factor of 2 fails). tests/study/test_clock_gate_crosscheck.py runs tests/cases/dlclkp_1_tt_crosscheck.sp, a plain ngspice deck, and compares its GCLK pulse width within 1.5 ps and its FO3 delays and energy per cycle within 3% with the study's figures. tests/study/test_crosscheck.py simulates tests/cases/study_gate_setup.sp, a plain ngspice deck, 2% on either side of the feedback length study's half-swing and full-pulse setup at tt and the chosen length, and both must fall on the right side. The cases in tests/make/ build inv_4 from a copy of the sources, then break the copy: PDK_ROOT unset or pointing at an empty folder, an empty Magic rcfile, a missing tile and a cut-off tile must each stop the build with its message. The cases in tests/block/ read detailed-route reports and logs: a clean route passes, while one violation, a garbled or cut-off report, a missing report or log, a log with no finished route and a report whose count disagrees with the log fail. They also run block/synth.tcl with Yosys on the committed typical Liberty, which must map the block to 64 inv_4 and, from the RTL's latch, 8 dlxtp_1, and refuse a missing Liberty or RTL file, an unknown cell, a double inversion left to abc and a cell that the Liberty does not hold.
+`make unit` runs the tcltest cases in tests/, the listed misses of tests/misses.tcl and the pytest cases in tests/char/, tests/make/, tests/block/ and tests/study/. The tcltest cases cover the inverter plans for drives 1 to 8 (finger and contact counts, no li1 of another net within 0.17 um of pin A, Y on a drain at a site column), the placer's refusals and tiles (tests/placer.test: widths 0.41 and 0.415 um, a length of 0.17 um, a size with no tile, rows that disagree on gate count, gate net or cut, garbled and misplaced columns, a net that nothing drives, a supply contact in the wrong row, nets that differ only in case, the keeper tiles, the narrow contact, the 0.075 um poly spacing and the 0.25 um diffusion past the wider gate at every width change in both orders and rows, and the gate pitches), the router (tests/router.test: li1 and met1 spacing at and one grid step past the rule, touching shapes, corners, notch filling within a net and never across nets, cuts of one net at and under the cut spacing, the crossing phase of ts_tgate, ts_clkinv and dlxtp_1 on met1 with no li1 near an input pin, and a cell refused when it may not spread), the CDL of dlxtp_1 against tests/cases/rlg12t__dlxtp_1.cdl and the latch at drive 2, the CDL of dlclkp_1 against tests/cases/rlg12t__dlclkp_1.cdl and the clock gate's finger counts at drives 1, 2 and 4, its CLK pin on CKN and the NAND2 only, its latch unchanged from X = 1 to 4, a finger tile for every device and a refused drive of 0, the pin check (a pin exactly 0.04 um past the via, one grid step short above it or in width, off a site column, on a track in only one row orientation, and garbled), refused drives (0, 2.5 and none), refused and accepted device widths (0.41, 0.415 and 0.42 um), the CDL of inv_4 against tests/cases/rlg12t__inv_4.cdl, garbled catalogues and unknown cells. The pytest cases cover the characteriser: Liberty functions, the table axes and a slew or load just past them, every missing or garbled ngspice measurement, unsettled and coarsely stepped edges, the energy of one point against a hand calculation, the slowest side state and the greater of rise and fall in either order, the Liberty reader, and the Verilog delays. tests/char/test_waves.py covers the waveform measurements and the bisection (either side passing, its step count, a bracket with no boundary), each with garbled inputs. tests/char/test_latch.py covers the latch: the bracketed search on a pass function with a known boundary (its step count, a bracket widened downwards and upwards, one that finds no boundary after four widenings, and the pulse-width floor), the grid's brackets from each neighbour, the criterion just inside and just past each of its limits (an edge 1.099 and 1.101 times its reference delay, Q ending 0.099 and 0.101 of VDD from its rail, and a glitch of 0.099 and 0.101 of VDD), garbled waveforms, the greater of two values in either order (the pulse width of both writes, the D capacitance of the arc and of a stored state, and the energy of both stored levels), missing, garbled and misshapen measurements, axes past the tables, and a constraint slew past the tables, which stops before ngspice starts. The same file runs the bench on a stand-in for ngspice, which must refuse a missing vector and a transient that stopped early, and tests/char/test_characterise.py refuses a sequential run that fails, one at an unknown corner or without a netlist, and measurements that are missing or not JSON. tests/char/test_verilog.py also covers the latch model: its state, its paths, the setup and hold of each D edge from its own table, and refusals of a garbled latch. The cases in tests/study/ cover the feedback length study's scans, regeneration fit, spread and window choice (in either order), each with garbled inputs. tests/study/test_kit_column.py runs the study's kit job on a stand-in bench, which must keep a criterion without a boundary as none with its reason and refuse a latch node that does not follow GATE, and it refuses a missing or garbled kit result and checks which of our runs and corners the report sets beside the kit's. tests/study/test_clock_gate.py covers the clock gate study: C(CLK) per X from a known charge and from a 20 fF capacitor standing in for dlclkp_2 on the study's bench, which must measure 10 fF per X and neither 5 nor 20 fF, the spread of C(CLK) just inside and just past 5% in either order, the pulse ratio just past 1.0 on either side and a runt counted as width 0, the worst pick over loads, slews and corners in three orders, the setup growth just past 5% for positive and negative constraints, the ring error from a known pair of periods in both orders, missing, repeated, garbled and non-finite figures of the ring deck, and the wiring of the drawn latch mapped onto the clock gate, with an unknown net refused. tests/study/test_enable_spread.py covers the enable latch spread study: the sigma of a four-value sample against its hand calculation, a failed or missing seed that fails its sample, the variance shares of a made-up set of terms and of a sampled linear sum, the agreement just inside and past 20% on both sides, the greatest and least picks in either order, the linear prediction of a made-up sample, the seeds under a pulse ratio of 1.0, the device and stage of each CDL line with garbled and unknown ones refused, the variant writer, and a threshold answer of ngspice that is missing or garbled. tests/study/test_threshold_spread.py reads the threshold offsets of three device sizes over ten seeds from ngspice and compares their sigma with the study's (0.7 to 1.4, so a factor of 2 fails), and tests/study/test_enable_spread_hand.py compares the study's sigma at a 1.5 ns CLK slew with CKN's threshold sigma over the CLK ramp rate. tests/study/test_clock_load_hand.py compares the study's C(CLK) of dlclkp_1 at tt with a hand calculation from the gate areas on CLK in its CDL and the models' oxide and overlap capacitance (within 30%, so a factor of 2 fails). tests/study/test_clock_gate_crosscheck.py runs tests/cases/dlclkp_1_tt_crosscheck.sp, a plain ngspice deck, and compares its GCLK pulse width within 1.5 ps and its FO3 delays and energy per cycle within 3% with the study's figures. tests/study/test_crosscheck.py simulates tests/cases/study_gate_setup.sp, a plain ngspice deck, 2% on either side of the feedback length study's half-swing and full-pulse setup at tt and the chosen length, and both must fall on the right side. The cases in tests/make/ build inv_4 from a copy of the sources, then break the copy: PDK_ROOT unset or pointing at an empty folder, an empty Magic rcfile, a missing tile and a cut-off tile must each stop the build with its message. tests/make/test_default_goal.py runs `make -n` in a copy of the sources and requires the block's place and route before the whole signoff run. It applies tests/faults/make_all_without_block.patch, a deliberate test bug that drops the block from the default goal, to a copy and must then fail, as must a garbled Makefile, a dry run without either step and one with signoff first. The cases in tests/block/ read detailed-route reports and logs: a clean route passes, while one violation, a garbled or cut-off report, a missing report or log, a log with no finished route and a report whose count disagrees with the log fail. They also run block/synth.tcl with Yosys on the committed typical Liberty, which must map the block to 64 inv_4 and, from the RTL's latch, 8 dlxtp_1, and refuse a missing Liberty or RTL file, an unknown cell, a double inversion left to abc and a cell that the Liberty does not hold.
 
 `make check-lib` also runs tests/built/test_dlxtp1_transient.py, the latch's transient at ss and ff (see The D latch). Its parser refuses a missing measurement and a garbled one.
 
