@@ -1,6 +1,5 @@
 # Order of the default goal
 
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -37,20 +36,6 @@ def dry_run(folder):
     if result.returncode:
         raise OrderError(f"make -n failed: {result.stderr.strip()}")
     return result.stdout
-
-
-@pytest.fixture
-def source(tmp_path):
-    """A copy of the sources that the Makefile reads when it starts."""
-    copy = tmp_path / "relatchgen"
-    copy.mkdir()
-    for name in ("Makefile", "cells.yaml"):
-        shutil.copy(ROOT / name, copy / name)
-    for name in ("magic", "tiles", "tech", "char", "signoff"):
-        shutil.copytree(ROOT / name, copy / name)
-    (copy / "tests/cases").mkdir(parents=True)
-    shutil.copy(ROOT / "tests/cases/structures.tcl", copy / "tests/cases/structures.tcl")
-    return copy
 
 
 def test_block_is_routed_before_signoff(source):

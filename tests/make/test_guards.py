@@ -1,26 +1,11 @@
 # Build refusals without the kit or a tile
 
 import os
-import shutil
 import subprocess
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[2]
 TARGET = "build/mag/rlg12t__inv_4.mag"
-
-
-@pytest.fixture
-def source(tmp_path):
-    """A copy of the generator sources and the characteriser that names its cells, so that a test may break it."""
-    copy = tmp_path / "relatchgen"
-    copy.mkdir()
-    for name in ("Makefile", "cells.yaml"):
-        shutil.copy(ROOT / name, copy / name)
-    for name in ("magic", "tiles", "tech", "char"):
-        shutil.copytree(ROOT / name, copy / name)
-    return copy
 
 
 def make(folder, env=None, *arguments):
