@@ -94,7 +94,8 @@ proc ::relatchgen::cdl_devices {entry} {
             add_fingers devices enable $drive MNE en s VGND VNB $nmos $enable_n
             add_fingers devices enable $drive MPE en s VPWR VPB $pmos $enable_p
 
-            # NAND2 of X fingers per input, CLK next to its output
+            # NAND2 of X fingers on CLK, each NMOS next to nb, and of X
+            # enable NMOS fingers with one narrow enable PMOS
             set fingers [clkgate_fingers nand $drive]
             for {set k 0} {$k < $fingers} {incr k} {
                 lappend devices [list MNA$k nb $clk na$k VNB $nmos {*}$nand_n]
@@ -102,8 +103,8 @@ proc ::relatchgen::cdl_devices {entry} {
             }
             for {set k 0} {$k < $fingers} {incr k} {
                 lappend devices [list MPA$k nb $clk VPWR VPB $pmos {*}$nand_p]
-                lappend devices [list MPB$k nb en VPWR VPB $pmos {*}$hold_p]
             }
+            add_fingers devices hold $drive MPB nb en VPWR VPB $pmos $hold_p
 
             # Output inverter, more PMOS fingers than NMOS
             add_fingers devices output_n $drive MNO $gclk nb VGND VNB $nmos $output_n

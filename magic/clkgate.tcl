@@ -39,16 +39,19 @@ namespace eval ::relatchgen {
     #   greatest CLK slew, added 21% to C(CLK) and four gate columns at X = 4
     # - enable: a separate inverter from the storage node drives the NAND2's
     #   enable input, so that the forward inverter loads the latch alone; it
-    #   has one finger up to X = 2 and two at X = 4, which gave the shortest
-    #   setup at X = 4 among one to four fingers and among two-stage drivers
-    #   from the forward inverter in a schematic probe at tt
+    #   has one unit finger at every X, because a second finger at X = 4
+    #   loads the storage node inside the latch loop: with two, a review's
+    #   probe measured the latch's regeneration time constant 17% longer at
+    #   tt and 21% longer at ss than at X = 1, and with one 0.3% shorter at tt
     # - nand: X unit fingers per input, CLK next to the output so that the
     #   late input switches the shorter path
-    # - hold: the NAND2's enable PMOS has the least width; it only holds the
-    #   NAND2 output high while GCLK is gated, since the enable moves only
-    #   while CLK is low and the CLK PMOS then pulls the output up, and a
-    #   narrow device takes load off the enable (a schematic probe at tt
-    #   shortened the full-pulse setup of X = 1 from 115 to 104 ps)
+    # - hold: the NAND2 has one enable PMOS of the least width at every X; it
+    #   only holds the NAND2 output high while GCLK is gated, since the enable
+    #   moves only while CLK is low and the CLK PMOS then pulls the output up.
+    #   The least width shortened the full-pulse setup of X = 1 from 115 to
+    #   104 ps in a schematic probe at tt, and one finger instead of four at
+    #   X = 4 shortened the rising setup at the least load from 106.6 to
+    #   98.1 ps at tt (0.5 fF a net) and saved three PMOS columns
     # - output: X NMOS fingers of the least width and 2X unit PMOS fingers,
     #   so that GCLK rises no later than it falls over the whole load and
     #   CLK slew range at all five corners; a PMOS finger cannot be much
@@ -56,7 +59,8 @@ namespace eval ::relatchgen {
 }
 
 # Fingers of one clock-gate stage at drive X; a stage named with _n or _p
-# is one side of an inverter, and the keeper has one finger always
+# is one side of an inverter, hold is the NAND2's enable PMOS, and the
+# keeper has one finger always
 proc ::relatchgen::clkgate_fingers {stage drive} {
     check_drive $drive
     switch -- $stage {
@@ -66,13 +70,10 @@ proc ::relatchgen::clkgate_fingers {stage drive} {
         output_p {
             return [expr {2 * $drive}]
         }
-        enable {
-            return [expr {$drive >= 4 ? 2 : 1}]
-        }
         input {
             return 2
         }
-        second - pass - forward {
+        second - pass - forward - enable - hold {
             return 1
         }
         default {

@@ -182,7 +182,7 @@ test cdl-dlclkp1 "the CDL of dlclkp_1 equals the written expectation" -body {
     expr {[relatchgen::cdl_text rlg12t__dlclkp_1 [dict get $catalogue rlg12t__dlclkp_1]] eq $expected}
 } -result 1
 
-test cdl-clkgate-fingers "CKN, the NAND2 and the output NMOS have X fingers, the output PMOS 2X and CKP one" -body {
+test cdl-clkgate-fingers "CKN, the NAND2's CLK input and enable NMOS and the output NMOS have X fingers, the output PMOS 2X, CKP and the enable PMOS one" -body {
     set counts {}
     foreach drive {1 2 4} {
         set devices [relatchgen::cdl_devices [dict replace [dict get $catalogue rlg12t__dlclkp_1] drive $drive]]
@@ -194,7 +194,28 @@ test cdl-clkgate-fingers "CKN, the NAND2 and the output NMOS have X fingers, the
         lappend counts $row
     }
     set counts
-} -result {{1 1 1 1 1 1 1 1 2} {2 2 1 2 2 2 2 2 4} {4 4 1 4 4 4 4 4 8}}
+} -result {{1 1 1 1 1 1 1 1 2} {2 2 1 2 2 2 1 2 4} {4 4 1 4 4 4 1 4 8}}
+
+test cdl-clkgate-enable "the enable inverter has one unit finger and the NAND2 one enable PMOS of the least width at every X" -body {
+    set found {}
+    foreach drive {1 2 4} {
+        set devices [relatchgen::cdl_devices [dict replace [dict get $catalogue rlg12t__dlclkp_1] drive $drive]]
+        set row {}
+        foreach {drain gate model} [list en s $::template::nmos_model en s $::template::pmos_model \
+                                        nb en $::template::pmos_model] {
+            set sizes {}
+            foreach device $devices {
+                lassign $device - device_drain device_gate - - device_model width
+                if {$device_drain eq $drain && $device_gate eq $gate && $device_model eq $model} {
+                    lappend sizes [format %.2f $width]
+                }
+            }
+            lappend row $sizes
+        }
+        lappend found $row
+    }
+    set found
+} -result {{0.65 1.30 0.42} {0.65 1.30 0.42} {0.65 1.30 0.42}}
 
 test cdl-clkgate-clock-pin "the CLK pin drives only CKN and the NAND2, four unit gates per X" -body {
     set found {}

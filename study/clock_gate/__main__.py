@@ -39,7 +39,7 @@ def main(arguments):
     except netlists.NetlistError as error:
         print(f"study: {error}", file=sys.stderr)
         return 1
-    tasks = [task for task in jobs.constraint_tasks() + jobs.ring_tasks() + jobs.gate_tasks() if not jobs.done(jobs.task_name(task))]
+    tasks = [task for task in jobs.all_tasks() if not jobs.done(jobs.task_name(task))]
     print(f"study: {len(tasks)} jobs on {options.jobs} processes", flush=True)
     return feedback.finish(tasks, options.jobs, call)
 

@@ -9,6 +9,9 @@ from study.clock_gate import measure, netlists
 CHARGE_SLEW = 0.1e-9
 FO3_SLEW = 0.1e-9
 FO3_START = 1e-9
+# GATE falls this long before the CLK rise in the bump bench, so that the
+# enable latch has settled and the NAND2's series node is left floating low
+BUMP_LEAD = 2e-9
 
 
 def fo3_lines(drive):
@@ -54,6 +57,16 @@ class StudyGate(benches.GateBench):
         _, clock = waves.pulse(found["time"], found["clk"], self.vdd, start, found["time"][-1])
         peak, gated = waves.pulse(found["time"], found["gclk"], self.vdd, start, found["time"][-1])
         return measure.pulse_ratio(peak, gated, clock)
+
+    def gated_bump(self, load_pf, slew):
+        """Peak of GCLK in V when GATE falls BUMP_LEAD before the CLK rise and CLK then rises."""
+        self.condition(load_pf, slew)
+        edge = CLOCK_EDGE - BUMP_LEAD
+        self.spice.command(benches.ramp_source("vgate", 0, self.vdd, True, False, edge, self.gate_slew, self.vdd))
+        stop = CLOCK_EDGE + PERIOD / 2 + self.clock_slew * RAMP + TAIL
+        found = self.transient(stop, ("gclk",), step=2e-12)
+        start = CLOCK_EDGE - self.clock_slew * RAMP / 2
+        return measure.peak_after(found["time"], found["gclk"], start)
 
     def clock_charge(self, high):
         """Charge into CLK over its rise and over its fall, in C, with GATE held."""

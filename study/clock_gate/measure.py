@@ -7,7 +7,9 @@ from char.waves import WaveError
 
 SPREAD_LIMIT = 0.05
 PULSE_LIMIT = 1.0
-SETUP_GROWTH_LIMIT = 0.05
+TAU_LIMIT = 0.05
+SETUP_FACTOR = 0.8
+BUMP_LIMIT = 0.1
 RING_LIMIT = 2.0
 FAULT_LIMIT = 4.0
 
@@ -65,12 +67,97 @@ def greatest(items, key):
     return pick(items, key, max)
 
 
-def setup_growth(x1, x4):
-    """How much longer a constraint of X = 4 is than the same one of X = 1, as a share of the latter's size."""
-    finite(x1, x4)
-    if x1 == 0:
-        raise WaveError("a constraint of 0 has no relative growth")
-    return (x4 - x1) / abs(x1)
+def time_constant(result):
+    """The regeneration time constant in s of a fit job's result, refusing a missing or garbled fit."""
+    try:
+        tau = result["fit"]["tau"]
+        points = len(result["fit"]["distances"])
+    except (KeyError, TypeError):
+        raise WaveError("the result holds no time-constant fit") from None
+    if not isinstance(tau, (int, float)) or isinstance(tau, bool):
+        raise WaveError(f"the fitted time constant {tau!r} is not a number")
+    finite(tau)
+    if tau <= 0:
+        raise WaveError(f"the fitted time constant {tau:g} s is not positive")
+    if points < 3:
+        raise WaveError(f"the fit has {points} points, fewer than three")
+    return float(tau)
+
+
+def tau_change(x1, other):
+    """How far the time constant of another drive is from that of X = 1, as a share of the latter."""
+    finite(x1, other)
+    if x1 <= 0 or other <= 0:
+        raise WaveError(f"time constants of {x1:g} and {other:g} s are not both positive")
+    return (other - x1) / x1
+
+
+def tau_met(change):
+    """The time-constant rule: within 5% of X = 1 on either side."""
+    finite(change)
+    return abs(change) <= TAU_LIMIT
+
+
+def setup_ratio(ours, kit):
+    """Our full-pulse setup over the kit's; the rule needs at most SETUP_FACTOR."""
+    finite(ours, kit)
+    if kit <= 0:
+        raise WaveError(f"the kit's setup of {kit:g} s is not positive, so 0.8 times it bounds nothing")
+    return ours / kit
+
+
+def hold_bound(kit):
+    """The greatest hold that the rule allows: the greater of zero and the kit's hold."""
+    finite(kit)
+    return max(0.0, kit)
+
+
+def least_allowance(boundaries):
+    """The least pulse allowance whose search gave the kit's cell a boundary.
+
+    boundaries maps each allowance tried to whether every case had one."""
+    if not boundaries:
+        raise WaveError("no allowance was tried")
+    for allowance in sorted(boundaries):
+        finite(allowance)
+        if boundaries[allowance]:
+            return allowance
+    raise WaveError(f"the kit's cell has no boundary at any allowance tried ({', '.join(f'{value:g}' for value in sorted(boundaries))})")
+
+
+def kit_comparisons(points):
+    """The loads at which ours is compared with the kit's, least load first.
+
+    points holds one {load_pf, ours, kit} per load, a value of None where
+    the search found no boundary. A load where the kit has none is written
+    down as the kit's failure of the pulse rule, and one where ours has
+    none as ours; the least load must give the kit a boundary, since the
+    rule is then judged there."""
+    if not points:
+        raise WaveError("there is no load to compare at")
+    for point in points:
+        finite(point["load_pf"])
+    ordered = sorted(points, key=lambda point: point["load_pf"])
+    if ordered[0]["kit"] is None:
+        raise WaveError(f"the kit has no boundary at the least load ({ordered[0]['load_pf']:g} pF), so nothing can be compared")
+    return [{**point, "kit_failure": point["kit"] is None, "ours_failure": point["ours"] is None} for point in ordered]
+
+
+def peak_after(time, wave, start):
+    """The greatest value of a waveform from start on."""
+    values = [value for moment, value in zip(time, wave) if moment >= start]
+    if not values:
+        raise WaveError(f"the waveform ends before {start:g} s")
+    finite(*values)
+    return max(values)
+
+
+def bump_share(peak, vdd):
+    """A gated GCLK's peak as a share of VDD; the rule needs under BUMP_LIMIT."""
+    finite(peak, vdd)
+    if vdd <= 0:
+        raise WaveError(f"VDD of {vdd:g} V is not positive")
+    return max(peak, 0.0) / vdd
 
 
 def ring_error(stepup, reference):

@@ -21,7 +21,7 @@ PORTS = {"clkgate": "CLK GATE GCLK VGND VNB VPB VPWR", "inverter": "A VGND VNB V
 # of ours, and in the kit's cells, behind the adapter, the inverter output
 # that drives their NAND2 (Magic names it by its position)
 LATCH_NODE = {"ours": {drive: "m" for drive in DRIVES},
-              "kit": {1: "xkit.a_642_307", 4: "xkit.a_627_153"}}
+              "kit": {1: "xkit.a_642_307", 2: "xkit.a_643_307", 4: "xkit.a_627_153"}}
 
 NODE_FF = 0.5
 DRAWN_LATCH = "rlg12t__dlxtp_1"

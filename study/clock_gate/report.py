@@ -3,7 +3,12 @@
 import json
 import subprocess
 
-from study.clock_gate import jobs, measure, netlists
+from study.clock_gate import benches, jobs, measure, netlists
+from study.feedback_length.benches import CASES
+from study.feedback_length.jobs import SCAN, SCAN_STEPS, corner_settings as feedback_corner
+
+# A search ends within one bisection step of the boundary: the scan's step over 2 to the count of steps
+RESOLUTION = (SCAN[1] - SCAN[0]) / 2 ** SCAN_STEPS
 
 HERE = netlists.ROOT / "study" / "clock_gate"
 COLUMNS = {("ours", "node"): "ours, 0.5 fF a net", ("ours", "drawn"): "ours, drawn latch wiring",
@@ -64,30 +69,151 @@ def pulses(gates):
     return rows, verdicts, limits
 
 
+def values(result):
+    """The constraint values of one search job, per load, None where no offset passed."""
+    return [{"load_pf": entry["load_pf"], "cases": {case: entry["cases"][case]["value"] for case in CASES}}
+            for entry in result["constraints"]]
+
+
+def ps(value):
+    return "-" if value is None else f"{value * 1e12:.1f}"
+
+
 def constraints(found):
-    rows, verdicts = [], {}
+    """Every searched setup and hold, X = 1, 2 and 4 side by side."""
+    rows = []
     for source, wiring, allowance in jobs.CONSTRAINTS:
-        worst = None
         for corner in jobs.SETUP_CORNERS:
-            x1, x4 = (found[(source, wiring, drive, corner, allowance)]["constraints"] for drive in jobs.SETUP_DRIVES)
-            for low, high in zip(x1, x4):
-                for case in low["cases"]:
-                    first, second = low["cases"][case]["value"], high["cases"][case]["value"]
-                    if first is None or second is None:
-                        growth = None
-                        text = "no offset passes"
-                    else:
-                        growth = measure.setup_growth(first, second)
-                        text = f"{growth * 100:+.1f}"
-                        if worst is None or growth > worst["growth"]:
-                            worst = {"growth": growth, "corner": corner, "case": case,
-                                     "x1_load_pf": low["load_pf"], "x4_load_pf": high["load_pf"]}
-                    rows.append([COLUMNS[(source, wiring)], f"{allowance * 100:g}%", corner,
-                                 f"{low['load_pf']:g} / {high['load_pf']:g}", case,
-                                 "-" if first is None else f"{first * 1e12:.1f}",
-                                 "-" if second is None else f"{second * 1e12:.1f}", text])
-        key = f"{source}_{wiring}" + (f"_allowance" if allowance else "")
-        verdicts[key] = {**(worst or {}), "met": worst is not None and worst["growth"] <= measure.SETUP_GROWTH_LIMIT}
+            per_drive = [values(found[(source, wiring, drive, corner, allowance)]) for drive in jobs.SETUP_DRIVES]
+            for index in range(len(per_drive[0])):
+                for case in CASES:
+                    loads = " / ".join(f"{drive_values[index]['load_pf']:g}" for drive_values in per_drive)
+                    rows.append([COLUMNS[(source, wiring)], f"{allowance * 100:g}%", corner, loads, case,
+                                 *(ps(drive_values[index]["cases"][case]) for drive_values in per_drive)])
+    return rows
+
+
+def kit_allowances(found):
+    """The least allowance that gives the kit's cell a boundary for every case at the least load, per drive and corner."""
+    chosen = {}
+    for drive in jobs.SETUP_DRIVES:
+        for corner in jobs.SETUP_CORNERS:
+            boundaries = {}
+            for allowance in jobs.ALLOWANCES:
+                least = values(found[("kit", "extracted", drive, corner, allowance)])[0]
+                boundaries[allowance] = all(value is not None for value in least["cases"].values())
+            chosen[(drive, corner)] = measure.least_allowance(boundaries)
+    return chosen
+
+
+def kit_relative(found):
+    """Each drive's setup at most 0.8 times the kit's and hold at most the greater of zero and the kit's."""
+    allowances = kit_allowances(found)
+    rows, verdicts = [], {}
+    for wiring in jobs.WIRINGS:
+        judged = []
+        for drive in jobs.SETUP_DRIVES:
+            for corner in jobs.SETUP_CORNERS:
+                allowance = allowances[(drive, corner)]
+                ours = values(found[("ours", wiring, drive, corner, allowance)])
+                bare = values(found[("ours", wiring, drive, corner, 0.0)])
+                kit = values(found[("kit", "extracted", drive, corner, allowance)])
+                for case in CASES:
+                    points = []
+                    for mine, theirs, plain in zip(ours, kit, bare):
+                        if not mine["load_pf"] == theirs["load_pf"] == plain["load_pf"]:
+                            raise measure.WaveError(f"the searches of X = {drive} at {corner} ran at other loads")
+                        points.append({"load_pf": mine["load_pf"], "ours": mine["cases"][case],
+                                       "kit": theirs["cases"][case], "bare": plain["cases"][case]})
+                    for point in measure.kit_comparisons(points):
+                        entry = {"wiring": wiring, "drive": drive, "corner": corner, "case": case,
+                                 "allowance": allowance, **point}
+                        if point["kit_failure"]:
+                            entry["met"] = None
+                            text = "kit has no boundary: the kit fails the pulse rule here, compared at the least load"
+                        elif point["ours_failure"]:
+                            entry["met"] = False
+                            text = "ours has no boundary"
+                        elif case.startswith("setup"):
+                            entry["ratio"] = measure.setup_ratio(point["ours"], point["kit"])
+                            entry["met"] = entry["ratio"] <= measure.SETUP_FACTOR
+                            text = f"{entry['ratio']:.2f} of the kit's"
+                        else:
+                            entry["bound"] = measure.hold_bound(point["kit"])
+                            entry["met"] = point["ours"] <= entry["bound"]
+                            text = f"at most {ps(entry['bound'])}"
+                        judged.append(entry)
+                        rows.append([COLUMNS[("ours", wiring)], drive, corner, f"{allowance * 100:g}%",
+                                     f"{point['load_pf']:g}", case, ps(point["bare"]), ps(point["ours"]),
+                                     ps(point["kit"]), text, {True: "yes", False: "no", None: "-"}[entry["met"]]])
+        setups = [entry for entry in judged if "ratio" in entry]
+        unmet = [entry for entry in judged if entry["met"] is False]
+        verdicts[wiring] = {"worst_setup": measure.greatest(setups, "ratio") if setups else None,
+                            "unmet": unmet, "kit_failures": [entry for entry in judged if entry["met"] is None],
+                            "met": not unmet}
+    return rows, verdicts, {f"x{drive}_{corner}": allowance for (drive, corner), allowance in allowances.items()}
+
+
+def time_constants(fits):
+    """The enable latch's time constant at each X against X = 1."""
+    rows, verdicts = [], {}
+    for wiring in jobs.WIRINGS:
+        changes = []
+        for corner in jobs.SETUP_CORNERS:
+            taus = {drive: measure.time_constant(fits[(wiring, drive, corner)]) for drive in jobs.SETUP_DRIVES}
+            base = taus[jobs.SETUP_DRIVES[0]]
+            for drive in jobs.SETUP_DRIVES[1:]:
+                changes.append({"corner": corner, "drive": drive, "change": measure.tau_change(base, taus[drive]),
+                                "size": abs(measure.tau_change(base, taus[drive]))})
+            rows.append([COLUMNS[("ours", wiring)], corner, *(ps(taus[drive]) for drive in jobs.SETUP_DRIVES),
+                         *(f"{measure.tau_change(base, taus[drive]) * 100:+.1f}" for drive in jobs.SETUP_DRIVES[1:])])
+        worst = measure.greatest(changes, "size")
+        verdicts[wiring] = {**worst, "met": measure.tau_met(worst["change"])}
+    return rows, verdicts
+
+
+def middle_loads(found, middles):
+    """Our constraints at the middle loads against the least load, X = 4 and ss."""
+    rows, verdicts = [], {}
+    for wiring in jobs.WIRINGS:
+        least = values(found[("ours", wiring, jobs.MIDDLE_DRIVE, jobs.MIDDLE_CORNER, 0.0)])[0]
+        middle = values(middles[wiring])
+        excesses = []
+        for case in CASES:
+            base = least["cases"][case]
+            if base is None:
+                raise measure.WaveError(f"ours has no {case} at the least load of X = {jobs.MIDDLE_DRIVE}, {jobs.MIDDLE_CORNER}")
+            found_here = [entry["cases"][case] for entry in middle]
+            gaps = [None if value is None else value - base for value in found_here]
+            excesses += [{"case": case, "load_pf": entry["load_pf"], "excess": gap}
+                         for entry, gap in zip(middle, gaps)]
+            rows.append([COLUMNS[("ours", wiring)], case, ps(base), *(ps(value) for value in found_here)])
+        failed = [entry for entry in excesses if entry["excess"] is None]
+        known = [entry for entry in excesses if entry["excess"] is not None]
+        worst = measure.greatest(known, "excess") if known else None
+        verdicts[wiring] = {"worst": worst, "no_boundary": failed,
+                            "met": not failed and worst is not None and worst["excess"] <= RESOLUTION}
+    return rows, verdicts
+
+
+def bumps(gates):
+    """The peak of a gated GCLK as a share of VDD, the greater over the two CLK slews."""
+    rows, verdicts = [], {}
+    for source, wiring in jobs.SOURCES:
+        points = []
+        for drive in drives(source):
+            row = [COLUMNS[(source, wiring)], drive]
+            for corner in jobs.BUMP_CORNERS:
+                found = gates[(source, wiring, drive, corner)]
+                vdd = feedback_corner(corner)["vdd"]
+                shares = [{"share": measure.bump_share(entry["peak"], vdd), "peak": entry["peak"],
+                           "clock_slew": entry["clock_slew"]} for entry in found["bump"]]
+                worst = measure.greatest(shares, "share")
+                points.append({**worst, "drive": drive, "corner": corner})
+                row.append(f"{worst['peak'] * 1e3:.1f} ({worst['share'] * 100:.1f}%)")
+            rows.append(row)
+        worst = measure.greatest(points, "share")
+        verdicts[f"{source}_{wiring}"] = {**worst, "met": worst["share"] < measure.BUMP_LIMIT}
     return rows, verdicts
 
 
@@ -136,6 +262,14 @@ def crosscheck(found):
     return {"ratio": least[0]["ratio"], **found["fo3"]}
 
 
+def least_slew_bump(found):
+    """The peak of the gated GCLK at the least CLK slew, which tests/study compares with a separate deck."""
+    least = [entry["peak"] for entry in found["bump"] if entry["clock_slew"] == jobs.SLEWS[0]]
+    if len(least) != 1:
+        raise measure.WaveError("the bump at the least CLK slew has no single peak")
+    return least[0]
+
+
 def write():
     gates = {}
     for source, wiring in jobs.SOURCES:
@@ -144,11 +278,17 @@ def write():
                 gates[(source, wiring, drive, corner)] = jobs.load(jobs.gate_name(source, wiring, drive, corner))
     found = {arguments: jobs.load(jobs.constraint_name(*arguments)) for _, arguments in jobs.constraint_tasks()}
     ringing = {arguments: jobs.load(jobs.ring_name(*arguments)) for _, arguments in jobs.ring_tasks()}
+    fits = {arguments: jobs.load(jobs.fit_name(*arguments)) for _, arguments in jobs.fit_tasks()}
+    middles = {arguments[0]: jobs.load(jobs.middle_name(*arguments)) for _, arguments in jobs.middle_tasks()}
     latch = netlists.drawn_latch_caps()
 
     load_rows, load_verdicts = clock_load(gates)
     pulse_rows, pulse_verdicts, limits = pulses(gates)
-    constraint_rows, constraint_verdicts = constraints(found)
+    constraint_rows = constraints(found)
+    relative_rows, relative_verdicts, allowances = kit_relative(found)
+    tau_rows, tau_verdicts = time_constants(fits)
+    middle_rows, middle_verdicts = middle_loads(found, middles)
+    bump_rows, bump_verdicts = bumps(gates)
     ring_rows, ring_verdicts = rings(ringing)
     fo3_rows, fo3_figures = fo3(gates)
     made = commit()
@@ -175,12 +315,36 @@ def write():
                   *table(["netlist", "X", "corner", "CLK slew (ns)", "load (pF)"],
                          [[limit["column"], limit["drive"], limit["corner"], f"{limit['clock_slew'] * 1e9:g}",
                            "none" if limit["load_pf"] is None else f"{limit['load_pf']:.4f}"] for limit in limits])]
-    lines += ["## Setup and hold of GATE, X = 1 against X = 4", "",
+    lines += ["## Setup and hold of GATE", "",
               "Full-pulse criterion at the least CLK slew (0.01 ns) and the least and greatest load of each X. "
               "A pulse counts as whole from the share of the CLK high phase given as the allowance on. "
-              "Growth is X = 4 less X = 1 over the size of X = 1.", "",
-              *table(["netlist", "allowance", "corner", "load X = 1 / X = 4 (pF)", "case", "X = 1 (ps)", "X = 4 (ps)",
-                      "growth (%)"], constraint_rows),
+              "GATE slew 0.053 ns. A dash is a search in which no offset passed.", "",
+              *table(["netlist", "allowance", "corner", "load X = 1 / 2 / 4 (pF)", "case", "X = 1 (ps)", "X = 2 (ps)",
+                      "X = 4 (ps)"], constraint_rows),
+              "## Setup and hold against the kit's", "",
+              "Each drive's setup of both GATE edges at most 0.8 times the kit's of the same drive, and its hold at "
+              "most the greater of zero and the kit's, both at the least allowance that gives the kit's cell a "
+              "boundary for every case at the least load at that corner. Where the kit's cell has no boundary at the "
+              "greatest load, the least load is compared and the kit's failure is written down. The column with no "
+              "allowance is the figure that the Liberty will state.", "",
+              *table(["ours", "X", "corner", "allowance", "load (pF)", "case", "ours, no allowance (ps)",
+                      "ours (ps)", "kit (ps)", "rule", "met"], relative_rows),
+              "## Regeneration time constant of the enable latch", "",
+              "The feedback length study's fit of the decision delay of a rising GATE against its distance from the "
+              "decision boundary, at the least load and CLK slew. Change is against X = 1; the rule is within 5%.", "",
+              *table(["netlist", "corner", *(f"X = {drive} (ps)" for drive in jobs.SETUP_DRIVES),
+                      *(f"X = {drive} change (%)" for drive in jobs.SETUP_DRIVES[1:])], tau_rows),
+              f"## Middle loads, X = {jobs.MIDDLE_DRIVE} at {jobs.MIDDLE_CORNER}", "",
+              "Our constraints with no allowance at the least load and at the three middle loads of the kit's "
+              f"dlclkp_4 table. The least load bounds them when no middle value exceeds it by more than one bisection "
+              f"step ({RESOLUTION * 1e12:.2f} ps).", "",
+              *table(["netlist", "case", "0.5 fF (ps)", *(f"{load * 1e3:g} fF (ps)" for load in jobs.MIDDLE_LOADS)],
+                     middle_rows),
+              "## GCLK while gated", "",
+              f"GATE falls {benches.BUMP_LEAD * 1e9:g} ns before the CLK rise, while CLK is low, and CLK then rises; the peak of "
+              "GCLK from the CLK rise on, the greater over CLK slews of 0.01 and 1.5 ns, at the least load, in mV "
+              "and as a share of VDD. The rule is under 10% of VDD.", "",
+              *table(["netlist", "X", *jobs.BUMP_CORNERS], bump_rows),
               "## Step-up ring", "",
               "benches/ring_stepup.sp with every cell from the named netlist. half is dlclkp_4 written with the fingers "
               "of dlclkp_2 (tests/faults/dlclkp4_half_fingers.patch).", "",
@@ -192,8 +356,11 @@ def write():
                       "energy GATE low (fJ)"], fo3_rows)]
     (HERE / "report.md").write_text("\n".join(lines))
     summary = {"commit": made, "clock_load": load_verdicts, "pulse": pulse_verdicts, "load_limits": limits,
-               "constraints": constraint_verdicts, "ring": ring_verdicts, "fo3": fo3_figures,
+               "kit_relative": relative_verdicts, "kit_allowance": allowances, "time_constant": tau_verdicts,
+               "middle_loads": middle_verdicts, "bump": bump_verdicts, "ring": ring_verdicts, "fo3": fo3_figures,
                "crosscheck_x1_tt": crosscheck(gates[("ours", "node", 1, "tt")]),
+               "crosscheck_tau_x1_tt": measure.time_constant(fits[("node", 1, "tt")]),
+               "crosscheck_bump_x4_ss": least_slew_bump(gates[("ours", "node", 4, "ss")]),
                "clock_capacitance_x1_tt": {f"{source}_{wiring}": gates[(source, wiring, 1, "tt")]["clock_capacitance"]
                                            for source, wiring in jobs.SOURCES}}
     (HERE / "summary.json").write_text(json.dumps(summary, indent=1) + "\n")

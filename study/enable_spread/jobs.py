@@ -36,8 +36,11 @@ SHIFT = 1.0
 SENSITIVITY_STEPS = (14, 16)
 
 # Fingers per stage of each clock gate tried; "Nx" is N fingers per X.
-# The initial sizes are those of the clock gate's first circuit, and
-# magic/clkgate.tcl now holds the chosen variant's.
+# The stages named take the fingers of the clock gate's first circuit, and
+# the stages not named take those of magic/clkgate.tcl, which holds the
+# chosen variant's. The runs of doc/clock_gate.rst were made before the
+# trim of the enable stages, so at X = 4 a run today takes one enable
+# inverter finger and one enable PMOS where they had two and four.
 INITIAL = {"phase_n": "1x", "phase_p": "1x", "second": 1, "input": 1, "pass": 1, "forward": 1}
 VARIANTS = {
     "initial": INITIAL,

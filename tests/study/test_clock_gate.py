@@ -72,12 +72,106 @@ def test_worst_pick_refuses_nothing_or_a_gap():
         measure.worst([{"ratio": 1.0}, {"ratio": None}], "ratio")
 
 
-# Setup growth from X = 1 to X = 4
-@pytest.mark.parametrize("x1, x4, passes", [(100.0, 104.9, True), (100.0, 105.1, False),
-                                            (-80.0, -76.1, True), (-80.0, -75.9, False),
-                                            (105.1, 100.0, True)])
-def test_setup_growth_just_past_the_limit(x1, x4, passes):
-    assert (measure.setup_growth(x1, x4) <= measure.SETUP_GROWTH_LIMIT) is passes
+# Regeneration time constant of X = 2 and 4 against X = 1
+@pytest.mark.parametrize("x1, other, passes", [(53.3e-12, 55.96e-12, True), (53.3e-12, 55.98e-12, False),
+                                               (55.96e-12, 53.3e-12, True), (56.2e-12, 53.3e-12, False),
+                                               (53.3e-12, 50.64e-12, True), (53.3e-12, 50.62e-12, False)])
+def test_time_constant_rule_just_inside_and_past_five_percent_in_either_order(x1, other, passes):
+    assert measure.tau_met(measure.tau_change(x1, other)) is passes
+
+
+def test_time_constant_is_read_from_a_fit():
+    fit = {"fit": {"tau": 53.3e-12, "distances": [1e-13, 1e-12, 1e-11], "delays": [1, 2, 3]}}
+    assert measure.time_constant(fit) == 53.3e-12
+
+
+@pytest.mark.parametrize("result", [{}, {"fit": None}, {"fit": {"distances": [1, 2, 3]}},
+                                    {"fit": {"tau": "fast", "distances": [1, 2, 3]}},
+                                    {"fit": {"tau": float("nan"), "distances": [1, 2, 3]}},
+                                    {"fit": {"tau": -1e-12, "distances": [1, 2, 3]}},
+                                    {"fit": {"tau": 5e-11, "distances": [1, 2]}}])
+def test_missing_or_garbled_time_constant_fit_fails(result):
+    with pytest.raises(WaveError):
+        measure.time_constant(result)
+
+
+def test_time_constant_change_refuses_a_bad_value():
+    with pytest.raises(WaveError):
+        measure.tau_change(0.0, 53e-12)
+    with pytest.raises(WaveError):
+        measure.tau_change(53e-12, float("inf"))
+
+
+# Setup and hold against the kit's
+@pytest.mark.parametrize("ours, kit, passes", [(79.9e-12, 100e-12, True), (80.1e-12, 100e-12, False),
+                                               (100e-12, 125.1e-12, True), (100e-12, 124.9e-12, False)])
+def test_kit_relative_setup_just_inside_and_past_the_factor(ours, kit, passes):
+    assert (measure.setup_ratio(ours, kit) <= measure.SETUP_FACTOR) is passes
+
+
+def test_kit_relative_setup_refuses_a_kit_setup_that_is_not_positive():
+    with pytest.raises(WaveError):
+        measure.setup_ratio(50e-12, 0.0)
+    with pytest.raises(WaveError):
+        measure.setup_ratio(50e-12, -20e-12)
+
+
+@pytest.mark.parametrize("ours, kit, passes", [(0.1e-12, -127.5e-12, False), (-0.1e-12, -127.5e-12, True),
+                                               (-46.2e-12, -127.5e-12, True), (10.1e-12, 10e-12, False),
+                                               (9.9e-12, 10e-12, True)])
+def test_hold_at_most_the_greater_of_zero_and_the_kit(ours, kit, passes):
+    assert (ours <= measure.hold_bound(kit)) is passes
+
+
+@pytest.mark.parametrize("boundaries, expected", [({0.0: True, 0.01: True}, 0.0), ({0.01: True, 0.0: False}, 0.01),
+                                                  ({0.0: False, 0.01: True}, 0.01)])
+def test_least_allowance_that_gives_the_kit_a_boundary_in_either_order(boundaries, expected):
+    assert measure.least_allowance(boundaries) == expected
+
+
+@pytest.mark.parametrize("boundaries", [{}, {0.0: False, 0.01: False}])
+def test_least_allowance_refuses_none_found(boundaries):
+    with pytest.raises(WaveError):
+        measure.least_allowance(boundaries)
+
+
+def test_kit_without_a_boundary_is_compared_at_the_least_load_and_reported():
+    points = [{"load_pf": 0.5081, "ours": 60e-12, "kit": None}, {"load_pf": 0.0005, "ours": 70e-12, "kit": 150e-12}]
+    compared = measure.kit_comparisons(points)
+    assert [point["load_pf"] for point in compared] == [0.0005, 0.5081]
+    assert [point["kit_failure"] for point in compared] == [False, True]
+    assert measure.setup_ratio(compared[0]["ours"], compared[0]["kit"]) == pytest.approx(70 / 150)
+
+
+def test_ours_without_a_boundary_is_reported_as_ours():
+    points = [{"load_pf": 0.0005, "ours": 70e-12, "kit": 150e-12}, {"load_pf": 0.1529, "ours": None, "kit": 90e-12}]
+    assert [point["ours_failure"] for point in measure.kit_comparisons(points)] == [False, True]
+
+
+@pytest.mark.parametrize("points", [[], [{"load_pf": 0.0005, "ours": 70e-12, "kit": None},
+                                         {"load_pf": 0.1529, "ours": 60e-12, "kit": 90e-12}],
+                                    [{"load_pf": float("nan"), "ours": 70e-12, "kit": 150e-12}]])
+def test_kit_comparison_refuses_no_load_or_no_kit_boundary_at_the_least_load(points):
+    with pytest.raises(WaveError):
+        measure.kit_comparisons(points)
+
+
+# GCLK while gated
+def test_bump_just_under_and_past_a_tenth_of_vdd():
+    assert measure.bump_share(0.1799, 1.8) < measure.BUMP_LIMIT
+    assert not measure.bump_share(0.1801, 1.8) < measure.BUMP_LIMIT
+
+
+def test_bump_peak_is_taken_from_the_start_on():
+    time = [0.0, 1.0, 2.0, 3.0]
+    assert measure.peak_after(time, [1.5, 0.0, 0.03, 0.01], 1.0) == 0.03
+    assert measure.peak_after(time, [0.0, 0.01, 0.03, 0.5], 1.0) == 0.5
+
+
+@pytest.mark.parametrize("time, wave, start", [([0.0, 1.0], [0.0, 0.1], 2.0), ([0.0, 1.0], [0.0, float("nan")], 0.0)])
+def test_bump_peak_refuses_a_short_or_garbled_waveform(time, wave, start):
+    with pytest.raises(WaveError):
+        measure.peak_after(time, wave, start)
 
 
 # Ring error
@@ -194,3 +288,76 @@ def test_missing_schematic_or_subcircuit_fails(tmp_path):
         netlists.library("ours", "node", tmp_path, tmp_path)
     with pytest.raises(netlists.NetlistError, match="no subcircuit rlg12t__dlclkp_4"):
         netlists.subckt(CDL, "rlg12t__dlclkp_4")
+
+
+# The kit-relative table of the report
+def search(loads, cases):
+    return {"constraints": [{"load_pf": load, "cases": {case: {"value": value} for case, value in found.items()}}
+                            for load, found in zip(loads, cases)]}
+
+
+def kit_relative_jobs(kit_setup_at_greatest, kit_no_allowance_at_ss):
+    from study.clock_gate import jobs
+    found = {}
+    for source, wiring, allowance in jobs.CONSTRAINTS:
+        for drive in jobs.SETUP_DRIVES:
+            for corner in jobs.SETUP_CORNERS:
+                if source == "kit":
+                    least = {"setup_rise": 100e-12, "setup_fall": 150e-12, "hold_fall": -150e-12, "hold_rise": -120e-12}
+                    greatest = {**least, "setup_rise": kit_setup_at_greatest}
+                    if corner == "ss" and not allowance:
+                        least = {**least, "setup_rise": kit_no_allowance_at_ss}
+                else:
+                    least = {"setup_rise": 70e-12, "setup_fall": 60e-12, "hold_fall": -50e-12, "hold_rise": -40e-12}
+                    greatest = dict(least)
+                found[(source, wiring, drive, corner, allowance)] = search(jobs.LOADS[drive], [least, greatest])
+    return found
+
+
+def test_report_compares_a_kit_without_a_boundary_at_the_least_load_and_lists_it():
+    from study.clock_gate import report
+    rows, verdicts, allowances = report.kit_relative(kit_relative_jobs(None, None))
+    assert allowances == {"x1_tt": 0.0, "x1_ss": 0.01, "x2_tt": 0.0, "x2_ss": 0.01, "x4_tt": 0.0, "x4_ss": 0.01}
+    failures = [row for row in rows if row[-2].startswith("kit has no boundary")]
+    assert len(failures) == 2 * 3 * 2 and all(row[5] == "setup_rise" for row in failures)
+    for wiring in ("node", "drawn"):
+        assert verdicts[wiring]["met"] and len(verdicts[wiring]["kit_failures"]) == 3 * 2
+        assert verdicts[wiring]["worst_setup"]["ratio"] == pytest.approx(0.7)
+
+
+def test_report_fails_a_setup_past_the_factor_at_a_load_where_the_kit_has_one():
+    from study.clock_gate import report
+    _, verdicts, _ = report.kit_relative(kit_relative_jobs(80e-12, 90e-12))
+    assert not verdicts["node"]["met"]
+    assert {entry["load_pf"] for entry in verdicts["node"]["unmet"]} == {0.152903, 0.2957252, 0.5081275}
+    assert verdicts["node"]["worst_setup"]["ratio"] == pytest.approx(70 / 80)
+
+
+@pytest.mark.parametrize("taus, drive, met", [({1: 53e-12, 2: 50e-12, 4: 54e-12}, 2, False),
+                                              ({1: 53e-12, 2: 54e-12, 4: 50e-12}, 4, False),
+                                              ({1: 53e-12, 2: 52e-12, 4: 55.5e-12}, 4, True)])
+def test_report_takes_the_time_constant_furthest_from_x1_on_either_side(taus, drive, met):
+    from study.clock_gate import jobs, report
+    fits = {(wiring, x, corner): {"fit": {"tau": taus[x], "distances": [1, 2, 3]}}
+            for wiring in jobs.WIRINGS for x in jobs.SETUP_DRIVES for corner in jobs.SETUP_CORNERS}
+    _, verdicts = report.time_constants(fits)
+    assert verdicts["node"]["drive"] == drive and verdicts["node"]["met"] is met
+
+
+def middle_jobs(excess):
+    from study.clock_gate import jobs
+    least = {"setup_rise": 150e-12, "setup_fall": 120e-12, "hold_fall": -60e-12, "hold_rise": -50e-12}
+    middle = [{case: (None if excess is None else value + excess * (index == 1)) for case, value in least.items()}
+              for index in range(3)]
+    found = {("ours", wiring, jobs.MIDDLE_DRIVE, jobs.MIDDLE_CORNER, 0.0): search(jobs.LOADS[4], [least, least])
+             for wiring in jobs.WIRINGS}
+    middles = {wiring: search(jobs.MIDDLE_LOADS, middle) for wiring in jobs.WIRINGS}
+    return found, middles
+
+
+@pytest.mark.parametrize("excess, met", [(0.0, True), (-5e-12, True), (0.30e-12, True), (0.33e-12, False),
+                                         (None, False)])
+def test_report_middle_loads_bounded_by_the_least_load_within_one_step(excess, met):
+    from study.clock_gate import report
+    _, verdicts = report.middle_loads(*middle_jobs(excess))
+    assert verdicts["drawn"]["met"] is met
