@@ -27,7 +27,7 @@ The drives 1 and 4 are batch 1 and drive 2 is batch 2. All three exist today as 
 Circuit
 -------
 
-CLK drives only the NAND2 and the first phase inverter (CKN), both of X fingers, so the CLK pin load grows exactly with X. CKN drives the second phase inverter (CKP) and the latch, which are the same circuit at every X. The latch is that of dlxtp_1 with a GATE inverter of two fingers, a transmission gate open while CLK is low, a forward inverter and a clocked feedback inverter of four keeper-length devices. A separate enable inverter takes the storage node to the NAND2's enable input, so that the forward inverter loads the latch alone. The NAND2 output (nb) drives the output inverter, which has twice as many PMOS fingers as NMOS fingers.
+CLK drives only the NAND2 and the first phase inverter (CKN), both of X fingers, so the CLK pin load grows exactly with X. CKN drives the second phase inverter (CKP) and the latch, which are the same circuit at every X. The latch is that of dlxtp_1 with a GATE inverter of two fingers, a transmission gate open while CLK is low, a forward inverter and a clocked feedback inverter of four keeper-length devices. A separate enable inverter of one finger takes the storage node to the NAND2's enable input, so that the forward inverter loads the latch alone. The NAND2 has X NMOS fingers on each input and X PMOS fingers on CLK, but one narrow enable PMOS at every X. Its output (nb) drives the output inverter, which has twice as many PMOS fingers as NMOS fingers.
 
 .. list-table::
    :header-rows: 1
@@ -71,7 +71,7 @@ CLK drives only the NAND2 and the first phase inverter (CKN), both of X fingers,
      - s to en
      - 0.65 x 0.15
      - 1.30 x 0.15
-     - 1 up to X = 2, 2 at X = 4
+     - 1
    * - NAND2, CLK input
      - CLK to nb, the NMOS next to nb
      - 0.65 x 0.15
@@ -81,7 +81,7 @@ CLK drives only the NAND2 and the first phase inverter (CKN), both of X fingers,
      - en to nb, the NMOS next to VGND
      - 0.65 x 0.15
      - 0.42 x 0.15
-     - X
+     - X NMOS, 1 PMOS
    * - output inverter
      - nb to GCLK
      - 0.42 x 0.15
@@ -91,8 +91,8 @@ CLK drives only the NAND2 and the first phase inverter (CKN), both of X fingers,
 The sizes have these reasons:
 
 - The output inverter keeps GCLK rising no later than it falls, so that the GCLK pulse is never shorter than the CLK high phase over the whole load and CLK slew range at all five corners. A PMOS finger cannot be much wider than 1.30 um inside the n-well, so the rise gains by fingers, and the fall is slowed by the least NMOS width.
-- The NAND2's enable PMOS only holds nb high while GCLK is gated. The enable moves only while CLK is low, when the CLK PMOS pulls nb up, so the least width serves, and it takes load off the enable. In a schematic probe at tt it shortened the full-pulse setup of a rising GATE at X = 1 from 115 to 104 ps.
-- The enable inverter has one finger up to X = 2 and two at X = 4. Each finger loads the storage node, and each NAND2 finger loads the enable, so neither one finger nor X fingers keeps the enable as fast at X = 4 as at X = 1 (see Findings).
+- The NAND2's enable PMOS only holds nb high while GCLK is gated. The enable moves only while CLK is low, when the CLK PMOS pulls nb up, so one finger of the least width serves at every X, and it takes load off the enable. In a schematic probe at tt the least width shortened the full-pulse setup of a rising GATE at X = 1 from 115 to 104 ps. In a review's probe at X = 4 (0.5 fF a net), one such finger instead of four shortened the rising setup at the least load from 106.6 to 98.1 ps at tt and from 170.0 to 157.8 ps at ss, and saved three PMOS columns. When GATE falls while CLK is low and CLK then rises, the NAND2's series nodes, left floating low, share their charge with nb, and the one enable PMOS holds GCLK's bump far under 10% of VDD (see Results).
+- The enable inverter has one unit finger at every X. Each finger loads the storage node inside the latch loop: with two at X = 4, a review measured the latch's regeneration time constant 17% longer at tt and 21% longer at ss than at X = 1 (finding R5-1). The NAND2 fingers then load one enable inverter, so the setup at X = 4 is longer than at X = 1, and the rules below bound the time constant and the setup against the kit's instead of the growth.
 - The GATE inverter has two unit fingers. It was the only stage with a share of the variance of every setup and hold at the least CLK slew, and two fingers halve its variance and shorten every setup by 16 to 42 ps, with no load on CLK and no energy per cycle (see Spread under mismatch). It costs one gate column at every X.
 - CKP and the latch are one circuit at every X, because every scaled stage costs X gate columns, and the latch's regeneration and spread then do not move with the drive.
 
@@ -101,18 +101,28 @@ The narrow NMOS and PMOS fingers (0.42 x 0.15 um) have tiles of their own, rlg12
 Schematic study
 ---------------
 
-study/clock_gate/ runs the CDL at tt, ss, ff, sf and fs, beside the kit's sky130_fd_sc_hd__dlclkp_1 and dlclkp_4 from ``signoff extract``. It runs each of our cells twice: with 0.5 fF on every internal net, and with the wiring of the drawn dlxtp_1 taken from its extracted netlist (1.11 to 2.35 fF on the latch's routed nets). In the second case each clock-gate net takes the wiring of its counterpart in dlxtp_1, the enable and nb take the greatest latch net per NAND2 finger, and the NAND2's series nodes take the keeper's series node. You run it with::
+study/clock_gate/ runs the CDL at tt, ss, ff, sf and fs, beside the kit's sky130_fd_sc_hd__dlclkp_1, dlclkp_2 and dlclkp_4 from ``signoff extract``. It runs each of our cells twice: with 0.5 fF on every internal net, and with the wiring of the drawn dlxtp_1 taken from its extracted netlist (1.11 to 2.35 fF on the latch's routed nets). In the second case each clock-gate net takes the wiring of its counterpart in dlxtp_1, the enable and nb take the greatest latch net per NAND2 finger (2.35 fF per X), and the NAND2's series nodes take the keeper's series node. You run it with::
 
    make study-clock-gate
 
-which writes the schematics, extracts the kit cells, runs 66 jobs (one ngspice instance each) and writes study/clock_gate/report.md and summary.json. It takes about 35 minutes on 8 cores and is not part of CI. The searches of setup and hold reuse the feedback length study's bench and its full-pulse criterion: every GCLK pulse is at least half the 10 ns period wide with 90% swing, or GCLK stays under 10% of VDD.
+which writes the schematics, extracts the kit cells, runs 105 jobs (one ngspice instance each) and writes study/clock_gate/report.md and summary.json. It takes about 42 minutes on 7 processes and is not part of CI. The searches of setup and hold reuse the feedback length study's bench and its full-pulse criterion: every GCLK pulse is at least half the 10 ns period wide with 90% swing, or GCLK stays under 10% of VDD. Every setup and hold is searched with a GATE slew of 0.053 ns and a CLK slew of 0.01 ns. The regeneration time constant of the enable latch is the feedback length study's fit: the delay from the CLK rise to the latch node m at half swing, at five leads of 0.03 to 3.2 ps past the decision boundary of a rising GATE, fitted as delay = a - tau ln(lead), at the least load and CLK slew.
+
+The study judges these rules of the architecture document's section "Circuits":
+
+- C(CLK) per X at X = 1, 2 and 4 within 5% of each other, at all five corners, GATE high and low.
+- The GCLK pulse at least the CLK high phase, GATE high, at the least and greatest load of the kit's table for each X and CLK slews of 0.01 and 1.5 ns, at all five corners.
+- The enable latch's regeneration time constant at X = 2 and 4 within 5% of X = 1, at tt and ss.
+- Each drive's full-pulse setup of both GATE edges at most 0.8 times the kit's of the same drive, and its hold at most the greater of zero and the kit's, at tt and ss, at the least and greatest load. Ours and the kit's are compared at the same pulse allowance, the least of 0% and 1% that gives the kit's cell a boundary for every case at the least load at that corner (a pulse of 99% of the CLK high phase counts as whole at 1%). Where the kit's cell has no boundary at the greatest load even with that allowance, the least load is compared and the missing kit figure is written down as the kit's failure of the pulse rule. The Liberty will state ours with no allowance, so the study gives that figure beside it.
+- The step-up ring within 2% of the 1x ring, and above 4% with dlclkp_4 at the fingers of dlclkp_2, at tt and ss.
+- GCLK under 10% of VDD when GATE falls 2 ns before the CLK rise, while CLK is low, and CLK then rises, at the least load and both CLK slews, at all five corners and X = 1, 2 and 4.
+- At X = 4 and ss, no setup or hold at the three middle loads of the kit's dlclkp_4 table (5.03, 15.9 and 50.5 fF) more than one bisection step (0.31 ps) past its value at the least load, so that the clock gate's Liberty grid can be searched at the least load.
 
 The step-up ring is benches/ring_stepup.sp, the deck that the ring_stepup bench will run on the extracted cells. The study runs it unchanged on the schematics, with the models, temperature and VDD that signoff would supply. Its dummy loads are inverters on every net, so that a clock gate whose input and output are both half their size changes only a third of its driver's load. With two dummy clock gates on each CLK net instead, a run of the study with that earlier deck gave a step-up ring error of -0.44% at tt and +0.44% at ss with the half-finger dlclkp_4, against -0.88% and -0.96% with the correct cells (0.5 fF a net), because the gate's driver sped up as much as the gate slowed down.
 
 Results
 -------
 
-The figures below are from the clock gate study's run with the code of commit 3b79c52, written up by its report step at that commit (study/clock_gate/report.md holds every figure). It ran the sizes that the enable latch spread study chose, with a GATE inverter of two fingers, as that study's exit test. The kit's jobs are those of the first run at commit d40c79b, whose netlists have not changed.
+The figures below are from the clock gate study's run with the code of commit 8c57a63, on the trimmed circuit of the tables above, written up by its report step at that commit (study/clock_gate/report.md holds every figure). Every job ran anew, the kit's included.
 
 .. list-table:: Rules of the clock gate circuit
    :header-rows: 1
@@ -127,34 +137,52 @@ The figures below are from the clock gate study's run with the code of commit 3b
      - all five
      - 0.0%
      - 0.0%
-     - 243% (X = 1 and 4)
+     - 243% (X = 1 against 4)
      - yes
    * - GCLK pulse over the CLK high phase at least 1.0, GATE high, least and greatest load, CLK slew 0.01 and 1.5 ns
      - all five
-     - 1.0018 (fs, X = 4)
-     - 1.0015 (fs, X = 4)
+     - 1.0019 (fs, X = 4)
+     - 1.0016 (fs, X = 4)
      - 0.823 (sf, X = 1, greatest load)
      - yes
-   * - full-pulse setup and hold of GATE at X = 4 no more than 5% longer than at X = 1, least and greatest load
+   * - time constant at X = 2 and 4 within 5% of X = 1
      - tt, ss
-     - +71.4% (ss, GATE falling, greatest load)
-     - +69.3% (ss, GATE falling, greatest load)
-     - +11.4% (tt, hold of GATE rising, 1% allowance)
-     - no
+     - -3.4% (tt, X = 2)
+     - -3.7% (ss, X = 4)
+     - not run
+     - yes
+   * - setup at most 0.8 times the kit's, hold at most the greater of zero and the kit's, least and greatest load
+     - tt, ss
+     - setup 0.68 of the kit's (tt, X = 4, GATE rising), every hold negative
+     - setup 1.30 of the kit's (tt, X = 4, GATE rising), every hold negative
+     - no boundary at the greatest load for the rising setup and falling hold, at every drive and corner
+     - 0.5 fF a net yes, drawn latch wiring no
    * - step-up ring within 2% of the 1x ring
      - tt, ss
-     - -1.54%, -1.57%
-     - +0.03%, +0.02%
+     - -1.89%, -1.96%
+     - -0.27%, -0.31%
      - +4.66%, +3.53%
      - yes
    * - step-up ring with dlclkp_4 at the fingers of dlclkp_2 above 4%
      - tt, ss
-     - +8.09%, +8.78%
-     - +8.58%, +9.23%
+     - +7.84%, +8.50%
+     - +8.36%, +8.99%
+     - not run
+     - yes
+   * - GCLK while gated under 10% of VDD
+     - all five
+     - 35.1 mV, 2.2% (ss, X = 4)
+     - 23.5 mV, 1.5% (ss, X = 4)
+     - 14.9 mV, 0.9% (ss, X = 1)
+     - yes
+   * - no constraint at the middle loads past the least load's, X = 4
+     - ss
+     - none past it
+     - none past it
      - not run
      - yes
 
-The unmet setup rule stands in signoff/pending as ``release:case:enable_settle_x4``.
+The setup against the kit's with the drawn latch's wiring is the one unmet rule, and it stands in signoff/pending as ``release:case:setup_against_kit``.
 
 .. list-table:: C(CLK) per X at tt (fF)
    :header-rows: 1
@@ -177,69 +205,222 @@ The unmet setup rule stands in signoff/pending as ``release:case:enable_settle_x
    * - kit, extracted
      - high
      - 4.65
-     -
+     - 2.32
      - 1.38
    * - kit, extracted
      - low
      - 4.34
-     -
+     - 2.17
      - 1.27
 
-C(CLK) is the charge into CLK over a 0.1 ns edge, the mean of rise and fall, over VDD and X. The kit's dlclkp_4 has the latch and NAND2 of its dlclkp_1 with a larger output stage, so its CLK load per X is a third of dlclkp_1's. tests/study/test_clock_load_hand.py compares our 4.75 fF at X = 1 with 5.75 fF from the gate areas on CLK in the CDL and the models' oxide and overlap capacitance at tt.
+C(CLK) is the charge into CLK over a 0.1 ns edge, the mean of rise and fall, over VDD and X. The kit's dlclkp_2 and dlclkp_4 have the latch and NAND2 of its dlclkp_1 with a larger output stage, so their CLK load per X is a half and a third of dlclkp_1's. tests/study/test_clock_load_hand.py compares our 4.75 fF at X = 1 with 5.75 fF from the gate areas on CLK in the CDL and the models' oxide and overlap capacitance at tt. The trim changed no device on CLK, and C(CLK) is what it was before it.
 
-.. list-table:: Full-pulse setup and hold of GATE at the least load (ps)
+.. list-table:: Regeneration time constant of the enable latch (ps)
    :header-rows: 1
 
-   * - corner
-     - case
-     - ours X = 1
-     - ours X = 4
-     - ours X = 1, 1% allowance
-     - ours X = 4, 1% allowance
-     - kit X = 1, 1% allowance
-     - kit X = 4, 1% allowance
-   * - tt
-     - setup, GATE rising
-     - 86.6
-     - 106.6
-     - 52.5
-     - 70.9
-     - 103.8
-     - 94.1
-   * - tt
-     - setup, GATE falling
-     - 78.4
-     - 103.4
-     - 78.4
-     - 103.4
-     - 187.5
-     - 158.4
-   * - tt
-     - hold, GATE falling
-     - -46.2
-     - -70.9
-     - -46.2
-     - -70.9
-     - -159.4
-     - -152.2
-   * - ss
-     - setup, GATE rising
-     - 137.5
-     - 170.0
-     - 86.9
-     - 121.9
-     - 231.6
-     - 229.4
-   * - ss
-     - setup, GATE falling
-     - 107.5
-     - 148.1
-     - 107.5
-     - 148.1
-     - 295.6
-     - 246.6
+   * - netlist
+     - corner
+     - X = 1
+     - X = 2
+     - X = 4
+   * - ours, 0.5 fF a net
+     - tt
+     - 53.3
+     - 51.5 (-3.4%)
+     - 53.1 (-0.3%)
+   * - ours, 0.5 fF a net
+     - ss
+     - 134.3
+     - 136.2 (+1.4%)
+     - 135.0 (+0.5%)
+   * - ours, drawn latch wiring
+     - tt
+     - 61.7
+     - 63.3 (+2.7%)
+     - 62.0 (+0.5%)
+   * - ours, drawn latch wiring
+     - ss
+     - 160.8
+     - 161.0 (+0.1%)
+     - 154.8 (-3.7%)
 
-Our figures here are those with 0.5 fF a net, at the least CLK slew (0.01 ns). The kit's dlclkp_1 gives a GCLK pulse 0.3% shorter than the CLK high phase at ss with GATE steady, so no GATE offset meets the full-pulse criterion. Its column therefore counts a pulse of 99% of the CLK high phase as whole, and the two middle columns apply the same allowance to ours. At the greatest load the kit's pulse is 6% to 18% short, so no offset meets even that rule for its rising setup and falling hold. Hold is negative for every cell: GATE may change before the CLK rise, because the latch closes before the GATE edge crosses the GATE inverter and the transmission gate.
+With one enable inverter finger at every X, no stage inside the latch loop grows with X, and the time constant stays within 3.7% of X = 1. tests/study/test_clock_gate_crosscheck.py runs tests/cases/dlclkp_1_tt_tau.sp, a plain ngspice deck that bisects the decision boundary of dlclkp_1 at tt in ngspice's own control loop and takes the time constant from two leads 100 times apart. It gives 52.5 ps against the study's 53.3 ps, and the test requires 5%.
+
+.. list-table:: Full-pulse setup of GATE at the least load against the kit's (ps)
+   :header-rows: 1
+
+   * - X
+     - corner
+     - allowance
+     - case
+     - ours, 0.5 fF a net, no allowance
+     - ours, 0.5 fF a net
+     - ours, drawn latch wiring, no allowance
+     - ours, drawn latch wiring
+     - kit
+     - 0.8 times the kit's
+   * - 1
+     - tt
+     - 0%
+     - GATE rising
+     - 86.6
+     - 86.6
+     - 119.7
+     - 119.7
+     - 182.2
+     - 145.8
+   * - 1
+     - tt
+     - 0%
+     - GATE falling
+     - 78.4
+     - 78.4
+     - 94.1
+     - 94.1
+     - 187.5
+     - 150.0
+   * - 1
+     - ss
+     - 1%
+     - GATE rising
+     - 137.5
+     - 86.9
+     - 193.8
+     - 138.4
+     - 231.6
+     - 185.3
+   * - 1
+     - ss
+     - 1%
+     - GATE falling
+     - 107.5
+     - 107.5
+     - 132.2
+     - 132.2
+     - 295.6
+     - 236.5
+   * - 2
+     - tt
+     - 0%
+     - GATE rising
+     - 91.9
+     - 91.9
+     - 146.9
+     - 146.9
+     - 164.1
+     - 131.3
+   * - 2
+     - tt
+     - 0%
+     - GATE falling
+     - 87.5
+     - 87.5
+     - 110.9
+     - 110.9
+     - 171.6
+     - 137.3
+   * - 2
+     - ss
+     - 1%
+     - GATE rising
+     - 145.6
+     - 94.7
+     - 241.2
+     - 175.9
+     - 229.4
+     - 183.5
+   * - 2
+     - ss
+     - 1%
+     - GATE falling
+     - 121.6
+     - 121.6
+     - 155.9
+     - 155.9
+     - 267.2
+     - 213.8
+   * - 4
+     - tt
+     - 0%
+     - GATE rising
+     - 104.4
+     - 104.4
+     - 200.0
+     - 200.0
+     - 153.8
+     - 123.0
+   * - 4
+     - tt
+     - 0%
+     - GATE falling
+     - 100.0
+     - 100.0
+     - 134.7
+     - 134.7
+     - 158.4
+     - 126.8
+   * - 4
+     - ss
+     - 1%
+     - GATE rising
+     - 164.4
+     - 112.2
+     - 336.9
+     - 245.6
+     - 229.4
+     - 183.5
+   * - 4
+     - ss
+     - 1%
+     - GATE falling
+     - 138.4
+     - 138.4
+     - 189.1
+     - 189.1
+     - 246.6
+     - 197.3
+
+The kit's cells have a boundary for every case at tt with no allowance, and at ss only with 1%, since dlclkp_1's pulse is 0.3% short there with GATE steady, so the allowance is 0% at tt and 1% at ss at every drive. At the greatest load the kit's cells have no boundary for the rising setup and the falling hold at either corner and any drive, because their pulse is 6% to 18% short there (see the pulse rule). Those twelve comparisons per wiring are made at the least load, and report.md lists each as the kit's failure. Our setup falls with load (86.6 to 44.4 ps for a rising GATE at X = 1 and tt), and where the kit has a boundary at the greatest load (the falling setup) ours is at most 0.53 of it with 0.5 fF a net. Every hold of ours is negative, -43.8 to -97.8 ps, so it is under the bound of zero at every drive, load and corner, while the kit's holds are -60.9 to -246.9 ps.
+
+With 0.5 fF a net every drive meets the rule, at 0.68 of the kit's at worst (X = 4, tt, GATE rising). With the drawn latch's wiring, X = 4 fails it for a rising GATE at tt (1.30) and ss (1.07) and for a falling GATE at tt (0.85), and X = 2 for a rising GATE at tt (0.90). That wiring puts 2.35 fF per NAND2 finger on the enable and on nb, 9.4 fF at X = 4, which one enable inverter finger drives. A rising GATE must then bring the enable up before CLK rises, or nb falls late and the GCLK pulse loses the 13 ps by which it exceeds the CLK high phase at X = 4 and tt. The extracted wiring of the drawn gates, with the clock gates after extraction, decides the rule.
+
+.. list-table:: Setup and hold at X = 4 and ss, no allowance, at the least and the middle loads of the kit's dlclkp_4 table (ps)
+   :header-rows: 1
+
+   * - netlist
+     - case
+     - 0.5 fF
+     - 5.03 fF
+     - 15.9 fF
+     - 50.5 fF
+   * - ours, 0.5 fF a net
+     - setup, GATE rising
+     - 164.4
+     - 158.4
+     - 145.0
+     - 107.8
+   * - ours, 0.5 fF a net
+     - setup, GATE falling
+     - 138.4
+     - 136.9
+     - 134.1
+     - 129.7
+   * - ours, drawn latch wiring
+     - setup, GATE rising
+     - 336.9
+     - 320.6
+     - 294.1
+     - 246.6
+   * - ours, drawn latch wiring
+     - setup, GATE falling
+     - 189.1
+     - 187.5
+     - 184.4
+     - 179.1
+
+Both holds are the same at every load (-75.9 and -68.4 ps with 0.5 fF a net, -97.8 and -89.1 ps with the drawn latch's wiring), since the latch closes before GCLK moves. Every constraint falls or stays as the load grows, so the least load bounds the middle loads, and the clock gate's Liberty grid is searched there.
+
+When GATE falls while CLK is low, the NAND2's series nodes discharge through the enable NMOS and are left floating low. When CLK then rises, they share charge with nb, and GCLK bumps up by at most 35.1 mV at X = 4 and ss with 0.5 fF a net (2.2% of VDD), 26.5 mV at X = 1, and 23.5 mV with the drawn latch's wiring, whose larger nb holds its charge better. The kit's cells bump by 5.8 to 14.9 mV. tests/study/test_clock_gate_crosscheck.py runs tests/cases/dlclkp_4_ss_bump.sp, a plain ngspice deck of the same case, which gives 35.1 mV, and the test requires 10%.
 
 .. list-table:: CLK to GCLK at FO3, at tt
    :header-rows: 1
@@ -259,19 +440,33 @@ Our figures here are those with 0.5 fF a net, at the least CLK slew (0.01 ns). T
      - 69.4
      - 28.6
    * - ours, 0.5 fF a net
+     - 2
+     - 110.9
+     - 124.5
+     - 2.13
+     - 114.6
+     - 33.0
+   * - ours, 0.5 fF a net
      - 4
-     - 110.8
-     - 124.7
+     - 109.8
+     - 123.9
      - 2.14
-     - 205.8
+     - 204.7
      - 41.5
    * - ours, drawn latch wiring
      - 1
      - 133.2
      - 144.3
      - 2.12
-     - 80.8
+     - 80.9
      - 32.1
+   * - ours, drawn latch wiring
+     - 4
+     - 134.8
+     - 145.9
+     - 2.12
+     - 239.4
+     - 42.3
    * - kit, extracted
      - 1
      - 193.5
@@ -280,6 +475,13 @@ Our figures here are those with 0.5 fF a net, at the least CLK slew (0.01 ns). T
      - 71.4
      - 26.2
    * - kit, extracted
+     - 2
+     - 199.2
+     - 173.0
+     - 2.15
+     - 106.1
+     - 26.6
+   * - kit, extracted
      - 4
      - 200.8
      - 185.3
@@ -287,7 +489,7 @@ Our figures here are those with 0.5 fF a net, at the least CLK slew (0.01 ns). T
      - 182.8
      - 27.9
 
-CLK comes from an inverter of drive X loaded by three clock gates of drive X, and GCLK drives 3X inv_1. The energy is drawn from the gate's own supply over one 10 ns period, with the charge of its GCLK load included. tests/study/test_clock_gate_crosscheck.py runs tests/cases/dlclkp_1_tt_crosscheck.sp, a plain ngspice deck, and compares its pulse width, both FO3 delays and the energy with the study's figures for dlclkp_1 at tt.
+CLK comes from an inverter of drive X loaded by three clock gates of drive X, and GCLK drives 3X inv_1. The energy is drawn from the gate's own supply over one 10 ns period, with the charge of its GCLK load included. The trim left dlclkp_1 unchanged, and at X = 4 it took 1.0 ps off the FO3 rise and 1.1 fJ off the energy per cycle with GATE high. tests/study/test_clock_gate_crosscheck.py runs tests/cases/dlclkp_1_tt_crosscheck.sp, a plain ngspice deck, and compares its pulse width, both FO3 delays and the energy with the study's figures for dlclkp_1 at tt.
 
 Spread under mismatch
 ---------------------
@@ -332,7 +534,7 @@ The shares of the variance come from threshold sensitivities. For each device of
 Spread results
 ~~~~~~~~~~~~~~
 
-The figures below are from ``python3 -m study.enable_spread run`` with the code of commits 3b79c52 and 4d1bca6, written up by ``python3 -m study.enable_spread report`` at commit b53d5f9 (study/enable_spread/report.md holds every figure). The initial sizes are those of the clock gate's first circuit, with one GATE inverter finger, and the chosen sizes have two.
+The figures below are from ``python3 -m study.enable_spread run`` with the code of commits 3b79c52 and 4d1bca6, written up by ``python3 -m study.enable_spread report`` at commit b53d5f9 (study/enable_spread/report.md holds every figure). The initial sizes are those of the clock gate's first circuit, with one GATE inverter finger, and the chosen sizes have two. These runs came before the trim of the enable stages: at X = 4 they had two enable inverter fingers and four enable PMOS, where the circuit now has one of each, so the X = 4 figures below are of that earlier circuit and have not been run again. At X = 1 and 2 the trim changed no device.
 
 .. list-table:: Sigma of the full-pulse setup and hold over 40 seeds, least to greatest over both GATE edges and both loads (ps)
    :header-rows: 1
@@ -748,7 +950,7 @@ The chosen sizes take a GATE inverter of two fingers. It lowers the sigma at the
 Findings
 --------
 
-The enable does not settle as fast at X = 4 as at X = 1. The enable inverter has to drive X NAND2 inputs from a storage node of fixed size, so either its delay or the load it puts on the storage node grows with X. Schematic probes at tt with 0.5 fF a net gave these full-pulse setups of a rising and a falling GATE at the least load and CLK slew (ps). They ran the study's bench on CDL variants that a scratch script wrote from the chosen one by changing the named stages, and neither the variants nor the script are kept in the repository:
+Before the trim, the clock gate study judged the enable by a rule that no driver could meet: the full-pulse setup at X = 4 no more than 5% longer than at X = 1 (finding CG1). The enable inverter has to drive X NAND2 inputs from a storage node of fixed size, so either its delay or the load it puts on the storage node grows with X. Schematic probes at tt with 0.5 fF a net gave these full-pulse setups of a rising and a falling GATE at the least load and CLK slew (ps), before the GATE inverter had two fingers. They ran the study's bench on CDL variants that a scratch script wrote from the circuit of that time by changing the named stages, and neither the variants nor the script are kept in the repository:
 
 .. list-table::
    :header-rows: 1
@@ -756,28 +958,30 @@ The enable does not settle as fast at X = 4 as at X = 1. The enable inverter has
    * - enable driver, NAND2 enable PMOS
      - X = 1
      - X = 4
-   * - one finger at X = 4, 1.30 um
+   * - one finger at X = 4, X PMOS of 1.30 um
      - 115.0, 105.3
      - 174.4, 136.6
-   * - two fingers at X = 4, 1.30 um
+   * - two fingers at X = 4, X PMOS of 1.30 um
      - 115.0, 105.3
      - 150.0, 141.6
-   * - four fingers at X = 4, 1.30 um
+   * - four fingers at X = 4, X PMOS of 1.30 um
      - 115.0, 105.3
      - 157.8, 168.4
-   * - two fingers at X = 4, 0.42 um (chosen)
+   * - two fingers at X = 4, X PMOS of 0.42 um
      - 104.2, 103.6
      - 127.2, 137.5
-   * - X fingers, 0.42 um
+   * - X fingers, X PMOS of 0.42 um
      - 104.2, 103.6
      - 142.3, 165.4
-   * - two inverters from the forward inverter, the last of X fingers, 0.42 um
+   * - two inverters from the forward inverter, the last of X fingers, X PMOS of 0.42 um
      - 158.4, 157.3
      - 184.7, 189.6
-   * - the chosen driver with a GATE inverter and a transmission gate of two fingers
+   * - two fingers at X = 4, X PMOS of 0.42 um, with a GATE inverter and a transmission gate of two fingers
      - 83.2, 75.7
      - 97.7, 97.7
 
-A third phase inverter, so that CKN drives CKP alone and the latch closes as late at X = 4 as at X = 1, changed these setups by 2.1 ps or less. The two-finger latch input shortens every setup by about 20 ps. The enable latch spread study took up a GATE inverter of two fingers for its spread (see Spread under mismatch), and with it the setup at X = 4 is still 23% to 71% longer than at X = 1.
+A third phase inverter, so that CKN drives CKP alone and the latch closes as late at X = 4 as at X = 1, changed these setups by 2.1 ps or less. With the two-finger GATE inverter of the spread study, the setup at X = 4 was still 23% to 71% longer than at X = 1.
+
+A review then found that the second enable inverter finger at X = 4 loads the storage node inside the latch loop and makes the regeneration time constant 17% longer at tt and 21% longer at ss than at X = 1 (finding R5-1 of the review table), and that the X enable PMOS of the NAND2 only load the enable. The circuit now has one of each at every X, and the growth rule gave way to the time-constant rule and the setup against the kit's (finding R5-2). On the trimmed circuit the time constant is within 3.7% of X = 1, and the setup at X = 4 is still up to 67% longer than at X = 1 (86.6 against 104.4 ps for a rising GATE at tt, and 66.6 against 111.2 ps for a falling GATE at ss and the greatest load, 0.5 fF a net), which the rules no longer bound.
 
 The ring needs its dummy loads to be inverters (see Schematic study) and needs to be timed after its start-up. From the initial conditions each ring carries several edges, which merge after four or five periods at ss. A first version of the deck, which timed the fourth to the eighth rise, gave a 1x ring at ss that ran 12% faster with the drawn wiring than with 0.5 fF a net. The deck now times the tenth to the fourteenth rise of a 50 ns transient.

@@ -1,7 +1,7 @@
 Review table
 ============
 
-This table lists every finding of the design review, of the second review of the architecture, of the first routed block (BR), of the feedback length study (FL), of the device-row placer (PL), of the latch characterisation (LC), of the clock gate's schematic study (CG), of the enable latch spread study (ES) and of a trial of the README's commands on a fresh clone (MK), with its failing case, its severity, its fix and what covers it now. Where no test or run covers a finding yet, you will find the pending key of the part or bench that brings it, and that part stands in signoff/pending until it is built.
+This table lists every finding of the design review and of its later reviews of the plan (R2 to R5), of the first routed block (BR), of the feedback length study (FL), of the device-row placer (PL), of the latch characterisation (LC), of the clock gate's schematic study (CG), of the enable latch spread study (ES) and of a trial of the README's commands on a fresh clone (MK), with its failing case, its severity, its fix and what covers it now. Where no test or run covers a finding yet, you will find the pending key of the part or bench that brings it, and that part stands in signoff/pending until it is built.
 
 .. list-table::
    :header-rows: 1
@@ -156,7 +156,7 @@ This table lists every finding of the design review, of the second review of the
      - The fixed latch clock load makes C(CLK) 3.27 unit inputs at X = 1 but 1.88 per X at X = 4. The schematic ring then errs by -2.12% at tt with the correct dlclkp_4 and by +2.35% with half its fingers, so the 3% row passes the fault.
      - blocking
      - Every load on CLK scales with X. The schematic ring must show the correct cells within 2% and the fault above 4% at tt and ss before the clock gates are drawn (one such gate gave -1.5% and +4.9%).
-     - On the schematic, the clock gate study gives C(CLK) per X within 0.01% at X = 1, 2 and 4, and benches/ring_stepup.sp errs by -1.58% to +0.03% with the correct cells and by +8.09% to +9.22% with tests/faults/dlclkp4_half_fingers.patch, at tt and ss with both wirings (doc/clock_gate.rst, and finding CG2). The bench on the extracted cells is open in ``release:bench:ring_stepup``, and the [[fault]] entry in ``release:fault:dlclkp4_half_fingers``.
+     - On the schematic, the clock gate study gives C(CLK) per X within 0.01% at X = 1, 2 and 4, and benches/ring_stepup.sp errs by -1.96% to -0.27% with the correct cells and by +7.84% to +8.99% with tests/faults/dlclkp4_half_fingers.patch, at tt and ss with both wirings, in the study's run with the code of commit 8c57a63 (doc/clock_gate.rst, and finding CG2). The bench on the extracted cells is open in ``release:bench:ring_stepup``, and the [[fault]] entry in ``release:fault:dlclkp4_half_fingers``.
    * - R3-4
      - A clock-gate ring can stay stuck
      - ring_gate at 1x and ss settles at CLK high, Q low and GCLK low and never oscillates.
@@ -168,7 +168,7 @@ This table lists every finding of the design review, of the second review of the
      - 1.5 fF of fixed wire on nb moved a schematic step-up ring by -3.5 points at tt, while 2 fF on each latch net moved it by 0.02. The drawn dlxtp_1 carries 1.1 to 2.35 fF on each internal net, so a fixed nb wire of that size would take the correct ring past the 3% row.
      - major
      - Each NAND2 finger sits beside its output-inverter finger, so that the nb wire grows with X, and the drawn gates keep nb wire per X within 0.3 fF of each other. The circuit study runs every rule with 0.5 fF a net and again with the drawn latch's wiring, and the ring runs on the extracted dlclkp_1 and dlclkp_4 until ring_stepup runs.
-     - The clock gate study runs every rule twice, the second time with the extracted wiring of dlxtp_1 on the latch nets and 2.35 fF per NAND2 finger on nb and the enable. The step-up ring errs by +0.03% and +0.02% at tt and ss with that wiring (doc/clock_gate.rst). The nb wire of the drawn gates and the mixed ring are open in ``release:cell:rlg12t__dlclkp_1`` and ``release:cell:rlg12t__dlclkp_4``.
+     - The clock gate study runs every rule twice, the second time with the extracted wiring of dlxtp_1 on the latch nets and 2.35 fF per NAND2 finger on nb and the enable. The step-up ring errs by -0.27% and -0.31% at tt and ss with that wiring in the study's run with the code of commit 8c57a63 (doc/clock_gate.rst). The nb wire of the drawn gates and the mixed ring are open in ``release:cell:rlg12t__dlclkp_1`` and ``release:cell:rlg12t__dlclkp_4``.
    * - R4-2
      - Spread sizing can undo the ring's fault margin
      - Doubling CKN moved the half-finger ring by -1.8 points at tt and -1.6 at ss, which would leave a +4.9% fault at 3.1 to 4.0%.
@@ -193,6 +193,30 @@ This table lists every finding of the design review, of the second review of the
      - major
      - The change that alters the router remakes and commits the views, Liberty and Verilog of every cell whose drawing changes, and runs the block again.
      - Open in ``release:cell:rlg12t__dlclkp_1``, whose drawing brings the router change.
+   * - R5-1
+     - The time-constant rule fails on the plan's sizes
+     - With two enable inverter fingers at X = 4, the enable latch's regeneration time constant was 62.4 ps at tt and 162.9 ps at ss, against 53.3 and 134.3 ps at X = 1 (+17% and +21%), because the second finger loads the storage node inside the latch loop.
+     - major
+     - The enable inverter has one unit finger at every X, and the NAND2 one enable PMOS of the least width (magic/clkgate.tcl). The rule is the time constant at X = 4 within 5% of X = 1 at tt and ss.
+     - The clock gate study's fits at X = 1, 2 and 4, at tt and ss with both wirings, in its run with the code of commit 8c57a63: within 3.7% of X = 1 (53.3, 51.5 and 53.1 ps at tt with 0.5 fF a net). tests/study/test_clock_gate.py judges the rule just inside and just past 5% in either order and refuses a missing or garbled fit, and tests/study/test_clock_gate_crosscheck.py compares the fit at X = 1 and tt with tests/cases/dlclkp_1_tt_tau.sp (52.5 against 53.3 ps, within 5%). The tcltest case cdl-clkgate-enable checks one enable inverter finger and one enable PMOS at X = 1, 2 and 4.
+   * - R5-2
+     - The kit-relative rule cannot be judged as written
+     - The kit's cells have no full-pulse boundary for the rising setup and the falling hold at the greatest load, even with a 1% allowance. Holds are negative, so 0.8 times the kit's hold fails a better hold (-46.2 against -127.5 ps) or passes any positive one, and a setup judged with the allowance can pass where the Liberty states one 30 ps longer.
+     - major
+     - The 0.8 factor applies to setup, ours and the kit's at the same allowance, the least that gives the kit's cell a boundary at that corner. Each hold is at most the greater of zero and the kit's. Where the kit has no boundary, the least load is compared and the kit's failure is written down. The study gives ours with no allowance beside, the figure that the Liberty will state.
+     - The clock gate study's run with the code of commit 8c57a63 at X = 1, 2 and 4 (doc/clock_gate.rst, section Results): the kit's allowance is 0% at tt and 1% at ss, and at the greatest load the kit has no boundary for twelve comparisons per wiring, which report.md lists. Met with 0.5 fF a net (0.68 of the kit's at worst). Not met with the drawn latch's wiring (1.30 of the kit's for a rising GATE at X = 4 and tt), open in ``release:case:setup_against_kit``. tests/study/test_clock_gate.py covers the factor just inside and past 0.8, a hold just above zero against a negative kit hold, a kit without a boundary compared at the least load and listed in the report, the least allowance in either order, and a kit setup that is not positive, which fails.
+   * - R5-3
+     - The width budget counted gates per row, not positions
+     - The placer lines gate columns up across both rows, so the NAND2 keeps 2X positions for its N row and the output 2X for its P row: 5X + 8 positions, 28 at X = 4, close to the 29 on which a probe found a floor of 33 to 35 sites. A budget of 31 sites at X = 4 is under that floor, and one of 21 sites at X = 1 is under the probe's best drawing (22).
+     - major
+     - The budget is 22 and 33 sites, each at most two over the cell's own column floor. Pairing the NAND2's enable NMOS with the output's extra PMOS on cut columns, which would save X positions, is tried first on a test structure through drc and lvs.
+     - Open in ``release:cell:rlg12t__dlclkp_1`` and ``release:cell:rlg12t__dlclkp_4``, whose drawing brings the budget and the cut-column structure. The trimmed CDL has the one enable PMOS and one enable inverter finger on which the count of 5X + 8 positions rests (tcltest cases cdl-clkgate-fingers and cdl-clkgate-enable).
+   * - R5-4
+     - The greatest load does not bound the latch
+     - With the push-out bound at 10% of the delay at the simulated load, dlxtp_1's setup of a rising D at tt is 13.3, 34.3 and 13.0 ps at 0.5, 9.52 and 181 fF, largest in the middle, and both holds are largest at the least load; at 181 fF the allowed push-out is 115 ps. The Liberty, searched at 0.5 fF, states constraints that a more heavily loaded latch meets only with more push-out.
+     - major
+     - The push-out bound is a fixed time, 10% of the least-load delay of the same edge. The latch family's study searches each constraint at all seven loads at the least slews, the Liberty states the greatest, and the grid is searched at the load that gave it.
+     - Open in ``release:case:latch_constraint_load``, which the latch load study and the fixed bound in char/latch.py bring. The clock gate's part of the fix is covered: its study finds every setup and hold at X = 4 and ss at the three middle loads of the kit's dlclkp_4 table no greater than at the least load (doc/clock_gate.rst, section Results), so its grid is searched at the least load.
    * - SR1
      - Clock gate pulse width
      - A short CLK high phase lets the enable latch reopen before its internal clock rises, so a GATE edge after hold can cut or drop the GCLK pulse. A short low phase leaves the latch open too briefly to take a GATE edge that met setup.
@@ -240,7 +264,7 @@ This table lists every finding of the design review, of the second review of the
      - In the study's clock gate the forward inverter that drives the NAND2's enable has X fingers, so at X = 4 it loads the storage node four times as much. The full-pulse setup at ss grows from about 200 ps at X = 1 to about 275 ps at X = 4, and the time constant grows with it.
      - major
      - The clock gate drawn in its own issue keeps the latch's forward inverter fixed and drives the NAND2's enable through a stage sized so that the enable settles as fast at X = 4 as at X = 1, as the architecture document's section "Circuits" asks.
-     - Not met on the schematic. The clock gate keeps the latch's forward inverter fixed and drives the NAND2's enable through a separate inverter, yet its full-pulse setup at X = 4 is 22% to 53% longer than at X = 1 at tt and ss (finding CG1). Open in ``release:case:enable_settle_x4``.
+     - Met on the schematic by the time-constant rule that replaced the equal settle (finding R5-1): with one enable inverter finger at every X, the clock gate study's fit of the enable latch's time constant is within 3.7% of X = 1 at X = 2 and 4, at tt and ss with both wirings, in its run with the code of commit 8c57a63 (doc/clock_gate.rst, section Results). The setup at X = 4 stays longer than at X = 1, and the setup against the kit's is judged instead (finding R5-2). The drawn gates are judged again with the clock gates after extraction, open in ``release:cell:rlg12t__dlclkp_4``.
    * - PL1
      - The router cannot close the latch
      - tests/cases/latch_rows.tcl describes dlxtp_1 as two rows: the GATE inverter pair, the D inverter into the transmission gate, the forward and output inverters on the storage node and the clocked feedback of keeper fingers. The router closes nets one at a time, on one trunk or a tree of trunks. With the router of commit 531dbec and the gate columns spread 0.08 um apart, every one of the 120 orders of its five nets left one of the clock phases or the storage node with no room for a poly contact beside the transmission gate or the feedback stack, and the router's own restarts failed at spreads of 0, 0.08 and 0.16 um. The router of ff4ef48 still fails it, on net db, at the spreads that the listed miss allows.
@@ -311,14 +335,14 @@ This table lists every finding of the design review, of the second review of the
      - The enable settles slower at X = 4
      - In the clock gate study, the full-pulse setup of a falling GATE at ss and the greatest load is 108.1 ps at X = 1 and 165.6 ps at X = 4 (+53%). Over every setup case, load, corner and wiring the growth is +22% to +53%, against the 5% that the circuit rules allow. With the two-finger GATE inverter chosen by the enable latch spread study it is +23% to +71% (66.6 against 114.1 ps for the same case), because the faster GATE path shortens the setup at X = 1 more than at X = 4.
      - major
-     - None found. The enable inverter drives X NAND2 inputs from a storage node of fixed size, so its delay or its load on the node grows with X. Probes of one to X enable fingers, two inverters from the forward inverter, a third phase inverter and a narrow enable PMOS in the NAND2 (kept, it shortened every setup) left X = 4 at least 17% longer (doc/clock_gate.rst, section Findings). The two-finger GATE inverter of the spread study shortens every setup at both drives but leaves the growth.
-     - Open in ``release:case:enable_settle_x4``.
+     - No sizing met the rule. The enable inverter drives X NAND2 inputs from a storage node of fixed size, so its delay or its load on the node grows with X. Probes of one to X enable fingers, two inverters from the forward inverter, a third phase inverter and a narrow enable PMOS in the NAND2 (kept, it shortened every setup) left X = 4 at least 17% longer (doc/clock_gate.rst, section Findings). The rule gave way to two that a driver can meet: the enable latch's time constant at X = 4 within 5% of X = 1 (finding R5-1), and each drive's setup at most 0.8 times the kit's with the hold at most the greater of zero and the kit's (finding R5-2). The circuit now has one enable inverter finger and one enable PMOS at every X.
+     - Closed as a rule: the clock gate study's run with the code of commit 8c57a63 judges the two rules that replace it (doc/clock_gate.rst, section Results). The time constant is met, and the setup against the kit's is met with 0.5 fF a net but not with the drawn latch's wiring (1.30 of the kit's for a rising GATE at X = 4 and tt), open in ``release:case:setup_against_kit``.
    * - CG2
      - Clock-gate dummy loads hide the half-finger fault
      - With two dummy clock gates on each CLK net of the step-up ring, dlclkp_4 at the fingers of dlclkp_2 gave a ring error of -0.44% at tt and +0.44% at ss (0.5 fF a net), against -0.88% and -0.96% with the correct cells. The faulted gate's input shrinks with its output, so its driver speeds up about as much as the gate slows down, and the ring row could never fail the fault.
      - blocking
      - Every dummy load in benches/ring_stepup.sp is an inverter, so that the next stage's input is a third of its driver's load.
-     - The clock gate study's ring runs: the half-finger ring errs by +8.09% to +9.22% and the correct one by -1.58% to +0.03%, at tt and ss with both wirings (doc/clock_gate.rst). The bench joins signoff in ``release:bench:ring_stepup``.
+     - The clock gate study's ring runs with the code of commit 8c57a63: the half-finger ring errs by +7.84% to +8.99% and the correct one by -1.96% to -0.27%, at tt and ss with both wirings (doc/clock_gate.rst). The bench joins signoff in ``release:bench:ring_stepup``.
    * - CG3
      - The ring's first periods carry several edges
      - From the initial conditions each ring runs with several edges in flight, which merge only after four or five periods at ss. Timed from the fourth to the eighth rise, the 1x ring at ss ran 12% faster with the drawn wiring than with 0.5 fF a net.
