@@ -534,7 +534,7 @@ The shares of the variance come from threshold sensitivities. For each device of
 Spread results
 ~~~~~~~~~~~~~~
 
-The figures below are from ``python3 -m study.enable_spread run`` with the code of commits 3b79c52 and 4d1bca6, written up by ``python3 -m study.enable_spread report`` at commit b53d5f9 (study/enable_spread/report.md holds every figure). The initial sizes are those of the clock gate's first circuit, with one GATE inverter finger, and the chosen sizes have two. These runs came before the trim of the enable stages: at X = 4 they had two enable inverter fingers and four enable PMOS, where the circuit now has one of each, so the X = 4 figures below are of that earlier circuit and have not been run again. At X = 1 and 2 the trim changed no device.
+The figures below are from ``python3 -m study.enable_spread run`` with the code of commits 3b79c52 and 4d1bca6, written up by ``python3 -m study.enable_spread report`` at commit b53d5f9 (study/enable_spread/report.md holds every figure). The initial sizes are those of the clock gate's first circuit, with one GATE inverter finger, and the chosen sizes have two. These runs came before the trim of the enable stages: at X = 4 they had two enable inverter fingers and four enable PMOS, where the circuit now has one of each, so the X = 4 figures below are of that earlier circuit and have not been run again. At X = 1 the trim changed no device.
 
 .. list-table:: Sigma of the full-pulse setup and hold over 40 seeds, least to greatest over both GATE edges and both loads (ps)
    :header-rows: 1
