@@ -17,6 +17,10 @@ proc ::relatchgen::build {name directory} {
             set width [latch $name $drive]
             set class CORE
         }
+        clkgate {
+            set width [clkgate $name $drive]
+            set class CORE
+        }
         tap {
             set width [tap $name]
             set class "CORE WELLTAP"

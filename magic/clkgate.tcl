@@ -81,3 +81,116 @@ proc ::relatchgen::clkgate_fingers {stage drive} {
         }
     }
 }
+
+# Rows of the clock gate of drive X in one of two column orders. Both put
+# CKP's gate column on ckn beside the latch's ckn column, take the latch of
+# dlxtp_1 with its phases on ckn and ckp (the pass NMOS with the feedback
+# PMOS on ckn, the feedback NMOS with the pass PMOS on ckp), let the GATE
+# inverter share the feedback's supply column and the forward and enable
+# inverters share one, and stand each NAND2 finger beside its output
+# fingers, so that the wire of nb grows with X. The order clock_beside_nand
+# puts CKN between CKP and the NAND2, so that every CLK gate is in one run
+# of columns; phases_first starts the cell with CKN and CKP. Every enable
+# NMOS but the first faces an empty position or the one enable PMOS, and
+# every extra output PMOS an empty position.
+proc ::relatchgen::clkgate_rows {drive {order clock_beside_nand}} {
+    variable clkgate_sizes
+    check_drive $drive
+    foreach role [dict keys $clkgate_sizes] {
+        set $role [dict get $clkgate_sizes $role]
+    }
+    set phases [clkgate_fingers phase_n $drive]
+    switch -- $order {
+        clock_beside_nand {
+            # Forward and enable inverters, the GATE inverter on the
+            # feedback's supply, the latch from its feedback to its ckn column
+            set n [list {diff m} [list gate MNF0 s {*}$forward_n] {diff VGND} [list gate MNE0 s {*}$enable_n] {diff en}]
+            set p [list {diff m} [list gate MPF0 s {*}$forward_p] {diff VPWR} [list gate MPE0 s {*}$enable_p] {diff en}]
+            lappend n {diff VGND} [list gate MNG0 GATE {*}$input_n] {diff gn} [list gate MNG1 GATE {*}$input_n] {diff VGND}
+            lappend p {diff VPWR} [list gate MPG0 GATE {*}$input_p] {diff gn} [list gate MPG1 GATE {*}$input_p] {diff VPWR}
+            lappend n [list gate MNK0 m {*}$keeper_n] {diff nx open} [list gate MNK1 ckp {*}$keeper_n] {diff s} \
+                [list gate MNT0 ckn {*}$pass_n] {diff gn}
+            lappend p [list gate MPK0 m {*}$keeper_p] {diff px} {diff gn} [list gate MPT0 ckp {*}$pass_p] {diff s} \
+                [list gate MPK1 ckn {*}$keeper_p] {diff px}
+
+            # CKP, then CKN of X fingers from the supply it shares with CKP
+            lappend n {diff ckp} [list gate MNCP0 ckn {*}$second_n] {diff VGND}
+            lappend p {diff ckp} [list gate MPCP0 ckn {*}$second_p] {diff VPWR}
+            for {set k 0} {$k < $phases} {incr k} {
+                lappend n [list gate MNC$k CLK {*}$phase_n] [list diff [expr {$k % 2 ? "VGND" : "ckn"}]]
+                lappend p [list gate MPC$k CLK {*}$phase_p] [list diff [expr {$k % 2 ? "VPWR" : "ckn"}]]
+            }
+            lappend n {diff nb}
+            if {$phases % 2} {
+                lappend p {diff VPWR}
+            }
+        }
+        phases_first {
+            # CKN of X fingers ending on the supply that CKP shares, then CKP
+            set n [list [list diff [expr {$phases % 2 ? "ckn" : "VGND"}]]]
+            set p [list [list diff [expr {$phases % 2 ? "ckn" : "VPWR"}]]]
+            for {set k 0} {$k < $phases} {incr k} {
+                lappend n [list gate MNC$k CLK {*}$phase_n] \
+                    [list diff [expr {[lindex $n end 1] eq "VGND" ? "ckn" : "VGND"}]]
+                lappend p [list gate MPC$k CLK {*}$phase_p] \
+                    [list diff [expr {[lindex $p end 1] eq "VPWR" ? "ckn" : "VPWR"}]]
+            }
+            lappend n [list gate MNCP0 ckn {*}$second_n] {diff ckp}
+            lappend p [list gate MPCP0 ckn {*}$second_p] {diff ckp}
+
+            # The latch from its ckn column to its feedback, the GATE
+            # inverter, then the forward and enable inverters
+            lappend n {diff gn} [list gate MNT0 ckn {*}$pass_n] {diff s} [list gate MNK1 ckp {*}$keeper_n] \
+                {diff nx open} [list gate MNK0 m {*}$keeper_n] {diff VGND}
+            lappend p {diff px} [list gate MPK1 ckn {*}$keeper_p] {diff s} [list gate MPT0 ckp {*}$pass_p] \
+                {diff gn} {diff px} [list gate MPK0 m {*}$keeper_p] {diff VPWR}
+            lappend n [list gate MNG0 GATE {*}$input_n] {diff gn} [list gate MNG1 GATE {*}$input_n] {diff VGND}
+            lappend p [list gate MPG0 GATE {*}$input_p] {diff gn} [list gate MPG1 GATE {*}$input_p] {diff VPWR}
+            lappend n [list gate MNF0 s {*}$forward_n] {diff m} {diff en} [list gate MNE0 s {*}$enable_n] \
+                {diff VGND} {diff nb}
+            lappend p [list gate MPF0 s {*}$forward_p] {diff m} {diff en} [list gate MPE0 s {*}$enable_p] \
+                {diff VPWR}
+        }
+        default {
+            error "relatchgen: the clock gate has no column order '$order'"
+        }
+    }
+
+    # NAND2 fingers, each with its enable NMOS and its output fingers
+    for {set k 0} {$k < [clkgate_fingers nand $drive]} {incr k} {
+        if {$k > 0} {
+            lappend n {diff nb}
+        }
+        lappend n [list gate MNA$k CLK {*}$nand_n] [list diff na$k open] [list gate MNB$k en {*}$nand_n] \
+            {diff VGND} [list gate MNO$k nb {*}$output_n] {diff GCLK} {none}
+        lappend p [list gate MPA$k CLK {*}$nand_p] {diff nb}
+        if {$k == 0} {
+            lappend p [list gate MPB0 en {*}$hold_p] {diff VPWR}
+        } else {
+            lappend p {none} {diff VPWR}
+        }
+        lappend p [list gate MPO[expr {2 * $k}] nb {*}$output_p] {diff GCLK} \
+            [list gate MPO[expr {2 * $k + 1}] nb {*}$output_p] {diff VPWR}
+    }
+    return [dict create N $n P $p]
+}
+
+# The column orders that the clock gate offers, in the order tried
+proc ::relatchgen::clkgate_orders {} {
+    return {clock_beside_nand phases_first}
+}
+
+# Draw a clock gate of drive X on the placer, in the first order that routes
+proc ::relatchgen::clkgate {name drive} {
+    set orders {}
+    foreach order [clkgate_orders] {
+        lappend orders $order [clkgate_rows $drive $order]
+    }
+    set plan [plan_orders $orders {{CLK input} {GATE input} {GCLK output}}]
+    set sites [expr {[dict get $plan width] / [units $::template::site_width]}]
+    puts "relatchgen: drawing $name, drive $drive in $sites sites, order [dict get $plan order]"
+    load $name -quiet
+    draw_plan $plan
+    label_plan $plan {CLK GATE GCLK VGND VNB VPB VPWR}
+    return [dict get $plan width]
+}

@@ -120,7 +120,9 @@ proc ::relatchgen::draw_plan {plan} {
     draw_wells $width
     place_sites rlg12t_site $width
     foreach finger [dict get $placement fingers] {
-        place_tile [dict get $finger tile] [dict get $finger x] 0
+        if {![dict get $finger empty]} {
+            place_tile [dict get $finger tile] [dict get $finger x] 0
+        }
     }
     foreach contact [dict get $placement contacts] {
         place_tile [dict get $contact tile] [dict get $contact x] 0

@@ -36,6 +36,9 @@ proc ::relatchgen::fixed_shapes {placement width} {
     set fingers [dict get $placement fingers]
     set count [expr {[llength $fingers] / 2}]
     foreach finger $fingers {
+        if {[dict get $finger empty]} {
+            continue
+        }
         set x [dict get $finger x]
         set half [dict get $finger gate_half]
         lappend shapes [list poly [dict get $finger net] [expr {$x - $half}] \
@@ -66,7 +69,7 @@ proc ::relatchgen::gate_groups {placement} {
             set n [lindex $fingers $k]
             set p [lindex $fingers [expr {$k + $count}]]
             set finger [expr {$kind eq "P" ? $p : $n}]
-            set member [expr {$kind eq "shared" ? ![dict get $n cut] : [dict get $n cut]}]
+            set member [expr {$kind eq "shared" ? ![dict get $n cut] : [dict get $n cut] && ![dict get $finger empty]}]
             if {!$member} {
                 if {[llength $current] > 0} {
                     lappend groups $current
@@ -152,12 +155,31 @@ proc ::relatchgen::drain_columns {placement net} {
     return $columns
 }
 
+# Whether a pin on a site column would cover the strap between the N and P
+# contacts of another net's drain column
+proc ::relatchgen::blocks_strap {placement name column} {
+    variable li_half
+    variable li_space
+    set reach [expr {[pin_half] + $li_space + $li_half}]
+    foreach contact [dict get $placement contacts] {
+        set net [dict get $contact net]
+        if {$net eq $name || $net in {VGND VPWR}} {
+            continue
+        }
+        if {abs([dict get $contact x] - $column) < $reach && [dict get $contact x] in [drain_columns $placement $net]} {
+            return 1
+        }
+    }
+    return 0
+}
+
 # Place the pins: outputs on a drain strap at a site column, inputs beside a
 # pad of their gates, any other port on a free pin; return the shapes, the
 # terminals that stand for them and the labels
 proc ::relatchgen::place_pins {store placement groups ports width} {
     variable li_half
     variable pad_centre
+    variable pad_half_height
     set pin_half [pin_half]
     lassign [dict get [signal_bands] pin] pin_bottom pin_top
     set columns [site_columns $width]
@@ -196,7 +218,8 @@ proc ::relatchgen::place_pins {store placement groups ports width} {
         }
 
         # Put an input pin over a pad of its first gate group that has room,
-        # nearest first
+        # nearest first, and over another net's drain column only where no
+        # other place has room, since the pin would cut that column's strap
         if {$direction eq "input"} {
             set pads {}
             set index 0
@@ -204,17 +227,26 @@ proc ::relatchgen::place_pins {store placement groups ports width} {
                 if {[dict get $group net] eq $name} {
                     lassign [pad_range [dict get $group kind]] low high
                     set y [clamp $pad_centre $low $high]
+
+                    # Keep the pad of a cut gate as near its own row as
+                    # still meets the pin, so that the other row's cut
+                    # gate of the same column has room for its pad
+                    if {[dict get $group kind] eq "N"} {
+                        set y [clamp [expr {$pin_bottom - $pad_half_height + $li_half}] $low $high]
+                    }
                     foreach x [pad_columns $group] {
                         foreach column $columns {
                             if {abs($column - $x) < $pin_half + $li_half} {
-                                lappend pads [list [expr {abs($column - $x)}] $index $x $y $column]
+                                set blocks [blocks_strap $placement $name $column]
+                                lappend pads [list [expr {abs($column - $x)}] $index $x $y $column $blocks]
                             }
                         }
                     }
                 }
                 incr index
             }
-            foreach pad [lsort -integer -index 1 [lsort -integer -index 0 $pads]] {
+            set ordered [lsort -integer -index 5 [lsort -integer -index 1 [lsort -integer -index 0 $pads]]]
+            foreach pad $ordered {
                 lassign $pad - index x y column
                 set pin [list li1 $name [expr {$column - $pin_half}] $pin_bottom [expr {$column + $pin_half}] $pin_top]
                 lappend options [list [concat [list $pin] [pad_shapes [lindex $groups $index] $x $y]] \
@@ -403,6 +435,8 @@ proc ::relatchgen::try_placement {rows spread ports outputs} {
 proc ::relatchgen::plan_cell {rows ports} {
     variable spread_step
     variable spread_count
+    variable route_trials
+    set trials 0
     set outputs {}
     foreach port $ports {
         if {[lindex $port 1] eq "output"} {
@@ -416,6 +450,9 @@ proc ::relatchgen::plan_cell {rows ports} {
     # Spread the gaps under the failing net
     set spreads [expr {$gaps > 0 ? [lrepeat $gaps 0] : 0}]
     for {set attempt 0} {$attempt <= $spread_count} {incr attempt} {
+        if {[incr trials] > $route_trials} {
+            error "[expr {$failure eq "" ? "relatchgen: no trial is allowed" : $failure}] within $route_trials trials"
+        }
         lassign [try_placement $rows $spreads $ports $outputs] ok result span
         if {$ok} {
             set best $result
@@ -446,6 +483,12 @@ proc ::relatchgen::plan_cell {rows ports} {
                 [cell_shifts [place_rows $rows $spread] $outputs]] 0 0]} {
             break
         }
+        if {[incr trials] > $route_trials} {
+            if {$best ne ""} {
+                break
+            }
+            error "$failure within $route_trials trials"
+        }
         lassign [try_placement $rows $spread $ports $outputs] ok result
         if {$ok} {
             if {$best eq "" || [dict get $result width] < [dict get $best width]} {
@@ -460,5 +503,24 @@ proc ::relatchgen::plan_cell {rows ports} {
     if {$best eq ""} {
         error $failure
     }
-    return $best
+    return [dict replace $best trials $trials]
+}
+
+# Plan a cell in the first column order of its family that routes, given
+# as a list of order names and rows; fail with every order's message where
+# none routes
+proc ::relatchgen::plan_orders {orders ports} {
+    set failures {}
+    foreach {order rows} $orders {
+        if {[catch {plan_cell $rows $ports} plan]} {
+            puts "relatchgen: order $order does not route: $plan"
+            lappend failures "order $order: $plan"
+            continue
+        }
+        return [dict replace $plan order $order]
+    }
+    if {[llength $failures] == 0} {
+        error "relatchgen: the family offers no column order"
+    }
+    error "relatchgen: no column order routes: [join $failures {; }]"
 }

@@ -19,11 +19,13 @@ namespace eval ::relatchgen {
     variable jumper_long 29
     variable jumper_short 23
 
-    # Try every rip-up order up to this count of restarts, and spread the
-    # gate columns apart by up to this count of steps
+    # Try every rip-up order up to this count of restarts, spread the gate
+    # columns apart by up to this count of steps, and stop a cell after this
+    # count of trial placements, each routed at every shift
     variable route_restarts 12
     variable spread_step [units 0.04]
     variable spread_count 16
+    variable route_trials 34
 }
 
 # Pad centre range of a gate group: shared gates anywhere between the contact

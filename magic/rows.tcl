@@ -80,7 +80,9 @@ proc ::relatchgen::contact_reach {gate other broken} {
     return $reach
 }
 
-# Split one row into its gates and the diffusion gaps around them
+# Split one row into its gates and the diffusion gaps around them. A gate
+# column of the other row may face an empty position ({none}), where this
+# row has no device and its diffusion ends on either side.
 proc ::relatchgen::parse_row {side items} {
     if {[llength $items] == 0} {
         error "relatchgen: the $side row is empty"
@@ -111,8 +113,16 @@ proc ::relatchgen::parse_row {side items} {
                 }
                 lappend gaps $gap
                 set gap {}
-                lappend gates [dict create name $name net $net width $width length $length \
+                lappend gates [dict create name $name net $net width $width length $length empty 0 \
                     cut [expr {$cut eq "cut"}] tile [finger_tile $side $name $width $length]]
+            }
+            none {
+                if {[llength $item] != 1} {
+                    error "relatchgen: the $side row has a garbled empty position {$item}"
+                }
+                lappend gaps $gap
+                set gap {}
+                lappend gates [dict create name "" net "" width 0 length 0 empty 1 cut 1 tile ""]
             }
             default {
                 error "relatchgen: the $side row has an item of unknown kind {$item}"
@@ -120,20 +130,26 @@ proc ::relatchgen::parse_row {side items} {
         }
         set previous $kind
     }
-    if {$previous ne "diff" || [llength $gates] == 0} {
+    set devices [lsearch -all -exact [lmap gate $gates {dict get $gate empty}] 0]
+    if {$previous eq "gate" || [llength $devices] == 0} {
         error "relatchgen: the $side row must hold gates between diffusion columns"
     }
     lappend gaps $gap
 
-    # Refuse an open end, or an open column at a diffusion break
-    foreach index [list 0 [expr {[llength $gaps] - 1}]] {
-        if {[llength [lindex $gaps $index]] != 1} {
+    # Refuse an open end, an open column at a diffusion break, and a
+    # diffusion column beside an empty position that ends no device
+    set count [llength $gates]
+    for {set index 0} {$index <= $count} {incr index} {
+        set gap [lindex $gaps $index]
+        set left [expr {$index > 0 && ![dict get [lindex $gates [expr {$index - 1}]] empty]}]
+        set right [expr {$index < $count && ![dict get [lindex $gates $index] empty]}]
+        if {!$left && !$right && [llength $gap] > 0} {
+            error "relatchgen: the $side row has a diffusion column with no gate beside it at position $index"
+        }
+        if {$left != $right && [llength $gap] != 1} {
             error "relatchgen: the $side row has a diffusion break at its end"
         }
-    }
-    for {set index 0} {$index < [llength $gaps]} {incr index} {
-        set gap [lindex $gaps $index]
-        if {[llength $gap] == 2 || $index == 0 || $index == [llength $gates]} {
+        if {[llength $gap] == 2 || $left != $right} {
             foreach column $gap {
                 if {![lindex $column 1]} {
                     error "relatchgen: the $side row leaves net [lindex $column 0] uncontacted at an end or a break"
@@ -144,7 +160,8 @@ proc ::relatchgen::parse_row {side items} {
     return [dict create gates $gates gaps $gaps]
 }
 
-# Refuse rows whose gate columns do not line up or disagree on a gate net
+# Refuse rows whose gate columns do not line up or disagree on a gate net;
+# a device that faces an empty position stands alone, like a cut gate
 proc ::relatchgen::check_rows {nrow prow} {
     set ngates [dict get $nrow gates]
     set pgates [dict get $prow gates]
@@ -152,6 +169,12 @@ proc ::relatchgen::check_rows {nrow prow} {
         error "relatchgen: the rows disagree on the gate columns: N has [llength $ngates], P has [llength $pgates]"
     }
     foreach n $ngates p $pgates {
+        if {[dict get $n empty] && [dict get $p empty]} {
+            error "relatchgen: a gate column is empty in both rows"
+        }
+        if {[dict get $n empty] || [dict get $p empty]} {
+            continue
+        }
         set pair "[dict get $n name] and [dict get $p name]"
         if {[dict get $n cut] != [dict get $p cut]} {
             error "relatchgen: the rows disagree on cutting the gate poly of $pair"
@@ -181,13 +204,40 @@ proc ::relatchgen::place_rows {rows {spread 0}} {
     set count [llength [dict get $parsed(N) gates]]
     set break_span [expr {2 * $contact_half + $diff_space}]
 
-    # Space each pair of gate columns for the wider need of the two rows
+    # Stand a device that faces an empty position alone, like a cut gate
+    for {set k 0} {$k < $count} {incr k} {
+        foreach side {N P} other {P N} {
+            if {[dict get [lindex [dict get $parsed($other) gates] $k] empty]} {
+                dict set parsed($side) gates [lreplace [dict get $parsed($side) gates] $k $k \
+                    [dict replace [lindex [dict get $parsed($side) gates] $k] cut 1]]
+            }
+        }
+    }
+
+    # Space each pair of gate columns for the wider need of the two rows. A
+    # row with an empty position needs nothing beside it, but its next gate
+    # keeps a diffusion break from the last gate before the empty positions.
     set xs [list 0]
     for {set k 0} {$k < $count - 1} {incr k} {
         set span 0
         foreach side {N P} {
             set gap [lindex [dict get $parsed($side) gaps] [expr {$k + 1}]]
-            lassign [lrange [dict get $parsed($side) gates] $k [expr {$k + 1}]] left right
+            set gates [dict get $parsed($side) gates]
+            lassign [lrange $gates $k [expr {$k + 1}]] left right
+            if {[dict get $right empty]} {
+                continue
+            }
+            if {[dict get $left empty]} {
+                for {set last [expr {$k - 1}]} {$last >= 0 && [dict get [lindex $gates $last] empty]} {incr last -1} {}
+                if {$last >= 0} {
+                    set before [lindex $gates $last]
+                    set reach [expr {[half_pitch [dict get $before length]] + $break_span \
+                        + [half_pitch [dict get $right length]]}]
+                    set need [expr {$reach - ([lindex $xs $k] - [lindex $xs $last])}]
+                    set span [expr {max($span, $need)}]
+                }
+                continue
+            }
             set broken [expr {[llength $gap] == 2}]
             set need [expr {[contact_reach $left $right $broken] + [contact_reach $right $left $broken]}]
             if {[llength $gap] == 2} {
@@ -197,6 +247,27 @@ proc ::relatchgen::place_rows {rows {spread 0}} {
         }
         set extra [expr {[llength $spread] == 1 ? $spread : [lindex $spread $k]}]
         lappend xs [expr {[lindex $xs end] + $span + $extra}]
+    }
+
+    # Line up a shared contact with the other row's contact of the same net
+    # that ends a diffusion beside an empty position, where its range
+    # allows, so that the two make a drain column that an output pin or a
+    # strap can take
+    for {set index 1} {$index < $count} {incr index} {
+        set n [contact_range [dict get $parsed(N) gates] [dict get $parsed(N) gaps] $xs $index]
+        set p [contact_range [dict get $parsed(P) gates] [dict get $parsed(P) gaps] $xs $index]
+        if {[llength $n] != 3 || [llength $p] != 3 || [lindex $n 0] ne [lindex $p 0]} {
+            continue
+        }
+        if {[lindex $n 1] != [lindex $n 2] && [lindex $p 1] != [lindex $p 2]} {
+            continue
+        }
+        set low [expr {max([lindex $n 1], [lindex $p 1])}]
+        set high [expr {min([lindex $n 2], [lindex $p 2])}]
+        if {$low <= $high} {
+            set aligned(N,$index) [expr {$low + ($high - $low) / 2}]
+            set aligned(P,$index) $aligned(N,$index)
+        }
     }
 
     set fingers {}
@@ -221,11 +292,21 @@ proc ::relatchgen::place_rows {rows {spread 0}} {
         }
         set row_fingers [lrange $fingers end-[expr {$count - 1}] end]
 
-        # Place the contact columns of each gap
+        # Place the contact columns of each gap; an empty position ends the
+        # diffusion like the row's end
         for {set index 0} {$index <= $count} {incr index} {
             set gap [lindex $gaps $index]
             set left [expr {$index > 0 ? [lindex $row_fingers [expr {$index - 1}]] : ""}]
             set right [expr {$index < $count ? [lindex $row_fingers $index] : ""}]
+            if {$left ne "" && [dict get $left empty]} {
+                set left ""
+            }
+            if {$right ne "" && [dict get $right empty]} {
+                set right ""
+            }
+            if {$left eq "" && $right eq ""} {
+                continue
+            }
             if {$left eq ""} {
                 set net [lindex $gap 0 0]
                 lappend contacts [row_contact $side $net [expr {[dict get $right x] - [dict get $right half]}] \
@@ -256,6 +337,9 @@ proc ::relatchgen::place_rows {rows {spread 0}} {
             set low [expr {[dict get $left x] + [contact_reach $left $right 0]}]
             set high [expr {[dict get $right x] - [contact_reach $right $left 0]}]
             set middle [expr {$low + ($high - $low) / 2}]
+            if {[info exists aligned($side,$index)]} {
+                set middle $aligned($side,$index)
+            }
             if {$contacted || $left_width != $right_width} {
                 lappend contacts [row_contact $side $net $middle [expr {min($left_width, $right_width)}]]
             }
@@ -274,6 +358,36 @@ proc ::relatchgen::place_rows {rows {spread 0}} {
         }
     }
     return [dict create fingers $fingers contacts $contacts fills $fills xs $xs]
+}
+
+# The net and the least and greatest x of the one contact of a gap between
+# two gate columns, or of the contact that ends the diffusion beside an
+# empty position; an empty list where the gap has two contacts or none
+proc ::relatchgen::contact_range {gates gaps xs index} {
+    set gap [lindex $gaps $index]
+    if {[llength $gap] != 1} {
+        return {}
+    }
+    set left [lindex $gates [expr {$index - 1}]]
+    set right [lindex $gates $index]
+    set left_x [lindex $xs [expr {$index - 1}]]
+    set right_x [lindex $xs $index]
+    lassign [lindex $gap 0] net contacted
+    if {[dict get $left empty] && [dict get $right empty]} {
+        return {}
+    }
+    if {[dict get $right empty]} {
+        set x [expr {$left_x + [half_pitch [dict get $left length]]}]
+        return [list $net $x $x]
+    }
+    if {[dict get $left empty]} {
+        set x [expr {$right_x - [half_pitch [dict get $right length]]}]
+        return [list $net $x $x]
+    }
+    if {!$contacted && [units [dict get $left width]] == [units [dict get $right width]]} {
+        return {}
+    }
+    return [list $net [expr {$left_x + [contact_reach $left $right 0]}] [expr {$right_x - [contact_reach $right $left 0]}]]
 }
 
 # One contact column: tile, position, net and the span of its li1
@@ -320,6 +434,9 @@ proc ::relatchgen::check_net_names {rows} {
     set nets {}
     foreach side {N P} {
         foreach item [dict get $rows $side] {
+            if {[lindex $item 0] eq "none"} {
+                continue
+            }
             set net [lindex $item [expr {[lindex $item 0] eq "gate" ? 2 : 1}]]
             foreach other $nets {
                 if {$other ne $net && [string equal -nocase $other $net]} {

@@ -312,8 +312,8 @@ test cell-unknown "an unknown cell is refused" -body {
 } -returnCodes error -result {relatchgen: unknown cell rlg12t__nokit_1}
 
 test cell-not-drawn "a catalogue cell whose family is not drawn yet is refused" -body {
-    relatchgen::build rlg12t__dlclkp_1 [file join [pwd] unused]
-} -returnCodes error -result {relatchgen: rlg12t__dlclkp_1 is in the catalogue but its family is not drawn yet}
+    relatchgen::build rlg12t__buf_2 [file join [pwd] unused]
+} -returnCodes error -result {relatchgen: rlg12t__buf_2 is in the catalogue but its family is not drawn yet}
 
 test magic-unknown "Magic stops with a message and a failing code for an unknown cell" -body {
     set script [file join $::relatchgen::root magic make_cell.tcl]

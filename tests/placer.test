@@ -249,3 +249,75 @@ test placer-overhang-p "P unit to keeper: the unit diffusion runs 0.25 um past i
     list [wide_overhang [two_gate_rows $unit_n $unit_n $unit_p $keeper] P] \
         [wide_overhang [two_gate_rows $unit_n $unit_n $keeper $unit_p] P]
 } -result {clear clear}
+
+# Empty positions: a device that faces no device in the other row
+proc empty_rows {middle_n middle_p} {
+    dict create \
+        N [list {diff VGND} {gate MN0 A 0.65 0.15} {diff Y} {*}$middle_n {diff Y} {gate MN2 C 0.65 0.15} {diff VGND}] \
+        P [list {diff VPWR} {gate MP0 A 1.30 0.15} {diff Y} {*}$middle_p {diff Y} {gate MP2 C 1.30 0.15} {diff VPWR}]
+}
+
+test placer-empty-alone "a device facing an empty position stands alone as a cut gate and the empty one gets no tile" -body {
+    set placement [relatchgen::place_rows [empty_rows {none} {{gate MP1 B 1.30 0.15}}]]
+    set found {}
+    foreach finger [dict get $placement fingers] {
+        lappend found [dict get $finger side] [dict get $finger empty] [dict get $finger cut] [dict get $finger tile]
+    }
+    lrange $found 4 7
+} -result {N 1 1 {}}
+
+test placer-empty-break "the next device after an empty position keeps a whole diffusion break from the one before" -body {
+    set xs [dict get [relatchgen::place_rows [empty_rows {none} {{gate MP1 B 1.30 0.15}}]] xs]
+    set span [expr {[lindex $xs 2] - [lindex $xs 0]}]
+    set need [expr {2 * [relatchgen::half_pitch 0.15] + 2 * $::relatchgen::contact_half + $::relatchgen::diff_space}]
+    expr {$span >= $need ? "clear" : "only $span of $need"}
+} -result clear
+
+test placer-empty-contacts "the diffusion ends in a contact on each side of an empty position" -body {
+    set placement [relatchgen::place_rows [empty_rows {none} {{gate MP1 B 1.30 0.15}}]]
+    lmap contact [dict get $placement contacts] {
+        expr {[dict get $contact side] eq "N" ? [dict get $contact net] : [continue]}
+    }
+} -result {VGND Y Y VGND}
+
+test placer-empty-both "a column empty in both rows is refused" -body {
+    relatchgen::place_rows [empty_rows {none} {none}]
+} -returnCodes error -result {relatchgen: a gate column is empty in both rows}
+
+test placer-empty-garbled "an empty position with more fields is refused" -body {
+    relatchgen::place_rows [empty_rows {{none B}} {{gate MP1 B 1.30 0.15}}]
+} -returnCodes error -result {relatchgen: the N row has a garbled empty position {none B}}
+
+test placer-empty-open-end "an open diffusion column beside an empty position is refused" -body {
+    relatchgen::place_rows [dict create \
+        N {{diff VGND} {gate MN0 A 0.65 0.15} {diff Y open} none} \
+        P {{diff VPWR} {gate MP0 A 1.30 0.15} {diff Y} {gate MP1 A 1.30 0.15} {diff VPWR}}]
+} -returnCodes error -result {relatchgen: the N row leaves net Y uncontacted at an end or a break}
+
+test placer-empty-stray "a diffusion column between two empty positions is refused" -body {
+    relatchgen::place_rows [dict create \
+        N {{diff VGND} {gate MN0 A 0.65 0.15} {diff Y} none {diff Z} none {diff Y} {gate MN3 A 0.65 0.15} {diff VGND}} \
+        P {{diff VPWR} {gate MP0 A 1.30 0.15} {diff Y} {gate MP1 A 1.30 0.15} {diff VPWR} {gate MP2 A 1.30 0.15}
+           {diff Y} {gate MP3 A 1.30 0.15} {diff VPWR}}]
+} -returnCodes error -result {relatchgen: the N row has a diffusion column with no gate beside it at position 2}
+
+test placer-empty-end-break "two diffusion columns beside an empty position are refused" -body {
+    relatchgen::place_rows [empty_rows {{diff Z} none} {{gate MP1 B 1.30 0.15}}]
+} -returnCodes error -result {relatchgen: the N row has a diffusion break at its end}
+
+# Drain columns beside an empty position
+test placer-align-drain "a shared contact lines up with the other row's contact of its net that ends beside an empty position" -body {
+    set placement [relatchgen::place_rows [dict create \
+        N {{diff VGND} {gate MN0 A 0.42 0.15} {diff Y} none} \
+        P {{diff VPWR} {gate MP0 A 1.30 0.15} {diff Y} {gate MP1 A 1.30 0.15} {diff VPWR}}] 20]
+    relatchgen::drain_columns $placement Y
+} -result 44
+
+test placer-align-ranges "two shared contacts of one net, both free to move, stay in the middle of their own ranges" -body {
+    set placement [relatchgen::place_rows [dict create \
+        N {{diff VGND} {gate MN0 A 0.42 0.15} {diff Y} {gate MN1 B 0.65 0.15} {diff VGND}} \
+        P {{diff VPWR} {gate MP0 A 1.30 0.15} {diff Y} {gate MP1 B 1.30 0.15} {diff VPWR}}] 20]
+    lmap contact [dict get $placement contacts] {
+        expr {[dict get $contact net] eq "Y" ? [dict get $contact x] : [continue]}
+    }
+} -result {54 64}

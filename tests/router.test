@@ -89,3 +89,37 @@ test router-latch "dlxtp_1 closes a clock phase and its storage node on met1 and
     list [expr {"met1" in [concat [net_layers $plan GN] [net_layers $plan GP]]}] \
         [expr {"met1" in [net_layers $plan s]}] [crowded_inputs $plan]
 } -result {1 1 {}}
+
+# The count of trials
+test router-trials "a cell that cannot close within its count of trials is stopped, naming the net" -setup {
+    set saved $::relatchgen::route_trials
+    set ::relatchgen::route_trials 2
+} -body {
+    structure_plan ts_clkinv
+} -cleanup {
+    set ::relatchgen::route_trials $saved
+} -returnCodes error -result {relatchgen: net C cannot be routed within 2 trials}
+
+test router-trials-count "a plan records the count of trials it took" -body {
+    dict get [structure_plan ts_tgate] trials
+} -match regexp -result {^[1-9][0-9]*$}
+
+# Column orders of a family: ts_skew, and an order of it whose inverter
+# output is left off its drain, so that B reaches only gates
+proc undriven_skew {} {
+    set rows {}
+    dict for {side items} [dict get $::structures ts_skew rows] {
+        dict set rows $side [lmap item $items {expr {$item eq {diff B} ? {diff Z} : $item}}]
+    }
+    return $rows
+}
+
+test router-second-order "the second column order is taken when the first does not route" -body {
+    set plan [relatchgen::plan_orders [list undriven [undriven_skew] closes [dict get $structures ts_skew rows]] \
+        [dict get $structures ts_skew ports]]
+    dict get $plan order
+} -result closes
+
+test router-no-order "a family whose every order fails is refused with each order's message" -body {
+    relatchgen::plan_orders [list undriven [undriven_skew]] [dict get $structures ts_skew ports]
+} -returnCodes error -result {relatchgen: no column order routes: order undriven: relatchgen: net B cannot be routed: it reaches gates and nothing drives it}

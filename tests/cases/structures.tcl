@@ -92,3 +92,44 @@ structure ts_nand {{A input} {B input} {Y output}} {
     {MP0 Y A VPWR p 1.30 0.15}
     {MP1 Y B VPWR p 0.42 0.15}
 }
+
+# Output stage of the clock gate at X = 1 after a unit inverter: one narrow
+# NMOS finger and two unit PMOS fingers, so the N row leaves the last
+# position empty and ends its diffusion before it
+structure ts_outstage {{A input} {Y output}} {
+    N {
+        {diff B} {gate MN0 A 0.65 0.15} {diff VGND} {gate MN1 B 0.42 0.15} {diff Y} {none}
+    }
+    P {
+        {diff B} {gate MP0 A 1.30 0.15} {diff VPWR} {gate MP1 B 1.30 0.15} {diff Y}
+        {gate MP2 B 1.30 0.15} {diff VPWR}
+    }
+} {
+    {MN0 B A VGND n 0.65 0.15}
+    {MP0 B A VPWR p 1.30 0.15}
+    {MN1 Y B VGND n 0.42 0.15}
+    {MP1 Y B VPWR p 1.30 0.15}
+    {MP2 Y B VPWR p 1.30 0.15}
+}
+
+# Cut column of the clock gate at X = 4: an enable NMOS on E under an extra
+# output PMOS on B, each gate poly cut between the rows, beside an output
+# stage of one narrow NMOS and one unit PMOS on B that shares its supply
+# column, after a unit inverter that makes B
+structure ts_cutpair {{A input} {E input} {Y output}} {
+    N {
+        {diff VGND} {gate MN0 A 0.65 0.15} {diff B} {diff Y} {gate MN1 B 0.42 0.15} {diff VGND}
+        {gate MN2 E 0.65 0.15 cut} {diff Y}
+    }
+    P {
+        {diff VPWR} {gate MP0 A 1.30 0.15} {diff B} {diff Y} {gate MP1 B 1.30 0.15} {diff VPWR}
+        {gate MP2 B 1.30 0.15 cut} {diff Y}
+    }
+} {
+    {MN0 B A VGND n 0.65 0.15}
+    {MP0 B A VPWR p 1.30 0.15}
+    {MN1 Y B VGND n 0.42 0.15}
+    {MN2 Y E VGND n 0.65 0.15}
+    {MP1 Y B VPWR p 1.30 0.15}
+    {MP2 Y B VPWR p 1.30 0.15}
+}
