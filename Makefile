@@ -14,7 +14,7 @@ CELLS   := $(shell $(TCLSH) magic/list_cells.tcl)
 ifeq ($(strip $(CELLS)),)
 $(error relatchgen: the catalogue gave no drawn cell; run "tclsh magic/list_cells.tcl" to see why)
 endif
-SOURCES := cells.yaml tech/template.tcl $(wildcard magic/*.tcl) $(wildcard tiles/*.mag)
+SOURCES := cells.yaml tech/template.tcl $(wildcard magic/*.tcl) $(wildcard magic/records/*.tcl) $(wildcard tiles/*.mag)
 MAGS    := $(CELLS:%=build/mag/%.mag)
 BLOCK   := build/block
 TECHLEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
@@ -86,11 +86,13 @@ $(LIBS) &: $(EXTRACTED) $(CHAR)
 $(VERILOG) &: $(LIBS)
 	@$(PYTHON) -m char verilog
 
-# Copy the built views into the committed folders (never run in CI)
+# Copy the built views and the solved spreads into the committed folders (never run in CI)
 views: lib
 	@mkdir -p lib verilog
+	@mkdir -p magic/records
 	@for cell in $(CELLS); do \
 	  cp build/lef/$$cell.lef lef/ && cp build/cdl/$$cell.cdl cdl/ && echo "relatchgen: copied $$cell views"; \
+	  if [ -f build/records/$$cell.tcl ]; then cp build/records/$$cell.tcl magic/records/ && echo "relatchgen: copied $$cell record"; fi; \
 	done
 	@for cell in $(CHARACTERISED); do \
 	  cp build/verilog/$$cell.v verilog/ && echo "relatchgen: copied $$cell Verilog"; \

@@ -8,6 +8,7 @@ proc ::relatchgen::build {name directory} {
         error "relatchgen: $name is in the catalogue but its family is not drawn yet"
     }
     set drive [check_drive [dict get $entry drive] $name]
+    variable drawn_plan {}
     switch -- [dict get $entry family] {
         inverter {
             set width [inverter $name $drive]
@@ -31,6 +32,12 @@ proc ::relatchgen::build {name directory} {
     }
     finish_cell $name $width $class $directory
     write_cdl $name [cdl_text $name $entry] [file join $directory cdl]
+
+    # Record the solved spreads of a family that replays them
+    if {[llength $drawn_plan] > 0} {
+        puts "relatchgen: $name planned with a trial count of [dict get $drawn_plan trials]"
+        write_record $name $drawn_plan $directory
+    }
 }
 
 # Read the placer's test structures from a Tcl file of structure commands

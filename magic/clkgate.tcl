@@ -180,13 +180,21 @@ proc ::relatchgen::clkgate_orders {} {
     return {clock_beside_nand phases_first}
 }
 
-# Draw a clock gate of drive X on the placer, in the first order that routes
-proc ::relatchgen::clkgate {name drive} {
+# Plan a clock gate of drive X in the first order that routes, replaying
+# a record of its spreads where one is given
+proc ::relatchgen::clkgate_plan {drive {record {}}} {
     set orders {}
     foreach order [clkgate_orders] {
         lappend orders $order [clkgate_rows $drive $order]
     }
-    set plan [plan_orders $orders {{CLK input} {GATE input} {GCLK output}}]
+    return [plan_orders $orders {{CLK input} {GATE input} {GCLK output}} $record]
+}
+
+# Draw a clock gate of drive X on the placer
+proc ::relatchgen::clkgate {name drive} {
+    variable drawn_plan
+    set plan [clkgate_plan $drive [read_record $name]]
+    set drawn_plan $plan
     set sites [expr {[dict get $plan width] / [units $::template::site_width]}]
     puts "relatchgen: drawing $name, drive $drive in $sites sites, order [dict get $plan order]"
     load $name -quiet

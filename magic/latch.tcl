@@ -62,9 +62,16 @@ proc ::relatchgen::latch_rows {drive} {
     return [dict create N $n P $p]
 }
 
+# Plan a latch of drive X, replaying a record of its spreads where one is given
+proc ::relatchgen::latch_plan {drive {record {}}} {
+    return [plan_cell [latch_rows $drive] {{D input} {GATE input} {Q output}} $record]
+}
+
 # Draw a latch of drive X on the placer
 proc ::relatchgen::latch {name drive} {
-    set plan [plan_cell [latch_rows $drive] {{D input} {GATE input} {Q output}}]
+    variable drawn_plan
+    set plan [latch_plan $drive [read_record $name]]
+    set drawn_plan $plan
     set sites [expr {[dict get $plan width] / [units $::template::site_width]}]
     puts "relatchgen: drawing $name, output of $drive fingers in $sites sites"
     load $name -quiet

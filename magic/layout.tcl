@@ -430,9 +430,10 @@ proc ::relatchgen::try_placement {rows spread ports outputs} {
 }
 
 # Plan a whole cell: placement, pins and routes in the narrowest cell that
-# routes. Spread apart only the gate columns under a net that fails, step by
-# step, and then all of them evenly, keeping the narrower cell that routes.
-proc ::relatchgen::plan_cell {rows ports} {
+# routes. Replay the spreads of a record whose rows are these, in one trial;
+# otherwise spread apart only the gate columns under a net that fails, step
+# by step, and then all of them evenly, keeping the narrower cell that routes.
+proc ::relatchgen::plan_cell {rows ports {record {}}} {
     variable spread_step
     variable spread_count
     variable route_trials
@@ -441,6 +442,19 @@ proc ::relatchgen::plan_cell {rows ports} {
     foreach port $ports {
         if {[lindex $port 1] eq "output"} {
             lappend outputs [lindex $port 0]
+        }
+    }
+
+    # Replay a record of these rows
+    if {[llength $record] > 0} {
+        if {[dict get $record rows] ne $rows} {
+            puts "relatchgen: the recorded rows differ from these, so the spreads are searched again"
+        } else {
+            lassign [try_placement $rows [dict get $record spreads] $ports $outputs] ok result
+            if {$ok} {
+                return [dict replace $result trials 1 rows $rows spreads [dict get $record spreads] replayed 1]
+            }
+            puts "relatchgen: the recorded spreads no longer route, so they are searched again: $result"
         }
     }
     set gaps [expr {[llength [dict get [place_rows $rows] xs]] - 1}]
@@ -455,7 +469,7 @@ proc ::relatchgen::plan_cell {rows ports} {
         }
         lassign [try_placement $rows $spreads $ports $outputs] ok result span
         if {$ok} {
-            set best $result
+            set best [dict replace $result spreads $spreads]
             break
         }
         set failure $result
@@ -492,7 +506,7 @@ proc ::relatchgen::plan_cell {rows ports} {
         lassign [try_placement $rows $spread $ports $outputs] ok result
         if {$ok} {
             if {$best eq "" || [dict get $result width] < [dict get $best width]} {
-                set best $result
+                set best [dict replace $result spreads $spread]
             }
             break
         }
@@ -503,16 +517,78 @@ proc ::relatchgen::plan_cell {rows ports} {
     if {$best eq ""} {
         error $failure
     }
-    return [dict replace $best trials $trials]
+    return [dict replace $best trials $trials rows $rows replayed 0]
+}
+
+# Read the record of a cell's solved spreads, magic/records/CELL.tcl, as a
+# dict of its order, rows and spreads; an empty dict where there is none
+proc ::relatchgen::read_record {name {folder ""}} {
+    variable root
+    if {$folder eq ""} {
+        set folder [file join $root magic records]
+    }
+    set path [file join $folder $name.tcl]
+    if {![file exists $path]} {
+        return {}
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set lines [lsearch -all -inline -not -regexp [split $text \n] {^\s*(#|$)}]
+    set record [join $lines \n]
+    if {[catch {dict size $record}] || [lsort [dict keys $record]] ne {order rows spreads}} {
+        error "relatchgen: the record $path is garbled: it must hold order, rows and spreads"
+    }
+    foreach value [dict get $record spreads] {
+        if {![string is integer -strict $value] || $value < 0} {
+            error "relatchgen: the record $path has a spread '$value' that is not a whole count of units"
+        }
+    }
+    return $record
+}
+
+# Write the record of a planned cell to FOLDER/records/CELL.tcl
+proc ::relatchgen::write_record {name plan directory} {
+    set folder [file join $directory records]
+    file mkdir $folder
+    set path [file join $folder $name.tcl]
+    set order [expr {[dict exists $plan order] ? [dict get $plan order] : ""}]
+    set channel [open $path w]
+    puts $channel "# Solved spreads of $name, written by the relatchgen build; make views copies it to magic/records"
+    puts $channel [list order $order]
+    puts $channel [list spreads [dict get $plan spreads]]
+    puts $channel [list rows [dict get $plan rows]]
+    close $channel
+    puts "relatchgen: wrote $path"
+    return $path
+}
+
+# Width in internal units of a cell's rows with no spread, at the narrowest
+# shift that puts every output on a site column: the floor of its columns
+proc ::relatchgen::column_floor {rows ports} {
+    set outputs {}
+    foreach port $ports {
+        if {[lindex $port 1] eq "output"} {
+            lappend outputs [lindex $port 0]
+        }
+    }
+    return [lindex [cell_shifts [place_rows $rows] $outputs] 0 0]
 }
 
 # Plan a cell in the first column order of its family that routes, given
 # as a list of order names and rows; fail with every order's message where
 # none routes
-proc ::relatchgen::plan_orders {orders ports} {
+proc ::relatchgen::plan_orders {orders ports {record {}}} {
     set failures {}
+
+    # Try the recorded order first, so that a replay is one trial
+    if {[llength $record] > 0 && [dict exists $orders [dict get $record order]]} {
+        set first [dict get $record order]
+        set orders [dict merge [dict create $first [dict get $orders $first]] $orders]
+    }
     foreach {order rows} $orders {
-        if {[catch {plan_cell $rows $ports} plan]} {
+        set own [expr {[llength $record] > 0 && [dict get $record order] eq $order ? $record : {}}]
+        if {[catch {plan_cell $rows $ports $own} plan]} {
             puts "relatchgen: order $order does not route: $plan"
             lappend failures "order $order: $plan"
             continue

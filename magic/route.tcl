@@ -3,10 +3,15 @@
 namespace eval ::relatchgen {
     # Spacing of each routed layer (li.3, m1.2, poly.2, ct.2, licon.2), and
     # the least distance of a routed shape from the cell's side edges, half
-    # a spacing so that abutted cells keep the whole rule
+    # a spacing so that abutted cells keep the whole rule. A gate contact
+    # keeps its npc, which the kit's GDS output grows 0.10 um around the
+    # licon, half the npc spacing (npc.2, 0.27 um) from the edge.
     variable spacing [dict create li1 [units 0.17] met1 [units 0.14] poly [units 0.21] \
         mcon [units 0.19] pcon [units 0.17]]
-    variable edge_clearance [dict create li1 [units 0.085] met1 [units 0.07] poly [units 0.105]]
+    variable npc_enclosure [units 0.10]
+    variable npc_space [units 0.27]
+    variable edge_clearance [dict create li1 [units 0.085] met1 [units 0.07] poly [units 0.105] \
+        pcon [expr {$npc_enclosure + $npc_space / 2}]]
 
     # Gate contact tile: its centre as drawn, half its height and half the
     # width of its poly

@@ -123,3 +123,63 @@ test router-second-order "the second column order is taken when the first does n
 test router-no-order "a family whose every order fails is refused with each order's message" -body {
     relatchgen::plan_orders [list undriven [undriven_skew]] [dict get $structures ts_skew ports]
 } -returnCodes error -result {relatchgen: no column order routes: order undriven: relatchgen: net B cannot be routed: it reaches gates and nothing drives it}
+
+# Recorded spreads
+test router-replay "recorded spreads are replayed in one trial and give the same cell" -body {
+    set searched [structure_plan ts_clkinv]
+    set record [dict create order "" spreads [dict get $searched spreads] rows [dict get $searched rows]]
+    set replayed [relatchgen::plan_cell [dict get $structures ts_clkinv rows] [dict get $structures ts_clkinv ports] $record]
+    list [dict get $replayed trials] [dict get $replayed replayed] \
+        [expr {[dict get $replayed width] == [dict get $searched width]}] [expr {[dict get $searched trials] > 1}]
+} -result {1 1 1 1}
+
+test router-replay-stale "rows that no longer match their record go back to the search" -body {
+    set record [dict create order "" spreads 0 rows [dict get $structures ts_tgate rows]]
+    set plan [relatchgen::plan_cell [dict get $structures ts_clkinv rows] [dict get $structures ts_clkinv ports] $record]
+    list [dict get $plan replayed] [expr {[dict get $plan trials] > 1}]
+} -result {0 1}
+
+test router-record-roundtrip "a written record reads back with its order, spreads and rows" -body {
+    set folder [file join [::tcltest::temporaryDirectory] record_trip]
+    set plan [dict replace [structure_plan ts_skew] order skew]
+    relatchgen::write_record ts_skew $plan $folder
+    set record [relatchgen::read_record ts_skew [file join $folder records]]
+    list [dict get $record order] [expr {[dict get $record rows] eq [dict get $structures ts_skew rows]}] \
+        [expr {[dict get $record spreads] eq [dict get $plan spreads]}]
+} -result {skew 1 1}
+
+test router-record-missing "a cell without a record has none" -body {
+    relatchgen::read_record rlg12t__nokit_1 [::tcltest::temporaryDirectory]
+} -result {}
+
+test router-record-garbled "a record without its rows is refused" -body {
+    set folder [file join [::tcltest::temporaryDirectory] record_garbled]
+    file mkdir $folder
+    set channel [open [file join $folder ts_skew.tcl] w]
+    puts $channel "order skew\nspreads {0 8}"
+    close $channel
+    relatchgen::read_record ts_skew $folder
+} -returnCodes error -match glob -result {relatchgen: the record * is garbled: it must hold order, rows and spreads}
+
+test router-record-spread "a record with a spread that is not a whole count of units is refused" -body {
+    set folder [file join [::tcltest::temporaryDirectory] record_spread]
+    file mkdir $folder
+    set channel [open [file join $folder ts_skew.tcl] w]
+    puts $channel "order skew\nspreads {0 8.5}\nrows {N {} P {}}"
+    close $channel
+    relatchgen::read_record ts_skew $folder
+} -returnCodes error -match glob -result {relatchgen: the record * has a spread '8.5' that is not a whole count of units}
+
+# Gate contacts and their npc at the side edges
+proc pcon_at {x1} {
+    list pcon A $x1 373 [expr {$x1 + 34}] 407 rlg12t_gatecontact
+}
+
+test router-npc-left "a gate contact keeps its npc half the npc spacing from the left edge, and one grid step nearer is refused" -body {
+    list [relatchgen::fits {} [list [pcon_at 47]] 460] [relatchgen::fits {} [list [pcon_at 46]] 460]
+} -result {1 0}
+
+test router-npc-right "a gate contact keeps its npc half the npc spacing from the right edge, where a mirrored cell puts its left one" -body {
+    list [relatchgen::fits {} [list [pcon_at [expr {460 - 47 - 34}]]] 460] \
+        [relatchgen::fits {} [list [pcon_at [expr {460 - 46 - 34}]]] 460]
+} -result {1 0}
