@@ -146,6 +146,8 @@ test router-record-roundtrip "a written record reads back with its order, spread
     set record [relatchgen::read_record ts_skew [file join $folder records]]
     list [dict get $record order] [expr {[dict get $record rows] eq [dict get $structures ts_skew rows]}] \
         [expr {[dict get $record spreads] eq [dict get $plan spreads]}]
+} -cleanup {
+    file delete -force $folder
 } -result {skew 1 1}
 
 test router-record-missing "a cell without a record has none" -body {
@@ -159,6 +161,8 @@ test router-record-garbled "a record without its rows is refused" -body {
     puts $channel "order skew\nspreads {0 8}"
     close $channel
     relatchgen::read_record ts_skew $folder
+} -cleanup {
+    file delete -force $folder
 } -returnCodes error -match glob -result {relatchgen: the record * is garbled: it must hold order, rows and spreads}
 
 test router-record-spread "a record with a spread that is not a whole count of units is refused" -body {
@@ -168,6 +172,8 @@ test router-record-spread "a record with a spread that is not a whole count of u
     puts $channel "order skew\nspreads {0 8.5}\nrows {N {} P {}}"
     close $channel
     relatchgen::read_record ts_skew $folder
+} -cleanup {
+    file delete -force $folder
 } -returnCodes error -match glob -result {relatchgen: the record * has a spread '8.5' that is not a whole count of units}
 
 # Gate contacts and their npc at the side edges
