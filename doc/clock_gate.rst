@@ -22,7 +22,7 @@ rlg12t__dlclkp_X passes CLK to GCLK while its enable is high. The enable is GATE
      - power
      - supply, ground, n-well and substrate
 
-The drives 1 and 4 are batch 1 and drive 2 is batch 2. All three exist today as schematics only: the CDL writer (magic/cdl.tcl) writes them from the catalogue and the sizes in magic/clkgate.tcl, and no layout is drawn yet. ``make schematics`` writes them to build/schematic/.
+The drives 1 and 4 are batch 1 and drive 2 is batch 2. The CDL writer (magic/cdl.tcl) writes all three from the catalogue and the sizes in magic/clkgate.tcl, and ``make schematics`` writes them to build/schematic/. dlclkp_1 is drawn (see Layout); dlclkp_2 and dlclkp_4 are schematics only.
 
 Circuit
 -------
@@ -97,6 +97,49 @@ The sizes have these reasons:
 - CKP and the latch are one circuit at every X, because every scaled stage costs X gate columns, and the latch's regeneration and spread then do not move with the drive.
 
 The narrow NMOS and PMOS fingers (0.42 x 0.15 um) have tiles of their own, rlg12t_nfinger_narrow and rlg12t_pfinger_narrow. The test structures ts_skew and ts_nand draw them beside unit fingers across a width change and pass drc and lvs in ``make structures``.
+
+Layout
+------
+
+magic/clkgate.tcl gives the rows of the clock gate for any X in two column orders, and the placer draws the first that routes. The order clock_beside_nand reads, from left to right:
+
+.. list-table::
+   :header-rows: 1
+
+   * - positions
+     - stage
+     - N row
+     - P row
+   * - 1, 2
+     - forward and enable inverters
+     - gates on s, sharing VGND
+     - gates on s, sharing VPWR
+   * - 3, 4
+     - GATE inverter
+     - two fingers on gn
+     - two fingers on gn
+   * - 5 to 7
+     - latch
+     - feedback NMOS on m and ckp, pass NMOS on ckn
+     - feedback PMOS on m, pass PMOS on ckp, feedback PMOS on ckn
+   * - 8
+     - CKP
+     - gate on ckn
+     - gate on ckn
+   * - 9 to X + 8
+     - CKN
+     - X fingers on CLK
+     - X fingers on CLK
+   * - four a finger of X
+     - NAND2 and output
+     - CLK NMOS, enable NMOS, output NMOS, empty
+     - CLK PMOS, enable PMOS (first finger) or empty, two output PMOS
+
+The latch's ckn column stands beside CKP's gate column, both on ckn, and every CLK gate of the cell stands in one run of columns, so that neither net crosses the cell. Each NAND2 finger stands beside its output fingers, so that the wire of nb grows with X. The other order, phases_first, starts with CKN and CKP and ends the latch with the forward and enable inverters; at X = 1 it routed only in 26 sites, and it stays as the second order. The N row holds an empty position under each extra output PMOS, and the P row one over each enable NMOS but the first, since the placer never adds a dummy device.
+
+dlclkp_1 is drawn in 22 sites (10.12 x 4.08 um, 41.29 um2), one site over the column floor of its rows (21 sites), against the kit's 14 sites. Its rows have 13 positions with three diffusion breaks in the N row and four in the P row. It passes drc, abutment, lvs, pex, lef and original in ``signoff run signoff/relatchgen.toml`` on the build of commit 95f450e. The build replays its recorded spreads (magic/records/rlg12t__dlclkp_1.tcl) in one trial; the search takes 9 trials and about 41 s of one core.
+
+dlclkp_4 is not drawn. Its rows in either order have 28 positions and a column floor of 35 sites, against the budget of 33, and neither order closed within 50 minutes of one core on today's router (both plans were stopped by their time-out). Pairing an enable NMOS with an extra output PMOS on a cut column would save a position for each enable NMOS but the first. The test structure ts_cutpair holds such a pair and passes drc and lvs, but the cell's rows do not use it yet. Both stand in signoff/pending under ``release:cell:rlg12t__dlclkp_4``.
 
 Schematic study
 ---------------

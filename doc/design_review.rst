@@ -1,7 +1,7 @@
 Review table
 ============
 
-This table lists every finding of the design review and of its later reviews of the plan (R2 to R5), of the first routed block (BR), of the feedback length study (FL), of the device-row placer (PL), of the latch characterisation (LC), of the clock gate's schematic study (CG), of the enable latch spread study (ES) and of a trial of the README's commands on a fresh clone (MK), with its failing case, its severity, its fix and what covers it now. Where no test or run covers a finding yet, you will find the pending key of the part or bench that brings it, and that part stands in signoff/pending until it is built.
+This table lists every finding of the design review and of its later reviews of the plan (R2 to R5), of the first routed block (BR), of the feedback length study (FL), of the device-row placer and the drawing of the clock gate (PL), of the latch characterisation (LC), of the clock gate's schematic study (CG), of the enable latch spread study (ES) and of a trial of the README's commands on a fresh clone (MK), with its failing case, its severity, its fix and what covers it now. Where no test or run covers a finding yet, you will find the pending key of the part or bench that brings it, and that part stands in signoff/pending until it is built.
 
 .. list-table::
    :header-rows: 1
@@ -180,19 +180,19 @@ This table lists every finding of the design review and of its later reviews of 
      - The probe closed the X = 4 gate only with an even spread, and closure was not monotonic in it. The half-finger and enable_and patches change the column lists, so their builds route again, and a build that runs out of trials crashes instead of being caught.
      - blocking
      - The even spread stays as the router's last stage. Each cell's solved spreads are recorded and replayed, and each fault patch carries the spreads of its own rows, which a test builds.
-     - Open in ``release:cell:rlg12t__dlclkp_4`` and ``release:fault:dlclkp4_half_fingers``. The patch in tests/faults/ changes the drive in the catalogue today and carries no spreads, because the clock gate has no rows yet.
+     - Partly built. Each build records its solved order and spreads in build/records/, :code:`make views` commits them to magic/records/, and a build whose rows match replays them in one trial (tcltest cases router-replay and router-replay-stale). The even spread is the router's last stage. The fault patch carries no spreads yet, because dlclkp_4 is not drawn; open in ``release:cell:rlg12t__dlclkp_4`` and ``release:fault:dlclkp4_half_fingers``.
    * - R4-4
      - A trial count does not bound CI time
      - The probe took 19 to 21 minutes of one core for each X = 4 gate, in ``make cells`` and again for each fault. Even at a quarter of that time, CI would end near 68 minutes against 60.
      - major
      - The replayed spreads make each build one route, and the CI budget gains a line for Magic per cell, timed on two cores.
-     - Open in ``release:cell:rlg12t__dlclkp_4``.
+     - Partly built: dlxtp_1 and dlclkp_1 replay their records in one trial each, so :code:`make cells` routes each once. dlclkp_4 and the two-core CI line for Magic per cell are open in ``release:cell:rlg12t__dlclkp_4``.
    * - R4-5
      - Changing the router rebuilds the cells that exist
      - inv_4 and dlxtp_1 are routed by the same code. Per-gap spreading and npc clearance can change dlxtp_1's spreads or width, and then rebuilt fails on its LEF and Liberty.
      - major
      - The change that alters the router remakes and commits the views, Liberty and Verilog of every cell whose drawing changes, and runs the block again.
-     - Open in ``release:cell:rlg12t__dlclkp_1``, whose drawing brings the router change.
+     - The router changes that drew dlclkp_1 (empty positions, lined-up end contacts, cut pads near their own row, the npc clearance and the records) left inv_4 and dlxtp_1 unchanged: their built LEF equals the committed one, and the rebuilt check of :code:`signoff run` passes.
    * - R5-1
      - The time-constant rule fails on the plan's sizes
      - With two enable inverter fingers at X = 4, the enable latch's regeneration time constant was 62.4 ps at tt and 162.9 ps at ss, against 53.3 and 134.3 ps at X = 1 (+17% and +21%), because the second finger loads the storage node inside the latch loop.
@@ -210,7 +210,7 @@ This table lists every finding of the design review and of its later reviews of 
      - The placer lines gate columns up across both rows, so the NAND2 keeps 2X positions for its N row and the output 2X for its P row: 5X + 8 positions, 28 at X = 4, close to the 29 on which a probe found a floor of 33 to 35 sites. A budget of 31 sites at X = 4 is under that floor, and one of 21 sites at X = 1 is under the probe's best drawing (22).
      - major
      - The budget is 22 and 33 sites, each at most two over the cell's own column floor. Pairing the NAND2's enable NMOS with the output's extra PMOS on cut columns, which would save X positions, is tried first on a test structure through drc and lvs.
-     - Open in ``release:cell:rlg12t__dlclkp_1`` and ``release:cell:rlg12t__dlclkp_4``, whose drawing brings the budget and the cut-column structure. The trimmed CDL has the one enable PMOS and one enable inverter finger on which the count of 5X + 8 positions rests (tcltest cases cdl-clkgate-fingers and cdl-clkgate-enable).
+     - dlclkp_1 is drawn in 22 sites, one over the column floor of its rows (21 sites), and passes the drawn checks (Clock gate document, section Layout). ts_cutpair holds the cut-column pairing and passes drc and lvs. dlclkp_4 is open in ``release:cell:rlg12t__dlclkp_4``: its rows have 28 positions and a floor of 35 sites, and they do not use the pairing yet. The trimmed CDL has the one enable PMOS and one enable inverter finger on which the count of 5X + 8 positions rests (tcltest cases cdl-clkgate-fingers and cdl-clkgate-enable).
    * - R5-4
      - The greatest load does not bound the latch
      - With the push-out bound at 10% of the delay at the simulated load, dlxtp_1's setup of a rising D at tt is 13.3, 34.3 and 13.0 ps at 0.5, 9.52 and 181 fF, largest in the middle, and both holds are largest at the least load; at 181 fF the allowed push-out is 115 ps. The Liberty, searched at 0.5 fF, states constraints that a more heavily loaded latch meets only with more push-out.
@@ -307,6 +307,30 @@ This table lists every finding of the design review and of its later reviews of 
      - minor
      - None in the deck, since a transient of practical length cannot see the keeper. A missing device fails lvs instead.
      - The lvs check of :code:`signoff run` on dlxtp_1.
+   * - PL8
+     - An input pin can cut another net's drain strap
+     - In ts_outstage the pin of A took the site column over B's drain column, whose N and P contacts then had no way to meet between the rows, so B could not be routed at any spread below 0.32 um.
+     - major
+     - An input pin goes over another net's drain column only where no other place beside its pads has room (relatchgen::blocks_strap).
+     - tcltest case router-pin-strap, and ts_outstage and ts_cutpair through drc and lvs in :code:`make structures`.
+   * - PL9
+     - A cut column's two pads cannot both fit
+     - The input pin put the pad of a cut N gate at the top of its range (0.336 um over the N contact li1), where it overlapped every place left for the pad of the P gate of the same column by less than the 0.21 um poly spacing, so ts_cutpair's B could not be routed in any of three column orders.
+     - major
+     - The pad of a cut N gate under an input pin stays as near its own row as still meets the pin, which leaves the P gate's pad room above it.
+     - ts_cutpair through drc and lvs in :code:`make structures`, routed in every one of the three orders tried.
+   * - PL10
+     - An output beside an empty position has no drain column
+     - The N contact that ends a row before an empty position sits half a pitch from its gate, while the P contact of the same net between two gates sits in the middle of its range, so the two missed each other by 4 units and the output pin fell back to a free site column over another net.
+     - major
+     - A shared contact lines up with the other row's contact of its net that ends beside an empty position, where its range allows.
+     - tcltest cases placer-align-drain and placer-align-ranges, and the GCLK pin of dlclkp_1 on its drain column.
+   * - PL11
+     - Spreading one gap a trial costs width and time
+     - A probe that grew only the least-spread gap under the failing net, one gap a trial, planned dlclkp_1 in 23 sites with 26 trials in 118 s of one core, against 22 sites with 9 trials in about 41 s for today's search, which grows every gap under the failing net at once. The probe's script is not kept.
+     - minor
+     - None taken: the search keeps growing every gap under the failing net. The issue that draws the clock gates asked for one gap at a time, and this finding is why it is not built.
+     - The placer benchmark in the README (magic/benchmark.tcl).
    * - LC1
      - A stored state's leakage from a short transient
      - The first leakage runs of dlxtp_1 held a state with GATE low for 30 ns to 1 ms with the trapezoidal method and read the VPWR current at the end. It came out between -12.6 uW and +12.6 uW, against 6.3 pW from an operating point. The inner nodes of the off stacks settle only through leakage, with a time constant near a millisecond, and the method rings on long steps.

@@ -189,3 +189,13 @@ test router-npc-right "a gate contact keeps its npc half the npc spacing from th
     list [relatchgen::fits {} [list [pcon_at [expr {460 - 47 - 34}]]] 460] \
         [relatchgen::fits {} [list [pcon_at [expr {460 - 46 - 34}]]] 460]
 } -result {1 0}
+
+# Input pins and the straps of other nets' drain columns
+test router-pin-strap "a pin over another net's drain column would cut its strap, over its own net's or beside it not" -body {
+    set placement [relatchgen::place_rows [dict get $structures ts_outstage rows]]
+    set drain [lindex [relatchgen::drain_columns $placement B] 0]
+    set reach [expr {[relatchgen::pin_half] + $::relatchgen::li_space + $::relatchgen::li_half}]
+    list [relatchgen::blocks_strap $placement A $drain] [relatchgen::blocks_strap $placement B $drain] \
+        [relatchgen::blocks_strap $placement A [expr {$drain + $reach - 1}]] \
+        [relatchgen::blocks_strap $placement A [expr {$drain + $reach}]]
+} -result {1 0 1 0}
