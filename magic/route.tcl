@@ -21,6 +21,9 @@ namespace eval ::relatchgen {
 
     # Half a met1 line, and the met1 of the jumper tiles along and across a wire
     variable met1_half [units 0.07]
+
+    # Width of the bins of x in which the router keeps its shapes
+    variable bin_width 128
     variable jumper_long 29
     variable jumper_short 23
 
@@ -92,7 +95,7 @@ proc ::relatchgen::clash {store shape} {
         return ""
     }
     set space [dict get $spacing $layer]
-    foreach other [dict get $store $layer] {
+    foreach other [store_near $store $layer [expr {$x1 - $space}] [expr {$x2 + $space}]] {
         lassign $other - other_net a1 b1 a2 b2
 
         # Let a net touch its own shapes, but never place two of its cuts
@@ -127,12 +130,31 @@ proc ::relatchgen::fits {store shapes width} {
     return 1
 }
 
-# Add shapes to the store, by layer
+# Add shapes to the store, by layer, and to the bins of x that each spans,
+# so that a clash check reads only the shapes near its candidate
 proc ::relatchgen::store_add {store shapes} {
+    variable bin_width
     foreach shape $shapes {
-        dict lappend store [lindex $shape 0] $shape
+        lassign $shape layer - x1 - x2
+        dict lappend store $layer $shape
+        for {set bin [expr {$x1 / $bin_width}]} {$bin <= $x2 / $bin_width} {incr bin} {
+            dict lappend store "$layer $bin" $shape
+        }
     }
     return $store
+}
+
+# The shapes of a layer that reach into the x range from low to high, in the
+# order they were added within each bin; a shape may appear more than once
+proc ::relatchgen::store_near {store layer low high} {
+    variable bin_width
+    set near {}
+    for {set bin [expr {$low / $bin_width}]} {$bin <= $high / $bin_width} {incr bin} {
+        if {[dict exists $store "$layer $bin"]} {
+            lappend near {*}[dict get $store "$layer $bin"]
+        }
+    }
+    return $near
 }
 
 # Shapes of a gate contact at (x, y) joined to the gates of a group
