@@ -47,12 +47,14 @@ kit:
 	@test -n "$(PDK_ROOT)" || { echo "relatchgen: PDK_ROOT is not set"; exit 1; }
 	@test -f "$(MAGICRC)" || { echo "relatchgen: $(MAGICRC) is missing, so PDK_ROOT does not hold sky130A"; exit 1; }
 
+# Each run reports its wall time, the Magic time of the cell
 build/mag/%.mag: $(SOURCES) | kit
 	@mkdir -p build/work/$*
 	@echo "relatchgen: magic $*"
-	@cd build/work/$* && RELATCHGEN_CELL=$* RELATCHGEN_OUT=../.. \
+	@start=$$(date +%s); cd build/work/$* && RELATCHGEN_CELL=$* RELATCHGEN_OUT=../.. \
 	  $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../../magic/make_cell.tcl \
-	  > magic.log 2>&1 < /dev/null || { tail -n 20 magic.log; exit 1; }
+	  > magic.log 2>&1 < /dev/null || { tail -n 20 magic.log; exit 1; }; \
+	  echo "relatchgen: magic $* took $$(( $$(date +%s) - start )) s"
 	@grep -q "relatchgen: wrote .*$*.cdl" build/work/$*/magic.log || \
 	  { echo "relatchgen: magic did not finish $*"; tail -n 20 build/work/$*/magic.log; exit 1; }
 

@@ -167,15 +167,15 @@ A family may offer more than one column order: `relatchgen::plan_orders` draws t
 
 ### Placer benchmark
 
-`tclsh magic/benchmark.tcl` plans every drawn cell without its record and prints its sites, the column floor of its rows with no spread (the narrowest cell that puts the output on a site column), the trials and the time to plan. This is a benchmark, not a timed test. The run at commit 7a84ad7 under `taskset -c 6`, with two other plans busy on other cores, gave:
+`tclsh magic/benchmark.tcl` plans every drawn cell without its record and prints its sites, the column floor of its rows with no spread (the narrowest cell that puts the output on a site column), the trials and the time to plan. This is a benchmark, not a timed test. The run at commit 431ca84 under `taskset -c 3` on an idle core gave:
 
 | cell | sites | column floor (sites) | trials | time to plan (s) |
 |---|---|---|---|---|
-| rlg12t__inv_4 | 5 | 5 | 1 | 0.1 |
-| rlg12t__dlxtp_1 | 15 | 14 | 7 | 17.6 |
-| rlg12t__dlclkp_1 | 22 | 21 | 9 | 41.4 |
+| rlg12t__inv_4 | 5 | 5 | 1 | 0.0 |
+| rlg12t__dlxtp_1 | 15 | 14 | 7 | 7.1 |
+| rlg12t__dlclkp_1 | 22 | 21 | 9 | 9.9 |
 
-inv_4's time is the narrower of its two orders, each planned. A build that replays a record plans each cell in one trial. The CDL writer never reads these rows, so LVS compares them with the family's own topology.
+inv_4's time covers both of its orders, each planned, and its trials are those of the narrower. A build that replays a record plans each cell in one trial. The router keeps its shapes in bins of x, so that a clash check reads only the shapes near its candidate; before that change the same search took 41.4 s for dlclkp_1 at commit 7a84ad7, with the same trials, records and LEF. The CDL writer never reads these rows, so LVS compares them with the family's own topology.
 
 ### Test structures
 
