@@ -192,13 +192,6 @@ proc ::relatchgen::clkgate_plan {drive {record {}}} {
 
 # Draw a clock gate of drive X on the placer
 proc ::relatchgen::clkgate {name drive} {
-    variable drawn_plan
     set plan [clkgate_plan $drive [read_record $name]]
-    set drawn_plan $plan
-    set sites [expr {[dict get $plan width] / [units $::template::site_width]}]
-    puts "relatchgen: drawing $name, drive $drive in $sites sites, order [dict get $plan order]"
-    load $name -quiet
-    draw_plan $plan
-    label_plan $plan {CLK GATE GCLK VGND VNB VPB VPWR}
-    return [dict get $plan width]
+    return [draw_planned $name $plan {CLK GATE GCLK VGND VNB VPB VPWR} "drive $drive, order [dict get $plan order]"]
 }

@@ -146,6 +146,19 @@ proc ::relatchgen::draw_plan {plan} {
     }
 }
 
+# Draw and label a cell from its plan, keep the plan for the build's
+# record, and return the cell's width
+proc ::relatchgen::draw_planned {name plan ports what} {
+    variable drawn_plan
+    set drawn_plan $plan
+    set sites [expr {[dict get $plan width] / [units $::template::site_width]}]
+    puts "relatchgen: drawing $name, $what, in $sites sites"
+    load $name -quiet
+    draw_plan $plan
+    label_plan $plan $ports
+    return [dict get $plan width]
+}
+
 # Label the signal pins of a planned cell and its supplies, numbering the
 # ports in the kit's order
 proc ::relatchgen::label_plan {plan ports} {

@@ -69,13 +69,6 @@ proc ::relatchgen::latch_plan {drive {record {}}} {
 
 # Draw a latch of drive X on the placer
 proc ::relatchgen::latch {name drive} {
-    variable drawn_plan
     set plan [latch_plan $drive [read_record $name]]
-    set drawn_plan $plan
-    set sites [expr {[dict get $plan width] / [units $::template::site_width]}]
-    puts "relatchgen: drawing $name, output of $drive fingers in $sites sites"
-    load $name -quiet
-    draw_plan $plan
-    label_plan $plan {D GATE Q VGND VNB VPB VPWR}
-    return [dict get $plan width]
+    return [draw_planned $name $plan {D GATE Q VGND VNB VPB VPWR} "output of $drive fingers"]
 }
