@@ -154,8 +154,12 @@ proc ::relatchgen::cdl_format {name origin ports devices} {
 
 # Write build/cdl/CELL.cdl
 proc ::relatchgen::write_cdl {name text directory} {
-    file mkdir $directory
-    set path [file join $directory $name.cdl]
+    return [write_text [file join $directory $name.cdl] $text]
+}
+
+# Write a text file, making its folder, and report it
+proc ::relatchgen::write_text {path text} {
+    file mkdir [file dirname $path]
     set channel [open $path w]
     puts -nonewline $channel $text
     close $channel

@@ -549,18 +549,10 @@ proc ::relatchgen::read_record {name {folder ""}} {
 
 # Write the record of a planned cell to FOLDER/records/CELL.tcl
 proc ::relatchgen::write_record {name plan directory} {
-    set folder [file join $directory records]
-    file mkdir $folder
-    set path [file join $folder $name.tcl]
     set order [expr {[dict exists $plan order] ? [dict get $plan order] : ""}]
-    set channel [open $path w]
-    puts $channel "# Solved spreads of $name, written by the relatchgen build; make views copies it to magic/records"
-    puts $channel [list order $order]
-    puts $channel [list spreads [dict get $plan spreads]]
-    puts $channel [list rows [dict get $plan rows]]
-    close $channel
-    puts "relatchgen: wrote $path"
-    return $path
+    set lines [list "# Solved spreads of $name, written by the relatchgen build; make views copies it to magic/records" \
+        [list order $order] [list spreads [dict get $plan spreads]] [list rows [dict get $plan rows]]]
+    return [write_text [file join $directory records $name.tcl] "[join $lines \n]\n"]
 }
 
 # Width in internal units of a cell's rows with no spread, at the narrowest
