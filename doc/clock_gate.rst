@@ -139,7 +139,7 @@ The latch's ckn column stands beside CKP's gate column, both on ckn, and every C
 
 dlclkp_1 is drawn in 22 sites (10.12 x 4.08 um, 41.29 um2), one site over the column floor of its rows (21 sites), against the kit's 14 sites. Its rows have 13 positions with three diffusion breaks in the N row and four in the P row. It passes drc, abutment, lvs, pex, lef and original in ``signoff run signoff/relatchgen.toml`` on the build of commit 95f450e. The build replays its recorded spreads (magic/records/rlg12t__dlclkp_1.tcl) in one trial; the search takes 9 trials and 9.9 s of one core (the placer benchmark in the README).
 
-dlclkp_4 is not drawn. Its rows in either order have 28 positions and a column floor of 35 sites, against the budget of 33, and neither order closed within 50 minutes of one core on the router of commit 95f450e (both plans were stopped by their time-out). With the router's shapes in bins of x (commit 431ca84), one trial placement of the first order took 62 s at no spread, where it failed on ckp, and 125 s and 312 s at spreads of 0.08 and 0.16 um, where it failed on nb, so a search of tens of trials still takes far more than the 2 minutes allowed. Pairing an enable NMOS with an extra output PMOS on a cut column would save a position for each enable NMOS but the first. The test structure ts_cutpair holds such a pair and passes drc and lvs, but the cell's rows do not use it yet. Both stand in signoff/pending under ``release:cell:rlg12t__dlclkp_4``.
+dlclkp_4 is not drawn. Its rows in either order have 28 positions and a column floor of 35 sites, against the budget of 33, and neither order closed within 50 minutes of one core on the router of commit 95f450e (both plans were stopped by their time-out). With the router's shapes in bins of x (commit 431ca84), one trial placement of the first order took 62 s at no spread, where it failed on ckp, and 125 s and 312 s at spreads of 0.08 and 0.16 um, where it failed on nb, so a search of tens of trials still takes far more than the 2 minutes allowed. Pairing each enable NMOS but the first with an extra output PMOS on a cut column saves a position for each, and the test structure ts_cutpair holds such a pair and passes drc and lvs. In the order clock_beside_nand the pair needs a diffusion break in each row, between the NAND2's nb and the output's GCLK in the N row and between nb and VPWR in the P row, so a trial of the rows with the pairing (25 positions) had a column floor of 38 sites at X = 4, against 35 without it, and the rows do not use it. Both stand in signoff/pending under ``release:cell:rlg12t__dlclkp_4``.
 
 Schematic study
 ---------------

@@ -210,7 +210,7 @@ This table lists every finding of the design review and of its later reviews of 
      - The placer lines gate columns up across both rows, so the NAND2 keeps 2X positions for its N row and the output 2X for its P row: 5X + 8 positions, 28 at X = 4, close to the 29 on which a probe found a floor of 33 to 35 sites. A budget of 31 sites at X = 4 is under that floor, and one of 21 sites at X = 1 is under the probe's best drawing (22).
      - major
      - The budget is 22 and 33 sites, each at most two over the cell's own column floor. Pairing the NAND2's enable NMOS with the output's extra PMOS on cut columns, which would save X positions, is tried first on a test structure through drc and lvs.
-     - dlclkp_1 is drawn in 22 sites, one over the column floor of its rows (21 sites), and passes the drawn checks (Clock gate document, section Layout). ts_cutpair holds the cut-column pairing and passes drc and lvs. dlclkp_4 is open in ``release:cell:rlg12t__dlclkp_4``: its rows have 28 positions and a floor of 35 sites, and they do not use the pairing yet. The trimmed CDL has the one enable PMOS and one enable inverter finger on which the count of 5X + 8 positions rests (tcltest cases cdl-clkgate-fingers and cdl-clkgate-enable).
+     - dlclkp_1 is drawn in 22 sites, one over the column floor of its rows (21 sites), and passes the drawn checks (Clock gate document, section Layout). ts_cutpair holds the cut-column pairing and passes drc and lvs. dlclkp_4 is open in ``release:cell:rlg12t__dlclkp_4``: its rows have 28 positions and a floor of 35 sites. With the pairing in the order clock_beside_nand they have 25 positions but a floor of 38 sites, because each pair needs a diffusion break in both rows, so the rows do not use it. The trimmed CDL has the one enable PMOS and one enable inverter finger on which the count of 5X + 8 positions rests (tcltest cases cdl-clkgate-fingers and cdl-clkgate-enable).
    * - R5-4
      - The greatest load does not bound the latch
      - With the push-out bound at 10% of the delay at the simulated load, dlxtp_1's setup of a rising D at tt is 13.3, 34.3 and 13.0 ps at 0.5, 9.52 and 181 fF, largest in the middle, and both holds are largest at the least load; at 181 fF the allowed push-out is 115 ps. The Liberty, searched at 0.5 fF, states constraints that a more heavily loaded latch meets only with more push-out.

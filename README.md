@@ -327,22 +327,22 @@ The checks drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, lock, r
 
 ### CI on two cores
 
-`make test` runs its steps in order and prints the time each took. The times below are from the `.ci/run` of commit e95b362 on a fresh clone, under `taskset -c 0,1` with HOME empty (2026-12-20), beside the budget of each step on two cores.
+`make test` runs its steps in order and prints the time each took, and `make cells` prints the Magic time of each cell. The times below are from the `.ci/run` of commit 06d9277 on a fresh clone, under `taskset -c 0,1` with HOME empty (2026-12-21), beside the budget of each step on two cores.
 
 | step | what it runs | time | budget |
 |---|---|---|---|
-| install | Debian and Python packages, tool checks | 8 s | 3 min with the unit tests |
-| unit | tcltest with the router on the latch and the clock gate's CDL, the listed misses, pytest of the characteriser, the build refusals, the block scripts and the studies, with the cross-check decks of both studies | 95 s | |
-| cells | Magic, one run per cell | 15 s | 3 min with the extraction and the structures |
-| structures | Magic on the five test structures, their drc and lvs | 23 s | |
-| lib | `signoff extract`, three corners of inv_4 and dlxtp_1, Verilog | 255 s | 8 min |
-| check-lib | the inv_4 delay deck, the latch setup deck at tt, the latch transient at ss and ff, the place-and-route and GDS refusals | 181 s | |
-| block | Yosys, OpenROAD, timing, Magic GDS | 11 s | 5 min |
+| install | Debian and Python packages, tool checks | 4 s | 3 min with the unit tests |
+| unit | tcltest with the placer, the router on the structures, the latch and the records, and the clock gate's CDL, the listed misses, pytest of the characteriser, the build refusals, the block scripts and the studies, with the cross-check decks of both studies | 166 s | |
+| cells | Magic, one run per cell, each replaying its record: inv_4 1 s, dlxtp_1 1 s, dlclkp_1 1 s, tap_1 under 1 s | 3 s | 3 min with the extraction and the structures |
+| structures | Magic on the seven test structures, each searched as it has no record, their drc and lvs | 45 s | |
+| lib | `signoff extract`, three corners of inv_4 and dlxtp_1, Verilog | 275 s | 8 min |
+| check-lib | the inv_4 delay deck, the latch setup deck at tt, the latch transient at ss and ff, the place-and-route and GDS refusals | 75 s | |
+| block | Yosys, OpenROAD, timing, Magic GDS | 15 s | 5 min |
 | check-block | the tt slack against the Liberty tables | 2 s | |
-| signoff | `signoff run` whole | 37 s | 30 min |
-| total | | 627 s | 53 min |
+| signoff | `signoff run` whole, with dlclkp_1 in the library | 48 s | 30 min |
+| total | | 633 s | 53 min |
 
-The total is the wall time of `.ci/run`, and the install time is the rest of it after the steps. The same steps vary between runs on this machine: a run of the same commit just before took 47 s for check-lib and 72 s for unit. In the lib step each corner of dlxtp_1 takes about two minutes of one core, so the three corners of one latch fill about half of the two cores' 8 min, and two more sequential cells at that cost would pass it (finding LC4 of the review table). The clock gate study is not part of CI, and the mismatch step of the budget does not exist yet.
+The total is the wall time of `.ci/run`, and the install time is the rest of it after the steps. The same steps vary between runs on this machine: the `.ci/run` of commit e95b362 took 181 s for check-lib and 95 s for unit, and a run of that commit just before it 47 s and 72 s. In the lib step each corner of dlxtp_1 takes about two minutes of one core, so the three corners of one latch fill about half of the two cores' 8 min, and two more sequential cells at that cost would pass it (finding LC4 of the review table). dlclkp_1 is not characterised yet. The clock gate study is not part of CI, and the mismatch step of the budget does not exist yet.
 
 ## Tests
 
