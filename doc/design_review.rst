@@ -309,19 +309,19 @@ This table lists every finding of the design review and of its later reviews of 
      - The lvs check of :code:`signoff run` on dlxtp_1.
    * - PL8
      - An input pin can cut another net's drain strap
-     - In ts_outstage the pin of A took the site column over B's drain column, whose N and P contacts then had no way to meet between the rows, so B could not be routed at any spread below 0.32 um.
+     - In ts_outstage the pin of A took the site column over B's drain column, whose N and P contacts then had no way to meet between the rows, so B could not be routed at any even spread tried from 0 to 0.24 um, and 0.32 um closed it.
      - major
      - An input pin goes over another net's drain column only where no other place beside its pads has room (relatchgen::blocks_strap).
      - tcltest case router-pin-strap, and ts_outstage and ts_cutpair through drc and lvs in :code:`make structures`.
    * - PL9
      - A cut column's two pads cannot both fit
-     - The input pin put the pad of a cut N gate at the top of its range (0.336 um over the N contact li1), where it overlapped every place left for the pad of the P gate of the same column by less than the 0.21 um poly spacing, so ts_cutpair's B could not be routed in any of three column orders.
+     - The input pin put the pad of a cut N gate at the top of its range, 1.68 um above the cell's bottom edge, where it came within the 0.21 um poly spacing of every place left for the pad of the P gate of the same column, so ts_cutpair's B could not be routed in any of three column orders.
      - major
      - The pad of a cut N gate under an input pin stays as near its own row as still meets the pin, which leaves the P gate's pad room above it.
      - ts_cutpair through drc and lvs in :code:`make structures`, routed in every one of the three orders tried.
    * - PL10
      - An output beside an empty position has no drain column
-     - The N contact that ends a row before an empty position sits half a pitch from its gate, while the P contact of the same net between two gates sits in the middle of its range, so the two missed each other by 4 units and the output pin fell back to a free site column over another net.
+     - The N contact that ends a row before an empty position sits half a pitch from its gate, while the P contact of the same net between two gates sits in the middle of its range, so the two missed each other by 0.02 um and the output pin fell back to a free site column over another net.
      - major
      - A shared contact lines up with the other row's contact of its net that ends beside an empty position, where its range allows.
      - tcltest cases placer-align-drain and placer-align-ranges, and the GCLK pin of dlclkp_1 on its drain column.
