@@ -228,9 +228,10 @@ proc ::relatchgen::place_pins {store placement groups ports width} {
                     lassign [pad_range [dict get $group kind]] low high
                     set y [clamp $pad_centre $low $high]
 
-                    # Keep the pad of a cut gate as near its own row as
-                    # still meets the pin, so that the other row's cut
-                    # gate of the same column has room for its pad
+                    # Keep the pad of a cut N gate as near its own row as
+                    # still meets the pin, so that the P gate of the same
+                    # column has room for its pad; a cut P gate's pad is
+                    # already at the top of its range
                     if {[dict get $group kind] eq "N"} {
                         set y [clamp [expr {$pin_bottom - $pad_half_height + $li_half}] $low $high]
                     }
@@ -438,12 +439,7 @@ proc ::relatchgen::plan_cell {rows ports {record {}}} {
     variable spread_count
     variable route_trials
     set trials 0
-    set outputs {}
-    foreach port $ports {
-        if {[lindex $port 1] eq "output"} {
-            lappend outputs [lindex $port 0]
-        }
-    }
+    set outputs [output_names $ports]
 
     # Replay a record of these rows
     if {[llength $record] > 0} {
@@ -558,13 +554,18 @@ proc ::relatchgen::write_record {name plan directory} {
 # Width in internal units of a cell's rows with no spread, at the narrowest
 # shift that puts every output on a site column: the floor of its columns
 proc ::relatchgen::column_floor {rows ports} {
+    return [lindex [cell_shifts [place_rows $rows] [output_names $ports]] 0 0]
+}
+
+# The names of the output ports of a list of {name direction} ports
+proc ::relatchgen::output_names {ports} {
     set outputs {}
     foreach port $ports {
         if {[lindex $port 1] eq "output"} {
             lappend outputs [lindex $port 0]
         }
     }
-    return [lindex [cell_shifts [place_rows $rows] $outputs] 0 0]
+    return $outputs
 }
 
 # Plan a cell in the first column order of its family that routes, given

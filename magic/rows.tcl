@@ -334,9 +334,12 @@ proc ::relatchgen::place_rows {rows {spread 0}} {
             # contact keeps the wide diffusion 0.075 um from the narrow poly
             # (poly.4), and the wide diffusion runs 0.25 um past its own gate
             # (poly.7)
-            set low [expr {[dict get $left x] + [contact_reach $left $right 0]}]
-            set high [expr {[dict get $right x] - [contact_reach $right $left 0]}]
-            set middle [expr {$low + ($high - $low) / 2}]
+            set middle ""
+            set range [contact_range $gates $gaps $xs $index]
+            if {[llength $range] == 3} {
+                lassign $range - low high
+                set middle [expr {$low + ($high - $low) / 2}]
+            }
             if {[info exists aligned($side,$index)]} {
                 set middle $aligned($side,$index)
             }

@@ -118,6 +118,8 @@ def kit_relative(found):
                 ours = values(found[("ours", wiring, drive, corner, allowance)])
                 bare = values(found[("ours", wiring, drive, corner, 0.0)])
                 kit = values(found[("kit", "extracted", drive, corner, allowance)])
+                if not len(ours) == len(kit) == len(bare):
+                    raise measure.WaveError(f"the searches of X = {drive} at {corner} ran at different counts of loads")
                 for case in CASES:
                     points = []
                     for mine, theirs, plain in zip(ours, kit, bare):
@@ -163,8 +165,8 @@ def time_constants(fits):
             taus = {drive: measure.time_constant(fits[(wiring, drive, corner)]) for drive in jobs.SETUP_DRIVES}
             base = taus[jobs.SETUP_DRIVES[0]]
             for drive in jobs.SETUP_DRIVES[1:]:
-                changes.append({"corner": corner, "drive": drive, "change": measure.tau_change(base, taus[drive]),
-                                "size": abs(measure.tau_change(base, taus[drive]))})
+                change = measure.tau_change(base, taus[drive])
+                changes.append({"corner": corner, "drive": drive, "change": change, "size": abs(change)})
             rows.append([COLUMNS[("ours", wiring)], corner, *(ps(taus[drive]) for drive in jobs.SETUP_DRIVES),
                          *(f"{measure.tau_change(base, taus[drive]) * 100:+.1f}" for drive in jobs.SETUP_DRIVES[1:])])
         worst = measure.greatest(changes, "size")

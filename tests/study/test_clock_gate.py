@@ -361,3 +361,12 @@ def test_report_middle_loads_bounded_by_the_least_load_within_one_step(excess, m
     from study.clock_gate import report
     _, verdicts = report.middle_loads(*middle_jobs(excess))
     assert verdicts["drawn"]["met"] is met
+
+
+def test_report_refuses_kit_and_our_searches_at_different_counts_of_loads():
+    from study.clock_gate import jobs, report
+    found = kit_relative_jobs(None, None)
+    key = ("kit", "extracted", 1, "tt", 0.0)
+    found[key] = {"constraints": found[key]["constraints"][:1]}
+    with pytest.raises(WaveError, match="different counts of loads"):
+        report.kit_relative(found)
