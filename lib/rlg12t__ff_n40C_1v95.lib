@@ -190,32 +190,32 @@ library ("rlg12t__ff_n40C_1v95") {
     }
   }
   cell ("rlg12t__dlxtp_1") {
-    area : 28.152;
+    area : 26.2752;
     cell_footprint : "rlg12t__dlxtp";
-    cell_leakage_power : 0.0287341;
+    cell_leakage_power : 0.0287334;
     leakage_power () {
       when : "!D&!GATE&!Q";
-      value : 0.0259481;
+      value : 0.0259472;
     }
     leakage_power () {
       when : "!D&!GATE&Q";
-      value : 0.0174593;
+      value : 0.0174584;
     }
     leakage_power () {
       when : "!D&GATE&!Q";
-      value : 0.0259407;
+      value : 0.0259406;
     }
     leakage_power () {
       when : "D&!GATE&!Q";
-      value : 0.0432129;
+      value : 0.0432122;
     }
     leakage_power () {
       when : "D&!GATE&Q";
-      value : 0.034713;
+      value : 0.0347122;
     }
     leakage_power () {
       when : "D&GATE&Q";
-      value : 0.0251303;
+      value : 0.02513;
     }
     latch ("IQ", "IQN") {
       enable : "GATE";
@@ -243,9 +243,9 @@ library ("rlg12t__ff_n40C_1v95") {
     }
     pin ("D") {
       direction : input;
-      capacitance : 0.0029713;
-      rise_capacitance : 0.00297089;
-      fall_capacitance : 0.0029713;
+      capacitance : 0.0029709;
+      rise_capacitance : 0.00297048;
+      fall_capacitance : 0.0029709;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -253,11 +253,11 @@ library ("rlg12t__ff_n40C_1v95") {
         when : "!GATE";
         rise_power ("energy_7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values ("0.01018, 0.00988327, 0.00953604, 0.00932655, 0.00955724, 0.0109675, 0.0156547");
+          values ("0.0101812, 0.00988312, 0.00953542, 0.00932675, 0.00955921, 0.0109746, 0.0156716");
         }
         fall_power ("energy_7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values ("0.00990327, 0.00958575, 0.00939022, 0.00940765, 0.00986298, 0.0114454, 0.0160749");
+          values ("0.00985091, 0.00953431, 0.00934061, 0.00935983, 0.00981732, 0.0114034, 0.0160409");
         }
       }
       timing () {
@@ -266,16 +266,16 @@ library ("rlg12t__ff_n40C_1v95") {
         rise_constraint ("constraint_3x3") {
           index_1 ("0.01, 0.5, 1.5");
           index_2 ("0.01, 0.5, 1.5");
-          values ("0, 0.0778646, 0.0778646", \
-            "-0.14388, -0.0778646, -0.0711589", \
-            "-0.311523, -0.255664, -0.247282");
+          values ("-0.00307617, 0.0730957, 0.0697428", \
+            "-0.147803, -0.0843262, -0.0809733", \
+            "-0.315446, -0.263818, -0.257113");
         }
         fall_constraint ("constraint_3x3") {
           index_1 ("0.01, 0.5, 1.5");
           index_2 ("0.01, 0.5, 1.5");
-          values ("0.0717773, 0.24528, 0.453158", \
-            "-0.0424805, 0.120866, 0.323714", \
-            "-0.186654, -0.025, 0.176172");
+          values ("0.0687012, 0.240511, 0.446712", \
+            "-0.0480957, 0.114404, 0.317253", \
+            "-0.195622, -0.0331217, 0.166374");
         }
       }
       timing () {
@@ -284,36 +284,36 @@ library ("rlg12t__ff_n40C_1v95") {
         rise_constraint ("constraint_3x3") {
           index_1 ("0.01, 0.5, 1.5");
           index_2 ("0.01, 0.5, 1.5");
-          values ("0.00938721, -0.0600138, -0.0432495", \
-            "0.158346, 0.0931763, 0.101558", \
-            "0.332694, 0.272603, 0.275956");
+          values ("0.0122437, -0.0546183, -0.0361776", \
+            "0.162895, 0.0994181, 0.109477", \
+            "0.33892, 0.281368, 0.286397");
         }
         fall_constraint ("constraint_3x3") {
           index_1 ("0.01, 0.5, 1.5");
           index_2 ("0.01, 0.5, 1.5");
-          values ("-0.0284546, -0.189262, -0.377022", \
-            "0.0984985, -0.0614624, -0.249223", \
-            "0.251054, 0.0894002, -0.0983602");
+          values ("-0.0252686, -0.185229, -0.371313", \
+            "0.104224, -0.0557373, -0.241821", \
+            "0.258455, 0.0968018, -0.0909587");
         }
       }
     }
     pin ("GATE") {
       direction : input;
       clock : true;
-      capacitance : 0.00309412;
-      rise_capacitance : 0.00309412;
-      fall_capacitance : 0.00309406;
+      capacitance : 0.00308031;
+      rise_capacitance : 0.00308031;
+      fall_capacitance : 0.00308027;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       internal_power () {
         rise_power ("energy_7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values ("0.0222083, 0.0219034, 0.0213773, 0.0209317, 0.0209586, 0.0221528, 0.0265107");
+          values ("0.0234247, 0.0231232, 0.0225858, 0.0221151, 0.0221128, 0.0232714, 0.0275655");
         }
         fall_power ("energy_7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values ("0.0212968, 0.0209175, 0.0205552, 0.0202901, 0.0204956, 0.0218368, 0.0260794");
+          values ("0.0225124, 0.0221324, 0.0217624, 0.021474, 0.0216532, 0.0229708, 0.0271916");
         }
       }
       timing () {
@@ -321,7 +321,7 @@ library ("rlg12t__ff_n40C_1v95") {
         timing_type : min_pulse_width;
         rise_constraint ("width_3") {
           index_1 ("0.01, 0.5, 1.5");
-          values ("0.0803141, 0.833333, 2.5");
+          values ("0.0805339, 0.833333, 2.5");
         }
       }
     }
@@ -329,7 +329,7 @@ library ("rlg12t__ff_n40C_1v95") {
       direction : output;
       function : "IQ";
       max_capacitance : 0.181284;
-      max_transition : 1.2989;
+      max_transition : 1.29893;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       timing () {
@@ -339,46 +339,46 @@ library ("rlg12t__ff_n40C_1v95") {
         cell_rise ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133516, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
-          values ("0.0810738, 0.0870609, 0.101098, 0.134257, 0.215454, 0.427927, 0.994748", \
-            "0.0850956, 0.0910826, 0.105118, 0.138267, 0.219475, 0.432076, 0.998326", \
-            "0.0944896, 0.100474, 0.114496, 0.1476, 0.228786, 0.441466, 1.0079", \
-            "0.113362, 0.119359, 0.13336, 0.166379, 0.247503, 0.460314, 1.02687", \
-            "0.140144, 0.146736, 0.161624, 0.195409, 0.276741, 0.489546, 1.05647", \
-            "0.163674, 0.171922, 0.189521, 0.22583, 0.307871, 0.520772, 1.08772", \
-            "0.155426, 0.166235, 0.18925, 0.233336, 0.318809, 0.531283, 1.09828");
+          values ("0.0797879, 0.0857309, 0.0996929, 0.132774, 0.213931, 0.426398, 0.993235", \
+            "0.0838064, 0.0897486, 0.103709, 0.136782, 0.21795, 0.430542, 0.996842", \
+            "0.0931876, 0.0991264, 0.113071, 0.146098, 0.227243, 0.439925, 1.00636", \
+            "0.111903, 0.11786, 0.131789, 0.164728, 0.245813, 0.458624, 1.02522", \
+            "0.138198, 0.144753, 0.159569, 0.193272, 0.274566, 0.487371, 1.05428", \
+            "0.160891, 0.1691, 0.186623, 0.222814, 0.304775, 0.51767, 1.08462", \
+            "0.151435, 0.162207, 0.185144, 0.229091, 0.314391, 0.526839, 1.09384");
         }
         rise_transition ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133516, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
-          values ("0.0224105, 0.0282107, 0.0435025, 0.0838813, 0.193647, 0.493806, 1.29839", \
-            "0.0223753, 0.0282264, 0.0434864, 0.083877, 0.193642, 0.493817, 1.29839", \
-            "0.0224058, 0.0282147, 0.0435068, 0.0838873, 0.193652, 0.493803, 1.29839", \
-            "0.0227419, 0.0285524, 0.0437158, 0.0839931, 0.193671, 0.493814, 1.29837", \
-            "0.0261689, 0.0318672, 0.0465941, 0.0858011, 0.194202, 0.493816, 1.29838", \
-            "0.0343841, 0.0404379, 0.0547214, 0.0910905, 0.195938, 0.494274, 1.29844", \
-            "0.0474048, 0.0553058, 0.0720867, 0.106394, 0.201807, 0.494853, 1.2989");
+          values ("0.0221619, 0.0280156, 0.0432833, 0.0837345, 0.193595, 0.493801, 1.29839", \
+            "0.0222048, 0.0279766, 0.0432902, 0.0837316, 0.193597, 0.493801, 1.29838", \
+            "0.0222068, 0.0280063, 0.0433014, 0.0837481, 0.193603, 0.493791, 1.29839", \
+            "0.022587, 0.0283607, 0.0435157, 0.0838487, 0.193623, 0.493815, 1.29838", \
+            "0.0260148, 0.0316939, 0.0464107, 0.0856524, 0.194158, 0.493826, 1.29839", \
+            "0.0342141, 0.0402772, 0.0545004, 0.0908818, 0.19584, 0.494277, 1.29845", \
+            "0.0472582, 0.0551328, 0.0718704, 0.106107, 0.2016, 0.494839, 1.29893");
         }
         cell_fall ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133516, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
-          values ("0.11151, 0.118391, 0.133039, 0.161108, 0.21101, 0.315019, 0.573572", \
-            "0.116543, 0.123424, 0.138072, 0.166142, 0.216077, 0.320105, 0.577932", \
-            "0.128796, 0.135674, 0.150301, 0.178361, 0.228319, 0.332432, 0.590695", \
-            "0.157908, 0.164769, 0.17936, 0.207403, 0.257416, 0.361625, 0.620405", \
-            "0.219929, 0.227314, 0.242814, 0.271722, 0.322203, 0.426661, 0.685623", \
-            "0.322972, 0.332291, 0.351604, 0.386114, 0.44137, 0.548683, 0.808033", \
-            "0.49104, 0.503333, 0.529123, 0.574838, 0.641899, 0.757649, 1.01937");
+          values ("0.109629, 0.116443, 0.130931, 0.158699, 0.208179, 0.311782, 0.570219", \
+            "0.114657, 0.121471, 0.135958, 0.163726, 0.213241, 0.31686, 0.574581", \
+            "0.126913, 0.133721, 0.148188, 0.175948, 0.225483, 0.329185, 0.587321", \
+            "0.156026, 0.162819, 0.17725, 0.204997, 0.254588, 0.358389, 0.61707", \
+            "0.217707, 0.22505, 0.240445, 0.269117, 0.319202, 0.423255, 0.6821", \
+            "0.31985, 0.329148, 0.348396, 0.382711, 0.437597, 0.5445, 0.803726", \
+            "0.486691, 0.498956, 0.52469, 0.570244, 0.636882, 0.752078, 1.01357");
         }
         fall_transition ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133516, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
-          values ("0.0288223, 0.0334629, 0.0434979, 0.062471, 0.103966, 0.219154, 0.549715", \
-            "0.0288223, 0.0334643, 0.0435016, 0.0624709, 0.10397, 0.219175, 0.549686", \
-            "0.028814, 0.0334596, 0.0435254, 0.0625027, 0.103972, 0.219194, 0.549641", \
-            "0.0289213, 0.0335788, 0.0436602, 0.0626231, 0.104027, 0.219197, 0.549711", \
-            "0.0330455, 0.0375962, 0.0471979, 0.0649141, 0.104969, 0.219468, 0.549688", \
-            "0.0456723, 0.0508915, 0.0612895, 0.0779052, 0.113908, 0.22368, 0.550395", \
-            "0.0644681, 0.0721397, 0.08659, 0.105231, 0.13656, 0.236721, 0.554505");
+          values ("0.028504, 0.0330765, 0.042996, 0.061828, 0.103234, 0.218649, 0.549572", \
+            "0.0285029, 0.0330776, 0.0429997, 0.0618293, 0.103238, 0.218636, 0.54958", \
+            "0.0285005, 0.0330804, 0.0430182, 0.0618541, 0.103238, 0.218608, 0.549512", \
+            "0.0286075, 0.0332014, 0.0431615, 0.0619773, 0.103295, 0.218625, 0.549574", \
+            "0.0328966, 0.0373869, 0.0468698, 0.0644001, 0.104273, 0.218909, 0.549599", \
+            "0.045543, 0.0507437, 0.0610652, 0.0774583, 0.113244, 0.223123, 0.550297", \
+            "0.0642485, 0.071928, 0.0863597, 0.104795, 0.135779, 0.235927, 0.554284");
         }
       }
       timing () {
@@ -388,46 +388,46 @@ library ("rlg12t__ff_n40C_1v95") {
         cell_rise ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133516, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
-          values ("0.113244, 0.119224, 0.133223, 0.166208, 0.247296, 0.459958, 1.02757", \
-            "0.117318, 0.123299, 0.137299, 0.170283, 0.251388, 0.464218, 1.03129", \
-            "0.126753, 0.132734, 0.146735, 0.179725, 0.260833, 0.473546, 1.03985", \
-            "0.141507, 0.147489, 0.161494, 0.194492, 0.27562, 0.488542, 1.05635", \
-            "0.15642, 0.162404, 0.176411, 0.209415, 0.29054, 0.503402, 1.07092", \
-            "0.161185, 0.167172, 0.181184, 0.214191, 0.295307, 0.508123, 1.0756", \
-            "0.127242, 0.133231, 0.147243, 0.180243, 0.261342, 0.474119, 1.04139");
+          values ("0.115364, 0.1213, 0.13522, 0.168114, 0.249153, 0.461836, 1.02942", \
+            "0.119435, 0.125372, 0.139293, 0.172186, 0.253242, 0.466068, 1.03337", \
+            "0.128886, 0.134824, 0.148746, 0.181645, 0.262705, 0.47539, 1.0421", \
+            "0.144042, 0.149981, 0.163906, 0.196813, 0.277894, 0.490779, 1.0585", \
+            "0.159736, 0.165675, 0.179604, 0.212519, 0.293598, 0.506449, 1.07395", \
+            "0.165974, 0.171917, 0.185853, 0.21877, 0.299839, 0.512661, 1.0801", \
+            "0.13437, 0.140318, 0.154258, 0.187173, 0.268229, 0.481003, 1.04817");
         }
         rise_transition ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133516, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
-          values ("0.0225384, 0.028353, 0.043563, 0.0839229, 0.193684, 0.493802, 1.29835", \
-            "0.0225243, 0.0283455, 0.0435507, 0.0839141, 0.193686, 0.493806, 1.29835", \
-            "0.0225385, 0.0283296, 0.0435578, 0.0839129, 0.193684, 0.49381, 1.29838", \
-            "0.022495, 0.0283603, 0.0435439, 0.0839165, 0.193684, 0.493814, 1.29834", \
-            "0.0224982, 0.0283569, 0.043538, 0.0839137, 0.193676, 0.493806, 1.29839", \
-            "0.0225069, 0.0283745, 0.043551, 0.08392, 0.193684, 0.493803, 1.29836", \
-            "0.0225554, 0.0283972, 0.0435759, 0.0839339, 0.193692, 0.493812, 1.29838");
+          values ("0.0223681, 0.0281751, 0.0433792, 0.0837877, 0.193642, 0.493814, 1.29835", \
+            "0.0223638, 0.0281614, 0.043366, 0.0837829, 0.193635, 0.493815, 1.29836", \
+            "0.0223738, 0.0281437, 0.0433735, 0.083778, 0.19364, 0.493806, 1.29839", \
+            "0.0223394, 0.0281691, 0.0433562, 0.0837805, 0.193637, 0.493804, 1.29835", \
+            "0.0223611, 0.028165, 0.0433684, 0.0837712, 0.193633, 0.493816, 1.29839", \
+            "0.0223777, 0.0281694, 0.0433707, 0.0837802, 0.193636, 0.493814, 1.29838", \
+            "0.0224309, 0.0282029, 0.043407, 0.0837997, 0.193642, 0.493811, 1.29836");
         }
         cell_fall ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133516, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
-          values ("0.119548, 0.126067, 0.140006, 0.166639, 0.215377, 0.318997, 0.57836", \
-            "0.123596, 0.13012, 0.144058, 0.17069, 0.219433, 0.323158, 0.581976", \
-            "0.132827, 0.139347, 0.153281, 0.179907, 0.228642, 0.332231, 0.590265", \
-            "0.147645, 0.154145, 0.168053, 0.194664, 0.24341, 0.3472, 0.606635", \
-            "0.163214, 0.169708, 0.183599, 0.210203, 0.258976, 0.362753, 0.621812", \
-            "0.170445, 0.176914, 0.190766, 0.217332, 0.266105, 0.369905, 0.62904", \
-            "0.144022, 0.150702, 0.164877, 0.191719, 0.240675, 0.344612, 0.603771");
+          values ("0.120442, 0.12684, 0.140536, 0.166839, 0.215168, 0.31837, 0.577784", \
+            "0.124498, 0.130894, 0.144593, 0.170895, 0.219231, 0.32254, 0.581583", \
+            "0.133769, 0.140163, 0.153856, 0.180154, 0.228485, 0.331689, 0.589897", \
+            "0.149002, 0.155379, 0.169047, 0.195325, 0.243665, 0.34706, 0.606446", \
+            "0.165436, 0.171806, 0.185455, 0.211732, 0.260101, 0.363506, 0.622725", \
+            "0.174339, 0.180695, 0.19431, 0.220555, 0.268931, 0.372358, 0.63153", \
+            "0.150782, 0.157376, 0.171364, 0.197919, 0.246498, 0.350064, 0.609129");
         }
         fall_transition ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133516, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
-          values ("0.025904, 0.0305779, 0.0404853, 0.0595258, 0.102159, 0.21861, 0.549612", \
-            "0.0258949, 0.0305736, 0.0404797, 0.0595124, 0.102145, 0.218604, 0.549552", \
-            "0.0258766, 0.0305607, 0.0404705, 0.0594935, 0.102129, 0.218601, 0.549562", \
-            "0.0258539, 0.0305285, 0.0404375, 0.059467, 0.102091, 0.218579, 0.549598", \
-            "0.0258597, 0.0305571, 0.0404877, 0.0594945, 0.102117, 0.218605, 0.549644", \
-            "0.0259636, 0.030656, 0.0405694, 0.0595226, 0.102086, 0.218561, 0.549583", \
-            "0.0275522, 0.0322004, 0.0418914, 0.06033, 0.102449, 0.218715, 0.549651");
+          values ("0.0253865, 0.029995, 0.0398199, 0.0588183, 0.101417, 0.218076, 0.549489", \
+            "0.0253949, 0.0300056, 0.0398319, 0.0588141, 0.101417, 0.218073, 0.549431", \
+            "0.0253869, 0.0299963, 0.0398211, 0.0587964, 0.10139, 0.218062, 0.549426", \
+            "0.0253365, 0.0299533, 0.0397893, 0.0587672, 0.101366, 0.218044, 0.549473", \
+            "0.025377, 0.0299958, 0.0398455, 0.0588018, 0.101379, 0.218064, 0.549519", \
+            "0.0255347, 0.0301398, 0.0399582, 0.0588569, 0.101377, 0.218072, 0.549499", \
+            "0.02732, 0.0318839, 0.0414413, 0.0597579, 0.101777, 0.218223, 0.549558");
         }
       }
       internal_power () {
@@ -435,24 +435,24 @@ library ("rlg12t__ff_n40C_1v95") {
         rise_power ("energy_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133516, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
-          values ("0.0393995, 0.0394736, 0.0396446, 0.0399597, 0.0403448, 0.0406537, 0.0409192", \
-            "0.0392057, 0.0392796, 0.0394496, 0.0397614, 0.040144, 0.0404329, 0.0404888", \
-            "0.0389871, 0.0390597, 0.0392235, 0.0395155, 0.0398848, 0.0401906, 0.0403788", \
-            "0.0387034, 0.0387622, 0.0388957, 0.0391385, 0.039479, 0.0398158, 0.0400777", \
-            "0.0386043, 0.0386366, 0.0387222, 0.0389028, 0.0391946, 0.0395511, 0.039879", \
-            "0.0394351, 0.0394329, 0.0394565, 0.0395545, 0.0397684, 0.0400975, 0.040459", \
-            "0.0430125, 0.0429557, 0.0428898, 0.0428679, 0.0429584, 0.0431996, 0.0435467");
+          values ("0.0389127, 0.0389892, 0.0391632, 0.0394812, 0.0398652, 0.0401732, 0.0403958", \
+            "0.038718, 0.0387938, 0.0389666, 0.0392811, 0.039663, 0.0399511, 0.0399713", \
+            "0.038497, 0.0385712, 0.0387374, 0.039031, 0.0393997, 0.0397016, 0.039863", \
+            "0.0382063, 0.0382661, 0.038401, 0.0386449, 0.038986, 0.0393227, 0.0395519", \
+            "0.0381081, 0.0381412, 0.0382281, 0.03841, 0.0387028, 0.0390594, 0.039401", \
+            "0.038948, 0.0389466, 0.0389717, 0.0390715, 0.039287, 0.0396174, 0.0399654", \
+            "0.0425528, 0.0424967, 0.0424325, 0.0424129, 0.0425058, 0.0427493, 0.0431045");
         }
         fall_power ("energy_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133516, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
-          values ("0.0363928, 0.0364343, 0.0365962, 0.0369368, 0.0372946, 0.0375792, 0.037746", \
-            "0.0361606, 0.0362015, 0.0363626, 0.036703, 0.0370649, 0.0373097, 0.0374866", \
-            "0.035916, 0.0359548, 0.0361079, 0.036438, 0.0368021, 0.037043, 0.0371875", \
-            "0.0357267, 0.0357533, 0.0358762, 0.03617, 0.0365422, 0.0368109, 0.0369531", \
-            "0.0360014, 0.0359779, 0.036016, 0.0362141, 0.036562, 0.0368791, 0.0370879", \
-            "0.0376729, 0.0375446, 0.0374255, 0.037454, 0.0376928, 0.0380105, 0.0382529", \
-            "0.0426327, 0.0423417, 0.0419371, 0.0416678, 0.0416864, 0.0419147, 0.0421573");
+          values ("0.0358009, 0.0358464, 0.0360146, 0.0363591, 0.0367145, 0.0369943, 0.037166", \
+            "0.0355658, 0.0356109, 0.0357781, 0.0361223, 0.036482, 0.0367219, 0.0369049", \
+            "0.0353197, 0.0353621, 0.0355209, 0.0358546, 0.0362169, 0.0364562, 0.0365948", \
+            "0.0351284, 0.0351577, 0.0352848, 0.035582, 0.0359538, 0.03622, 0.0363655", \
+            "0.0354069, 0.035385, 0.0354261, 0.0356275, 0.0359766, 0.0362941, 0.0364987", \
+            "0.0370824, 0.0369554, 0.0368389, 0.0368714, 0.0371132, 0.0374313, 0.0376744", \
+            "0.0420558, 0.0417656, 0.0413633, 0.0410984, 0.0411216, 0.0413522, 0.0415952");
         }
       }
       internal_power () {
@@ -460,24 +460,24 @@ library ("rlg12t__ff_n40C_1v95") {
         rise_power ("energy_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133516, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
-          values ("0.051174, 0.0512392, 0.0513847, 0.0516392, 0.0519703, 0.0522895, 0.0525183", \
-            "0.0509516, 0.0510172, 0.0511628, 0.0514176, 0.0517481, 0.0520292, 0.0521785", \
-            "0.0505977, 0.0506632, 0.0508094, 0.0510669, 0.0514001, 0.051722, 0.0523457", \
-            "0.0504417, 0.0505078, 0.0506561, 0.0509172, 0.0512521, 0.0515403, 0.0517394", \
-            "0.0508064, 0.050873, 0.0510225, 0.0512865, 0.0516226, 0.0519236, 0.0521532", \
-            "0.0522748, 0.0523414, 0.0524905, 0.052755, 0.0530871, 0.0533862, 0.0535603", \
-            "0.0569077, 0.0569737, 0.0571205, 0.0573795, 0.057704, 0.0579945, 0.0583511");
+          values ("0.0521216, 0.052187, 0.0523306, 0.05258, 0.0529066, 0.0532426, 0.0534335", \
+            "0.0519056, 0.0519708, 0.052115, 0.0523649, 0.052691, 0.0529809, 0.0531133", \
+            "0.0515427, 0.0516083, 0.0517529, 0.0520054, 0.0523349, 0.0526459, 0.0533655", \
+            "0.0513652, 0.0514312, 0.0515772, 0.0518336, 0.0521653, 0.0524613, 0.0526705", \
+            "0.0516995, 0.0517657, 0.0519139, 0.0521737, 0.0525065, 0.0528123, 0.0530238", \
+            "0.0531264, 0.0531928, 0.0533409, 0.0536016, 0.05393, 0.0542268, 0.0544479", \
+            "0.0576907, 0.0577562, 0.0579022, 0.0581578, 0.0584786, 0.0587685, 0.0589392");
         }
         fall_power ("energy_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133516, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
-          values ("0.0488252, 0.0489158, 0.0491487, 0.049527, 0.0498486, 0.0500774, 0.0501755", \
-            "0.0485504, 0.0486409, 0.0488738, 0.0492534, 0.0495727, 0.0497297, 0.0497561", \
-            "0.0479771, 0.0480669, 0.0482987, 0.0486799, 0.0490042, 0.0491842, 0.0498302", \
-            "0.0473936, 0.0474806, 0.0477063, 0.0480849, 0.0484199, 0.0485942, 0.0487516", \
-            "0.04724, 0.0473216, 0.0475339, 0.0479015, 0.0482502, 0.0484409, 0.0485843", \
-            "0.0482221, 0.048292, 0.04848, 0.0488259, 0.0491899, 0.0494118, 0.0495874", \
-            "0.0524256, 0.0524699, 0.0526151, 0.0529202, 0.0532937, 0.0535583, 0.0537425");
+          values ("0.0495656, 0.0496565, 0.0498886, 0.0502685, 0.0505944, 0.0508193, 0.0509597", \
+            "0.049294, 0.0493848, 0.049617, 0.0499982, 0.0503221, 0.0504719, 0.0505257", \
+            "0.0487131, 0.0488032, 0.0490343, 0.0494167, 0.0497452, 0.0499228, 0.0505671", \
+            "0.0481065, 0.0481937, 0.0484183, 0.0487978, 0.0491374, 0.0493144, 0.0495361", \
+            "0.0479271, 0.0480083, 0.0482187, 0.0485863, 0.0489395, 0.049136, 0.0492827", \
+            "0.0488793, 0.0489479, 0.049132, 0.0494758, 0.049845, 0.0500739, 0.0502682", \
+            "0.0530337, 0.0530752, 0.0532137, 0.053513, 0.0538905, 0.0541634, 0.0543563");
         }
       }
     }

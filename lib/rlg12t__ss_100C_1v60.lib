@@ -190,32 +190,32 @@ library ("rlg12t__ss_100C_1v60") {
     }
   }
   cell ("rlg12t__dlxtp_1") {
-    area : 28.152;
+    area : 26.2752;
     cell_footprint : "rlg12t__dlxtp";
-    cell_leakage_power : 0.0381951;
+    cell_leakage_power : 0.0373693;
     leakage_power () {
       when : "!D&!GATE&!Q";
-      value : 0.0350957;
+      value : 0.0341585;
     }
     leakage_power () {
       when : "!D&!GATE&Q";
-      value : 0.0458866;
+      value : 0.0451707;
     }
     leakage_power () {
       when : "!D&GATE&!Q";
-      value : 0.0318116;
+      value : 0.0308757;
     }
     leakage_power () {
       when : "D&!GATE&!Q";
-      value : 0.0398319;
+      value : 0.0388964;
     }
     leakage_power () {
       when : "D&!GATE&Q";
-      value : 0.0400121;
+      value : 0.0392968;
     }
     leakage_power () {
       when : "D&GATE&Q";
-      value : 0.0365328;
+      value : 0.0358179;
     }
     latch ("IQ", "IQN") {
       enable : "GATE";
@@ -243,9 +243,9 @@ library ("rlg12t__ss_100C_1v60") {
     }
     pin ("D") {
       direction : input;
-      capacitance : 0.00287056;
-      rise_capacitance : 0.00286935;
-      fall_capacitance : 0.00287056;
+      capacitance : 0.00287013;
+      rise_capacitance : 0.00286874;
+      fall_capacitance : 0.00287013;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -253,11 +253,11 @@ library ("rlg12t__ss_100C_1v60") {
         when : "!GATE";
         rise_power ("energy_7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values ("0.00749857, 0.00737601, 0.00719017, 0.00699045, 0.0068833, 0.00695564, 0.00742555");
+          values ("0.00753647, 0.00741369, 0.00722789, 0.00702854, 0.00692072, 0.00699119, 0.00746132");
         }
         fall_power ("energy_7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values ("0.00757693, 0.00741293, 0.00720775, 0.00703254, 0.00694931, 0.00703291, 0.00749349");
+          values ("0.00754674, 0.00738153, 0.00717556, 0.00700021, 0.00691721, 0.00700133, 0.00746262");
         }
       }
       timing () {
@@ -266,16 +266,16 @@ library ("rlg12t__ss_100C_1v60") {
         rise_constraint ("constraint_3x3") {
           index_1 ("0.01, 0.5, 1.5");
           index_2 ("0.01, 0.5, 1.5");
-          values ("0.0353638, 0.212252, 0.410071", \
-            "-0.169454, -0.00864665, 0.189172", \
-            "-0.424272, -0.278699, -0.0909383");
+          values ("0.026416, 0.202458, 0.396924", \
+            "-0.178402, -0.0192871, 0.173503", \
+            "-0.436572, -0.292692, -0.108285");
         }
         fall_constraint ("constraint_3x3") {
           index_1 ("0.01, 0.5, 1.5");
           index_2 ("0.01, 0.5, 1.5");
-          values ("0.161792, 0.397078, 0.752482", \
-            "0.080542, 0.273511, 0.61215", \
-            "0.0436605, 0.17146, 0.446395");
+          values ("0.156628, 0.391915, 0.742289", \
+            "0.0728394, 0.264115, 0.601078", \
+            "0.0292521, 0.157052, 0.428634");
         }
       }
       timing () {
@@ -284,36 +284,36 @@ library ("rlg12t__ss_100C_1v60") {
         rise_constraint ("constraint_3x3") {
           index_1 ("0.01, 0.5, 1.5");
           index_2 ("0.01, 0.5, 1.5");
-          values ("-0.0107666, -0.185962, -0.370369", \
-            "0.199976, 0.0349365, -0.151147", \
-            "0.471558, 0.309058, 0.128003");
+          values ("-0.00395508, -0.176611, -0.35599", \
+            "0.209326, 0.0451335, -0.135921", \
+            "0.484261, 0.322607, 0.144906");
         }
         fall_constraint ("constraint_3x3") {
           index_1 ("0.01, 0.5, 1.5");
           index_2 ("0.01, 0.5, 1.5");
-          values ("-0.114075, -0.344283, -0.662805", \
-            "0.0450399, -0.176705, -0.47511", \
-            "0.257947, 0.0404338, -0.251265");
+          values ("-0.107373, -0.335889, -0.646029", \
+            "0.0585124, -0.160693, -0.454069", \
+            "0.279801, 0.0631348, -0.226888");
         }
       }
     }
     pin ("GATE") {
       direction : input;
       clock : true;
-      capacitance : 0.00299294;
-      rise_capacitance : 0.00298988;
-      fall_capacitance : 0.00299294;
+      capacitance : 0.00297914;
+      rise_capacitance : 0.00297404;
+      fall_capacitance : 0.00297914;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       internal_power () {
         rise_power ("energy_7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values ("0.0155625, 0.0154559, 0.0152513, 0.0148996, 0.0145806, 0.0144922, 0.0148621");
+          values ("0.0164182, 0.0163213, 0.0161289, 0.0157769, 0.015439, 0.0153287, 0.015678");
         }
         fall_power ("energy_7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values ("0.0149686, 0.0148169, 0.0145917, 0.0143163, 0.0140251, 0.0139288, 0.0142499");
+          values ("0.0157837, 0.0156326, 0.0154071, 0.0151275, 0.0148183, 0.0147004, 0.0150026");
         }
       }
       timing () {
@@ -321,7 +321,7 @@ library ("rlg12t__ss_100C_1v60") {
         timing_type : min_pulse_width;
         rise_constraint ("width_3") {
           index_1 ("0.01, 0.5, 1.5");
-          values ("0.190983, 0.833333, 2.5");
+          values ("0.188896, 0.833333, 2.5");
         }
       }
     }
@@ -339,46 +339,46 @@ library ("rlg12t__ss_100C_1v60") {
         cell_rise ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133516, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
-          values ("0.19033, 0.201743, 0.227718, 0.285293, 0.414271, 0.740446, 1.60896", \
-            "0.195648, 0.20706, 0.233036, 0.290615, 0.419626, 0.745914, 1.61338", \
-            "0.207957, 0.219368, 0.245339, 0.30291, 0.43194, 0.758349, 1.62635", \
-            "0.23637, 0.247774, 0.273716, 0.331225, 0.460255, 0.786778, 1.65511", \
-            "0.297827, 0.309202, 0.335069, 0.392449, 0.521444, 0.848136, 1.71691", \
-            "0.407173, 0.419582, 0.447224, 0.506671, 0.636663, 0.963472, 1.83242", \
-            "0.572256, 0.587333, 0.619761, 0.685588, 0.820277, 1.14845, 2.01767");
+          values ("0.18618, 0.197442, 0.223139, 0.280345, 0.408992, 0.735091, 1.60361", \
+            "0.191494, 0.202755, 0.228453, 0.285662, 0.414343, 0.740553, 1.60801", \
+            "0.203797, 0.215056, 0.240749, 0.297951, 0.42665, 0.752986, 1.62097", \
+            "0.232201, 0.243452, 0.269114, 0.326251, 0.454954, 0.781401, 1.64973", \
+            "0.293436, 0.304661, 0.330249, 0.387259, 0.515932, 0.842556, 1.71132", \
+            "0.401572, 0.413853, 0.441259, 0.500387, 0.630098, 0.956841, 1.82579", \
+            "0.564204, 0.579158, 0.611345, 0.676806, 0.81107, 1.13912, 2.00834");
         }
         rise_transition ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133516, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
-          values ("0.0459692, 0.0559294, 0.0810107, 0.14255, 0.303515, 0.754374, 1.97528", \
-            "0.0459654, 0.0559383, 0.0810132, 0.142557, 0.30353, 0.754381, 1.97529", \
-            "0.0459826, 0.0559185, 0.0810183, 0.142559, 0.303528, 0.754377, 1.9753", \
-            "0.0459659, 0.0559493, 0.0810364, 0.142598, 0.30355, 0.754386, 1.97528", \
-            "0.04615, 0.0561192, 0.0812008, 0.142729, 0.303599, 0.754388, 1.97531", \
-            "0.0515612, 0.0616327, 0.0865847, 0.146887, 0.305138, 0.754483, 1.97532", \
-            "0.0651497, 0.0756969, 0.100999, 0.159685, 0.312415, 0.756622, 1.97568");
+          values ("0.0453105, 0.0552208, 0.0802809, 0.141869, 0.303121, 0.754312, 1.97526", \
+            "0.045305, 0.0552232, 0.0802786, 0.141869, 0.303131, 0.754322, 1.97527", \
+            "0.0453192, 0.0552275, 0.0802825, 0.141881, 0.303129, 0.754322, 1.9753", \
+            "0.0453177, 0.0552329, 0.0803084, 0.141916, 0.303151, 0.754317, 1.9753", \
+            "0.0455135, 0.0554272, 0.0804857, 0.142054, 0.3032, 0.754326, 1.97528", \
+            "0.0510205, 0.0610541, 0.0859813, 0.146317, 0.304792, 0.754423, 1.97534", \
+            "0.0646579, 0.0751614, 0.100384, 0.159002, 0.311881, 0.756535, 1.97568");
         }
         cell_fall ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133516, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
-          values ("0.240249, 0.252066, 0.278064, 0.331075, 0.430717, 0.64763, 1.20222", \
-            "0.246334, 0.258151, 0.284149, 0.337164, 0.436835, 0.653853, 1.20753", \
-            "0.260789, 0.272603, 0.298599, 0.351618, 0.451311, 0.668482, 1.22238", \
-            "0.294703, 0.306507, 0.332472, 0.385465, 0.485196, 0.702466, 1.25682", \
-            "0.372811, 0.384577, 0.410452, 0.463372, 0.563202, 0.780637, 1.33539", \
-            "0.539865, 0.552055, 0.578536, 0.632003, 0.732254, 0.950012, 1.50502", \
-            "0.830641, 0.845144, 0.876286, 0.937507, 1.04581, 1.26865, 1.82427");
+          values ("0.234909, 0.246524, 0.272125, 0.324475, 0.423203, 0.639376, 1.19384", \
+            "0.240984, 0.252601, 0.278204, 0.330559, 0.429315, 0.645593, 1.19914", \
+            "0.255434, 0.267047, 0.292644, 0.345004, 0.443782, 0.660211, 1.21398", \
+            "0.289339, 0.300942, 0.326507, 0.37884, 0.477659, 0.694189, 1.24841", \
+            "0.367432, 0.378994, 0.404469, 0.456733, 0.555658, 0.772358, 1.32699", \
+            "0.533625, 0.545654, 0.571833, 0.624743, 0.724129, 0.94116, 1.49605", \
+            "0.821712, 0.836056, 0.866893, 0.927615, 1.03513, 1.25724, 1.81274");
         }
         fall_transition ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133516, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
-          values ("0.0492279, 0.0575232, 0.0774274, 0.118827, 0.211124, 0.468371, 1.19706", \
-            "0.049235, 0.057525, 0.0774265, 0.118821, 0.21112, 0.468374, 1.19716", \
-            "0.0492275, 0.0575187, 0.0774272, 0.118827, 0.211118, 0.468382, 1.19714", \
-            "0.049236, 0.0575311, 0.0774573, 0.118876, 0.211143, 0.46837, 1.19717", \
-            "0.049358, 0.0576825, 0.0776459, 0.119085, 0.211253, 0.468396, 1.19717", \
-            "0.0527806, 0.0609487, 0.0804162, 0.12085, 0.211981, 0.468563, 1.19713", \
-            "0.066574, 0.0755854, 0.0967573, 0.138007, 0.2257, 0.474995, 1.1979");
+          values ("0.0483218, 0.0565255, 0.0762778, 0.117472, 0.209687, 0.467503, 1.19696", \
+            "0.0483259, 0.0565171, 0.0762691, 0.117474, 0.209685, 0.46752, 1.19701", \
+            "0.0483145, 0.0565206, 0.0762836, 0.117478, 0.209681, 0.467515, 1.19703", \
+            "0.0483233, 0.0565327, 0.0763161, 0.117529, 0.209706, 0.467518, 1.19699", \
+            "0.0484639, 0.0566898, 0.076501, 0.117742, 0.209815, 0.467521, 1.197", \
+            "0.0521134, 0.0602102, 0.0795367, 0.119685, 0.210604, 0.467709, 1.19705", \
+            "0.0659799, 0.0749082, 0.0959482, 0.136982, 0.224434, 0.474167, 1.19781");
         }
       }
       timing () {
@@ -388,46 +388,46 @@ library ("rlg12t__ss_100C_1v60") {
         cell_rise ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133516, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
-          values ("0.250709, 0.262101, 0.288003, 0.345272, 0.474098, 0.800444, 1.66947", \
-            "0.256013, 0.267405, 0.293308, 0.350577, 0.479424, 0.805872, 1.67403", \
-            "0.268448, 0.279842, 0.305746, 0.363018, 0.491876, 0.8184, 1.68715", \
-            "0.297643, 0.309038, 0.334947, 0.39223, 0.521102, 0.847613, 1.71642", \
-            "0.354528, 0.365925, 0.391844, 0.449142, 0.578042, 0.904571, 1.77368", \
-            "0.438925, 0.450325, 0.476252, 0.533558, 0.662468, 0.989028, 1.85808", \
-            "0.552754, 0.564157, 0.590092, 0.647392, 0.776301, 1.10287, 1.97182");
+          values ("0.253541, 0.264778, 0.290392, 0.347267, 0.475755, 0.802041, 1.67108", \
+            "0.258873, 0.270111, 0.295725, 0.3526, 0.481109, 0.807496, 1.67569", \
+            "0.271337, 0.282575, 0.308191, 0.365069, 0.493589, 0.82005, 1.6887", \
+            "0.300515, 0.311755, 0.337376, 0.394265, 0.522803, 0.849251, 1.71813", \
+            "0.358149, 0.369391, 0.395023, 0.451929, 0.580497, 0.906951, 1.77599", \
+            "0.44446, 0.455706, 0.481347, 0.538262, 0.666841, 0.993347, 1.86234", \
+            "0.562113, 0.573364, 0.599014, 0.655926, 0.784503, 1.11101, 1.97996");
         }
         rise_transition ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133516, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
-          values ("0.0459842, 0.0559738, 0.0810012, 0.142568, 0.30361, 0.754388, 1.9753", \
-            "0.046003, 0.0559743, 0.0810049, 0.142571, 0.303611, 0.754382, 1.97533", \
-            "0.0459811, 0.055969, 0.0809968, 0.142564, 0.303616, 0.754399, 1.97527", \
-            "0.0460036, 0.0559487, 0.0809963, 0.142553, 0.30361, 0.754379, 1.97534", \
-            "0.0460047, 0.0559574, 0.0809856, 0.142541, 0.303599, 0.7544, 1.97531", \
-            "0.0460033, 0.0559571, 0.0809782, 0.142521, 0.303585, 0.754392, 1.97533", \
-            "0.0459997, 0.0559727, 0.0809827, 0.142528, 0.303601, 0.754396, 1.97532");
+          values ("0.0453709, 0.0552943, 0.0802894, 0.141904, 0.303226, 0.754326, 1.97531", \
+            "0.0453668, 0.0552896, 0.0802954, 0.141907, 0.303226, 0.754334, 1.97533", \
+            "0.0453677, 0.0552951, 0.0802821, 0.141898, 0.30322, 0.754316, 1.97528", \
+            "0.0453469, 0.0552895, 0.0802853, 0.141889, 0.303215, 0.754335, 1.97534", \
+            "0.0453578, 0.0552885, 0.0802662, 0.14187, 0.303209, 0.754333, 1.97533", \
+            "0.0453528, 0.0552878, 0.080263, 0.141853, 0.303196, 0.754339, 1.97534", \
+            "0.0453622, 0.0552865, 0.0802782, 0.141863, 0.30321, 0.754323, 1.97533");
         }
         cell_fall ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133516, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
-          values ("0.266174, 0.277976, 0.303817, 0.355556, 0.453732, 0.670218, 1.225", \
-            "0.272148, 0.283951, 0.309796, 0.361532, 0.459708, 0.676308, 1.23018", \
-            "0.285704, 0.297513, 0.323369, 0.375102, 0.473246, 0.689941, 1.24437", \
-            "0.31602, 0.327833, 0.3537, 0.405431, 0.503527, 0.720207, 1.27477", \
-            "0.37346, 0.385266, 0.411121, 0.462828, 0.560895, 0.777576, 1.33244", \
-            "0.45981, 0.471618, 0.497469, 0.549171, 0.647281, 0.864007, 1.41887", \
-            "0.579781, 0.591581, 0.617404, 0.66906, 0.767158, 0.984003, 1.53893");
+          values ("0.26373, 0.275308, 0.300724, 0.351818, 0.449133, 0.664943, 1.21961", \
+            "0.269871, 0.28145, 0.306874, 0.357969, 0.455285, 0.671205, 1.22496", \
+            "0.283716, 0.295302, 0.320735, 0.371829, 0.469117, 0.685129, 1.23945", \
+            "0.31437, 0.32596, 0.351407, 0.402501, 0.499747, 0.715741, 1.27021", \
+            "0.372653, 0.384238, 0.409669, 0.460742, 0.557965, 0.773952, 1.32866", \
+            "0.461047, 0.472632, 0.498058, 0.549126, 0.646401, 0.862443, 1.41718", \
+            "0.585062, 0.596644, 0.622052, 0.67309, 0.770367, 0.986542, 1.54136");
         }
         fall_transition ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133516, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
-          values ("0.0482363, 0.0565101, 0.075927, 0.116392, 0.20923, 0.467838, 1.19712", \
-            "0.0482311, 0.0565125, 0.0759371, 0.116365, 0.209205, 0.467821, 1.19713", \
-            "0.0482608, 0.0565277, 0.0759273, 0.116308, 0.209157, 0.467814, 1.19706", \
-            "0.0482877, 0.0565511, 0.0759183, 0.116228, 0.209059, 0.467788, 1.1971", \
-            "0.0482863, 0.0565568, 0.0759176, 0.116139, 0.208927, 0.467746, 1.19712", \
-            "0.048442, 0.0567186, 0.0760759, 0.116213, 0.208908, 0.467733, 1.19712", \
-            "0.0487394, 0.0570101, 0.0763379, 0.116317, 0.208885, 0.467762, 1.19715");
+          values ("0.0471925, 0.05541, 0.0747519, 0.115073, 0.207838, 0.466989, 1.19696", \
+            "0.0472058, 0.0554281, 0.0747517, 0.115047, 0.207815, 0.466992, 1.197", \
+            "0.0472298, 0.0554381, 0.0747526, 0.115, 0.20777, 0.466982, 1.19696", \
+            "0.047258, 0.0554692, 0.0747532, 0.114923, 0.207675, 0.466952, 1.19699", \
+            "0.0472585, 0.0554662, 0.0747487, 0.114837, 0.207553, 0.466917, 1.19698", \
+            "0.0474279, 0.0556399, 0.0749211, 0.114932, 0.207543, 0.466905, 1.19699", \
+            "0.0478055, 0.0560189, 0.075248, 0.115076, 0.207542, 0.466954, 1.19704");
         }
       }
       internal_power () {
@@ -435,24 +435,24 @@ library ("rlg12t__ss_100C_1v60") {
         rise_power ("energy_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133516, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
-          values ("0.0278507, 0.0279065, 0.0280218, 0.028215, 0.0284287, 0.0285801, 0.0286597", \
-            "0.0277558, 0.0278116, 0.0279274, 0.0281207, 0.0283353, 0.0284808, 0.0285446", \
-            "0.0276263, 0.0276819, 0.0277969, 0.0279887, 0.0282042, 0.0283483, 0.0284226", \
-            "0.0274645, 0.027519, 0.0276294, 0.0278097, 0.0280215, 0.0281753, 0.0282553", \
-            "0.027239, 0.027287, 0.0273815, 0.0275339, 0.0277335, 0.0279115, 0.0280185", \
-            "0.0270284, 0.0270651, 0.027139, 0.0272615, 0.0274383, 0.0276352, 0.0277792", \
-            "0.0271773, 0.0271992, 0.0272481, 0.0273374, 0.0274807, 0.0276754, 0.0278561");
+          values ("0.0274502, 0.027507, 0.027624, 0.0278182, 0.0280305, 0.0281791, 0.0282584", \
+            "0.0273545, 0.0274114, 0.0275288, 0.0277233, 0.0279365, 0.0280797, 0.0281417", \
+            "0.0272236, 0.0272801, 0.0273967, 0.0275895, 0.0278041, 0.0279456, 0.028017", \
+            "0.027059, 0.0271143, 0.0272258, 0.0274067, 0.0276174, 0.0277694, 0.0278486", \
+            "0.0268268, 0.0268752, 0.0269701, 0.0271227, 0.0273222, 0.0274994, 0.0276036", \
+            "0.0266166, 0.0266537, 0.0267279, 0.0268506, 0.0270278, 0.0272247, 0.0273682", \
+            "0.0267706, 0.0267928, 0.0268421, 0.0269318, 0.0270756, 0.0272707, 0.0274515");
         }
         fall_power ("energy_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133516, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
-          values ("0.0252883, 0.0253671, 0.025528, 0.0257977, 0.0260746, 0.0262547, 0.0263401", \
-            "0.0251963, 0.0252704, 0.0254282, 0.0256985, 0.0259754, 0.0261448, 0.0262187", \
-            "0.0250847, 0.0251514, 0.0253028, 0.025572, 0.0258504, 0.026018, 0.0260986", \
-            "0.0249478, 0.0250061, 0.0251468, 0.0254061, 0.025686, 0.0258603, 0.025945", \
-            "0.0247893, 0.0248376, 0.0249564, 0.0251857, 0.0254661, 0.0256681, 0.0257703", \
-            "0.024681, 0.0247095, 0.0247891, 0.0249684, 0.0252393, 0.0254859, 0.0256329", \
-            "0.0250074, 0.0250101, 0.0250389, 0.0251458, 0.0253669, 0.0256339, 0.0258323");
+          values ("0.0247853, 0.0248612, 0.0250217, 0.0252931, 0.0255677, 0.0257439, 0.0258245", \
+            "0.0246901, 0.0247624, 0.0249206, 0.0251927, 0.0254669, 0.0256328, 0.025706", \
+            "0.0245735, 0.0246398, 0.0247929, 0.0250642, 0.0253398, 0.025504, 0.0255831", \
+            "0.0244312, 0.0244905, 0.0246337, 0.024895, 0.0251729, 0.0253438, 0.025427", \
+            "0.0242682, 0.0243176, 0.0244383, 0.0246694, 0.0249492, 0.0251489, 0.0252499", \
+            "0.0241591, 0.0241882, 0.024269, 0.02445, 0.0247214, 0.0249671, 0.0251118", \
+            "0.0244905, 0.0244935, 0.0245231, 0.0246315, 0.0248537, 0.0251205, 0.0253173");
         }
       }
       internal_power () {
@@ -460,24 +460,24 @@ library ("rlg12t__ss_100C_1v60") {
         rise_power ("energy_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133516, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
-          values ("0.0354609, 0.0355145, 0.0356188, 0.0357741, 0.0359346, 0.0360782, 0.0362082", \
-            "0.035398, 0.0354514, 0.035556, 0.0357114, 0.0358714, 0.0360083, 0.0360707", \
-            "0.0352979, 0.0353512, 0.035456, 0.0356123, 0.0357721, 0.0358994, 0.0359879", \
-            "0.0351684, 0.0352218, 0.0353273, 0.035486, 0.0356478, 0.0357667, 0.0358925", \
-            "0.0352145, 0.0352683, 0.0353753, 0.0355374, 0.0357041, 0.0358177, 0.0359032", \
-            "0.0355049, 0.035559, 0.0356669, 0.0358313, 0.0360014, 0.0361209, 0.0361942", \
-            "0.0361241, 0.0361784, 0.0362863, 0.0364503, 0.0366177, 0.0367415, 0.0368181");
+          values ("0.0360468, 0.0361003, 0.0362031, 0.0363544, 0.0365105, 0.0366532, 0.036779", \
+            "0.0359961, 0.0360494, 0.0361527, 0.036304, 0.0364588, 0.0365941, 0.036658", \
+            "0.0359137, 0.0359669, 0.0360706, 0.0362229, 0.0363774, 0.036503, 0.0365964", \
+            "0.0357929, 0.0358464, 0.0359507, 0.0361056, 0.0362628, 0.0363807, 0.0365085", \
+            "0.0358326, 0.0358865, 0.0359925, 0.0361511, 0.0363136, 0.0364256, 0.0365167", \
+            "0.0361046, 0.0361589, 0.0362659, 0.0364269, 0.0365929, 0.0367115, 0.0367856", \
+            "0.0366986, 0.036753, 0.0368602, 0.037021, 0.037184, 0.0373072, 0.0373855");
         }
         fall_power ("energy_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133516, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
-          values ("0.0337411, 0.0338423, 0.0340284, 0.0342812, 0.034496, 0.0346322, 0.034729", \
-            "0.0337314, 0.0338269, 0.0340094, 0.0342634, 0.034477, 0.0346076, 0.0346397", \
-            "0.0337062, 0.033793, 0.0339697, 0.0342267, 0.0344396, 0.0345641, 0.0346241", \
-            "0.0335748, 0.0336531, 0.0338245, 0.0340866, 0.0343036, 0.0344221, 0.0345195", \
-            "0.033383, 0.0334574, 0.0336243, 0.0338882, 0.0341179, 0.0342336, 0.0343033", \
-            "0.0332678, 0.033339, 0.0334983, 0.0337547, 0.0339959, 0.0341265, 0.0341897", \
-            "0.0335218, 0.0335862, 0.033731, 0.0339693, 0.034218, 0.034375, 0.0344521");
+          values ("0.0342026, 0.0342996, 0.0344815, 0.034731, 0.0349413, 0.0350763, 0.0351606", \
+            "0.0342046, 0.034297, 0.0344761, 0.0347272, 0.0349365, 0.035065, 0.0350952", \
+            "0.0341968, 0.034282, 0.034457, 0.0347116, 0.0349204, 0.0350415, 0.0351015", \
+            "0.0340725, 0.034151, 0.0343222, 0.0345827, 0.034796, 0.0349107, 0.0350032", \
+            "0.0338627, 0.0339379, 0.0341052, 0.0343677, 0.0345945, 0.0347051, 0.0347695", \
+            "0.0337212, 0.0337929, 0.0339516, 0.0342063, 0.0344456, 0.0345726, 0.0346312", \
+            "0.0339503, 0.0340146, 0.0341578, 0.0343935, 0.0346412, 0.0347967, 0.0348704");
         }
       }
     }

@@ -190,32 +190,32 @@ library ("rlg12t__tt_025C_1v80") {
     }
   }
   cell ("rlg12t__dlxtp_1") {
-    area : 28.152;
+    area : 26.2752;
     cell_footprint : "rlg12t__dlxtp";
-    cell_leakage_power : 0.00929967;
+    cell_leakage_power : 0.00929923;
     leakage_power () {
       when : "!D&!GATE&!Q";
-      value : 0.00814085;
+      value : 0.00814067;
     }
     leakage_power () {
       when : "!D&!GATE&Q";
-      value : 0.00627404;
+      value : 0.00627352;
     }
     leakage_power () {
       when : "!D&GATE&!Q";
-      value : 0.00813116;
+      value : 0.00813066;
     }
     leakage_power () {
       when : "D&!GATE&!Q";
-      value : 0.013266;
+      value : 0.0132655;
     }
     leakage_power () {
       when : "D&!GATE&Q";
-      value : 0.0109759;
+      value : 0.0109755;
     }
     leakage_power () {
       when : "D&GATE&Q";
-      value : 0.00900998;
+      value : 0.00900956;
     }
     latch ("IQ", "IQN") {
       enable : "GATE";
@@ -243,9 +243,9 @@ library ("rlg12t__tt_025C_1v80") {
     }
     pin ("D") {
       direction : input;
-      capacitance : 0.00292757;
-      rise_capacitance : 0.00292685;
-      fall_capacitance : 0.00292757;
+      capacitance : 0.00292716;
+      rise_capacitance : 0.00292637;
+      fall_capacitance : 0.00292716;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -253,11 +253,11 @@ library ("rlg12t__tt_025C_1v80") {
         when : "!GATE";
         rise_power ("energy_7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values ("0.0090999, 0.00887942, 0.00858501, 0.00833199, 0.00828453, 0.00868305, 0.0102298");
+          values ("0.00911035, 0.00888862, 0.00859317, 0.00833985, 0.00829217, 0.00869158, 0.0102418");
         }
         fall_power ("energy_7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values ("0.0090203, 0.00875437, 0.00851395, 0.00838566, 0.00845096, 0.00894506, 0.0105326");
+          values ("0.00897725, 0.00871093, 0.00847137, 0.00834423, 0.00841068, 0.00890621, 0.0104964");
         }
       }
       timing () {
@@ -266,16 +266,16 @@ library ("rlg12t__tt_025C_1v80") {
         rise_constraint ("constraint_3x3") {
           index_1 ("0.01, 0.5, 1.5");
           index_2 ("0.01, 0.5, 1.5");
-          values ("0.0133423, 0.140295, 0.229146", \
-            "-0.157621, -0.0459025, 0.0463013", \
-            "-0.35544, -0.25811, -0.170935");
+          values ("0.0085083, 0.133769, 0.219267", \
+            "-0.164148, -0.0541219, 0.034729", \
+            "-0.363643, -0.268005, -0.18586");
         }
         fall_constraint ("constraint_3x3") {
           index_1 ("0.01, 0.5, 1.5");
           index_2 ("0.01, 0.5, 1.5");
-          values ("0.104016, 0.312219, 0.583801", \
-            "0.0151489, 0.189498, 0.456051", \
-            "-0.0602905, 0.0336548, 0.291825");
+          values ("0.10072, 0.308077, 0.577983", \
+            "0.00931396, 0.182817, 0.446016", \
+            "-0.0694784, 0.0236206, 0.278438");
         }
       }
       timing () {
@@ -284,36 +284,36 @@ library ("rlg12t__tt_025C_1v80") {
         rise_constraint ("constraint_3x3") {
           index_1 ("0.01, 0.5, 1.5");
           index_2 ("0.01, 0.5, 1.5");
-          values ("0, -0.121029, -0.191439", \
-            "0.178581, 0.0643229, -0.012793", \
-            "0.386458, 0.278971, 0.201855");
+          values ("0.00422363, -0.114266, -0.181323", \
+            "0.184497, 0.071932, -0.00183105", \
+            "0.395728, 0.289933, 0.214494");
         }
         fall_constraint ("constraint_3x3") {
           index_1 ("0.01, 0.5, 1.5");
           index_2 ("0.01, 0.5, 1.5");
-          values ("-0.0525635, -0.242147, -0.476847", \
-            "0.104012, -0.0855713, -0.318595", \
-            "0.278361, 0.0887777, -0.145923");
+          values ("-0.0459717, -0.234709, -0.467733", \
+            "0.11145, -0.0772868, -0.308634", \
+            "0.289152, 0.100415, -0.132609");
         }
       }
     }
     pin ("GATE") {
       direction : input;
       clock : true;
-      capacitance : 0.00305038;
-      rise_capacitance : 0.00305038;
-      fall_capacitance : 0.00305035;
+      capacitance : 0.00303658;
+      rise_capacitance : 0.00303658;
+      fall_capacitance : 0.00303655;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       internal_power () {
         rise_power ("energy_7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values ("0.0193348, 0.0191203, 0.0187372, 0.0182603, 0.018009, 0.0182608, 0.0196788");
+          values ("0.0203955, 0.0201852, 0.0198017, 0.0193025, 0.0190246, 0.0192507, 0.0206398");
         }
         fall_power ("energy_7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values ("0.0185487, 0.0182795, 0.0179534, 0.0176105, 0.0174336, 0.017732, 0.0191348");
+          values ("0.0195829, 0.0193144, 0.0189852, 0.0186285, 0.0184252, 0.0186999, 0.0200822");
         }
       }
       timing () {
@@ -321,7 +321,7 @@ library ("rlg12t__tt_025C_1v80") {
         timing_type : min_pulse_width;
         rise_constraint ("width_3") {
           index_1 ("0.01, 0.5, 1.5");
-          values ("0.121781, 0.833333, 2.5");
+          values ("0.121452, 0.833333, 2.5");
         }
       }
     }
@@ -329,7 +329,7 @@ library ("rlg12t__tt_025C_1v80") {
       direction : output;
       function : "IQ";
       max_capacitance : 0.181284;
-      max_transition : 1.46452;
+      max_transition : 1.4645;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       timing () {
@@ -339,46 +339,46 @@ library ("rlg12t__tt_025C_1v80") {
         cell_rise ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133516, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
-          values ("0.117588, 0.125209, 0.142728, 0.182509, 0.275301, 0.514228, 1.1513", \
-            "0.122277, 0.129898, 0.147416, 0.187196, 0.28001, 0.519068, 1.15525", \
-            "0.133169, 0.140788, 0.158297, 0.198053, 0.290874, 0.530072, 1.16665", \
-            "0.1577, 0.165305, 0.18277, 0.222437, 0.315226, 0.554561, 1.19193", \
-            "0.202497, 0.210427, 0.22839, 0.268447, 0.361256, 0.600644, 1.23799", \
-            "0.266198, 0.27541, 0.295536, 0.338195, 0.432515, 0.672226, 1.30957", \
-            "0.334055, 0.34635, 0.372064, 0.421513, 0.5197, 0.759657, 1.39745");
+          values ("0.115381, 0.122923, 0.1403, 0.179905, 0.272566, 0.511467, 1.14852", \
+            "0.120066, 0.127608, 0.144984, 0.184588, 0.277272, 0.516305, 1.15246", \
+            "0.130952, 0.138492, 0.155858, 0.195437, 0.288128, 0.527305, 1.16389", \
+            "0.155415, 0.162939, 0.180259, 0.219746, 0.312407, 0.551729, 1.18913", \
+            "0.199739, 0.2076, 0.22544, 0.265352, 0.358038, 0.597406, 1.23476", \
+            "0.262358, 0.271505, 0.291503, 0.33398, 0.42814, 0.667841, 1.30517", \
+            "0.328316, 0.340548, 0.366138, 0.415376, 0.513296, 0.753191, 1.39098");
         }
         rise_transition ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133516, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
-          values ("0.0297567, 0.0367364, 0.0546056, 0.100032, 0.22142, 0.557803, 1.46385", \
-            "0.0297618, 0.0367352, 0.0546121, 0.100031, 0.221416, 0.557806, 1.46384", \
-            "0.0297656, 0.0367343, 0.0546225, 0.10004, 0.221422, 0.557824, 1.46386", \
-            "0.0297618, 0.0367747, 0.054657, 0.10009, 0.221442, 0.557834, 1.46386", \
-            "0.0317139, 0.0386607, 0.0563489, 0.10104, 0.221642, 0.557825, 1.46384", \
-            "0.0384593, 0.0455273, 0.0629742, 0.106383, 0.224228, 0.558357, 1.46383", \
-            "0.0535524, 0.061654, 0.0796483, 0.119991, 0.230289, 0.559626, 1.46452");
+          values ("0.0294041, 0.0363475, 0.0542333, 0.0996991, 0.221264, 0.5578, 1.46383", \
+            "0.0294045, 0.036343, 0.0542362, 0.0996991, 0.221261, 0.557797, 1.46383", \
+            "0.0294037, 0.0363577, 0.0542435, 0.0997118, 0.221266, 0.557814, 1.46385", \
+            "0.0294269, 0.0363939, 0.054279, 0.0997607, 0.221287, 0.5578, 1.46387", \
+            "0.0314154, 0.0383779, 0.0560275, 0.100771, 0.221495, 0.557824, 1.46386", \
+            "0.038193, 0.0452354, 0.0626404, 0.106049, 0.224031, 0.55833, 1.46385", \
+            "0.053304, 0.0613796, 0.0793201, 0.119583, 0.22996, 0.559563, 1.4645");
         }
         cell_fall ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133516, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
-          values ("0.153629, 0.162054, 0.180216, 0.216483, 0.28351, 0.427439, 0.79218", \
-            "0.15927, 0.167698, 0.185861, 0.222133, 0.289188, 0.433162, 0.797115", \
-            "0.172779, 0.181204, 0.199355, 0.235619, 0.302699, 0.446798, 0.81107", \
-            "0.204546, 0.212954, 0.231063, 0.267295, 0.334423, 0.478616, 0.843294", \
-            "0.276606, 0.285041, 0.303173, 0.339449, 0.406723, 0.551113, 0.916308", \
-            "0.41062, 0.420383, 0.440879, 0.480354, 0.550371, 0.69595, 1.06121", \
-            "0.630903, 0.643869, 0.670414, 0.718982, 0.798243, 0.95058, 1.31777");
+          values ("0.150692, 0.158997, 0.176907, 0.212754, 0.279196, 0.422621, 0.787255", \
+            "0.156333, 0.164634, 0.182546, 0.218397, 0.284869, 0.428336, 0.79218", \
+            "0.169831, 0.17813, 0.196031, 0.231877, 0.298374, 0.441966, 0.806129", \
+            "0.201597, 0.209877, 0.227733, 0.263549, 0.330098, 0.473789, 0.838363", \
+            "0.273528, 0.281853, 0.299746, 0.335616, 0.402318, 0.546205, 0.911294", \
+            "0.406434, 0.41611, 0.436417, 0.475566, 0.545087, 0.690207, 1.05535", \
+            "0.624698, 0.637605, 0.664008, 0.71229, 0.79102, 0.94275, 1.30977");
         }
         fall_transition ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133516, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
-          values ("0.034791, 0.0403371, 0.0534075, 0.0802701, 0.139902, 0.305525, 0.776637", \
-            "0.0347899, 0.0403284, 0.0534155, 0.0802762, 0.139901, 0.305509, 0.776681", \
-            "0.0347983, 0.0403276, 0.0534272, 0.080293, 0.139906, 0.305519, 0.776687", \
-            "0.034828, 0.0403709, 0.0534957, 0.0803759, 0.139933, 0.305531, 0.776682", \
-            "0.0357133, 0.0411885, 0.0541569, 0.0808278, 0.140143, 0.305549, 0.77665", \
-            "0.0442373, 0.0497676, 0.0626106, 0.0881611, 0.144778, 0.307068, 0.776817", \
-            "0.064708, 0.0707683, 0.0843802, 0.109175, 0.161771, 0.316765, 0.779372");
+          values ("0.0342664, 0.0397093, 0.052678, 0.0794031, 0.138947, 0.304886, 0.776564", \
+            "0.0342632, 0.0397259, 0.0526821, 0.0794094, 0.138945, 0.304894, 0.776519", \
+            "0.0342521, 0.0397328, 0.0526977, 0.0794243, 0.138951, 0.304908, 0.776595", \
+            "0.0342867, 0.0397796, 0.0527689, 0.0795108, 0.139001, 0.304896, 0.776521", \
+            "0.0352785, 0.0406649, 0.053492, 0.0799845, 0.139206, 0.304943, 0.776568", \
+            "0.0439518, 0.0493978, 0.0621075, 0.0874777, 0.14397, 0.306504, 0.776663", \
+            "0.0646085, 0.0705766, 0.0840277, 0.108577, 0.160863, 0.316012, 0.779201");
         }
       }
       timing () {
@@ -388,46 +388,46 @@ library ("rlg12t__tt_025C_1v80") {
         cell_rise ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133516, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
-          values ("0.158262, 0.165873, 0.183345, 0.22292, 0.315602, 0.554658, 1.19241", \
-            "0.162948, 0.170559, 0.188031, 0.227608, 0.320312, 0.559478, 1.1965", \
-            "0.174041, 0.181652, 0.199125, 0.238707, 0.331431, 0.570741, 1.20833", \
-            "0.197674, 0.205286, 0.222764, 0.262354, 0.355092, 0.594399, 1.23213", \
-            "0.231605, 0.239218, 0.256697, 0.296291, 0.38904, 0.628352, 1.26624", \
-            "0.271186, 0.278802, 0.296291, 0.335891, 0.428633, 0.667944, 1.30559", \
-            "0.299143, 0.30676, 0.324251, 0.363845, 0.456573, 0.695851, 1.33336");
+          values ("0.160608, 0.168138, 0.185463, 0.224847, 0.31739, 0.556425, 1.194", \
+            "0.165297, 0.172828, 0.190152, 0.229538, 0.322101, 0.561248, 1.19831", \
+            "0.176373, 0.183904, 0.20123, 0.24062, 0.333205, 0.572499, 1.21012", \
+            "0.20021, 0.207742, 0.225072, 0.264472, 0.357075, 0.596359, 1.23419", \
+            "0.235046, 0.242578, 0.25991, 0.299316, 0.391932, 0.631231, 1.26895", \
+            "0.276371, 0.283908, 0.301252, 0.340662, 0.43327, 0.672569, 1.31031", \
+            "0.307552, 0.315092, 0.33244, 0.371849, 0.464443, 0.703707, 1.34123");
         }
         rise_transition ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133516, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
-          values ("0.0297823, 0.0368133, 0.0546222, 0.10005, 0.221476, 0.557814, 1.46384", \
-            "0.02979, 0.0368126, 0.0546198, 0.100049, 0.221479, 0.557827, 1.46386", \
-            "0.0297868, 0.0368115, 0.0546178, 0.100049, 0.221479, 0.557827, 1.46384", \
-            "0.029796, 0.0368066, 0.0546109, 0.100042, 0.221474, 0.557823, 1.46385", \
-            "0.0298011, 0.0367898, 0.0546103, 0.100027, 0.221472, 0.557824, 1.46385", \
-            "0.0298091, 0.0368072, 0.0546051, 0.100034, 0.221468, 0.557821, 1.46385", \
-            "0.0298288, 0.0368145, 0.0546183, 0.100041, 0.221478, 0.557836, 1.46385");
+          values ("0.0294746, 0.0364686, 0.0542644, 0.0997413, 0.221327, 0.557808, 1.46385", \
+            "0.0294635, 0.0364711, 0.0542578, 0.09974, 0.221321, 0.557812, 1.46384", \
+            "0.0294617, 0.0364695, 0.0542556, 0.0997383, 0.22132, 0.557814, 1.46386", \
+            "0.0294585, 0.036465, 0.054252, 0.099732, 0.22132, 0.55782, 1.46384", \
+            "0.0294735, 0.0364598, 0.0542315, 0.0997221, 0.221322, 0.55782, 1.46386", \
+            "0.0294955, 0.0364534, 0.0542596, 0.09972, 0.221322, 0.557817, 1.46384", \
+            "0.0294996, 0.036485, 0.054264, 0.0997353, 0.221331, 0.557818, 1.46385");
         }
         cell_fall ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133516, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
-          values ("0.170296, 0.178592, 0.196449, 0.231537, 0.297387, 0.440928, 0.806114", \
-            "0.175159, 0.183457, 0.201318, 0.236407, 0.302267, 0.445925, 0.810361", \
-            "0.18634, 0.19464, 0.212504, 0.247593, 0.313453, 0.457238, 0.822194", \
-            "0.209796, 0.218091, 0.235948, 0.271031, 0.336885, 0.480652, 0.845863", \
-            "0.244338, 0.252634, 0.270486, 0.305553, 0.371418, 0.515188, 0.880417", \
-            "0.28601, 0.294284, 0.312098, 0.347139, 0.413029, 0.556859, 0.922162", \
-            "0.321627, 0.329951, 0.347821, 0.382907, 0.448868, 0.592808, 0.958058");
+          values ("0.170295, 0.17843, 0.195994, 0.230665, 0.295971, 0.439037, 0.80406", \
+            "0.175178, 0.183316, 0.200884, 0.235556, 0.300873, 0.444056, 0.808481", \
+            "0.186387, 0.194526, 0.212097, 0.24677, 0.312088, 0.455393, 0.820248", \
+            "0.21007, 0.218205, 0.23577, 0.270436, 0.335753, 0.479031, 0.844108", \
+            "0.245555, 0.253693, 0.271248, 0.305902, 0.37123, 0.514529, 0.879623", \
+            "0.289113, 0.297227, 0.31475, 0.349377, 0.414737, 0.558105, 0.923251", \
+            "0.32839, 0.336573, 0.35417, 0.388865, 0.454312, 0.597792, 0.962975");
         }
         fall_transition ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133516, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
-          values ("0.0332222, 0.0388227, 0.0516365, 0.0779721, 0.1383, 0.305056, 0.776629", \
-            "0.0332312, 0.0388301, 0.0516386, 0.07796, 0.138285, 0.305049, 0.776604", \
-            "0.0332431, 0.0388387, 0.0516374, 0.0779398, 0.138261, 0.305039, 0.776654", \
-            "0.033226, 0.0388271, 0.0516309, 0.077901, 0.138213, 0.305015, 0.776664", \
-            "0.0333096, 0.0389061, 0.0516956, 0.0779213, 0.138175, 0.305001, 0.776599", \
-            "0.0333575, 0.0389698, 0.051774, 0.0779634, 0.138183, 0.305032, 0.776673", \
-            "0.03402, 0.0396123, 0.0523026, 0.078268, 0.138305, 0.305085, 0.776645");
+          values ("0.0325088, 0.0380748, 0.0508302, 0.077112, 0.137382, 0.304442, 0.776543", \
+            "0.0325186, 0.0380833, 0.0508332, 0.0771015, 0.13737, 0.30445, 0.77649", \
+            "0.0325273, 0.0380939, 0.0508355, 0.0770801, 0.137349, 0.304445, 0.776537", \
+            "0.0325204, 0.0380868, 0.0508278, 0.0770489, 0.137302, 0.304432, 0.776554", \
+            "0.0325982, 0.038171, 0.0509018, 0.077061, 0.137268, 0.304411, 0.776488", \
+            "0.0326886, 0.0382428, 0.0509983, 0.0771238, 0.137287, 0.304449, 0.776559", \
+            "0.0335096, 0.0390168, 0.051627, 0.0774897, 0.137427, 0.304513, 0.77658");
         }
       }
       internal_power () {
@@ -435,24 +435,24 @@ library ("rlg12t__tt_025C_1v80") {
         rise_power ("energy_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133516, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
-          values ("0.034437, 0.0345063, 0.0346566, 0.0349174, 0.0352184, 0.0354387, 0.0355772", \
-            "0.0342858, 0.0343551, 0.0345051, 0.0347655, 0.0350675, 0.0352747, 0.03539", \
-            "0.0340999, 0.0341686, 0.034316, 0.0345686, 0.0348672, 0.0350852, 0.035224", \
-            "0.0338753, 0.0339398, 0.0340735, 0.0342958, 0.0345787, 0.0348151, 0.0349337", \
-            "0.0335782, 0.0336279, 0.0337334, 0.0339148, 0.0341713, 0.0344417, 0.0346449", \
-            "0.0336067, 0.0336353, 0.0337046, 0.0338392, 0.0340528, 0.0343278, 0.0345731", \
-            "0.0346505, 0.0346521, 0.0346737, 0.0347459, 0.0348974, 0.0351403, 0.0354139");
+          values ("0.0339771, 0.034048, 0.0342007, 0.0344634, 0.0347629, 0.0349797, 0.0351219", \
+            "0.0338247, 0.0338955, 0.0340479, 0.0343102, 0.0346108, 0.0348147, 0.0349246", \
+            "0.0336367, 0.0337069, 0.0338563, 0.0341104, 0.0344079, 0.0346233, 0.034768", \
+            "0.0334066, 0.033472, 0.0336068, 0.0338297, 0.0341123, 0.0343464, 0.0344651", \
+            "0.0331059, 0.0331562, 0.0332625, 0.0334444, 0.0337014, 0.0339713, 0.0341774", \
+            "0.0331384, 0.0331675, 0.0332374, 0.0333728, 0.0335874, 0.0338628, 0.0341061", \
+            "0.0341927, 0.034195, 0.0342176, 0.0342911, 0.0344437, 0.0346878, 0.0349621");
         }
         fall_power ("energy_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133516, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
-          values ("0.0314762, 0.031542, 0.0317183, 0.0320498, 0.0323898, 0.0326239, 0.0327414", \
-            "0.0313105, 0.031376, 0.0315521, 0.0318845, 0.0322254, 0.0324391, 0.0325598", \
-            "0.0311161, 0.0311801, 0.0313526, 0.0316808, 0.0320237, 0.0322352, 0.0323448", \
-            "0.0309118, 0.0309705, 0.0311268, 0.0314316, 0.0317777, 0.0320067, 0.0321337", \
-            "0.030773, 0.0308102, 0.0309219, 0.0311727, 0.0315201, 0.0318003, 0.031969", \
-            "0.031124, 0.0311234, 0.0311642, 0.0313208, 0.0316211, 0.0319387, 0.0321502", \
-            "0.0327527, 0.0326932, 0.0326331, 0.0326518, 0.0328332, 0.0331295, 0.0333812");
+          values ("0.030904, 0.0309723, 0.0311531, 0.0314875, 0.0318246, 0.0320542, 0.0321699", \
+            "0.0307361, 0.030804, 0.0309847, 0.0313201, 0.0316581, 0.031867, 0.0319843", \
+            "0.0305389, 0.0306054, 0.0307823, 0.0311133, 0.0314536, 0.0316615, 0.0317705", \
+            "0.0303324, 0.0303931, 0.0305528, 0.0308598, 0.0312043, 0.0314312, 0.0315517", \
+            "0.0301921, 0.0302304, 0.0303441, 0.0305969, 0.0309443, 0.0312225, 0.0313879", \
+            "0.0305468, 0.030547, 0.0305894, 0.0307481, 0.0310497, 0.0313668, 0.0315766", \
+            "0.0321817, 0.0321227, 0.0320645, 0.0320853, 0.032269, 0.0325655, 0.032817");
         }
       }
       internal_power () {
@@ -460,24 +460,24 @@ library ("rlg12t__tt_025C_1v80") {
         rise_power ("energy_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133516, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
-          values ("0.0443224, 0.0443873, 0.0445211, 0.0447381, 0.0449914, 0.0452117, 0.0452376", \
-            "0.0441805, 0.0442452, 0.0443794, 0.0445971, 0.0448516, 0.0450528, 0.0450966", \
-            "0.0439526, 0.0440174, 0.0441523, 0.0443712, 0.0446275, 0.0448305, 0.045039", \
-            "0.0437705, 0.0438357, 0.0439718, 0.0441942, 0.0444546, 0.0446464, 0.0448016", \
-            "0.0438931, 0.0439587, 0.0440964, 0.0443215, 0.0445854, 0.0447821, 0.0449044", \
-            "0.0444574, 0.0445235, 0.0446617, 0.0448882, 0.045151, 0.0453523, 0.0454854", \
-            "0.0460926, 0.0461584, 0.0462957, 0.0465196, 0.0467763, 0.0469745, 0.0471061");
+          values ("0.0451028, 0.0451676, 0.0453005, 0.0455134, 0.0457625, 0.0459797, 0.0459864", \
+            "0.0449683, 0.0450333, 0.0451664, 0.0453798, 0.0456303, 0.0458254, 0.0458446", \
+            "0.0447454, 0.0448104, 0.044944, 0.0451591, 0.0454112, 0.0456084, 0.0457946", \
+            "0.0445479, 0.0446134, 0.0447485, 0.0449669, 0.0452245, 0.0454192, 0.0456229", \
+            "0.0446472, 0.0447131, 0.0448497, 0.0450714, 0.0453322, 0.0455295, 0.0456518", \
+            "0.0451818, 0.045248, 0.0453855, 0.0456087, 0.0458684, 0.0460681, 0.0462072", \
+            "0.0467854, 0.0468515, 0.0469881, 0.0472091, 0.0474624, 0.047659, 0.0477949");
         }
         fall_power ("energy_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133516, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
-          values ("0.0422015, 0.0422957, 0.0425133, 0.0428551, 0.0431352, 0.043306, 0.0432489", \
-            "0.0420626, 0.0421564, 0.0423744, 0.0427182, 0.0429991, 0.0431462, 0.0431039", \
-            "0.0417634, 0.0418566, 0.0420747, 0.0424219, 0.0427048, 0.0428456, 0.042968", \
-            "0.0412869, 0.041379, 0.0415952, 0.0419444, 0.0422379, 0.0423804, 0.0425515", \
-            "0.0409409, 0.0410297, 0.0412379, 0.041581, 0.0418883, 0.0420369, 0.0421233", \
-            "0.0410368, 0.0411192, 0.0413124, 0.0416393, 0.0419575, 0.042132, 0.0422261", \
-            "0.0422688, 0.042338, 0.0425039, 0.0428026, 0.0431314, 0.0433437, 0.0434624");
+          values ("0.0428029, 0.0428972, 0.0431145, 0.0434563, 0.0437366, 0.0439056, 0.0438334", \
+            "0.0426661, 0.0427601, 0.0429778, 0.0433216, 0.0436029, 0.0437519, 0.0437179", \
+            "0.0423662, 0.0424597, 0.0426776, 0.0430246, 0.0433077, 0.0434475, 0.0435596", \
+            "0.0418654, 0.041958, 0.0421742, 0.042523, 0.0428167, 0.042959, 0.0431298", \
+            "0.0414907, 0.0415797, 0.0417871, 0.0421294, 0.0424373, 0.0425868, 0.0426807", \
+            "0.0415603, 0.0416421, 0.0418333, 0.0421583, 0.0424781, 0.0426555, 0.0427535", \
+            "0.0427637, 0.042831, 0.042993, 0.0432877, 0.0436184, 0.0438357, 0.0439551");
         }
       }
     }

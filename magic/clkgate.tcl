@@ -82,7 +82,7 @@ proc ::relatchgen::clkgate_fingers {stage drive} {
     }
 }
 
-# Rows of the clock gate of drive X in one of two column orders. Both put
+# Rows of the clock gate of drive X in one of four column orders. All put
 # CKP's gate column on ckn beside the latch's ckn column, take the latch of
 # dlxtp_1 with its phases on ckn and ckp (the pass NMOS with the feedback
 # PMOS on ckn, the feedback NMOS with the pass PMOS on ckp), let the GATE
@@ -90,9 +90,15 @@ proc ::relatchgen::clkgate_fingers {stage drive} {
 # inverters share one, and stand each NAND2 finger beside its output
 # fingers, so that the wire of nb grows with X. The order clock_beside_nand
 # puts CKN between CKP and the NAND2, so that every CLK gate is in one run
-# of columns; phases_first starts the cell with CKN and CKP. Every enable
-# NMOS but the first faces an empty position or the one enable PMOS, and
-# every extra output PMOS an empty position.
+# of columns; phases_first starts the cell with CKN and CKP and ends the
+# latch with the enable inverter beside the NAND2. In these two every
+# enable NMOS but the first faces an empty position or the one enable
+# PMOS, and every extra output PMOS an empty position: 5X + 8 positions.
+# The orders paired_clock_beside_nand and paired_phases_first take the same
+# latch and put the enable PMOS over an empty position, then the NAND2
+# fingers in mirrored pairs, each enable NMOS cut under an extra output
+# PMOS: 4X + 9 positions. Their output has no drain column, so its pin
+# is a P contact.
 proc ::relatchgen::clkgate_rows {drive {order clock_beside_nand}} {
     variable clkgate_sizes
     check_drive $drive
@@ -100,7 +106,8 @@ proc ::relatchgen::clkgate_rows {drive {order clock_beside_nand}} {
         set $role [dict get $clkgate_sizes $role]
     }
     set phases [clkgate_fingers phase_n $drive]
-    switch -- $order {
+    set paired [string match paired_* $order]
+    switch -- [expr {$paired ? [string range $order 7 end] : $order}] {
         clock_beside_nand {
             # Forward and enable inverters, the GATE inverter on the
             # feedback's supply, the latch from its feedback to its ckn column
@@ -120,9 +127,11 @@ proc ::relatchgen::clkgate_rows {drive {order clock_beside_nand}} {
                 lappend n [list gate MNC$k CLK {*}$phase_n] [list diff [expr {$k % 2 ? "VGND" : "ckn"}]]
                 lappend p [list gate MPC$k CLK {*}$phase_p] [list diff [expr {$k % 2 ? "VPWR" : "ckn"}]]
             }
-            lappend n {diff nb}
-            if {$phases % 2} {
-                lappend p {diff VPWR}
+            if {!$paired} {
+                lappend n {diff nb}
+                if {$phases % 2} {
+                    lappend p {diff VPWR}
+                }
             }
         }
         phases_first {
@@ -147,13 +156,52 @@ proc ::relatchgen::clkgate_rows {drive {order clock_beside_nand}} {
             lappend n [list gate MNG0 GATE {*}$input_n] {diff gn} [list gate MNG1 GATE {*}$input_n] {diff VGND}
             lappend p [list gate MPG0 GATE {*}$input_p] {diff gn} [list gate MPG1 GATE {*}$input_p] {diff VPWR}
             lappend n [list gate MNF0 s {*}$forward_n] {diff m} {diff en} [list gate MNE0 s {*}$enable_n] \
-                {diff VGND} {diff nb}
+                {diff VGND}
+            if {!$paired} {
+                lappend n {diff nb}
+            }
             lappend p [list gate MPF0 s {*}$forward_p] {diff m} {diff en} [list gate MPE0 s {*}$enable_p] \
                 {diff VPWR}
         }
         default {
             error "relatchgen: the clock gate has no column order '$order'"
         }
+    }
+
+    if {$paired} {
+        set fingers [clkgate_fingers nand $drive]
+        set k 0
+        if {$phases % 2 && [lindex $p end 1] ne "VPWR"} {
+            lappend p {diff VPWR}
+        }
+
+        # The enable PMOS over an empty position, from the supply that CKN
+        # ends on
+        lappend n {none}
+        if {$k < $fingers} {
+            lappend n {diff nb}
+        }
+        lappend p [list gate MPB0 en {*}$hold_p] {diff nb}
+
+        # The NAND2 fingers in mirrored pairs: each enable NMOS cut under an
+        # extra output PMOS, the output NMOS of a pair on one GCLK column, a
+        # last odd finger alone
+        for {} {$k < $fingers} {incr k 2} {
+            set a $k
+            lappend n [list gate MNA$a CLK {*}$nand_n] [list diff na$a open] [list gate MNB$a en {*}$nand_n cut] \
+                {diff VGND} [list gate MNO$a nb {*}$output_n] {diff GCLK}
+            lappend p [list gate MPA$a CLK {*}$nand_p] {diff VPWR} [list gate MPO[expr {2 * $a}] nb {*}$output_p cut] \
+                {diff GCLK} [list gate MPO[expr {2 * $a + 1}] nb {*}$output_p] {diff VPWR}
+            if {$k + 1 < $fingers} {
+                set b [expr {$k + 1}]
+                lappend n [list gate MNO$b nb {*}$output_n] {diff VGND} [list gate MNB$b en {*}$nand_n cut] \
+                    [list diff na$b open] [list gate MNA$b CLK {*}$nand_n] {diff nb}
+                lappend p [list gate MPO[expr {2 * $b}] nb {*}$output_p] {diff GCLK} \
+                    [list gate MPO[expr {2 * $b + 1}] nb {*}$output_p cut] {diff VPWR} \
+                    [list gate MPA$b CLK {*}$nand_p] {diff nb}
+            }
+        }
+        return [dict create N $n P $p]
     }
 
     # NAND2 fingers, each with its enable NMOS and its output fingers
@@ -175,16 +223,21 @@ proc ::relatchgen::clkgate_rows {drive {order clock_beside_nand}} {
     return [dict create N $n P $p]
 }
 
-# The column orders that the clock gate offers, in the order tried
-proc ::relatchgen::clkgate_orders {} {
-    return {clock_beside_nand phases_first}
+# The column orders that the clock gate of drive X offers, in the order
+# tried: the paired orders first from X = 2, where pairing the enable NMOS
+# with extra output PMOS saves X - 1 positions, and last at X = 1, where
+# both kinds have 13 positions
+proc ::relatchgen::clkgate_orders {drive} {
+    set single {clock_beside_nand phases_first}
+    set paired {paired_phases_first paired_clock_beside_nand}
+    return [expr {$drive >= 2 ? [concat $paired $single] : [concat $single $paired]}]
 }
 
 # Plan a clock gate of drive X in the first order that routes, replaying
 # a record of its spreads where one is given
 proc ::relatchgen::clkgate_plan {drive {record {}}} {
     set orders {}
-    foreach order [clkgate_orders] {
+    foreach order [clkgate_orders $drive] {
         lappend orders $order [clkgate_rows $drive $order]
     }
     return [plan_orders $orders {{CLK input} {GATE input} {GCLK output}} $record]

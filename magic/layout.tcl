@@ -58,43 +58,77 @@ proc ::relatchgen::fixed_shapes {placement width} {
     return $shapes
 }
 
-# Gate groups: runs of neighbouring gate columns on one net, uncut or cut
+# Gate groups: runs of neighbouring gate columns on one net. A cut gate
+# joins the run of its neighbours on its net, so that one pad serves them
+# all, but a group never holds cut gates of both rows, since its pad must
+# keep to its cut row's half of the channel; its kind is the row of its cut
+# gates, or shared where it has none. Each gate is {x half end row}, where
+# end is the edge of a cut gate's row that its poly leaves from.
 proc ::relatchgen::gate_groups {placement} {
     set fingers [dict get $placement fingers]
     set count [expr {[llength $fingers] / 2}]
     set groups {}
-    foreach kind {shared N P} {
-        set current {}
-        for {set k 0} {$k < $count} {incr k} {
-            set n [lindex $fingers $k]
-            set p [lindex $fingers [expr {$k + $count}]]
-            set finger [expr {$kind eq "P" ? $p : $n}]
-            set member [expr {$kind eq "shared" ? ![dict get $n cut] : [dict get $n cut] && ![dict get $finger empty]}]
-            if {!$member} {
-                if {[llength $current] > 0} {
-                    lappend groups $current
-                    set current {}
+    set open {}
+    for {set k 0} {$k < $count} {incr k} {
+        set n [lindex $fingers $k]
+        set p [lindex $fingers [expr {$k + $count}]]
+
+        # List this column's gates: one shared gate, or a cut gate a row
+        set column {}
+        if {![dict get $n cut]} {
+            set half [expr {min([dict get $n gate_half], [dict get $p gate_half])}]
+            lappend column [list shared [dict get $n net] [list [dict get $n x] $half [dict get $n top] shared]]
+        } else {
+            foreach finger [list $n $p] row {N P} {
+                if {![dict get $finger empty]} {
+                    set end [expr {$row eq "P" ? [dict get $finger bottom] : [dict get $finger top]}]
+                    lappend column [list $row [dict get $finger net] [list [dict get $finger x] \
+                        [dict get $finger gate_half] $end $row]]
                 }
-                continue
-            }
-            set net [dict get $finger net]
-            set half [expr {$kind eq "shared" ? min([dict get $n gate_half], [dict get $p gate_half]) : [dict get $finger gate_half]}]
-            set end [expr {$kind eq "P" ? [dict get $p bottom] : [dict get $n top]}]
-            set gate [list [dict get $finger x] $half $end]
-            if {[llength $current] > 0 && [dict get $current net] eq $net} {
-                dict lappend current gates $gate
-            } else {
-                if {[llength $current] > 0} {
-                    lappend groups $current
-                }
-                set current [dict create kind $kind net $net gates [list $gate]]
             }
         }
-        if {[llength $current] > 0} {
-            lappend groups $current
+
+        # Extend an open group of the previous column on the same net whose
+        # kind agrees, else open a new one; close the groups left behind
+        set still {}
+        foreach entry $column {
+            lassign $entry row net gate
+            set joined 0
+            for {set index 0} {$index < [llength $open]} {incr index} {
+                set group [lindex $open $index]
+                set kind [dict get $group kind]
+                if {[dict get $group net] ne $net || !($kind eq $row || $kind eq "shared" || $row eq "shared")} {
+                    continue
+                }
+                dict lappend group gates $gate
+                if {$kind eq "shared"} {
+                    dict set group kind $row
+                }
+                lappend still $group
+                set open [lreplace $open $index $index]
+                set joined 1
+                break
+            }
+            if {!$joined} {
+                lappend still [dict create kind $row net $net gates [list $gate]]
+            }
+        }
+        set groups [concat $groups $open]
+        set open $still
+    }
+
+    # List shared groups first, then those of N and of P, each from the left
+    set sorted {}
+    foreach kind {shared N P} {
+        foreach group [lsort -integer -command {apply {{a b} {
+            expr {[lindex [dict get $a gates] 0 0] - [lindex [dict get $b gates] 0 0]}
+        }}} [concat $groups $open]] {
+            if {[dict get $group kind] eq $kind} {
+                lappend sorted $group
+            }
         }
     }
-    return $groups
+    return $sorted
 }
 
 # Shift the placement so that its first contact keeps half a diffusion space
@@ -117,7 +151,7 @@ proc ::relatchgen::cell_shifts {placement outputs} {
         set ok 1
         foreach net $outputs {
             set found 0
-            foreach x [drain_columns $placement $net] {
+            foreach x [output_columns $placement $net] {
                 if {$x + $dx in $columns} {
                     set found 1
                 }
@@ -135,6 +169,21 @@ proc ::relatchgen::cell_shifts {placement outputs} {
         lappend shifts [list $width $least]
     }
     return [lsort -integer -index 0 [lsort -integer -index 1 $shifts]]
+}
+
+# Columns that can carry the pin of an output: its drain columns, or where
+# it has none, its P contacts
+proc ::relatchgen::output_columns {placement net} {
+    set columns [drain_columns $placement $net]
+    if {[llength $columns] > 0} {
+        return $columns
+    }
+    foreach contact [dict get $placement contacts] {
+        if {[dict get $contact net] eq $net && [dict get $contact side] eq "P"} {
+            lappend columns [dict get $contact x]
+        }
+    }
+    return $columns
 }
 
 # Columns where a net has an N and a P contact at the same x
@@ -215,10 +264,26 @@ proc ::relatchgen::place_pins {store placement groups ports width} {
                 set pin [list li1 $name [expr {$x - $pin_half}] $bottom [expr {$x + $pin_half}] $top]
                 lappend options [list [list $pin] [list li1 $x $pin_half $low $high] ""]
             }
+
+            # Widen a P contact on a site column into the pin where the
+            # output has no drain column
+            if {[llength [drain_columns $placement $name]] == 0} {
+                foreach contact [dict get $placement contacts] {
+                    set x [dict get $contact x]
+                    if {[dict get $contact net] ne $name || [dict get $contact side] ne "P" || $x ni $columns} {
+                        continue
+                    }
+                    set low [dict get $contact bottom]
+                    set high [dict get $contact top]
+                    set pin [list li1 $name [expr {$x - $pin_half}] $low [expr {$x + $pin_half}] $high]
+                    lappend options [list [list $pin] [list li1 $x $pin_half $low $high] ""]
+                }
+            }
         }
 
-        # Put an input pin over a pad of its first gate group that has room,
-        # nearest first, and over another net's drain column only where no
+        # Put an input pin over a pad of its largest gate group that has
+        # room, the first group of that size and the pad nearest a site
+        # column first, and over another net's drain column only where no
         # other place has room, since the pin would cut that column's strap
         if {$direction eq "input"} {
             set pads {}
@@ -239,14 +304,16 @@ proc ::relatchgen::place_pins {store placement groups ports width} {
                         foreach column $columns {
                             if {abs($column - $x) < $pin_half + $li_half} {
                                 set blocks [blocks_strap $placement $name $column]
-                                lappend pads [list [expr {abs($column - $x)}] $index $x $y $column $blocks]
+                                lappend pads [list [expr {abs($column - $x)}] $index $x $y $column $blocks \
+                                    [expr {-[llength [dict get $group gates]]}]]
                             }
                         }
                     }
                 }
                 incr index
             }
-            set ordered [lsort -integer -index 5 [lsort -integer -index 1 [lsort -integer -index 0 $pads]]]
+            set ordered [lsort -integer -index 5 [lsort -integer -index 6 \
+                [lsort -integer -index 1 [lsort -integer -index 0 $pads]]]]
             foreach pad $ordered {
                 lassign $pad - index x y column
                 set pin [list li1 $name [expr {$column - $pin_half}] $pin_bottom [expr {$column + $pin_half}] $pin_top]
@@ -286,12 +353,26 @@ proc ::relatchgen::place_pins {store placement groups ports width} {
     return [dict create store $store shapes $shapes terminals $terminals labels $labels used_groups $used_groups]
 }
 
-# The met1 of a via on the upper track between the rows, at the pin's site
-# column, as the block router's access to a pin
+# The met1 of a via at the pin's site column, as the block router's access
+# to a pin: on the upper track between the rows, or on the track nearest it
+# that the pin covers
 proc ::relatchgen::pin_access {net pin} {
-    lassign $pin - - x1 - x2
+    variable li_half
+    lassign $pin - - x1 y1 x2 y2
     set x [expr {($x1 + $x2) / 2}]
-    set y [expr {[units $::template::track_offset] + 5 * [units $::template::track_pitch]}]
+    set pitch [units $::template::track_pitch]
+    set upper [expr {[units $::template::track_offset] + 5 * $pitch}]
+    set y $upper
+    set best ""
+    for {set track [units $::template::track_offset]} {$track < [units $::template::cell_height]} {incr track $pitch} {
+        set covered [expr {$track - $li_half >= $y1 && $track + $li_half <= $y2}]
+        if {$covered && ($best eq "" || abs($track - $upper) < abs($best - $upper))} {
+            set best $track
+        }
+    }
+    if {$best ne ""} {
+        set y $best
+    }
     return [list [lindex [jumper_shapes $net $x $y h] 1]]
 }
 
@@ -367,29 +448,63 @@ proc ::relatchgen::net_order {terminals} {
     return $order
 }
 
-# Route every net, restarting with a net that failed moved to the front
+# Route every net, restarting with a net that failed moved to the front,
+# first on trunks alone and then again with maze paths where no trunk fits.
+# In the maze round a net that fails may rip up one net routed before it,
+# the latest first, where it then routes and the other routes again after it.
 proc ::relatchgen::route_nets {store terminals width} {
     variable route_restarts
-    set order [net_order $terminals]
-    for {set attempt 0} {$attempt <= $route_restarts} {incr attempt} {
-        set trial $store
-        set routed {}
-        set failed ""
-        foreach net $order {
-            lassign [route_net $trial $net [dict get $terminals $net] $width] ok shapes
-            if {!$ok} {
-                set failed $net
-                break
+    foreach maze {0 1} {
+        set order [net_order $terminals]
+        for {set attempt 0} {$attempt <= $route_restarts} {incr attempt} {
+            set done [dict create]
+            set trial $store
+            set failed ""
+            foreach net $order {
+                lassign [route_net $trial $net [dict get $terminals $net] $width $maze] ok shapes
+                if {!$ok && $maze} {
+                    lassign [rip_up $store $done $terminals $net $width] ok done
+                    if {$ok} {
+                        set trial [store_add $store [concat {*}[dict values $done]]]
+                        continue
+                    }
+                }
+                if {!$ok} {
+                    set failed $net
+                    break
+                }
+                dict set done $net $shapes
+                set trial [store_add $trial $shapes]
             }
-            set trial [store_add $trial $shapes]
-            set routed [concat $routed $shapes]
+            if {$failed eq ""} {
+                return [list 1 [concat {*}[dict values $done]] ""]
+            }
+            set order [concat [list $failed] [lsearch -all -inline -not -exact $order $failed]]
         }
-        if {$failed eq ""} {
-            return [list 1 $routed ""]
-        }
-        set order [concat [list $failed] [lsearch -all -inline -not -exact $order $failed]]
     }
     return [list 0 {} $failed]
+}
+
+# Route a net that failed after taking up one routed net, the latest
+# first, and route that net again after it; return {1 routes} with the
+# routes of every net by name, or {0 routes} unchanged where none works
+proc ::relatchgen::rip_up {store done terminals net width} {
+    foreach other [lreverse [dict keys $done]] {
+        set without [dict remove $done $other]
+        set trial [store_add $store [concat {*}[dict values $without]]]
+        lassign [route_net $trial $net [dict get $terminals $net] $width 1] ok shapes
+        if {!$ok} {
+            continue
+        }
+        set trial [store_add $trial $shapes]
+        lassign [route_net $trial $other [dict get $terminals $other] $width 1] ok other_shapes
+        if {$ok} {
+            dict set without $net $shapes
+            dict set without $other $other_shapes
+            return [list 1 $without]
+        }
+    }
+    return [list 0 $done]
 }
 
 # Try one placement at each shift, narrowest first; return {1 plan}, or
@@ -486,8 +601,9 @@ proc ::relatchgen::plan_cell {rows ports {record {}}} {
         }
     }
 
-    # Spread every gap evenly, and keep it where it is narrower
-    for {set step 0} {$step <= $spread_count} {incr step} {
+    # Spread every gap evenly, and keep it where it is narrower; no spread
+    # at all was the first trial above
+    for {set step 1} {$step <= $spread_count} {incr step} {
         set spread [expr {$step * $spread_step}]
         if {$best ne "" && [dict get $best width] <= [lindex [lsort -integer -index 0 \
                 [cell_shifts [place_rows $rows $spread] $outputs]] 0 0]} {

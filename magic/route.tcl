@@ -175,12 +175,12 @@ proc ::relatchgen::pad_shapes {group x y} {
     set left [expr {$x - $pad_poly_half}]
     set right [expr {$x + $pad_poly_half}]
     foreach gate [dict get $group gates] {
-        lassign $gate gx half end
+        lassign $gate gx half end row
         set left [expr {min($left, $gx - $half)}]
         set right [expr {max($right, $gx + $half)}]
-        if {[dict get $group kind] eq "N"} {
+        if {$row eq "N"} {
             lappend shapes [list poly $net [expr {$gx - $half}] $end [expr {$gx + $half}] $y]
-        } elseif {[dict get $group kind] eq "P"} {
+        } elseif {$row eq "P"} {
             lappend shapes [list poly $net [expr {$gx - $half}] $y [expr {$gx + $half}] $end]
         }
     }
@@ -281,12 +281,18 @@ proc ::relatchgen::access_variants {net terminal layer level} {
         return $variants
     }
 
-    # Gate group: a pad at each position, joined by li1 or met1
+    # Gate group: a pad at each position, joined by li1 or met1. The pad
+    # of a group with cut gates keeps to its own row's edge of the channel,
+    # so that the cut gates of the other row have room for theirs.
     set group [lindex $terminal 1]
     set li1_levels [trunk_levels li1]
     set between [expr {$level >= [lindex $li1_levels 0] && $level <= [lindex $li1_levels end]}]
     lassign [pad_range [dict get $group kind]] low high
-    set y [clamp $level $low $high]
+    switch -- [dict get $group kind] {
+        N {set y $low}
+        P {set y $high}
+        default {set y [clamp $level $low $high]}
+    }
     foreach x [pad_columns $group] {
         set pad [pad_shapes $group $x $y]
         set joint [spine $net [list $x $li_half [expr {$y - $pad_half_height}] \
@@ -392,10 +398,18 @@ proc ::relatchgen::bridges {store net shapes} {
 }
 
 # Close one net on one trunk where it can, else join its terminals one by
-# one to the tree grown so far; return {1 shapes}, or {0 {}}
-proc ::relatchgen::route_net {store net terminals width} {
-    lassign [route_trunk $store $net $terminals $width] ok shapes
-    if {$ok || [llength $terminals] < 3} {
+# one to the tree grown so far, each on a trunk to a terminal of the tree,
+# or, where maze is set and no trunk fits, on a maze path to the tree;
+# return {1 shapes}, or {0 {}}
+proc ::relatchgen::route_net {store net terminals width {maze 0}} {
+    # Keep the channel between the rows for the gates' pads in the maze
+    # round: a net that reaches no gate tries met1 first
+    set layers {li1 met1}
+    if {$maze && [lsearch -index 0 $terminals gate] < 0} {
+        set layers {met1 li1}
+    }
+    lassign [route_trunk $store $net $terminals $width $layers] ok shapes
+    if {$ok || [llength $terminals] < 2 || ([llength $terminals] < 3 && !$maze)} {
         return [list $ok $shapes]
     }
     set tree [lrange $terminals 0 0]
@@ -403,11 +417,24 @@ proc ::relatchgen::route_net {store net terminals width} {
     set routed {}
     while {[llength $remaining] > 0} {
         set best {}
-        foreach terminal $remaining {
-            foreach member $tree {
-                lassign [route_trunk $store $net [list $member $terminal] $width] ok shapes
-                if {$ok && ([llength $best] == 0 || [route_cost $shapes] < [lindex $best 0])} {
+        if {[llength $terminals] > 2} {
+            foreach terminal $remaining {
+                foreach member $tree {
+                    lassign [route_trunk $store $net [list $member $terminal] $width $layers] ok shapes
+                    if {$ok && ([llength $best] == 0 || [route_cost $shapes] < [lindex $best 0])} {
+                        set best [list [route_cost $shapes] $terminal $shapes]
+                    }
+                }
+            }
+        }
+
+        # Join the first terminal that a maze path reaches
+        if {[llength $best] == 0 && $maze} {
+            foreach terminal $remaining {
+                lassign [maze_route $store $net $terminal $tree $routed $width] ok shapes
+                if {$ok} {
                     set best [list [route_cost $shapes] $terminal $shapes]
+                    break
                 }
             }
         }
@@ -425,8 +452,8 @@ proc ::relatchgen::route_net {store net terminals width} {
 
 # Close a set of terminals on one trunk: the cheapest li1 route, else the
 # cheapest met1 route; return {1 shapes}, or {0 {}} where neither closes it
-proc ::relatchgen::route_trunk {store net terminals width} {
-    foreach layer {li1 met1} {
+proc ::relatchgen::route_trunk {store net terminals width {layers {li1 met1}}} {
+    foreach layer $layers {
         set best {}
         foreach level [trunk_levels $layer] {
             lassign [trunk_route $store $net $terminals $layer $level $width] ok shapes

@@ -323,3 +323,58 @@ test magic-unknown "Magic stops with a message and a failing code for an unknown
     set code [catch {exec magic -dnull -noconsole -rcfile $rc $script < /dev/null 2>@1} output]
     list $code [regexp {relatchgen: FAILED: relatchgen: unknown cell rlg12t__nokit_1} $output]
 } -result {1 1}
+
+# Clock-gate rows in every column order: their positions and devices
+test rows-clkgate-positions "the single orders have 5X + 8 positions and the paired orders 4X + 9 at X = 1, 2 and 4" -body {
+    set found {}
+    foreach drive {1 2 4} {
+        foreach order [relatchgen::clkgate_orders $drive] {
+            set placement [relatchgen::place_rows [relatchgen::clkgate_rows $drive $order]]
+            lappend found $order $drive [llength [dict get $placement xs]]
+        }
+    }
+    set counts {}
+    foreach {order drive positions} $found {
+        set expected [expr {[string match paired_* $order] ? 4 * $drive + 9 : 5 * $drive + 8}]
+        if {$positions != $expected} {
+            lappend counts "$order at X = $drive: $positions"
+        }
+    }
+    list [llength $found] $counts
+} -result {36 {}}
+
+test rows-clkgate-devices "every order's rows hold the CDL's devices, each on its gate net at its size, and no other" -body {
+    set wrong {}
+    foreach drive {1 2 4} {
+        set cdl [lsort [lmap device [relatchgen::cdl_devices [dict replace [dict get $catalogue rlg12t__dlclkp_1] drive $drive]] {
+            lassign $device name - gate - - - width length
+            list $name $gate [format %.2f $width] [format %.2f $length]
+        }]]
+        foreach order [relatchgen::clkgate_orders $drive] {
+            set rows [relatchgen::clkgate_rows $drive $order]
+            set drawn {}
+            foreach item [concat [dict get $rows N] [dict get $rows P]] {
+                if {[lindex $item 0] eq "gate"} {
+                    lassign $item - name gate width length
+                    lappend drawn [list $name $gate [format %.2f $width] [format %.2f $length]]
+                }
+            }
+            if {[lsort $drawn] ne $cdl} {
+                lappend wrong "$order at X = $drive"
+            }
+        }
+    }
+    set wrong
+} -result {}
+
+test rows-clkgate-floor "the paired rows of dlclkp_4 have a column floor of 31 sites against the budget of 33, the single rows 35" -body {
+    set site [relatchgen::units $::template::site_width]
+    set ports {{CLK input} {GATE input} {GCLK output}}
+    lmap order {paired_phases_first paired_clock_beside_nand clock_beside_nand phases_first} {
+        expr {[relatchgen::column_floor [relatchgen::clkgate_rows 4 $order] $ports] / $site}
+    }
+} -result {31 31 35 35}
+
+test rows-clkgate-order "the clock gate refuses a column order it does not have" -body {
+    relatchgen::clkgate_rows 4 paired_nowhere
+} -returnCodes error -result {relatchgen: the clock gate has no column order 'paired_nowhere'}

@@ -199,3 +199,113 @@ test router-pin-strap "a pin over another net's drain column would cut its strap
         [relatchgen::blocks_strap $placement A [expr {$drain + $reach - 1}]] \
         [relatchgen::blocks_strap $placement A [expr {$drain + $reach}]]
 } -result {1 0 1 0}
+
+# Gate groups: a cut gate joins its neighbours on its net, but a group
+# never holds cut gates of both rows
+proc group_summary {rows} {
+    lmap group [relatchgen::gate_groups [relatchgen::place_rows $rows]] {
+        list [dict get $group kind] [dict get $group net] [llength [dict get $group gates]]
+    }
+}
+
+test router-group-merge "a cut P gate beside a shared gate of its net joins it in one group of kind P" -body {
+    group_summary [dict create \
+        N {{diff VGND} {gate MN0 A 0.65 0.15} {diff Y} {gate MN1 E 0.65 0.15 cut} {diff VGND}} \
+        P {{diff VPWR} {gate MP0 A 1.30 0.15} {diff Y} {gate MP1 A 1.30 0.15 cut} {diff VPWR}}]
+} -result {{N E 1} {P A 2}}
+
+test router-group-rows "cut gates of one net in both rows stay in two groups, each with the shared gate it touches first" -body {
+    group_summary [dict create \
+        N {{diff VGND} {gate MN0 A 0.65 0.15} {diff Y} {gate MN1 A 0.65 0.15 cut} {diff VGND} {gate MN2 C 0.65 0.15 cut} {diff Y}} \
+        P {{diff VPWR} {gate MP0 A 1.30 0.15} {diff Y} {gate MP1 B 1.30 0.15 cut} {diff VPWR} {gate MP2 A 1.30 0.15 cut} {diff Y}}]
+} -result {{N A 2} {N C 1} {P B 1} {P A 1}}
+
+# Pads of cut groups keep to their own row's edge of the channel
+test router-pad-edge "the pad of a cut P group sits at the top of its range and of a cut N group at the bottom, a shared one at the level" -body {
+    set level [lindex [relatchgen::trunk_levels li1] 4]
+    set found {}
+    foreach kind {P N shared} {
+        set group [dict create kind $kind net A gates [list [list 500 15 [expr {$kind eq "P" ? 470 : 200}] $kind]]]
+        set variant [lindex [relatchgen::access_variants A [list gate $group] li1 $level] 0]
+        set pcon [lsearch -inline -index 0 [lindex $variant 0] pcon]
+        lappend found [expr {([lindex $pcon 3] + [lindex $pcon 5]) / 2}]
+    }
+    list [expr {[lindex $found 0] == [lindex [relatchgen::pad_range P] 1]}] \
+        [expr {[lindex $found 1] == [lindex [relatchgen::pad_range N] 0]}] [expr {[lindex $found 2] == $level}]
+} -result {1 1 1}
+
+# Maze paths: a store where every single trunk between an N contact and a P
+# contact is cut, by a li1 wall through the channel and met1 bars on the
+# upper tracks at the left and on the lower tracks at the right
+proc maze_store {} {
+    set shapes {{li1 Z 480 204 520 466}}
+    foreach track [relatchgen::trunk_levels met1] {
+        if {$track >= 374} {
+            lappend shapes [list met1 Z 200 [expr {$track - 14}] 450 [expr {$track + 14}]]
+        } else {
+            lappend shapes [list met1 Z 550 [expr {$track - 14}] 800 [expr {$track + 14}]]
+        }
+    }
+    relatchgen::store_add [dict create] $shapes
+}
+
+test router-maze "a net that no trunk closes closes on a maze path of li1 and met1 that fits the store" -body {
+    set store [maze_store]
+    set terminals {{li1 150 17 66 204} {li1 850 17 466 734}}
+    lassign [relatchgen::route_net $store A $terminals 1000 0] trunk_ok
+    lassign [relatchgen::route_net $store A $terminals 1000 1] maze_ok shapes
+    list $trunk_ok $maze_ok [relatchgen::fits $store $shapes 1000] \
+        [expr {[llength [lsearch -all -index 0 $shapes mcon]] >= 2}]
+} -result {0 1 1 1}
+
+test router-maze-neck "a maze path ends on its net's wire only where a whole line width lies on it, one grid step off is refused" -body {
+    set wires {{li1 A 1011 238 1377 272}}
+    list [relatchgen::maze_on_wire $wires li1 1360 255] [relatchgen::maze_on_wire $wires li1 1361 255] \
+        [relatchgen::maze_on_wire $wires li1 1360 256] [relatchgen::maze_on_wire $wires li1 1376 272] \
+        [relatchgen::maze_on_wire $wires met1 1360 255]
+} -result {1 0 0 0 0}
+
+test router-maze-count "a maze search stops at its count of expanded nodes" -setup {
+    set saved $::relatchgen::maze_expansions
+    set ::relatchgen::maze_expansions 5
+} -body {
+    lindex [relatchgen::route_net [maze_store] A {{li1 150 17 66 204} {li1 850 17 466 734}} 1000 1] 0
+} -cleanup {
+    set ::relatchgen::maze_expansions $saved
+} -result 0
+
+# Output pins on a P contact, and the access track of a pin
+test router-output-p-contact "an output without a drain column takes its pin on a P contact at a site column" -body {
+    set rows [dict create \
+        N {{diff VGND} {gate MN0 A 0.65 0.15} {diff Y} {gate MN1 A 0.65 0.15} {diff VGND}} \
+        P {{diff Y} {gate MP0 A 1.30 0.15} {diff VPWR} {gate MP1 A 1.30 0.15} {diff Y}}]
+    set plan [relatchgen::plan_cell $rows {{A input} {Y output}}]
+    set label [lsearch -inline -index 0 [dict get $plan labels] Y]
+    lassign [lindex $label 2] x1 y1 x2 y2
+    set on_contact 0
+    foreach contact [dict get $plan placement contacts] {
+        if {[dict get $contact net] eq "Y" && [dict get $contact side] eq "P" && [dict get $contact x] == ($x1 + $x2) / 2
+                && [dict get $contact bottom] == $y1 && [dict get $contact top] == $y2} {
+            set on_contact 1
+        }
+    }
+    list $on_contact [expr {(($x1 + $x2) / 2) in [relatchgen::site_columns [dict get $plan width]]}]
+} -result {1 1}
+
+test router-pin-access "a pin's via sits on the upper track between the rows where the pin covers it, else on the nearest track it covers" -body {
+    set upper [expr {[relatchgen::units $::template::track_offset] + 5 * [relatchgen::units $::template::track_pitch]}]
+    set channel [relatchgen::pin_access A {li1 A 100 306 152 432}]
+    set contact [relatchgen::pin_access A {li1 A 100 466 152 726}]
+    list [expr {([lindex $channel 0 3] + [lindex $channel 0 5]) / 2 == $upper}] \
+        [expr {([lindex $contact 0 3] + [lindex $contact 0 5]) / 2}]
+} -result {1 510}
+
+# Input pins go over the largest group of their net
+test router-input-largest "an input pin goes over the pad of its net's largest gate group" -body {
+    set rows [dict create \
+        N {{diff Y} {gate MN0 A 0.65 0.15} {diff VGND} {gate MN1 B 0.65 0.15} {diff Y} {gate MN2 A 0.65 0.15} {diff VGND} {gate MN3 A 0.65 0.15} {diff Y}} \
+        P {{diff Y} {gate MP0 A 1.30 0.15} {diff VPWR} {gate MP1 B 1.30 0.15} {diff Y} {gate MP2 A 1.30 0.15} {diff VPWR} {gate MP3 A 1.30 0.15} {diff Y}}]
+    set plan [relatchgen::plan_cell $rows {{A input} {B input} {Y output}}]
+    lassign [lindex [lsearch -inline -index 0 [dict get $plan labels] A] 2] x1 - x2
+    expr {($x1 + $x2) / 2 > [lindex [dict get $plan placement xs] 1]}
+} -result 1

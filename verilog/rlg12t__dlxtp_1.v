@@ -29,10 +29,10 @@ module rlg12t__dlxtp_1 (
     assign Q = IQ;
 
     specify
-        (D => Q) = (0.222437, 0.267295);
-        (posedge GATE => (Q +: D)) = (0.262354, 0.271031);
-        $setuphold(negedge GATE, posedge D, -0.0459025, 0.0643229);
-        $setuphold(negedge GATE, negedge D, 0.189498, -0.0855713);
+        (D => Q) = (0.219746, 0.263549);
+        (posedge GATE => (Q +: D)) = (0.264472, 0.270436);
+        $setuphold(negedge GATE, posedge D, -0.0541219, 0.071932);
+        $setuphold(negedge GATE, negedge D, 0.182817, -0.0772868);
         $width(posedge GATE, 0.833333);
     endspecify
 endmodule

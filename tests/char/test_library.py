@@ -43,7 +43,7 @@ def test_missing_limits_are_refused(tmp_path):
 
 def test_catalogue_lists_the_drawn_cells():
     assert library.built_cells(library.read_catalogue()) == ["rlg12t__inv_4", "rlg12t__dlxtp_1", "rlg12t__dlclkp_1",
-                                                            "rlg12t__tap_1"]
+                                                            "rlg12t__dlclkp_4", "rlg12t__tap_1"]
 
 
 def test_characterised_cells_take_the_latch_and_leave_out_the_clock_gates():
