@@ -87,25 +87,33 @@ proc ::relatchgen::clamp {value low high} {
 }
 
 # Return the first shape of another net that a candidate shape touches or
-# comes nearer than the layer's spacing
+# comes nearer than the layer's spacing, reading only the bins of x near it
 proc ::relatchgen::clash {store shape} {
     variable spacing
+    variable bin_width
     lassign $shape layer net x1 y1 x2 y2
     if {![dict exists $store $layer]} {
         return ""
     }
     set space [dict get $spacing $layer]
-    foreach other [store_near $store $layer [expr {$x1 - $space}] [expr {$x2 + $space}]] {
-        lassign $other - other_net a1 b1 a2 b2
+    set cut [expr {$layer in {mcon pcon}}]
 
-        # Let a net touch its own shapes, but never place two of its cuts
-        # closer than the cut spacing unless they are one cut
-        if {$other_net eq $net && ($layer ni {mcon pcon} || [list $a1 $b1 $a2 $b2] eq [list $x1 $y1 $x2 $y2])} {
+    # Read the bins of x near the shape in place, the far shapes first out
+    for {set bin [expr {($x1 - $space) / $bin_width}]} {$bin <= ($x2 + $space) / $bin_width} {incr bin} {
+        if {![dict exists $store "$layer $bin"]} {
             continue
         }
-        set dx [expr {max(0, $a1 - $x2, $x1 - $a2)}]
-        set dy [expr {max(0, $b1 - $y2, $y1 - $b2)}]
-        if {max($dx, $dy) < $space} {
+        foreach other [dict get $store "$layer $bin"] {
+            lassign $other - other_net a1 b1 a2 b2
+            if {$a1 - $x2 >= $space || $x1 - $a2 >= $space || $b1 - $y2 >= $space || $y1 - $b2 >= $space} {
+                continue
+            }
+
+            # Let a net touch its own shapes, but never place two of its
+            # cuts closer than the cut spacing unless they are one cut
+            if {$other_net eq $net && (!$cut || ($a1 == $x1 && $b1 == $y1 && $a2 == $x2 && $b2 == $y2))} {
+                continue
+            }
             return $other
         }
     }
@@ -142,19 +150,6 @@ proc ::relatchgen::store_add {store shapes} {
         }
     }
     return $store
-}
-
-# The shapes of a layer that reach into the x range from low to high, in the
-# order they were added within each bin; a shape may appear more than once
-proc ::relatchgen::store_near {store layer low high} {
-    variable bin_width
-    set near {}
-    for {set bin [expr {$low / $bin_width}]} {$bin <= $high / $bin_width} {incr bin} {
-        if {[dict exists $store "$layer $bin"]} {
-            lappend near {*}[dict get $store "$layer $bin"]
-        }
-    }
-    return $near
 }
 
 # Shapes of a gate contact at (x, y) joined to the gates of a group
