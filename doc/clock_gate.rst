@@ -22,7 +22,7 @@ rlg12t__dlclkp_X passes CLK to GCLK while its enable is high. The enable is GATE
      - power
      - supply, ground, n-well and substrate
 
-The drives 1 and 4 are batch 1 and drive 2 is batch 2. The CDL writer (magic/cdl.tcl) writes all three from the catalogue and the sizes in magic/clkgate.tcl, and ``make schematics`` writes them to build/schematic/. dlclkp_1 is drawn (see Layout); dlclkp_2 and dlclkp_4 are schematics only.
+The drives 1 and 4 are batch 1 and drive 2 is batch 2. The CDL writer (magic/cdl.tcl) writes all three from the catalogue and the sizes in magic/clkgate.tcl, and ``make schematics`` writes them to build/schematic/. dlclkp_1 and dlclkp_4 are drawn (see Layout); dlclkp_2 is a schematic only.
 
 Circuit
 -------
@@ -101,7 +101,7 @@ The narrow NMOS and PMOS fingers (0.42 x 0.15 um) have tiles of their own, rlg12
 Layout
 ------
 
-magic/clkgate.tcl gives the rows of the clock gate for any X in two column orders, and the placer draws the first that routes. The order clock_beside_nand reads, from left to right:
+magic/clkgate.tcl gives the rows of the clock gate for any X in four column orders, and the placer draws the first that routes. The order clock_beside_nand reads, from left to right:
 
 .. list-table::
    :header-rows: 1
@@ -137,9 +137,35 @@ magic/clkgate.tcl gives the rows of the clock gate for any X in two column order
 
 The latch's ckn column stands beside CKP's gate column, both on ckn, and every CLK gate of the cell stands in one run of columns, so that neither net crosses the cell. Each NAND2 finger stands beside its output fingers, so that the wire of nb grows with X. The other order, phases_first, starts with CKN and CKP and ends the latch with the forward and enable inverters; at X = 1 it routed only in 26 sites, and it stays as the second order. The N row holds an empty position under each extra output PMOS, and the P row one over each enable NMOS but the first, since the placer never adds a dummy device.
 
-dlclkp_1 is drawn in 22 sites (10.12 x 4.08 um, 41.29 um2), one site over the column floor of its rows (21 sites), against the kit's 14 sites. Its rows have 13 positions with three diffusion breaks in the N row and four in the P row. It passes drc, abutment, lvs, pex, lef and original in ``signoff run signoff/relatchgen.toml`` on the build of commit 95f450e. The build replays its recorded spreads (magic/records/rlg12t__dlclkp_1.tcl) in one trial; the search takes 9 trials and 9.9 s of one core (the placer benchmark in the README).
+dlclkp_1 is drawn in 21 sites (9.66 x 4.08 um, 39.413 um2), on the column floor of its rows, against the kit's 14 sites. Its rows have 13 positions with three diffusion breaks in the N row and four in the P row. It passes drc, abutment, lvs, pex, lef and original in ``signoff run signoff/relatchgen.toml`` on the build of commit 5f63e52. Its one trial with no spread routes in the router's maze round; the build replays its record (magic/records/rlg12t__dlclkp_1.tcl), and the search without it takes 1 trial and 1.2 s of one core (the placer benchmark in the README). The trunk router alone had drawn it in 22 sites after 9 trials.
 
-dlclkp_4 is not drawn. Its rows in either order have 28 positions and a column floor of 35 sites, against the budget of 33, and neither order closed within 50 minutes of one core on the router of commit 95f450e (both plans were stopped by their time-out). With the router's shapes in bins of x (commit 431ca84), one trial placement of the first order took 62 s at no spread, where it failed on ckp, and 125 s and 312 s at spreads of 0.08 and 0.16 um, where it failed on nb, so a search of tens of trials still takes far more than the 2 minutes allowed. Pairing each enable NMOS but the first with an extra output PMOS on a cut column saves a position for each, and the test structure ts_cutpair holds such a pair and passes drc and lvs. In the order clock_beside_nand the pair needs a diffusion break in each row, between the NAND2's nb and the output's GCLK in the N row and between nb and VPWR in the P row, so a trial of the rows with the pairing (25 positions) had a column floor of 38 sites at X = 4, against 35 without it, and the rows do not use it. Both stand in signoff/pending under ``release:cell:rlg12t__dlclkp_4``.
+The two paired orders, paired_clock_beside_nand and paired_phases_first, take the latch of clock_beside_nand and phases_first, then put the enable PMOS over an empty position and the NAND2 fingers in mirrored pairs. Each pair reads, in both rows at once:
+
+.. list-table::
+   :header-rows: 1
+
+   * - positions
+     - N row
+     - P row
+   * - 1
+     - CLK NMOS of the first finger
+     - its CLK PMOS
+   * - 2
+     - its enable NMOS, gate cut
+     - an extra output PMOS, gate cut
+   * - 3, 4
+     - the output NMOS of both fingers, on one GCLK column
+     - two output PMOS
+   * - 5
+     - the second finger's enable NMOS, gate cut
+     - an extra output PMOS, gate cut
+   * - 6
+     - its CLK NMOS
+     - its CLK PMOS
+
+Each enable NMOS shares a column with an extra output PMOS, so the paired rows have 4X + 9 positions, against 5X + 8 in the single orders, and the pairs share their nb columns with no diffusion break between them. Each NAND2 finger still stands beside its output fingers. The output NMOS's GCLK column faces a VPWR column of the P row, so the output has no drain column and its pin is a P contact on a site column; the router joins the N and P contacts of GCLK. The paired orders come first from X = 2; at X = 1 both kinds have 13 positions, and dlclkp_1 stays in clock_beside_nand.
+
+dlclkp_4 is drawn in the order paired_phases_first in 32 sites (14.72 x 4.08 um, 60.058 um2), one site over the column floor of its rows (31 sites) and within the budget of 33, against the kit's 17 sites. It passes drc, abutment, lvs, pex, lef and original in ``signoff run signoff/relatchgen.toml`` on the build of commit 5f63e52. Its trial routes only in the router's maze round: the trunk router alone left CLK, nb or en open at every spread tried, in both paired orders. The order paired_clock_beside_nand did not route at no spread or at even spreads of 0.04 and 0.08 um, where CLK failed. The trial takes 94.2 s of one core without a record (the placer benchmark in the README), within the 2 minutes allowed, and the build replays its record (magic/records/rlg12t__dlclkp_4.tcl) in one trial. The single orders have 28 positions and a column floor of 35 sites at X = 4.
 
 Schematic study
 ---------------

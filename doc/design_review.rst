@@ -180,19 +180,19 @@ This table lists every finding of the design review and of its later reviews of 
      - The probe closed the X = 4 gate only with an even spread, and closure was not monotonic in it. The half-finger and enable_and patches change the column lists, so their builds route again, and a build that runs out of trials crashes instead of being caught.
      - blocking
      - The even spread stays as the router's last stage. Each cell's solved spreads are recorded and replayed, and each fault patch carries the spreads of its own rows, which a test builds.
-     - Partly built. Each build records its solved order and spreads in build/records/, :code:`make views` commits them to magic/records/, and a build whose rows match replays them in one trial (tcltest cases router-replay and router-replay-stale). The even spread is the router's last stage. The fault patch carries no spreads yet, because dlclkp_4 is not drawn; open in ``release:cell:rlg12t__dlclkp_4`` and ``release:fault:dlclkp4_half_fingers``.
+     - Partly built. Each build records its solved order and spreads in build/records/, :code:`make views` commits them to magic/records/, and a build whose rows match replays them in one trial (tcltest cases router-replay and router-replay-stale). The even spread is the router's last stage. dlclkp_4 is drawn and replays magic/records/rlg12t__dlclkp_4.tcl. The fault patch carries no spreads yet, because its bench is not written; open in ``release:fault:dlclkp4_half_fingers``.
    * - R4-4
      - A trial count does not bound CI time
      - The probe took 19 to 21 minutes of one core for each X = 4 gate, in ``make cells`` and again for each fault. Even at a quarter of that time, CI would end near 68 minutes against 60.
      - major
      - The replayed spreads make each build one route, and the CI budget gains a line for Magic per cell, timed on two cores.
-     - Partly built: dlxtp_1 and dlclkp_1 replay their records in one trial each, so :code:`make cells` routes each once. dlclkp_4 and the two-core CI line for Magic per cell are open in ``release:cell:rlg12t__dlclkp_4``.
+     - dlxtp_1, dlclkp_1 and dlclkp_4 replay their records in one trial each, so :code:`make cells` routes each once. The README's two-core CI table gives the Magic time of each cell.
    * - R4-5
      - Changing the router rebuilds the cells that exist
      - inv_4 and dlxtp_1 are routed by the same code. Per-gap spreading and npc clearance can change dlxtp_1's spreads or width, and then rebuilt fails on its LEF and Liberty.
      - major
      - The change that alters the router remakes and commits the views, Liberty and Verilog of every cell whose drawing changes, and runs the block again.
-     - The router changes that drew dlclkp_1 (empty positions, lined-up end contacts, cut pads near their own row, the npc clearance and the records) left inv_4 and dlxtp_1 unchanged: their built LEF equals the committed one, and the rebuilt check of :code:`signoff run` passes.
+     - The router changes that drew dlclkp_1 (empty positions, lined-up end contacts, cut pads near their own row, the npc clearance and the records) left inv_4 and dlxtp_1 unchanged: their built LEF equals the committed one, and the rebuilt check of :code:`signoff run` passes. The changes that drew dlclkp_4 (PL12 to PL18) plan inv_4 and dlxtp_1 to the same shapes as before, compared shape by shape; they change dlclkp_1's routing through PL12, while its LEF and CDL equal the committed ones. dlclkp_1 has no Liberty yet, so nothing else was remade.
    * - R5-1
      - The time-constant rule fails on the plan's sizes
      - With two enable inverter fingers at X = 4, the enable latch's regeneration time constant was 62.4 ps at tt and 162.9 ps at ss, against 53.3 and 134.3 ps at X = 1 (+17% and +21%), because the second finger loads the storage node inside the latch loop.
@@ -210,7 +210,7 @@ This table lists every finding of the design review and of its later reviews of 
      - The placer lines gate columns up across both rows, so the NAND2 keeps 2X positions for its N row and the output 2X for its P row: 5X + 8 positions, 28 at X = 4, close to the 29 on which a probe found a floor of 33 to 35 sites. A budget of 31 sites at X = 4 is under that floor, and one of 21 sites at X = 1 is under the probe's best drawing (22).
      - major
      - The budget is 22 and 33 sites, each at most two over the cell's own column floor. Pairing the NAND2's enable NMOS with the output's extra PMOS on cut columns, which would save X positions, is tried first on a test structure through drc and lvs.
-     - dlclkp_1 is drawn in 22 sites, one over the column floor of its rows (21 sites), and passes the drawn checks (Clock gate document, section Layout). ts_cutpair holds the cut-column pairing and passes drc and lvs. dlclkp_4 is open in ``release:cell:rlg12t__dlclkp_4``: its rows have 28 positions and a floor of 35 sites. With the pairing in the order clock_beside_nand they have 25 positions but a floor of 38 sites, because each pair needs a diffusion break in both rows, so the rows do not use it. The trimmed CDL has the one enable PMOS and one enable inverter finger on which the count of 5X + 8 positions rests (tcltest cases cdl-clkgate-fingers and cdl-clkgate-enable).
+     - dlclkp_1 is drawn in 21 sites, on the column floor of its rows, and dlclkp_4 in 32 sites, one over the floor of its paired rows (31 sites); both pass the drawn checks (Clock gate document, section Layout). ts_cutpair holds the cut-column pairing and passes drc and lvs. In the order clock_beside_nand the pairing needs a diffusion break in both rows (25 positions, a floor of 38 sites); the paired orders mirror each pair of NAND2 fingers so that the pairs share their nb columns with no break, and dlclkp_4 uses them. The trimmed CDL has the one enable PMOS and one enable inverter finger on which the counts of 5X + 8 and 4X + 9 positions rest (tcltest cases cdl-clkgate-fingers, cdl-clkgate-enable and rows-clkgate-positions).
    * - R5-4
      - The greatest load does not bound the latch
      - With the push-out bound at 10% of the delay at the simulated load, dlxtp_1's setup of a rising D at tt is 13.3, 34.3 and 13.0 ps at 0.5, 9.52 and 181 fF, largest in the middle, and both holds are largest at the least load; at 181 fF the allowed push-out is 115 ps. The Liberty, searched at 0.5 fF, states constraints that a more heavily loaded latch meets only with more push-out.
@@ -331,6 +331,54 @@ This table lists every finding of the design review and of its later reviews of 
      - minor
      - None taken: the search keeps growing every gap under the failing net. The issue that draws the clock gates asked for one gap at a time, and this finding is why it is not built.
      - The placer benchmark in the README (magic/benchmark.tcl).
+   * - PL12
+     - A cut gate had a contact of its own beside its net's shared gate
+     - In the paired rows of dlclkp_4 the CLK PMOS cut over an enable NMOS stands beside an uncut CLK column. Each took its own gate contact, and the two came 31 units (0.155 um) apart, under the 0.17 um licon spacing, so the CLK pin's group and the cut gate never both had a contact.
+     - major
+     - A cut gate joins the group of its net beside it, and the group takes the kind of its cut row; a group never holds cut gates of both rows (magic/layout.tcl, gate_groups). dlclkp_1's extra output PMOS now shares the contact of its output stage, which changed its routing but not its LEF.
+     - tcltest cases router-group-merge and router-group-rows; the drc and lvs checks of :code:`signoff run` on dlclkp_1 and dlclkp_4.
+   * - PL13
+     - A cut group's contact in the middle of the channel blocks the other row
+     - An nb contact of cut output PMOS sat at 1.78 um, mid-channel, and the CKN group's poly strap to its cut CLK NMOS, at the lowest place of its range, came within 0.095 um of it against the 0.21 um poly spacing, so CLK had no contact at all.
+     - major
+     - The contact of a group with cut gates sits at its own row's edge of the channel, joined to a trunk by li1 or a met1 riser; a shared group keeps its contact at the trunk's level.
+     - tcltest case router-pad-edge.
+   * - PL14
+     - An input pin on a small group can shut out a neighbour
+     - In the paired rows of dlclkp_4 the CLK pin took the contact of a one-gate CLK group beside the enable PMOS, whose own contact then had no room, so en failed even when routed first.
+     - major
+     - An input pin goes over a contact of the largest group of its net, then the nearest to a site column. Every input of inv_4, dlxtp_1 and dlclkp_1 has one group, so their pins did not move.
+     - tcltest case router-input-largest.
+   * - PL15
+     - The trunk router cannot close the paired rows of dlclkp_4
+     - In probes of earlier paired rows, every restart of the trunk router failed on CLK, nb or en at no spread and at even spreads of up to 0.20 um over the NAND2 columns, also over 61 restarts, every third in a seeded random net order. In the drawn rows the trunk round of the one trial fails all of its restarts before the maze round closes it.
+     - blocking
+     - A maze round after the trunk round (magic/maze.tcl): a net that no trunk closes joins its terminals to its tree on the cheapest grid path of li1 and met1, a net that reaches no gate tries met1 first, and a net that still fails may take up one net routed before it. The search is bounded by a count of expanded nodes. A cell that routes in the trunk round draws as before; inv_4 and dlxtp_1 plan to the same shapes as before the change.
+     - tcltest cases router-maze and router-maze-count; the drc, abutment, lvs and pex checks of :code:`signoff run` on dlclkp_4.
+   * - PL16
+     - Notch fills of a bend drawn step by step
+     - A maze path drawn one grid step at a time left diagonal gaps under the met1 spacing between steps that are not neighbours around a bend, and the notch filler filled one with metal 0.085 um from another net's met1, so the path was refused.
+     - major
+     - Each straight run of a path is one wire, so a bend is two overlapping wires. A path whose shapes or fills still clash is searched again without the nodes beside the failing fill, up to four times.
+     - tcltest case router-maze, whose path must fit its store with its fills.
+   * - PL17
+     - A maze path met its net's trunk at a neck
+     - The first dlclkp_4 had a li1 path end on the top edge of a trunk of its net, overlapping it by 0.09 um, so their union had a neck under 0.17 um: Magic and KLayout reported li.1 and Magic li.c1 in :code:`signoff run`, and in every abutment.
+     - blocking
+     - A path ends on its net's wire only where a whole line width of its layer lies on the wire.
+     - tcltest case router-maze-neck; the drc and abutment checks of :code:`signoff run` on dlclkp_4.
+   * - PL18
+     - The paired rows have no drain column for GCLK
+     - In the paired rows the output NMOS pair's GCLK column faces a VPWR column, and the output PMOS's GCLK columns face the enable and output NMOS gates, so no site column holds both contacts of GCLK and the output had no pin. An order that lines one up needs three cut columns a pair, and the strap between the output NMOS pair left their gate group no room for a contact.
+     - major
+     - An output with no drain column takes its pin on a P contact at a site column, and the router joins its N contacts to it. The block router's via on such a pin sits on the track nearest the upper channel track that the pin covers.
+     - tcltest cases router-output-p-contact and router-pin-access; the lef and abutment checks of :code:`signoff run` on dlclkp_4. The block does not hold dlclkp_4 yet (``relatchgen:routed:uses/rlg12t__dlclkp_4``).
+   * - PL19
+     - dlclkp_4 took over 2 minutes to plan
+     - Its one trial without a record took 161.5 s of one core in the placer benchmark at commit 5f63e52, because the trunk round fails every restart before the maze round routes it, and the clash check, called 1.7 million times in that trial, copied the bins near each candidate into one list before it read them.
+     - minor
+     - The clash check reads each bin in place and rejects a shape by its distance before it compares nets, with the same answer for every candidate: inv_4, dlxtp_1, dlclkp_1 and dlclkp_4 plan to the same shapes as before, compared shape by shape. The same benchmark then took 94.2 s.
+     - The placer benchmark in the README; the clash cases of tests/router.test (router-li1-space, router-met1-space, router-touch, router-corner, router-cut-own).
    * - LC1
      - A stored state's leakage from a short transient
      - The first leakage runs of dlxtp_1 held a state with GATE low for 30 ns to 1 ms with the trapezoidal method and read the VPWR current at the end. It came out between -12.6 uW and +12.6 uW, against 6.3 pW from an operating point. The inner nodes of the off stacks settle only through leakage, with a time constant near a millisecond, and the method rings on long steps.

@@ -24,8 +24,8 @@ CI runs `bash .ci/run`, which installs the Debian and Python packages it uses, c
 | rlg12t__inv_4 | Y = !A | drawn, characterised |
 | rlg12t__tap_1 | ties VPWR to the n-well and VGND to the substrate | drawn, in Liberty with area and power pins |
 | rlg12t__dlxtp_1 | D latch, transparent while GATE is high | drawn, characterised, mapped from RTL in the block |
-| rlg12t__dlclkp_1 | clock gate, GCLK = CLK & latched GATE | drawn, through the drawn checks; not characterised and not in the block yet |
-| rlg12t__dlclkp_2, _4 | clock gates of drive 2 and 4 | CDL written and studied on its schematic (doc/clock_gate.rst), not drawn yet |
+| rlg12t__dlclkp_1, _4 | clock gates of drive 1 and 4, GCLK = CLK & latched GATE | drawn, through the drawn checks; not characterised and not in the block yet |
+| rlg12t__dlclkp_2 | clock gate of drive 2 | CDL written and studied on its schematic (doc/clock_gate.rst), not drawn yet |
 | rlg12t__inv_1, buf_2, conb_1, fill_1, dlxtn_1 | batch 2 | not drawn yet |
 
 The catalogue cells.yaml lists every cell with its family, drive, pins, Liberty function and batch. A cell marked `built: false` is refused by the generator until its family is drawn.
@@ -38,12 +38,14 @@ Pin names follow sky130_fd_sc_hd, so you can swap a kit cell for one of ours in 
 |---|---|---|---|
 | rlg12t__inv_4 | 5 | 9.384 um2 (2.30 x 4.08 um) | figure `rlg12t__inv_4.area_um2` of `signoff run signoff/relatchgen.toml`, in the `.ci/run` of commit 531dbec on a fresh clone, the first inv_4 drawn by the placer (2026-12-20) |
 | sky130_fd_sc_hd__inv_4 | 5 | 6.26 um2 (2.30 x 2.72 um) | the kit's LEF |
-| rlg12t__dlxtp_1 | 15 | 28.152 um2 (6.90 x 4.08 um) | figure `rlg12t__dlxtp_1.area_um2` of `signoff run signoff/relatchgen.toml`, in the `.ci/run` of commit ff4ef48 on a fresh clone (2026-12-20) |
+| rlg12t__dlxtp_1 | 14 | 26.275 um2 (6.44 x 4.08 um) | figure `rlg12t__dlxtp_1.area_um2` of `signoff run signoff/relatchgen.toml` on the build of commit 5f63e52 (2026-12-21) |
 | sky130_fd_sc_hd__dlxtp_1 | 12 | 15.01 um2 (5.52 x 2.72 um) | the kit's LEF |
-| rlg12t__dlclkp_1 | 22 | 41.29 um2 (10.12 x 4.08 um) | figure `rlg12t__dlclkp_1.area_um2` of `signoff run signoff/relatchgen.toml` on the build of commit 95f450e (2026-12-21) |
+| rlg12t__dlclkp_1 | 21 | 39.413 um2 (9.66 x 4.08 um) | figure `rlg12t__dlclkp_1.area_um2` of `signoff run signoff/relatchgen.toml` on the build of commit 5f63e52 (2026-12-21) |
 | sky130_fd_sc_hd__dlclkp_1 | 14 | 17.52 um2 (6.44 x 2.72 um) | the kit's LEF |
+| rlg12t__dlclkp_4 | 32 | 60.058 um2 (14.72 x 4.08 um) | figure `rlg12t__dlclkp_4.area_um2` of `signoff run signoff/relatchgen.toml` on the build of commit 5f63e52 (2026-12-21) |
+| sky130_fd_sc_hd__dlclkp_4 | 17 | 21.27 um2 (7.82 x 2.72 um) | the kit's LEF |
 
-Both inverters are five sites wide, so the difference is the 12-track height against the kit's 2.72 um. The latch is 1.25 times as wide as the kit's, because its eight gate columns have three diffusion breaks and some of them are spread apart for the router (see The D latch below). The clock gate is 1.57 times as wide as the kit's dlclkp_1: it has 13 gate positions against the kit's 10 devices a row, with a GATE inverter of two fingers, an enable inverter apart from the latch and an output stage of one NMOS and two PMOS fingers (doc/clock_gate.rst), and three diffusion breaks in the N row and four in the P row. dlclkp_4 is not drawn yet: its rows have 28 positions and a column floor of 35 sites, against the budget of 33.
+Both inverters are five sites wide, so the difference is the 12-track height against the kit's 2.72 um. The latch is 1.17 times as wide as the kit's, because its eight gate columns have three diffusion breaks (see The D latch below); it sits on the column floor of its rows, with no spread. The clock gate is 1.5 times as wide as the kit's dlclkp_1, on the column floor of its rows: it has 13 gate positions against the kit's 10 devices a row, with a GATE inverter of two fingers, an enable inverter apart from the latch and an output stage of one NMOS and two PMOS fingers (doc/clock_gate.rst), and three diffusion breaks in the N row and four in the P row. dlclkp_4 is 1.88 times as wide as the kit's: its paired rows have 25 gate positions against the 10 devices a row of the kit's netlist, and a column floor of 31 sites against the budget of 33, and the one trial that closed it is one site over the floor.
 
 ## The template
 
@@ -97,27 +99,27 @@ rlg12t__dlxtp_1 holds a GATE inverter pair that makes the phases GN and GP, a D 
 
 The devices of opposite type that share a clock phase sit on one uncut gate column: the pass NMOS with the feedback PMOS on GP, and the feedback NMOS with the pass PMOS on GN. The router cannot close the arrangement with cut columns (see above). The D inverter shares a supply column with the feedback, and the forward inverter one with the output inverter.
 
-tests/built/test_dlxtp1_transient.py runs tests/cases/dlxtp_1_transient.sp on the extracted latch at ss (1.60 V, 100 C) and ff (1.95 V, -40 C), with 5 fF on Q and 50 ps ramps. The deck states its pass criterion: with GATE high, Q reaches D's rail within 10% of VDD before D's next edge, both ways. With GATE low, Q stays within 10% of VDD of its rail while D toggles. A GATE pulse of 1.35 ns, at least three times the longer write time, writes s and Q both ways against the feedback. The run of `pytest -s tests/built/test_dlxtp1_transient.py` on commit bf6c5a2 measured:
+tests/built/test_dlxtp1_transient.py runs tests/cases/dlxtp_1_transient.sp on the extracted latch at ss (1.60 V, 100 C) and ff (1.95 V, -40 C), with 5 fF on Q and 50 ps ramps. The deck states its pass criterion: with GATE high, Q reaches D's rail within 10% of VDD before D's next edge, both ways. With GATE low, Q stays within 10% of VDD of its rail while D toggles. A GATE pulse of 1.35 ns, at least three times the longer write time, writes s and Q both ways against the feedback. The run of `pytest -s tests/built/test_dlxtp1_transient.py` on the 14-site latch of commit 5f63e52 measured:
 
 | figure | ss | ff |
 |---|---|---|
-| D to Q, D rising / falling | 251 / 302 ps | 116 / 149 ps |
-| write of s, rising / falling | 421 / 291 ps | 228 / 128 ps |
-| s after the writes, high / low | 1.582 / 0.003 V | 1.947 / 0.000 V |
+| D to Q, D rising / falling | 246 / 296 ps | 114 / 146 ps |
+| write of s, rising / falling | 415 / 292 ps | 226 / 129 ps |
+| s after the writes, high / low | 1.581 / 0.003 V | 1.946 / 0.000 V |
 
 The deck cannot see a missing feedback device, because a held node does not droop within a practical transient, so that is left to lvs.
 
-The latch's Liberty gives these figures. The delays are at a D or GATE slew of 0.0531329 ns and a load of 3.57 fF (the third entries of their tables), setup and hold at the least slews of the constraint tables (GATE and D 0.01 ns), and the pulse width at a GATE slew of 0.01 ns. They are from the Liberty files that `make lib` wrote at commit a8931b3, which lib/ holds.
+The latch's Liberty gives these figures. The delays are at a D or GATE slew of 0.0531329 ns and a load of 3.57 fF (the third entries of their tables), setup and hold at the least slews of the constraint tables (GATE and D 0.01 ns), and the pulse width at a GATE slew of 0.01 ns. They are from the Liberty files that `make lib` wrote for the 14-site latch at commit 5f63e52, which lib/ holds.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| D to Q, Q rising / falling | 158 / 199 ps | 245 / 299 ps | 114 / 150 ps |
-| GATE to Q, Q rising / falling | 199 / 213 ps | 306 / 323 ps | 147 / 153 ps |
-| setup of D rising / falling | 13.3 / 104.0 ps | 35.4 / 161.8 ps | 0.0 / 71.8 ps |
-| hold of D rising / falling | 0.0 / -52.6 ps | -10.8 / -114.1 ps | 9.4 / -28.5 ps |
-| min_pulse_width of GATE | 121.8 ps | 191.0 ps | 80.3 ps |
-| capacitance of D / GATE | 2.93 / 3.05 fF | 2.87 / 2.99 fF | 2.97 / 3.09 fF |
-| cell leakage | 9.3 pW | 38.2 pW | 28.7 pW |
+| D to Q, Q rising / falling | 156 / 196 ps | 241 / 293 ps | 113 / 148 ps |
+| GATE to Q, Q rising / falling | 201 / 212 ps | 308 / 321 ps | 149 / 154 ps |
+| setup of D rising / falling | 8.5 / 100.7 ps | 26.4 / 156.6 ps | -3.1 / 68.7 ps |
+| hold of D rising / falling | 4.2 / -46.0 ps | -4.0 / -107.4 ps | 12.2 / -25.3 ps |
+| min_pulse_width of GATE | 121.5 ps | 188.9 ps | 80.5 ps |
+| capacitance of D / GATE | 2.93 / 3.04 fF | 2.87 / 2.98 fF | 2.97 / 3.08 fF |
+| cell leakage | 9.3 pW | 37.4 pW | 28.7 pW |
 
 The kit's dlxtp_1 states its min_pulse_width as the full ramp at GATE slews of 0.5 and 1.5 ns, and so does this latch, because a shorter pulse cannot reach the rail (see Characterisation).
 
@@ -150,7 +152,7 @@ A family procedure describes its cell as an N row and a P row, each an ordered l
 | `{gate NAME NET WIDTH LENGTH cut}` | the same, with its gate poly cut from the other row's |
 | `{none}` | an empty position: this row has no device under the other row's gate |
 
-Two diffusion columns side by side are a diffusion break. Beside an empty position the diffusion ends in a contacted column on each side, the device that faces it stands alone like a cut gate, and the next device of the row keeps a whole diffusion break from the last one before it. A shared contact lines up with the other row's contact of its net that ends beside an empty position, so the two make a drain column. The k-th gate of the N row lies under the k-th gate of the P row, and both carry one gate net unless both are cut. Gate columns on one net next to each other share a poly strap. The finger tiles set which sizes you can use:
+Two diffusion columns side by side are a diffusion break. Beside an empty position the diffusion ends in a contacted column on each side, the device that faces it stands alone like a cut gate, and the next device of the row keeps a whole diffusion break from the last one before it. A shared contact lines up with the other row's contact of its net that ends beside an empty position, so the two make a drain column. The k-th gate of the N row lies under the k-th gate of the P row, and both carry one gate net unless both are cut. Gate columns on one net next to each other share a poly strap and one gate contact, and a cut gate joins the gates of its net beside it, but a group never holds cut gates of both rows. The contact of a group with cut gates keeps to its own row's edge of the channel between the rows, so that the cut gates of the other row have room for theirs. An output takes its pin on a drain column, where its N and P contacts meet at a site column, or on a P contact at a site column where it has no drain column, and an input takes its pin over a gate contact of its largest group. The finger tiles set which sizes you can use:
 
 | row | width | length | tile |
 |---|---|---|---|
@@ -163,19 +165,20 @@ Two diffusion columns side by side are a diffusion break. Beside an empty positi
 
 The placer refuses a device under 0.42 um, a length other than 0.15 um or the keeper length, a size without a finger tile, rows with different gate counts, rows that disagree on the net or the cut of a gate column, a column empty in both rows, an uncontacted column at a row end, a break or an empty position, and a garbled column.
 
-A family may offer more than one column order: `relatchgen::plan_orders` draws the first that routes and fails with every order's message when none does. The clock gate offers two (`relatchgen::clkgate_orders`). The router spreads apart the gate columns under a net that fails, step by step, then all of them evenly, and stops after `route_trials` trial placements with the net that failed. A gate contact keeps its npc, which the GDS output grows 0.10 um around the licon, 0.235 um from each side edge, half the npc spacing. Each build writes the solved order, spreads and rows to build/records/CELL.tcl, and `make views` copies it to magic/records/. The next build replays a record whose rows match in one trial, and searches again when the rows have changed or the record no longer routes.
+A family may offer more than one column order: `relatchgen::plan_orders` draws the first that routes and fails with every order's message when none does. The clock gate offers four (`relatchgen::clkgate_orders`): the two single orders have 5X + 8 positions, and the two paired orders, which cut each enable NMOS under an extra output PMOS in mirrored pairs of NAND2 fingers, have 4X + 9; the paired orders come first from X = 2. The router closes each net on one trunk of li1 or met1 where it can, else joins its terminals one by one on trunks, and restarts with the net that failed moved to the front. Where every restart fails, it routes again in a maze round: a net that no trunk closes is joined terminal by terminal with the cheapest path of li1 and met1 over a grid (magic/maze.tcl, bounded by a count of expanded nodes), and a net that still fails may take up one net routed before it, which then routes again after it. A net that reaches no gate tries met1 first in that round, to keep the channel for the gate contacts. A cell that routes in the first round is drawn as before the maze round existed. The router spreads apart the gate columns under a net that fails, step by step, then all of them evenly, and stops after `route_trials` trial placements with the net that failed. A gate contact keeps its npc, which the GDS output grows 0.10 um around the licon, 0.235 um from each side edge, half the npc spacing. Each build writes the solved order, spreads and rows to build/records/CELL.tcl, and `make views` copies it to magic/records/. The next build replays a record whose rows match in one trial, and searches again when the rows have changed or the record no longer routes.
 
 ### Placer benchmark
 
-`tclsh magic/benchmark.tcl` plans every drawn cell without its record and prints its sites, the column floor of its rows with no spread (the narrowest cell that puts the output on a site column), the trials and the time to plan. This is a benchmark, not a timed test. The run at commit 431ca84 under `taskset -c 3` on an idle core gave:
+`tclsh magic/benchmark.tcl` plans every drawn cell without its record and prints its sites, the column floor of its rows with no spread (the narrowest cell that puts the output on a site column), the trials and the time to plan. This is a benchmark, not a timed test. The run at commit 07a9d6b under `taskset -c 6`, beside other runs on other cores, gave:
 
 | cell | sites | column floor (sites) | trials | time to plan (s) |
 |---|---|---|---|---|
 | rlg12t__inv_4 | 5 | 5 | 1 | 0.0 |
-| rlg12t__dlxtp_1 | 15 | 14 | 7 | 7.1 |
-| rlg12t__dlclkp_1 | 22 | 21 | 9 | 9.9 |
+| rlg12t__dlxtp_1 | 14 | 14 | 1 | 0.8 |
+| rlg12t__dlclkp_1 | 21 | 21 | 1 | 1.2 |
+| rlg12t__dlclkp_4 | 32 | 31 | 1 | 94.2 |
 
-inv_4's time covers both of its orders, each planned, and its trials are those of the narrower. A build that replays a record plans each cell in one trial. The router keeps its shapes in bins of x, so that a clash check reads only the shapes near its candidate; before that change the same search took 41.4 s for dlclkp_1 at commit 7a84ad7, with the same trials, records and LEF. The CDL writer never reads these rows, so LVS compares them with the family's own topology.
+inv_4's time covers both of its orders, each planned, and its trials are those of the narrower. dlxtp_1, dlclkp_1 and dlclkp_4 route in the maze round at no spread; the trunk router alone had drawn dlxtp_1 in 15 sites with 7 trials and dlclkp_1 in 22 with 9 (the run at commit 431ca84). dlclkp_4's one trial takes most of its time in the trunk round's failed restarts and in the maze round's rip-ups. A build that replays a record plans each cell in one trial. The router keeps its shapes in bins of x, so that a clash check reads only the shapes near its candidate, and reads each bin in place, rejecting a shape by its distance before its net; with a clash check that first copied the near bins into one list, the same plans took 1.6, 2.6 and 161.5 s for dlxtp_1, dlclkp_1 and dlclkp_4 at commit 5f63e52, with the same shapes. The CDL writer never reads these rows, so LVS compares them with the family's own topology.
 
 ### Test structures
 
@@ -189,7 +192,7 @@ tests/cases/structures.tcl holds seven structures that the placer draws beside t
 | ts_skew | the clock gate's output stage, a narrow NMOS finger under a unit PMOS finger, after a unit inverter |
 | ts_nand | the clock gate's NAND2, with a narrow PMOS on its second input beside a unit PMOS |
 | ts_outstage | the clock gate's output stage at X = 1, one narrow NMOS finger under two unit PMOS fingers, so the N row ends before an empty position |
-| ts_cutpair | an NMOS on its own input under an extra output PMOS, both gates cut, the pairing that would save a position of dlclkp_4 per enable NMOS |
+| ts_cutpair | an NMOS on its own input under an extra output PMOS, both gates cut, the pairing that saves a position of dlclkp_4 per enable NMOS in its paired rows |
 
 `make structures` builds them into build/structures/ and judges them with `signoff run signoff/structures.toml --only drc,lvs`. tests/structures then requires a passing drc and lvs item for every structure in the file.
 
@@ -297,7 +300,7 @@ The slack below is from build/block/timing.rpt of the `.ci/run` of commit 560c64
 | ss | 2.753 ns | 2.193 ns |
 | ff | 2.861 ns | 2.093 ns |
 
-`make check-block` runs tests/routed, which recomputes the tt slack from the Liberty tables alone. It follows a rising and a falling port edge through the driving inv_4 and the pair, with the pin capacitances of four inv_4 and one dlxtp_1 D as the port's load, the next pin as each other load, and the driving cell started at the table's least slew. On the Liberty of commit a8931b3 its setup slack of 2.824 ns and hold slack of 2.136 ns (run with `pytest -s tests/routed`) must agree with OpenSTA within 15 ps, where a swapped edge would move them by about 40 ps.
+`make check-block` runs tests/routed, which recomputes the tt slack from the Liberty tables alone. It follows a rising and a falling port edge through the driving inv_4 and the pair, with the pin capacitances of four inv_4 and one dlxtp_1 D as the port's load, the next pin as each other load, and the driving cell started at the table's least slew. On the Liberty of commit 5f63e52 its setup slack of 2.824 ns and hold slack of 2.136 ns (run with `pytest -s tests/routed`) must agree with OpenSTA within 15 ps, where a swapped edge would move them by about 40 ps.
 
 Magic reads the routed DEF with the cell layouts from build/mag/ and the tiles, never with LEF abstracts, and writes the block GDS. It stops when a cell or tile cannot be read. In that run the route had no violation, and the block held 64 inv_4, 8 dlxtp_1 and 280 tap_1 (endcaps, taps and fillers).
 
@@ -309,7 +312,7 @@ At ss the 0.18 um length gave the narrowest setup and hold window with three sig
 
 ## Clock gate
 
-dlclkp_1 is drawn by magic/clkgate.tcl in 22 sites and passes drc, abutment, lvs, pex, lef and original; its Liberty and its place in the block stand in signoff/pending. The clock gates dlclkp_2 and _4 exist as schematics. The CDL writer writes every drive from the catalogue and magic/clkgate.tcl, which gives every size with its reason, and `make schematics` writes them with inv_1 and inv_4 to build/schematic/. doc/clock_gate.rst describes the circuit and the schematic study of study/clock_gate/, which runs every rule of the circuit at five corners with 0.5 fF on each internal net and again with the wiring of the drawn dlxtp_1, beside the kit's dlclkp_1, dlclkp_2 and dlclkp_4. Run it with `make study-clock-gate` (about 42 minutes on 7 processes, not part of CI). It writes study/clock_gate/report.md and summary.json, which name the commit of the runs.
+dlclkp_1 and dlclkp_4 are drawn by magic/clkgate.tcl in 22 and 32 sites and pass drc, abutment, lvs, pex, lef and original; their Liberty and their place in the block stand in signoff/pending. The clock gate dlclkp_2 exists as a schematic. The CDL writer writes every drive from the catalogue and magic/clkgate.tcl, which gives every size with its reason, and `make schematics` writes them with inv_1 and inv_4 to build/schematic/. doc/clock_gate.rst describes the circuit and the schematic study of study/clock_gate/, which runs every rule of the circuit at five corners with 0.5 fF on each internal net and again with the wiring of the drawn dlxtp_1, beside the kit's dlclkp_1, dlclkp_2 and dlclkp_4. Run it with `make study-clock-gate` (about 42 minutes on 7 processes, not part of CI). It writes study/clock_gate/report.md and summary.json, which name the commit of the runs.
 
 The clock gate has one enable inverter finger and one enable PMOS in its NAND2 at every X. On the schematic, C(CLK) per X is the same at X = 1, 2 and 4, the GCLK pulse is at least 1.0016 times the CLK high phase over the kit's load and slew range, the enable latch's regeneration time constant at X = 2 and 4 is within 3.7% of X = 1, GCLK bumps by at most 2.2% of VDD while gated, and the step-up ring of benches/ring_stepup.sp errs by at most 1.96% with the correct cells and by at least 7.84% with dlclkp_4 at the fingers of dlclkp_2. Every drive's setup is at most 0.68 of the kit's with 0.5 fF on each internal net, and every hold is negative. With the drawn latch's wiring the rising setup of dlclkp_4 is 1.30 times the kit's at tt, against 0.8, and stands in signoff/pending. These figures are from the study's run with the code of commit 8c57a63.
 
@@ -346,7 +349,7 @@ The total is the wall time of `.ci/run`, and the install time is the rest of it 
 
 ## Tests
 
-`make unit` runs the tcltest cases in tests/, the listed misses of tests/misses.tcl and the pytest cases in tests/char/, tests/make/, tests/block/ and tests/study/. The tcltest cases cover the inverter plans for drives 1 to 8 (finger and contact counts, no li1 of another net within 0.17 um of pin A, Y on a drain at a site column), the placer's refusals and tiles (tests/placer.test: widths 0.41 and 0.415 um, a length of 0.17 um, a size with no tile, rows that disagree on gate count, gate net or cut, garbled and misplaced columns, a net that nothing drives, a supply contact in the wrong row, nets that differ only in case, empty positions (a device facing one stands alone with no tile under it, the diffusion ends in a contact on each side, the next device keeps a whole break from the last, a column empty in both rows, a garbled empty position, an open or broken end beside one and a stray diffusion column between two are refused), a contact lined up with the other row's end contact beside an empty position and two free contacts left in the middle of their ranges, the keeper tiles, the narrow contact, the 0.075 um poly spacing and the 0.25 um diffusion past the wider gate at every width change in both orders and rows, and the gate pitches), the router (tests/router.test: li1 and met1 spacing at and one grid step past the rule, touching shapes, corners, notch filling within a net and never across nets, cuts of one net at and under the cut spacing, the crossing phase of ts_tgate, ts_clkinv and dlxtp_1 on met1 with no li1 near an input pin, a cell refused when it may not spread, a cell stopped after its count of trials with the net named, the second column order taken when the first cannot route and every order's message when none can, recorded spreads replayed in one trial and rows that no longer match their record searched again, a record read back, missing, garbled or with a spread off the unit grid, and a gate contact's npc at and one grid step inside its clearance from either side edge), the CDL of dlxtp_1 against tests/cases/rlg12t__dlxtp_1.cdl and the latch at drive 2, the CDL of dlclkp_1 against tests/cases/rlg12t__dlclkp_1.cdl and the clock gate's finger counts at drives 1, 2 and 4, with one enable inverter finger and one narrow enable PMOS at each, its CLK pin on CKN and the NAND2 only, its latch unchanged from X = 1 to 4, a finger tile for every device and a refused drive of 0, the pin check (a pin exactly 0.04 um past the via, one grid step short above it or in width, off a site column, on a track in only one row orientation, and garbled), refused drives (0, 2.5 and none), refused and accepted device widths (0.41, 0.415 and 0.42 um), the CDL of inv_4 against tests/cases/rlg12t__inv_4.cdl, garbled catalogues and unknown cells. The pytest cases cover the characteriser: Liberty functions, the table axes and a slew or load just past them, every missing or garbled ngspice measurement, unsettled and coarsely stepped edges, the energy of one point against a hand calculation, the slowest side state and the greater of rise and fall in either order, the Liberty reader, and the Verilog delays. tests/char/test_waves.py covers the waveform measurements and the bisection (either side passing, its step count, a bracket with no boundary), each with garbled inputs. tests/char/test_latch.py covers the latch: the bracketed search on a pass function with a known boundary (its step count, a bracket widened downwards and upwards, one that finds no boundary after four widenings, and the pulse-width floor), the grid's brackets from each neighbour, the criterion just inside and just past each of its limits (an edge 1.099 and 1.101 times its reference delay, Q ending 0.099 and 0.101 of VDD from its rail, and a glitch of 0.099 and 0.101 of VDD), garbled waveforms, the greater of two values in either order (the pulse width of both writes, the D capacitance of the arc and of a stored state, and the energy of both stored levels), missing, garbled and misshapen measurements, axes past the tables, and a constraint slew past the tables, which stops before ngspice starts. The same file runs the bench on a stand-in for ngspice, which must refuse a missing vector and a transient that stopped early, and tests/char/test_characterise.py refuses a sequential run that fails, one at an unknown corner or without a netlist, and measurements that are missing or not JSON. tests/char/test_verilog.py also covers the latch model: its state, its paths, the setup and hold of each D edge from its own table, and refusals of a garbled latch. The cases in tests/study/ cover the feedback length study's scans, regeneration fit, spread and window choice (in either order), each with garbled inputs. tests/study/test_kit_column.py runs the study's kit job on a stand-in bench, which must keep a criterion without a boundary as none with its reason and refuse a latch node that does not follow GATE, and it refuses a missing or garbled kit result and checks which of our runs and corners the report sets beside the kit's. tests/study/test_clock_gate.py covers the clock gate study: C(CLK) per X from a known charge and from a 20 fF capacitor standing in for dlclkp_2 on the study's bench, which must measure 10 fF per X and neither 5 nor 20 fF, the spread of C(CLK) just inside and just past 5% in either order, the pulse ratio just past 1.0 on either side and a runt counted as width 0, the worst pick over loads, slews and corners in three orders, the time constant of X = 2 or 4 just inside and just past 5% of X = 1 in either order with a missing or garbled fit refused, the setup just inside and past 0.8 of the kit's, a hold just above zero against a negative kit hold, a kit figure with no boundary compared at the least load and listed by the report, the least allowance that gives the kit a boundary in either order, the middle loads just inside and past one bisection step over the least load, the gated bump just under and past 10% of VDD, the ring error from a known pair of periods in both orders, missing, repeated, garbled and non-finite figures of the ring deck, and the wiring of the drawn latch mapped onto the clock gate, with an unknown net refused. tests/study/test_enable_spread.py covers the enable latch spread study: the sigma of a four-value sample against its hand calculation, a failed or missing seed that fails its sample, the variance shares of a made-up set of terms and of a sampled linear sum, the agreement just inside and past 20% on both sides, the greatest and least picks in either order, the linear prediction of a made-up sample, the seeds under a pulse ratio of 1.0, the device and stage of each CDL line with garbled and unknown ones refused, the variant writer, and a threshold answer of ngspice that is missing or garbled. tests/study/test_threshold_spread.py reads the threshold offsets of three device sizes over ten seeds from ngspice and compares their sigma with the study's (0.7 to 1.4, so a factor of 2 fails), and tests/study/test_enable_spread_hand.py compares the study's sigma at a 1.5 ns CLK slew with CKN's threshold sigma over the CLK ramp rate. tests/study/test_clock_load_hand.py compares the study's C(CLK) of dlclkp_1 at tt with a hand calculation from the gate areas on CLK in its CDL and the models' oxide and overlap capacitance (within 30%, so a factor of 2 fails). tests/study/test_clock_gate_crosscheck.py runs tests/cases/dlclkp_1_tt_crosscheck.sp, a plain ngspice deck, and compares its GCLK pulse width within 1.5 ps and its FO3 delays and energy per cycle within 3% with the study's figures. It also runs tests/cases/dlclkp_1_tt_tau.sp, which bisects the enable latch's decision boundary in ngspice's own control loop and takes the time constant from two leads past it (within 5% of the study's fit), and tests/cases/dlclkp_4_ss_bump.sp, the gated bump of dlclkp_4 at ss (within 10%). tests/study/test_crosscheck.py simulates tests/cases/study_gate_setup.sp, a plain ngspice deck, 2% on either side of the feedback length study's half-swing and full-pulse setup at tt and the chosen length, and both must fall on the right side. The cases in tests/make/ build inv_4 from a copy of the sources, then break the copy: PDK_ROOT unset or pointing at an empty folder, an empty Magic rcfile, a missing tile and a cut-off tile must each stop the build with its message. tests/make/test_default_goal.py runs `make -n` in a copy of the sources and requires the block's place and route before the whole signoff run. It applies tests/faults/make_all_without_block.patch, a deliberate test bug that drops the block from the default goal, to a copy and must then fail, as must a garbled Makefile, a dry run without either step and one with signoff first. The cases in tests/block/ read detailed-route reports and logs: a clean route passes, while one violation, a garbled or cut-off report, a missing report or log, a log with no finished route and a report whose count disagrees with the log fail. They also run block/synth.tcl with Yosys on the committed typical Liberty, which must map the block to 64 inv_4 and, from the RTL's latch, 8 dlxtp_1, and refuse a missing Liberty or RTL file, an unknown cell, a double inversion left to abc and a cell that the Liberty does not hold.
+`make unit` runs the tcltest cases in tests/, the listed misses of tests/misses.tcl and the pytest cases in tests/char/, tests/make/, tests/block/ and tests/study/. The tcltest cases cover the inverter plans for drives 1 to 8 (finger and contact counts, no li1 of another net within 0.17 um of pin A, Y on a drain at a site column), the placer's refusals and tiles (tests/placer.test: widths 0.41 and 0.415 um, a length of 0.17 um, a size with no tile, rows that disagree on gate count, gate net or cut, garbled and misplaced columns, a net that nothing drives, a supply contact in the wrong row, nets that differ only in case, empty positions (a device facing one stands alone with no tile under it, the diffusion ends in a contact on each side, the next device keeps a whole break from the last, a column empty in both rows, a garbled empty position, an open or broken end beside one and a stray diffusion column between two are refused), a contact lined up with the other row's end contact beside an empty position and two free contacts left in the middle of their ranges, the keeper tiles, the narrow contact, the 0.075 um poly spacing and the 0.25 um diffusion past the wider gate at every width change in both orders and rows, and the gate pitches), the router (tests/router.test: li1 and met1 spacing at and one grid step past the rule, touching shapes, corners, notch filling within a net and never across nets, cuts of one net at and under the cut spacing, the crossing phase of ts_tgate, ts_clkinv and dlxtp_1 on met1 with no li1 near an input pin, a cell refused when it may not spread, a cell stopped after its count of trials with the net named, the second column order taken when the first cannot route and every order's message when none can, recorded spreads replayed in one trial and rows that no longer match their record searched again, a record read back, missing, garbled or with a spread off the unit grid, a gate contact's npc at and one grid step inside its clearance from either side edge, a cut gate joining its net's gates beside it and cut gates of both rows kept in two groups, the contact of a cut group at its own row's edge of the channel, a net that no trunk closes closed on a maze path that fits its store, a maze search stopped at its count of nodes, a path's end on its net's wire at and one grid step past a whole line width, an output's pin on a P contact where it has no drain column, a pin's access track, and an input pin over its largest group), the CDL of dlxtp_1 against tests/cases/rlg12t__dlxtp_1.cdl and the latch at drive 2, the CDL of dlclkp_1 against tests/cases/rlg12t__dlclkp_1.cdl and the clock gate's finger counts at drives 1, 2 and 4, with one enable inverter finger and one narrow enable PMOS at each, its CLK pin on CKN and the NAND2 only, its latch unchanged from X = 1 to 4, a finger tile for every device and a refused drive of 0, the clock gate's rows in every column order at drives 1, 2 and 4 (5X + 8 positions in the single orders and 4X + 9 in the paired ones, the CDL's devices on their gate nets at their sizes and no other), the column floor of dlclkp_4's rows in each order and a refused order, the pin check (a pin exactly 0.04 um past the via, one grid step short above it or in width, off a site column, on a track in only one row orientation, and garbled), refused drives (0, 2.5 and none), refused and accepted device widths (0.41, 0.415 and 0.42 um), the CDL of inv_4 against tests/cases/rlg12t__inv_4.cdl, garbled catalogues and unknown cells. The pytest cases cover the characteriser: Liberty functions, the table axes and a slew or load just past them, every missing or garbled ngspice measurement, unsettled and coarsely stepped edges, the energy of one point against a hand calculation, the slowest side state and the greater of rise and fall in either order, the Liberty reader, and the Verilog delays. tests/char/test_waves.py covers the waveform measurements and the bisection (either side passing, its step count, a bracket with no boundary), each with garbled inputs. tests/char/test_latch.py covers the latch: the bracketed search on a pass function with a known boundary (its step count, a bracket widened downwards and upwards, one that finds no boundary after four widenings, and the pulse-width floor), the grid's brackets from each neighbour, the criterion just inside and just past each of its limits (an edge 1.099 and 1.101 times its reference delay, Q ending 0.099 and 0.101 of VDD from its rail, and a glitch of 0.099 and 0.101 of VDD), garbled waveforms, the greater of two values in either order (the pulse width of both writes, the D capacitance of the arc and of a stored state, and the energy of both stored levels), missing, garbled and misshapen measurements, axes past the tables, and a constraint slew past the tables, which stops before ngspice starts. The same file runs the bench on a stand-in for ngspice, which must refuse a missing vector and a transient that stopped early, and tests/char/test_characterise.py refuses a sequential run that fails, one at an unknown corner or without a netlist, and measurements that are missing or not JSON. tests/char/test_verilog.py also covers the latch model: its state, its paths, the setup and hold of each D edge from its own table, and refusals of a garbled latch. The cases in tests/study/ cover the feedback length study's scans, regeneration fit, spread and window choice (in either order), each with garbled inputs. tests/study/test_kit_column.py runs the study's kit job on a stand-in bench, which must keep a criterion without a boundary as none with its reason and refuse a latch node that does not follow GATE, and it refuses a missing or garbled kit result and checks which of our runs and corners the report sets beside the kit's. tests/study/test_clock_gate.py covers the clock gate study: C(CLK) per X from a known charge and from a 20 fF capacitor standing in for dlclkp_2 on the study's bench, which must measure 10 fF per X and neither 5 nor 20 fF, the spread of C(CLK) just inside and just past 5% in either order, the pulse ratio just past 1.0 on either side and a runt counted as width 0, the worst pick over loads, slews and corners in three orders, the time constant of X = 2 or 4 just inside and just past 5% of X = 1 in either order with a missing or garbled fit refused, the setup just inside and past 0.8 of the kit's, a hold just above zero against a negative kit hold, a kit figure with no boundary compared at the least load and listed by the report, the least allowance that gives the kit a boundary in either order, the middle loads just inside and past one bisection step over the least load, the gated bump just under and past 10% of VDD, the ring error from a known pair of periods in both orders, missing, repeated, garbled and non-finite figures of the ring deck, and the wiring of the drawn latch mapped onto the clock gate, with an unknown net refused. tests/study/test_enable_spread.py covers the enable latch spread study: the sigma of a four-value sample against its hand calculation, a failed or missing seed that fails its sample, the variance shares of a made-up set of terms and of a sampled linear sum, the agreement just inside and past 20% on both sides, the greatest and least picks in either order, the linear prediction of a made-up sample, the seeds under a pulse ratio of 1.0, the device and stage of each CDL line with garbled and unknown ones refused, the variant writer, and a threshold answer of ngspice that is missing or garbled. tests/study/test_threshold_spread.py reads the threshold offsets of three device sizes over ten seeds from ngspice and compares their sigma with the study's (0.7 to 1.4, so a factor of 2 fails), and tests/study/test_enable_spread_hand.py compares the study's sigma at a 1.5 ns CLK slew with CKN's threshold sigma over the CLK ramp rate. tests/study/test_clock_load_hand.py compares the study's C(CLK) of dlclkp_1 at tt with a hand calculation from the gate areas on CLK in its CDL and the models' oxide and overlap capacitance (within 30%, so a factor of 2 fails). tests/study/test_clock_gate_crosscheck.py runs tests/cases/dlclkp_1_tt_crosscheck.sp, a plain ngspice deck, and compares its GCLK pulse width within 1.5 ps and its FO3 delays and energy per cycle within 3% with the study's figures. It also runs tests/cases/dlclkp_1_tt_tau.sp, which bisects the enable latch's decision boundary in ngspice's own control loop and takes the time constant from two leads past it (within 5% of the study's fit), and tests/cases/dlclkp_4_ss_bump.sp, the gated bump of dlclkp_4 at ss (within 10%). tests/study/test_crosscheck.py simulates tests/cases/study_gate_setup.sp, a plain ngspice deck, 2% on either side of the feedback length study's half-swing and full-pulse setup at tt and the chosen length, and both must fall on the right side. The cases in tests/make/ build inv_4 from a copy of the sources, then break the copy: PDK_ROOT unset or pointing at an empty folder, an empty Magic rcfile, a missing tile and a cut-off tile must each stop the build with its message. tests/make/test_default_goal.py runs `make -n` in a copy of the sources and requires the block's place and route before the whole signoff run. It applies tests/faults/make_all_without_block.patch, a deliberate test bug that drops the block from the default goal, to a copy and must then fail, as must a garbled Makefile, a dry run without either step and one with signoff first. The cases in tests/block/ read detailed-route reports and logs: a clean route passes, while one violation, a garbled or cut-off report, a missing report or log, a log with no finished route and a report whose count disagrees with the log fail. They also run block/synth.tcl with Yosys on the committed typical Liberty, which must map the block to 64 inv_4 and, from the RTL's latch, 8 dlxtp_1, and refuse a missing Liberty or RTL file, an unknown cell, a double inversion left to abc and a cell that the Liberty does not hold.
 
 `make check-lib` also runs tests/built/test_dlxtp1_transient.py, the latch's transient at ss and ff (see The D latch). Its parser refuses a missing measurement and a garbled one.
 
