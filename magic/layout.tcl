@@ -295,8 +295,9 @@ proc ::relatchgen::place_pins {store placement groups ports width} {
 
                     # Keep the pad of a cut N gate as near its own row as
                     # still meets the pin, so that the P gate of the same
-                    # column has room for its pad; a cut P gate's pad is
-                    # already at the top of its range
+                    # column has room for its pad; a cut P gate's pad at
+                    # the pin's height is already in the upper part of its
+                    # range
                     if {[dict get $group kind] eq "N"} {
                         set y [clamp [expr {$pin_bottom - $pad_half_height + $li_half}] $low $high]
                     }

@@ -324,9 +324,9 @@ proc ::relatchgen::maze_steps {levels xs layer x y} {
 }
 
 # Rebuild the cheapest path from the search: the start's access, the wires
-# and jumpers node by node, and the goal's access; return {1 shapes}, or
-# {0 shape} with the first shape that does not fit, the fills of the path's
-# notches included
+# run by run with the jumpers between them, and the goal's access; return
+# {1 shapes}, or {0 shape} with the first shape that does not fit, the fills
+# of the path's notches included
 proc ::relatchgen::maze_path {store net reached goals width} {
     set nodes [maze_nodes $reached]
     set shapes [lindex [dict get $reached [lindex $nodes 0]] 2]

@@ -98,7 +98,8 @@ proc ::relatchgen::clash {store shape} {
     set space [dict get $spacing $layer]
     set cut [expr {$layer in {mcon pcon}}]
 
-    # Read the bins of x near the shape in place, the far shapes first out
+    # Read the bins of x near the shape in place, and pass over a shape at
+    # the spacing or farther before comparing nets
     for {set bin [expr {($x1 - $space) / $bin_width}]} {$bin <= ($x2 + $space) / $bin_width} {incr bin} {
         if {![dict exists $store "$layer $bin"]} {
             continue
