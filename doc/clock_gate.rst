@@ -167,6 +167,42 @@ Each enable NMOS shares a column with an extra output PMOS, so the paired rows h
 
 dlclkp_4 is drawn in the order paired_phases_first in 32 sites (14.72 x 4.08 um, 60.058 um2), one site over the column floor of its rows (31 sites) and within the budget of 33, against the kit's 17 sites. It passes drc, abutment, lvs, pex, lef and original in ``signoff run signoff/relatchgen.toml`` on the build of commit 5f63e52. Its trial routes only in the router's maze round: the trunk router alone left CLK, nb or en open at every spread tried, in both paired orders. The order paired_clock_beside_nand did not route at no spread or at even spreads of 0.04 and 0.08 um, where CLK failed. The trial takes 94.2 s of one core without a record (the placer benchmark in the README), within the 2 minutes allowed, and the build replays its record (magic/records/rlg12t__dlclkp_4.tcl) in one trial. The single orders have 28 positions and a column floor of 35 sites at X = 4.
 
+After extraction
+----------------
+
+tests/built/test_dlclkp_transient.py runs tests/cases/dlclkp_transient.sp on the netlists that ``signoff extract`` writes for dlclkp_1 and dlclkp_4, at ss (1.60 V, 100 C) and ff (1.95 V, -40 C), with 5 fF a drive on GCLK and a CLK of 2 ns with 50 ps ramps. The deck states its criterion: with GATE high through CLK low, each GCLK pulse lasts at least the CLK high phase at half swing; with GATE low, GCLK stays under 10% of VDD; a GATE fall while CLK is high leaves that pulse whole, and a GATE rise while CLK is high keeps GCLK under 10% of VDD until the next rising CLK. The run of ``pytest -s tests/built/test_dlclkp_transient.py`` on the cells of commit 5f63e52 measured:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - dlclkp_1 ss
+     - dlclkp_1 ff
+     - dlclkp_4 ss
+     - dlclkp_4 ff
+   * - GCLK pulse, GATE high (CLK high 1000 ps)
+     - 1036.6 ps
+     - 1028.2 ps
+     - 1038.8 ps
+     - 1028.9 ps
+   * - GCLK pulse that a GATE fall meets
+     - 1036.5 ps
+     - 1028.1 ps
+     - 1038.6 ps
+     - 1028.8 ps
+   * - CLK to GCLK, rising
+     - 149.8 ps
+     - 68.3 ps
+     - 150.9 ps
+     - 69.3 ps
+   * - greatest GCLK while gated or after a late GATE rise
+     - 0.007 V
+     - 0.005 V
+     - 0.021 V
+     - 0.013 V
+
+The wire of the NAND2 output nb, summed over the extracted wire capacitors of each netlist, is 1.481 fF in dlclkp_1 and 5.954 fF in dlclkp_4, 1.481 and 1.488 fF a drive, 0.007 fF apart against the 0.3 fF allowed (``python3 -m study.clock_gate wire`` on the cells of commit 5f63e52). The paired rows keep each NAND2 finger beside its output fingers, so the wire grows with X. The circuit study's benches on the extracted netlists and the mixed step-up ring are not run yet.
+
 Schematic study
 ---------------
 

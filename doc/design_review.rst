@@ -168,7 +168,7 @@ This table lists every finding of the design review and of its later reviews of 
      - 1.5 fF of fixed wire on nb moved a schematic step-up ring by -3.5 points at tt, while 2 fF on each latch net moved it by 0.02. The drawn dlxtp_1 carries 1.1 to 2.35 fF on each internal net, so a fixed nb wire of that size would take the correct ring past the 3% row.
      - major
      - Each NAND2 finger sits beside its output-inverter finger, so that the nb wire grows with X, and the drawn gates keep nb wire per X within 0.3 fF of each other. The circuit study runs every rule with 0.5 fF a net and again with the drawn latch's wiring, and the ring runs on the extracted dlclkp_1 and dlclkp_4 until ring_stepup runs.
-     - The clock gate study runs every rule twice, the second time with the extracted wiring of dlxtp_1 on the latch nets and 2.35 fF per NAND2 finger on nb and the enable. The step-up ring errs by -0.27% and -0.31% at tt and ss with that wiring in the study's run with the code of commit 8c57a63 (doc/clock_gate.rst). The nb wire of the drawn gates and the mixed ring are open in ``release:cell:rlg12t__dlclkp_1`` and ``release:cell:rlg12t__dlclkp_4``.
+     - The clock gate study runs every rule twice, the second time with the extracted wiring of dlxtp_1 on the latch nets and 2.35 fF per NAND2 finger on nb and the enable. The step-up ring errs by -0.27% and -0.31% at tt and ss with that wiring in the study's run with the code of commit 8c57a63 (doc/clock_gate.rst). The extracted dlclkp_1 and dlclkp_4 carry 1.481 and 1.488 fF of nb wire a drive, 0.007 fF apart (``python3 -m study.clock_gate wire``, whose reader tests/study/test_clock_gate.py covers just inside and past 0.3 fF in either order and a netlist without nb). The mixed ring on the extracted cells is open in ``release:bench:ring_stepup``.
    * - R4-2
      - Spread sizing can undo the ring's fault margin
      - Doubling CKN moved the half-finger ring by -1.8 points at tt and -1.6 at ss, which would leave a +4.9% fault at 3.1 to 4.0%.

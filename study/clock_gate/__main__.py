@@ -19,11 +19,29 @@ def call(task):
         return {"error": f"{function}{arguments}: {error}"}
 
 
+def wire():
+    """Print the NAND2 output wire per drive of the extracted clock gates, and fail past its limit."""
+    try:
+        per, (difference, wide, narrow) = netlists.extracted_wire()
+    except netlists.NetlistError as error:
+        print(f"study: {error}", file=sys.stderr)
+        return 1
+    for drive, value in sorted(per.items()):
+        print(f"study: nb wire of the extracted dlclkp_{drive}: {value * 1e15 * drive:.3f} fF, "
+              f"{value * 1e15:.3f} fF a drive")
+    limit = netlists.WIRE_SPREAD_FF
+    print(f"study: the nb wire a drive of X = {wide} exceeds X = {narrow} by {difference * 1e15:.3f} fF, "
+          f"against {limit} fF")
+    return 0 if difference <= limit * 1e-15 else 1
+
+
 def main(arguments):
     parser = argparse.ArgumentParser(prog="python3 -m study.clock_gate")
-    parser.add_argument("step", choices=("run", "report"))
+    parser.add_argument("step", choices=("run", "report", "wire"))
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     options = parser.parse_args(arguments)
+    if options.step == "wire":
+        return wire()
     if options.step == "report":
         from study.clock_gate import report
         try:

@@ -24,6 +24,10 @@ LATCH_NODE = {"ours": {drive: "m" for drive in DRIVES},
               "kit": {1: "xkit.a_642_307", 2: "xkit.a_643_307", 4: "xkit.a_627_153"}}
 
 NODE_FF = 0.5
+
+# Greatest difference of the NAND2 output wire per drive between the drawn
+# clock gates (finding R4-1 of the design review)
+WIRE_SPREAD_FF = 0.3
 DRAWN_LATCH = "rlg12t__dlxtp_1"
 
 # Nets of the clock gate's enable latch and the dlxtp_1 net drawn for the
@@ -85,6 +89,36 @@ def wire_caps(text):
     if not caps:
         raise NetlistError("the extracted netlist holds no wire capacitor")
     return caps
+
+
+def wire_per_drive(texts, net="nb"):
+    """The extracted wire capacitance of one net per finger of drive, in F, from {drive: netlist text}."""
+    per = {}
+    for drive, text in texts.items():
+        caps = wire_caps(text)
+        if net not in caps:
+            raise NetlistError(f"the extracted clock gate of drive {drive} has no wiring on {net}")
+        per[drive] = caps[net] / drive
+    return per
+
+
+def wire_spread(per):
+    """The greatest difference between two drives' wire per drive, in F, with the wider and the narrower drive."""
+    if len(per) < 2:
+        raise NetlistError(f"the wire per drive needs two drives to compare, not {len(per)}")
+    worst = None
+    for wide in per:
+        for narrow in per:
+            difference = per[wide] - per[narrow]
+            if worst is None or difference > worst[0]:
+                worst = (difference, wide, narrow)
+    return worst
+
+
+def extracted_wire(net="nb", folder=EXTRACTED):
+    """The wire per drive of one net in the extracted dlclkp_1 and dlclkp_4, with its spread."""
+    per = wire_per_drive({drive: read(folder / f"{GATES[drive]}.spice") for drive in (1, 4)}, net)
+    return per, wire_spread(per)
 
 
 def drawn_latch_caps():

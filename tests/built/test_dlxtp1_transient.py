@@ -1,51 +1,16 @@
 """dlxtp_1 transparency, hold and write at ss and ff"""
 
-import math
 import os
 import pathlib
-import re
 import subprocess
 
 import pytest
 
+from spice_measures import MeasureError, measurements, parameters
+
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 DECK = ROOT / "tests" / "cases" / "dlxtp_1_transient.sp"
 CORNERS = {"ss": ("1.60", "100"), "ff": ("1.95", "-40")}
-
-
-class MeasureError(ValueError):
-    pass
-
-
-def measurements(output, names):
-    """The named .measure results in ngspice's output, refusing a missing or failed one."""
-    found = dict(re.findall(r"^(\w+)[ \t]*=[ \t]*(\S*)", output, re.M))
-    errors = [line.strip() for line in output.splitlines() if re.search(r"error|failed", line, re.I)]
-    values = {}
-    for name in names:
-        named = [line for line in errors if re.search(rf"\b{name}\b", line)] or errors
-        hint = f"; ngspice said: {' | '.join(named[:2])}" if named else ""
-        if name not in found:
-            raise MeasureError(f"ngspice printed no {name}{hint}")
-        try:
-            values[name] = float(found[name])
-        except ValueError:
-            raise MeasureError(f"{name} is '{found[name]}', not a number{hint}") from None
-        if not math.isfinite(values[name]):
-            raise MeasureError(f"{name} is {found[name]}{hint}")
-    return values
-
-
-def parameters(text):
-    """The deck's .param values that are plain numbers."""
-    found = {}
-    for line in re.findall(r"^\.param\s+(.*)$", text, re.M | re.I):
-        for name, value in re.findall(r"(\w+)=(\S+)", line):
-            try:
-                found[name] = float(value)
-            except ValueError:
-                pass
-    return found
 
 
 # Band and margin of the pass criterion, as tests/cases/dlxtp_1_transient.sp states them

@@ -255,6 +255,45 @@ def test_wire_caps_refuse_a_netlist_without_them(text):
         netlists.wire_caps(text)
 
 
+# NAND2 output wire per drive of the drawn clock gates: one drive carries
+# 1.4 fF a drive on nb, and the other 0.2999 or 0.3001 fF a drive more
+def nb_netlist(femtofarads):
+    return f"Cw0 nb GCLK {femtofarads * 0.6e-15:.6e}\nCw1 VGND nb {femtofarads * 0.4e-15:.6e}\nCw2 s m 1e-16\n"
+
+
+@pytest.mark.parametrize("extra, within", [(0.2999, True), (0.3001, False)])
+@pytest.mark.parametrize("wide_first", [True, False])
+def test_nb_wire_spread_just_inside_and_past_the_limit(extra, within, wide_first):
+    texts = {1: nb_netlist(1.4), 4: nb_netlist(4 * (1.4 + extra))}
+    if not wide_first:
+        texts = {1: nb_netlist(1.4 + extra), 4: nb_netlist(4 * 1.4)}
+    per = netlists.wire_per_drive(texts)
+    difference, wide, narrow = netlists.wire_spread(per)
+    assert difference == pytest.approx(extra * 1e-15, rel=1e-4, abs=0)
+    assert (wide, narrow) == ((4, 1) if wide_first else (1, 4))
+    assert (difference <= netlists.WIRE_SPREAD_FF * 1e-15) == within
+
+
+def test_nb_wire_per_drive_against_a_hand_sum():
+    per = netlists.wire_per_drive({4: "Cw0 nb GCLK 2e-15\nCw1 CLK nb 1e-15\nCw2 nb VPWR 1e-15\n",
+                                   1: "Cw0 nb GCLK 1e-15\n"})
+    assert per[4] == pytest.approx(1e-15, rel=1e-9, abs=0) and per[1] == pytest.approx(1e-15, rel=1e-9, abs=0)
+
+
+def test_nb_wire_refuses_a_netlist_without_the_net():
+    with pytest.raises(netlists.NetlistError, match="drive 4 has no wiring on nb"):
+        netlists.wire_per_drive({1: nb_netlist(1.4), 4: "Cw0 s m 1e-16\n"})
+
+
+def test_nb_wire_refuses_a_garbled_capacitor_and_a_single_drive(tmp_path):
+    with pytest.raises(netlists.NetlistError, match="garbled wire capacitor"):
+        netlists.wire_per_drive({1: nb_netlist(1.4), 4: "Cw0 nb GCLK 1.4f.f\n"})
+    with pytest.raises(netlists.NetlistError, match="two drives"):
+        netlists.wire_spread({1: 1.4e-15})
+    with pytest.raises(netlists.NetlistError, match="missing"):
+        netlists.extracted_wire(folder=tmp_path)
+
+
 def test_adapter_refuses_other_ports():
     kit = ".subckt sky130_fd_sc_hd__dlclkp_1 CLK GATE VGND VNB VPB VPWR Q\n.ends\n"
     with pytest.raises(netlists.NetlistError, match="ports"):
