@@ -1,7 +1,8 @@
-"""ngspice .measure results and .param values of a transient deck"""
+"""ngspice runs, .measure results and .param values of a transient deck"""
 
 import math
 import re
+import subprocess
 
 
 class MeasureError(ValueError):
@@ -37,3 +38,20 @@ def parameters(text):
             except ValueError:
                 pass
     return found
+
+
+def run_decks(decks, cwd, timeout=300):
+    """Run ngspice on each of {key: deck path} at once, each writing its log beside its deck; return {key: log}."""
+    runs = {}
+    for key, deck in decks.items():
+        with open(deck.with_suffix(".log"), "w") as log:
+            runs[key] = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=cwd, stdin=subprocess.DEVNULL,
+                                         stdout=log, stderr=subprocess.STDOUT)
+    try:
+        for run in runs.values():
+            run.wait(timeout=timeout)
+    finally:
+        for run in runs.values():
+            if run.poll() is None:
+                run.kill()
+    return {key: deck.with_suffix(".log").read_text() for key, deck in decks.items()}

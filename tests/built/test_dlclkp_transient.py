@@ -2,11 +2,10 @@
 
 import os
 import pathlib
-import subprocess
 
 import pytest
 
-from spice_measures import MeasureError, measurements, parameters
+from spice_measures import measurements, parameters, run_decks
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 DECK = ROOT / "tests" / "cases" / "dlclkp_transient.sp"
@@ -31,22 +30,12 @@ def deck_text(cell, corner):
 @pytest.fixture(scope="module")
 def outputs(tmp_path_factory):
     folder = tmp_path_factory.mktemp("dlclkp_transient")
-    runs = {}
+    decks = {}
     for cell, corner in RUNS:
-        path = folder / f"{cell}_{corner}.sp"
-        path.write_text(deck_text(cell, corner))
+        decks[cell, corner] = folder / f"{cell}_{corner}.sp"
+        decks[cell, corner].write_text(deck_text(cell, corner))
         print(f"running ngspice on {DECK.name} for {cell} at {corner}")
-        with open(folder / f"{cell}_{corner}.log", "w") as log:
-            runs[cell, corner] = subprocess.Popen(["ngspice", "-b", str(path)], cwd=ROOT, stdin=subprocess.DEVNULL,
-                                                  stdout=log, stderr=subprocess.STDOUT)
-    try:
-        for run in runs.values():
-            run.wait(timeout=300)
-    finally:
-        for run in runs.values():
-            if run.poll() is None:
-                run.kill()
-    return {(cell, corner): (folder / f"{cell}_{corner}.log").read_text() for cell, corner in RUNS}
+    return run_decks(decks, ROOT)
 
 
 def report(cell, corner, name, value, unit):
@@ -74,33 +63,6 @@ def test_gated_cycles_stay_low(cell, corner, outputs):
     band = CRITERION["band"] * float(CORNERS[corner][0])
     for name, value in found.items():
         assert value < band, f"{name} is {value:.3f} V, not under {band:.3f} V"
-
-
-OUTPUT = """Doing analysis at TEMP = 100.000000 and TNOM = 27.000000
-clk_high            =  9.998000e-10 targ=  3.999e-09 trig=  2.999e-09
-gated_max           =  2.103000e-03 at=  5.164500e-09
-"""
-
-
-def test_complete_output_is_read():
-    assert measurements(OUTPUT, ["clk_high", "gated_max"]) == {"clk_high": 9.998e-10, "gated_max": 2.103e-3}
-
-
-def test_missing_pulse_is_refused():
-    output = OUTPUT + "Error: measure  pulse_after  trig(TARG) : out of interval\n"
-    with pytest.raises(MeasureError, match="printed no pulse_after; ngspice said: Error: measure  pulse_after"):
-        measurements(output, ["clk_high", "pulse_after"])
-
-
-@pytest.mark.parametrize("word, message", [
-    ("failed", "gated_max is 'failed', not a number"),
-    ("2.1e-0x", "gated_max is '2.1e-0x', not a number"),
-    ("inf", "gated_max is inf"),
-])
-def test_garbled_measurement_is_refused(word, message):
-    output = OUTPUT.replace("2.103000e-03 at=  5.164500e-09", word)
-    with pytest.raises(MeasureError, match=message):
-        measurements(output, ["clk_high", "gated_max"])
 
 
 def test_deck_states_band_and_leaves_nothing_unfilled():

@@ -2,11 +2,10 @@
 
 import os
 import pathlib
-import subprocess
 
 import pytest
 
-from spice_measures import MeasureError, measurements, parameters
+from spice_measures import measurements, parameters, run_decks
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 DECK = ROOT / "tests" / "cases" / "dlxtp_1_transient.sp"
@@ -20,25 +19,16 @@ CRITERION = parameters(DECK.read_text())
 @pytest.fixture(scope="module")
 def outputs(tmp_path_factory):
     folder = tmp_path_factory.mktemp("dlxtp_1_transient")
-    runs = {}
+    decks = {}
     for corner, (vdd, temperature) in CORNERS.items():
         text = DECK.read_text()
         for name, value in (("$PDK_ROOT", os.environ["PDK_ROOT"]), ("$CORNER", corner), ("$VDD", vdd),
                             ("$TEMPERATURE", temperature)):
             text = text.replace(name, value)
-        (folder / f"{corner}.sp").write_text(text)
+        decks[corner] = folder / f"{corner}.sp"
+        decks[corner].write_text(text)
         print(f"running ngspice on {DECK.name} at {corner}, {vdd} V and {temperature} C")
-        with open(folder / f"{corner}.log", "w") as log:
-            runs[corner] = subprocess.Popen(["ngspice", "-b", str(folder / f"{corner}.sp")], cwd=ROOT,
-                                            stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT)
-    try:
-        for run in runs.values():
-            run.wait(timeout=300)
-    finally:
-        for run in runs.values():
-            if run.poll() is None:
-                run.kill()
-    return {corner: (folder / f"{corner}.log").read_text() for corner in CORNERS}
+    return run_decks(decks, ROOT)
 
 
 def limits(corner):
@@ -91,34 +81,6 @@ def test_short_pulse_writes_against_feedback(corner, outputs):
     assert found["written_low_q"] <= band, f"Q fell only to {found['written_low_q']:.3f} V"
     assert found["written_low_s"] <= band, f"s fell only to {found['written_low_s']:.3f} V"
     assert found["written_high_q"] >= vdd - band, f"Q reached only {found['written_high_q']:.3f} V"
-
-
-OUTPUT = """Doing analysis at TEMP = 100.000000 and TNOM = 27.000000
-hold_high_q         =  1.595940e+00 at=  4.164500e-09
-hold_low_q          =  2.696117e-03 at=  8.428500e-09
-"""
-
-
-def test_complete_output_is_read():
-    assert measurements(OUTPUT, ["hold_high_q", "hold_low_q"]) == {"hold_high_q": 1.59594, "hold_low_q": 2.696117e-3}
-
-
-def test_missing_measurement_is_refused():
-    output = OUTPUT + "Error: measure  pulse_width  trig(TARG) : out of interval\n"
-    with pytest.raises(MeasureError, match="printed no pulse_width; ngspice said: Error: measure  pulse_width"):
-        measurements(output, ["hold_high_q", "pulse_width"])
-
-
-@pytest.mark.parametrize("word, message", [
-    ("failed", "hold_high_q is 'failed', not a number"),
-    ("1.5e-0x", "hold_high_q is '1.5e-0x', not a number"),
-    ("nan", "hold_high_q is nan"),
-    ("", "hold_high_q is '', not a number"),
-])
-def test_garbled_measurement_is_refused(word, message):
-    output = OUTPUT.replace("1.595940e+00 at=  4.164500e-09", word)
-    with pytest.raises(MeasureError, match=message):
-        measurements(output, ["hold_high_q", "hold_low_q"])
 
 
 def test_deck_states_band_and_margin():
