@@ -8,7 +8,7 @@ set cases [file join [file dirname [file normalize [info script]]] cases]
 # a body that returns 1 once it passes
 set misses {
     latch-rows
-    {the router closes nets one at a time on one trunk or a tree of trunks, and finds no room for every net around the cut gate columns of the transmission gate and the feedback stack}
+    {the router closes nets one at a time on one trunk or a tree of trunks, and in its maze round on grid paths with one net taken up, and finds no room for every net around the cut gate columns of the transmission gate and the feedback stack}
     {relatchgen: net * cannot be routed}
     {
         source [file join $::cases latch_rows.tcl]

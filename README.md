@@ -292,17 +292,17 @@ The place-and-route step stops on a missing view, a netlist that does not link, 
 
 Timing is checked against a virtual clock CLK of 5 ns, because no clock gate exists yet, with 1 ns input and output delays, inv_4 driving every input and 10 fF on every output. The latches' GATE comes from a port that carries no clock, so OpenSTA leaves the eight latch D pins and the LATCHED outputs unconstrained (`check_setup -unconstrained_endpoints` lists those 16), and the slack is that of the inverter pairs until the clock gates drive GATE. The wire parasitics are estimated from the global routes saved in the database, with the layer resistance and capacitance of the kit's technology LEF. That nominal RC serves all three corners.
 
-The slack below is from build/block/timing.rpt of the `.ci/run` of commit 560c64b under `taskset -c 0,1` (2026-12-20). Its DEF was byte for byte the one of `make block` on 8 cores at the same sources.
+The slack below is from build/block/timing.rpt of the `.ci/run` of commit 67e8846 under `taskset -c 0,1` (2026-12-21), with the 14-site dlxtp_1. Its DEF was byte for byte the one of `make block` on 8 cores at the same views.
 
 | corner | worst setup slack | worst hold slack |
 |---|---|---|
-| tt | 2.828 ns | 2.128 ns |
-| ss | 2.753 ns | 2.193 ns |
-| ff | 2.861 ns | 2.093 ns |
+| tt | 2.827 ns | 2.129 ns |
+| ss | 2.753 ns | 2.194 ns |
+| ff | 2.861 ns | 2.094 ns |
 
 `make check-block` runs tests/routed, which recomputes the tt slack from the Liberty tables alone. It follows a rising and a falling port edge through the driving inv_4 and the pair, with the pin capacitances of four inv_4 and one dlxtp_1 D as the port's load, the next pin as each other load, and the driving cell started at the table's least slew. On the Liberty of commit 5f63e52 its setup slack of 2.824 ns and hold slack of 2.136 ns (run with `pytest -s tests/routed`) must agree with OpenSTA within 15 ps, where a swapped edge would move them by about 40 ps.
 
-Magic reads the routed DEF with the cell layouts from build/mag/ and the tiles, never with LEF abstracts, and writes the block GDS. It stops when a cell or tile cannot be read. In that run the route had no violation, and the block held 64 inv_4, 8 dlxtp_1 and 280 tap_1 (endcaps, taps and fillers).
+Magic reads the routed DEF with the cell layouts from build/mag/ and the tiles, never with LEF abstracts, and writes the block GDS. It stops when a cell or tile cannot be read. In that run the route had no violation, and the block held 64 inv_4, 8 dlxtp_1 and 288 tap_1 (endcaps, taps and fillers).
 
 ## Feedback length study
 
@@ -330,22 +330,22 @@ The checks drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, lock, r
 
 ### CI on two cores
 
-`make test` runs its steps in order and prints the time each took, and `make cells` prints the Magic time of each cell. The times below are from the `.ci/run` of commit 06d9277 on a fresh clone, under `taskset -c 0,1` with HOME empty (2026-12-21), beside the budget of each step on two cores.
+`make test` runs its steps in order and prints the time each took, and `make cells` prints the Magic time of each cell. The times below are from the `.ci/run` of commit 67e8846 on a fresh clone, under `taskset -c 0,1` with HOME empty (2026-12-21), beside the budget of each step on two cores.
 
 | step | what it runs | time | budget |
 |---|---|---|---|
-| install | Debian and Python packages, tool checks | 4 s | 3 min with the unit tests |
-| unit | tcltest with the placer, the router on the structures, the latch and the records, and the clock gate's CDL, the listed misses, pytest of the characteriser, the build refusals, the block scripts and the studies, with the cross-check decks of both studies | 166 s | |
-| cells | Magic, one run per cell, each replaying its record: inv_4 1 s, dlxtp_1 1 s, dlclkp_1 1 s, tap_1 under 1 s | 3 s | 3 min with the extraction and the structures |
-| structures | Magic on the seven test structures, each searched as it has no record, their drc and lvs | 45 s | |
-| lib | `signoff extract`, three corners of inv_4 and dlxtp_1, Verilog | 275 s | 8 min |
-| check-lib | the inv_4 delay deck, the latch setup deck at tt, the latch transient at ss and ff, the clock gates' transient at ss and ff, the place-and-route and GDS refusals | 75 s | |
-| block | Yosys, OpenROAD, timing, Magic GDS | 15 s | 5 min |
+| install | Debian and Python packages, tool checks | 6 s | 3 min with the unit tests |
+| unit | tcltest with the placer, the router on the structures, the maze round, the latch and the records, and the clock gate's rows and CDL, the listed misses, pytest of the characteriser, the build refusals, the block scripts and the studies, with the cross-check decks of both studies | 239 s | |
+| cells | Magic, one run per cell, each replaying its record: inv_4 1 s, dlxtp_1 3 s, dlclkp_1 2 s, dlclkp_4 91 s, tap_1 1 s | 96 s | 3 min with the extraction and the structures |
+| structures | Magic on the seven test structures, each searched as it has no record, their drc and lvs | 37 s | |
+| lib | `signoff extract`, three corners of inv_4 and dlxtp_1, Verilog | 321 s | 8 min |
+| check-lib | the inv_4 delay deck, the latch setup deck at tt, the latch transient at ss and ff, the place-and-route and GDS refusals | 213 s | |
+| block | Yosys, OpenROAD, timing, Magic GDS | 13 s | 5 min |
 | check-block | the tt slack against the Liberty tables | 2 s | |
-| signoff | `signoff run` whole, with dlclkp_1 in the library | 48 s | 30 min |
-| total | | 633 s | 53 min |
+| signoff | `signoff run` whole, with dlclkp_1 and dlclkp_4 in the library | 56 s | 30 min |
+| total | | 983 s | 53 min |
 
-The total is the wall time of `.ci/run`, and the install time is the rest of it after the steps. The same steps vary between runs on this machine: the `.ci/run` of commit e95b362 took 181 s for check-lib and 95 s for unit, and a run of that commit just before it 47 s and 72 s. In the lib step each corner of dlxtp_1 takes about two minutes of one core, so the three corners of one latch fill about half of the two cores' 8 min, and two more sequential cells at that cost would pass it (finding LC4 of the review table). dlclkp_1 is not characterised yet. The clock gate study is not part of CI, and the mismatch step of the budget does not exist yet.
+The total is the wall time of `.ci/run`, and the install time is the rest of it after the steps. The same steps vary between runs on this machine: the `.ci/run` of commit e95b362 took 181 s for check-lib and 95 s for unit, and a run of that commit just before it 47 s and 72 s. The run of commit 67e8846 had unit and cells over their shared 3 min: unit took 239 s, 73 s more than the run of commit 06d9277, and dlclkp_4 replays its record in 91 s of Magic, because its one trial routes in the maze round after every restart of the trunk round fails. The clock gates' transient deck joined check-lib after that run. In the lib step each corner of dlxtp_1 takes about two minutes of one core, so the three corners of one latch fill about half of the two cores' 8 min, and two more sequential cells at that cost would pass it (finding LC4 of the review table). The clock gates are not characterised yet. The clock gate study is not part of CI, and the mismatch step of the budget does not exist yet.
 
 ## Tests
 
