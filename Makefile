@@ -120,10 +120,15 @@ study-enable-spread: schematics
 	@$(PYTHON) -m study.enable_spread run
 	@$(PYTHON) -m study.enable_spread report
 
+# Run the tcltest cases and the listed misses beside pytest, one process
+# each, and print their output after pytest's; fail if either part fails
 unit:
-	@$(TCLSH) tests/all.tcl
-	@$(TCLSH) tests/misses.tcl
-	@$(PYTHON) -m pytest tests/char tests/make tests/block tests/study
+	@mkdir -p build
+	@{ $(TCLSH) tests/all.tcl && $(TCLSH) tests/misses.tcl; } > build/unit-tcl.log 2>&1 & tcl=$$!; \
+	  $(PYTHON) -m pytest tests/char tests/make tests/block tests/study; python=$$?; \
+	  wait $$tcl; tcl_status=$$?; cat build/unit-tcl.log; \
+	  echo "relatchgen: pytest exited $$python, tcltest and the misses $$tcl_status"; \
+	  test $$python -eq 0 && test $$tcl_status -eq 0
 
 # Compare the built Liberty with a separate ngspice deck, and try the block
 # scripts on the built views with a view or a cell missing
