@@ -201,7 +201,144 @@ tests/built/test_dlclkp_transient.py runs tests/cases/dlclkp_transient.sp on the
      - 0.021 V
      - 0.013 V
 
-The wire of the NAND2 output nb, summed over the extracted wire capacitors of each netlist, is 1.481 fF in dlclkp_1 and 5.954 fF in dlclkp_4, 1.481 and 1.488 fF a drive, 0.007 fF apart against the 0.3 fF allowed (``python3 -m study.clock_gate wire`` on the cells of commit 5f63e52). The paired rows keep each NAND2 finger beside its output fingers, so the wire grows with X. The circuit study's benches on the extracted netlists and the mixed step-up ring are not run yet.
+The wire of the NAND2 output nb, summed over the extracted wire capacitors of each netlist, is 1.481 fF in dlclkp_1 and 5.954 fF in dlclkp_4, 1.481 and 1.488 fF a drive, 0.007 fF apart against the 0.3 fF allowed (``python3 -m study.clock_gate wire`` on the cells of commit 5f63e52). The paired rows keep each NAND2 finger beside its output fingers, so the wire grows with X. ``python3 -m study.clock_gate extracted`` runs the circuit study's gate bench on the extracted dlclkp_1 and dlclkp_4 at the five corners, and its step-up ring as a mixed ring: the extracted dlclkp_1 and dlclkp_4, dlclkp_2 as its CDL with the drawn latch's wiring, and the schematic inverters. In the half-finger case dlclkp_4 is the patched schematic (tests/faults/dlclkp4_half_fingers.patch) with the drawn latch's wiring, since the patched cell is not drawn, so only dlclkp_1 is extracted. The run on the cells of commit 5f63e52 gave these figures, beside the schematic's with the drawn latch's wiring from the study's run with the code of commit 8c57a63 (section Results).
+
+C(CLK) per X, charge into CLK over a 0.1 ns edge with GCLK at 0.5 fF, against the rule of at most 5% spread over X:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, GATE
+     - extracted X = 1 (fF)
+     - extracted X = 4 (fF)
+     - extracted spread
+     - schematic, every X (fF)
+   * - tt, high
+     - 5.86
+     - 6.49
+     - 10.8%
+     - 4.75
+   * - tt, low
+     - 5.17
+     - 5.63
+     - 9.0%
+     - 4.11
+   * - ss, high
+     - 5.74
+     - 6.38
+     - 11.0%
+     - 4.63
+   * - ss, low
+     - 5.09
+     - 5.55
+     - 9.2%
+     - 4.03
+   * - ff, high
+     - 5.95
+     - 6.58
+     - 10.7%
+     - 4.84
+   * - ff, low
+     - 5.22
+     - 5.69
+     - 8.9%
+     - 4.17
+   * - sf, high
+     - 5.80
+     - 6.43
+     - 10.9%
+     - 4.69
+   * - sf, low
+     - 5.08
+     - 5.54
+     - 9.2%
+     - 4.02
+   * - fs, high
+     - 5.94
+     - 6.58
+     - 10.7%
+     - 4.83
+   * - fs, low
+     - 5.28
+     - 5.75
+     - 8.8%
+     - 4.22
+
+The extracted C(CLK) per X is 19% to 28% over the schematic's at X = 1 and 4, and it misses the 5% spread rule at every corner, by 9% to 11%. The extracted CLK wire is 0.863 fF in dlclkp_1 and 5.655 fF in dlclkp_4, 1.414 fF a drive, so the wire of dlclkp_4 grows faster than X: its CLK pin and CKN stand at one end of the cell and its NAND2 CLK gates are spread over the pairs. This stands in signoff/pending under ``release:case:clock_load_per_x``.
+
+The least GCLK pulse over the CLK high phase, over the least and greatest load of the kit's table and CLK slews of 0.01 and 1.5 ns, against the rule of at least 1.0:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - extracted X = 1
+     - extracted X = 4
+     - schematic X = 1
+     - schematic X = 4
+   * - tt
+     - 1.0033
+     - 1.0034
+     - 1.0028
+     - 1.0027
+   * - ss
+     - 1.0031
+     - 1.0032
+     - 1.0021
+     - 1.0020
+   * - ff
+     - 1.0041
+     - 1.0042
+     - 1.0038
+     - 1.0037
+   * - sf
+     - 1.0043
+     - 1.0045
+     - 1.0039
+     - 1.0039
+   * - fs
+     - 1.0024
+     - 1.0024
+     - 1.0017
+     - 1.0016
+
+The mixed step-up ring, against the rules of at most 2% with the correct cells and more than 4% with the half-finger dlclkp_4:
+
+.. list-table::
+   :header-rows: 1
+
+   * - ring
+     - corner
+     - step-up period (ps)
+     - 1x period (ps)
+     - error
+     - schematic, drawn latch's wiring
+   * - correct
+     - tt
+     - 1555.6
+     - 1556.0
+     - -0.03%
+     - -0.27%
+   * - correct
+     - ss
+     - 2389.9
+     - 2397.9
+     - -0.34%
+     - -0.31%
+   * - half-finger
+     - tt
+     - 1603.2
+     - 1556.0
+     - +3.03%
+     - +8.36%
+   * - half-finger
+     - ss
+     - 2466.1
+     - 2397.9
+     - +2.85%
+     - +8.99%
+
+The correct mixed ring meets its rule. The half-finger case does not: its step-up period at tt is within 0.1% of the all-schematic half-finger ring's (1603.2 against 1604.5 ps), while its 1x ring, with the extracted dlclkp_1, is 5.1% slower than the schematic's (1556.0 against 1480.8 ps), so a patched schematic beside an extracted reference loses most of the margin. The half-finger dlclkp_4 drawn and extracted, whose build routes again (finding R4-3), would decide it; it stands in signoff/pending under ``release:case:mixed_ring_fault``. The gated bump of the extracted cells reaches at most 4.2% of VDD (66.5 mV, dlclkp_4 at ss), against the 10% rule and 2.2% on the schematic.
 
 Schematic study
 ---------------

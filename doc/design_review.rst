@@ -1,7 +1,7 @@
 Review table
 ============
 
-This table lists every finding of the design review and of its later reviews of the plan (R2 to R5), of the first routed block (BR), of the feedback length study (FL), of the device-row placer and the drawing of the clock gate (PL), of the latch characterisation (LC), of the clock gate's schematic study (CG), of the enable latch spread study (ES) and of a trial of the README's commands on a fresh clone (MK), with its failing case, its severity, its fix and what covers it now. Where no test or run covers a finding yet, you will find the pending key of the part or bench that brings it, and that part stands in signoff/pending until it is built.
+This table lists every finding of the design review and of its later reviews of the plan (R2 to R5), of the first routed block (BR), of the feedback length study (FL), of the device-row placer and the drawing of the clock gate (PL), of the latch characterisation (LC), of the clock gate's schematic study (CG), of the enable latch spread study (ES), of a trial of the README's commands on a fresh clone (MK) and of the clock gates after extraction (AE), with its failing case, its severity, its fix and what covers it now. Where no test or run covers a finding yet, you will find the pending key of the part or bench that brings it, and that part stands in signoff/pending until it is built.
 
 .. list-table::
    :header-rows: 1
@@ -457,5 +457,17 @@ This table lists every finding of the design review and of its later reviews of 
      - major
      - The default goal builds the block, which needs :code:`lib`, and then runs :code:`signoff` in a second make, so that it waits for the block under :code:`-j` too. On a fresh clone of commit 6477b40 with HOME empty, :code:`taskset -c 0,1 make` ended in SIGNOFF OPEN with exit 0 after 4 min 59 s.
      - tests/make/test_default_goal.py, which requires the block's place and route before the whole signoff run in :code:`make -n`, and fails on a copy patched with tests/faults/make_all_without_block.patch.
+   * - AE1
+     - The extracted dlclkp_4 loads CLK more per X than dlclkp_1
+     - The circuit study's gate bench on the extracted cells gives C(CLK) per X of 5.86 fF at X = 1 and 6.49 fF at X = 4 at tt with GATE high, a spread of 10.8% against 5%, and 8.8% to 11.0% at the five corners. The extracted CLK wire is 0.863 fF in dlclkp_1 and 5.655 fF in dlclkp_4.
+     - major
+     - None yet: dlclkp_4's CLK pin and CKN stand at one end of its paired rows and its NAND2 CLK gates are spread over the pairs. Open in ``release:case:clock_load_per_x``.
+     - ``python3 -m study.clock_gate extracted`` (Clock gate document, section After extraction), whose tables tests/study/test_clock_gate.py covers on made-up results.
+   * - AE2
+     - A mixed ring hides the half-finger fault
+     - With the extracted dlclkp_1 and the patched schematic dlclkp_4, the step-up ring errs by +3.03% at tt and +2.85% at ss, under the 4% that the fault must pass; the same patched cell errs by +8.36% and +8.99% among schematics. The step-up ring moved by 0.1% while the 1x ring with the extracted dlclkp_1 slowed by 5.1%.
+     - major
+     - None yet: the half-finger dlclkp_4 must be drawn and extracted, which routes its patched rows again (finding R4-3). Open in ``release:case:mixed_ring_fault`` and ``release:fault:dlclkp4_half_fingers``.
+     - ``python3 -m study.clock_gate extracted`` (Clock gate document, section After extraction).
 
 A blocking finding is one where a check or spec row could never pass or a wrong part would sign off. A major finding fails a check or budget until it is fixed, and a minor one costs time, area, clarity or margin.

@@ -35,13 +35,36 @@ def wire():
     return 0 if difference <= limit * 1e-15 else 1
 
 
+def extracted(workers):
+    """Run the gate jobs of the extracted clock gates and the mixed rings, then print their figures."""
+    try:
+        netlists.write_half_fingers(jobs.HALF_FOLDER)
+    except netlists.NetlistError as error:
+        print(f"study: {error}", file=sys.stderr)
+        return 1
+    tasks = [task for task in jobs.extracted_tasks() if not jobs.done(jobs.task_name(task))]
+    print(f"study: {len(tasks)} jobs on {workers} processes", flush=True)
+    status = feedback.finish(tasks, workers, call)
+    if status:
+        return status
+    from study.clock_gate import report
+    try:
+        print("\n".join(report.extracted_tables()))
+    except (WaveError, netlists.NetlistError) as error:
+        print(f"study: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
 def main(arguments):
     parser = argparse.ArgumentParser(prog="python3 -m study.clock_gate")
-    parser.add_argument("step", choices=("run", "report", "wire"))
+    parser.add_argument("step", choices=("run", "report", "wire", "extracted"))
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     options = parser.parse_args(arguments)
     if options.step == "wire":
         return wire()
+    if options.step == "extracted":
+        return extracted(options.jobs)
     if options.step == "report":
         from study.clock_gate import report
         try:

@@ -48,6 +48,13 @@ RINGS = {"ours_node": ("ours", "node", None), "ours_drawn": ("ours", "drawn", No
          "kit": ("kit", "extracted", None)}
 
 
+# Mixed step-up rings: the drawn gates as extracted, the undrawn dlclkp_2
+# with the drawn latch's wiring and the schematic inverters; in the
+# half-finger case dlclkp_4 is the patched schematic, so only dlclkp_1 is
+# extracted. Each is {variant: (schematic folder, drives taken as extracted)}.
+MIXED_RINGS = {"mixed": (None, netlists.EXTRACTED_DRIVES), "half_mixed": (HALF_FOLDER, (1,))}
+
+
 def gate_name(source, wiring, drive, corner):
     return f"gate_{source}_{wiring}_x{drive}_{corner}"
 
@@ -70,8 +77,8 @@ def middle_name(wiring):
 
 def task_name(task):
     function, arguments = task
-    names = {"gate": gate_name, "ring": ring_name, "constraints": constraint_name, "fit": fit_name,
-             "middle": middle_name}
+    names = {"gate": gate_name, "ring": ring_name, "mixed_ring": ring_name, "constraints": constraint_name,
+             "fit": fit_name, "middle": middle_name}
     return names[function](*arguments)
 
 
@@ -97,6 +104,13 @@ def gate_tasks():
             for corner in CORNERS:
                 tasks.append(("gate", (source, wiring, drive, corner)))
     return tasks
+
+
+def extracted_tasks():
+    """The gate jobs of the drawn clock gates as extracted at every corner, and the mixed rings."""
+    return ([("gate", ("ours", "extracted", drive, corner)) for drive in netlists.EXTRACTED_DRIVES
+             for corner in CORNERS]
+            + [("mixed_ring", (variant, corner)) for variant in MIXED_RINGS for corner in RING_CORNERS])
 
 
 def ring_tasks():
@@ -219,11 +233,20 @@ def fit(wiring, drive, corner_name):
 
 
 def ring(variant, corner_name):
+    source, wiring, schematic = RINGS[variant]
+    return run_ring(variant, corner_name, library(source, wiring, schematic or netlists.SCHEMATIC))
+
+
+def mixed_ring(variant, corner_name):
+    schematic, drawn = MIXED_RINGS[variant]
+    return run_ring(variant, corner_name,
+                    netlists.library("ours", "extracted", schematic or netlists.SCHEMATIC, drawn=drawn))
+
+
+def run_ring(variant, corner_name, text):
     name = ring_name(variant, corner_name)
     print(f"study: {name}", flush=True)
-    source, wiring, schematic = RINGS[variant]
     corner = feedback.corner_settings(corner_name)
-    text = library(source, wiring, schematic or netlists.SCHEMATIC)
     figures = benches.ring(folder(name), corner, text, f"clock gate study, step-up ring, {variant}, {corner_name}")
     change = measure.ring_error(figures["period_stepup_ps"], figures["period_reference_ps"])
     if abs(abs(change) - figures["period_error_pct"]) > 1e-3:

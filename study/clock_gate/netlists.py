@@ -12,7 +12,13 @@ EXTRACTED = ROOT / "build" / "extracted"
 HALF_FINGERS = ROOT / "tests" / "faults" / "dlclkp4_half_fingers.patch"
 
 DRIVES = (1, 2, 4)
+
+# The drives drawn, whose netlists signoff extract writes
+EXTRACTED_DRIVES = (1, 4)
 KIT_DRIVES = (1, 2, 4)
+
+# The drives drawn, whose netlists signoff extract writes
+EXTRACTED_DRIVES = (1, 4)
 GATES = {drive: f"rlg12t__dlclkp_{drive}" for drive in DRIVES}
 INVERTERS = {1: "rlg12t__inv_1", 4: "rlg12t__inv_4"}
 KIT = "sky130_fd_sc_hd__"
@@ -181,13 +187,27 @@ def adapter(name, kit_name, kind, kit_text):
     return f".subckt {name} {' '.join(ports)}\nXkit {' '.join(kit_ports)} {kit_name}\n.ends {name}\n"
 
 
-def library(source, wiring="node", folder=SCHEMATIC, inverters=SCHEMATIC):
+def library(source, wiring="node", folder=SCHEMATIC, inverters=SCHEMATIC, drawn=EXTRACTED_DRIVES):
     """Every subcircuit that the benches instantiate, under our names.
 
-    source is ours (the CDL in folder, with the named wiring) or kit (the
-    extracted kit cells behind adapters)."""
+    source is ours (the CDL in folder, with the named wiring, or with the
+    wiring extracted: the drives in drawn as signoff extract writes them and
+    the others with the drawn latch's wiring) or kit (the extracted kit
+    cells behind adapters)."""
     parts = []
-    if source == "ours":
+    if source == "ours" and wiring == "extracted":
+        # Take the drawn gates as extracted, and the undrawn dlclkp_2 as
+        # its CDL with the drawn latch's wiring
+        latch_caps = drawn_latch_caps()
+        for drive, name in GATES.items():
+            if drive in drawn:
+                parts.append(subckt(read(EXTRACTED / f"{name}.spice"), name))
+            else:
+                text = subckt(read(folder / f"{name}.cdl"), name)
+                parts.append(wired(text, drawn_wiring(text, fingers(text), latch_caps)))
+        for name in INVERTERS.values():
+            parts.append(subckt(read(inverters / f"{name}.cdl"), name))
+    elif source == "ours":
         latch_caps = drawn_latch_caps() if wiring == "drawn" else None
         for drive, name in GATES.items():
             text = subckt(read(folder / f"{name}.cdl"), name)

@@ -50,6 +50,28 @@ def clock_load(gates):
     return rows, verdicts
 
 
+def extracted_tables():
+    """C(CLK) per X and the least GCLK pulse ratio of the extracted clock gates at every corner, as Markdown."""
+    drives = netlists.EXTRACTED_DRIVES
+    found = {(drive, corner): jobs.load(jobs.gate_name("ours", "extracted", drive, corner))
+             for drive in drives for corner in jobs.CORNERS}
+    load_rows, pulse_rows = [], []
+    for corner in jobs.CORNERS:
+        for state in ("high", "low"):
+            values = [found[drive, corner]["clock_capacitance"][state] for drive in drives]
+            load_rows.append([corner, state, *(f"{value * 1e15:.2f}" for value in values),
+                              f"{measure.spread(values) * 100:.1f}"])
+        pulse_rows.append([corner, *(f"{measure.worst(found[drive, corner]['pulses'], 'ratio')['ratio']:.4f}"
+                                     for drive in drives)])
+    ring_rows = [[variant, corner, f"{result['period_reference_ps']:.1f}", f"{result['period_stepup_ps']:.1f}",
+                  f"{result['change_pct']:+.2f}"]
+                 for variant in jobs.MIXED_RINGS for corner in jobs.RING_CORNERS
+                 for result in [jobs.load(jobs.ring_name(variant, corner))]]
+    return (table(["corner", "GATE", *(f"X = {drive} (fF)" for drive in drives), "spread (%)"], load_rows)
+            + table(["corner", *(f"X = {drive}" for drive in drives)], pulse_rows)
+            + table(["ring", "corner", "reference period (ps)", "step-up period (ps)", "change (%)"], ring_rows))
+
+
 def pulses(gates):
     rows, verdicts, limits = [], {}, []
     for source, wiring in jobs.SOURCES:

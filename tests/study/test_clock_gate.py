@@ -237,6 +237,40 @@ def test_drawn_wiring_refuses_an_unknown_net():
         netlists.drawn_wiring(CDL.replace("en s VGND", "zz s VGND"), 2, LATCH)
 
 
+def extracted_folders(tmp_path, drawn=(1, 4)):
+    """A schematic folder with the CDL above as every gate and inverter, and an extracted folder with the drawn drives."""
+    schematic, extracted = tmp_path / "schematic", tmp_path / "extracted"
+    schematic.mkdir()
+    extracted.mkdir()
+    for drive, name in netlists.GATES.items():
+        (schematic / f"{name}.cdl").write_text(CDL.replace("rlg12t__dlclkp_2", name))
+    for name in netlists.INVERTERS.values():
+        (schematic / f"{name}.cdl").write_text(f".SUBCKT {name} A VGND VNB VPB VPWR Y\n.ENDS {name}\n")
+    for drive in drawn:
+        name = netlists.GATES[drive]
+        (extracted / f"{name}.spice").write_text(f".subckt {name} CLK GATE GCLK VGND VNB VPB VPWR\n"
+                                                 f"Cw0 nb GCLK {drive}e-15\n.ends\n")
+    latch = [f"Cw{k} {net} VGND {value}" for k, (net, value) in enumerate(LATCH.items())]
+    (extracted / f"{netlists.DRAWN_LATCH}.spice").write_text("\n".join(latch) + "\n")
+    return schematic, extracted
+
+
+def test_extracted_library_takes_the_drawn_gates_as_extracted_and_wires_the_rest(tmp_path, monkeypatch):
+    schematic, extracted = extracted_folders(tmp_path)
+    monkeypatch.setattr(netlists, "EXTRACTED", extracted)
+    text = netlists.library("ours", "extracted", schematic, schematic)
+    assert "Cw0 nb GCLK 1e-15" in text and "Cw0 nb GCLK 4e-15" in text
+    dlclkp_2 = netlists.subckt(text, "rlg12t__dlclkp_2")
+    assert "Cwire_nb nb VGND 4.7e-15" in dlclkp_2 and "Cw0" not in dlclkp_2
+
+
+def test_extracted_library_refuses_a_missing_extracted_gate(tmp_path, monkeypatch):
+    schematic, extracted = extracted_folders(tmp_path, drawn=(1,))
+    monkeypatch.setattr(netlists, "EXTRACTED", extracted)
+    with pytest.raises(netlists.NetlistError, match="rlg12t__dlclkp_4.spice is missing"):
+        netlists.library("ours", "extracted", schematic, schematic)
+
+
 def test_node_wiring_puts_half_a_femtofarad_on_every_internal_net():
     wired = netlists.wired(netlists.subckt(CDL, "rlg12t__dlclkp_2"), netlists.node_wiring(CDL, 2, None))
     caps = [line for line in wired.splitlines() if line.startswith("Cwire_")]
@@ -409,3 +443,20 @@ def test_report_refuses_kit_and_our_searches_at_different_counts_of_loads():
     found[key] = {"constraints": found[key]["constraints"][:1]}
     with pytest.raises(WaveError, match="different counts of loads"):
         report.kit_relative(found)
+
+
+def test_extracted_tables_give_each_corner_with_the_spread_and_the_least_pulse(monkeypatch):
+    from study.clock_gate import jobs, report
+
+    def fake(name):
+        if name.startswith("ring_"):
+            return {"period_reference_ps": 1000.0, "period_stepup_ps": 1012.0, "change_pct": 1.2}
+        drive = 4 if "_x4_" in name else 1
+        return {"clock_capacitance": {"high": (4.75e-15 if drive == 1 else 4.80e-15), "low": 4.1e-15},
+                "pulses": [{"ratio": 1.003}, {"ratio": 1.0021 if drive == 4 else 1.0025}]}
+    monkeypatch.setattr(jobs, "load", fake)
+    lines = report.extracted_tables()
+    assert "| tt | high | 4.75 | 4.80 | 1.1 |" in lines and "| tt | low | 4.10 | 4.10 | 0.0 |" in lines
+    assert "| ss | 1.0025 | 1.0021 |" in lines
+    assert "| mixed | tt | 1000.0 | 1012.0 | +1.20 |" in lines and "| half_mixed | ss | 1000.0 | 1012.0 | +1.20 |" in lines
+    assert len([line for line in lines if line.startswith("| ")]) == 3 + 10 + 5 + 4
