@@ -35,16 +35,21 @@ def wire():
     return 0 if difference <= limit * 1e-15 else 1
 
 
-def extracted(workers):
-    """Run the gate jobs of the extracted clock gates and the mixed rings, then print their figures."""
+def run_tasks(tasks, workers):
+    """Write the half-finger dlclkp_4 from a patched copy, then run the tasks that are not done."""
     try:
         netlists.write_half_fingers(jobs.HALF_FOLDER)
     except netlists.NetlistError as error:
         print(f"study: {error}", file=sys.stderr)
         return 1
-    tasks = [task for task in jobs.extracted_tasks() if not jobs.done(jobs.task_name(task))]
+    tasks = [task for task in tasks if not jobs.done(jobs.task_name(task))]
     print(f"study: {len(tasks)} jobs on {workers} processes", flush=True)
-    status = feedback.finish(tasks, workers, call)
+    return feedback.finish(tasks, workers, call)
+
+
+def extracted(workers):
+    """Run the gate jobs of the extracted clock gates and the mixed rings, then print their figures."""
+    status = run_tasks(jobs.extracted_tasks(), workers)
     if status:
         return status
     from study.clock_gate import report
@@ -74,15 +79,8 @@ def main(arguments):
             return 1
         return 0
 
-    # Write the half-finger dlclkp_4 from a patched copy, then run what is not done
-    try:
-        netlists.write_half_fingers(jobs.HALF_FOLDER)
-    except netlists.NetlistError as error:
-        print(f"study: {error}", file=sys.stderr)
-        return 1
-    tasks = [task for task in jobs.all_tasks() if not jobs.done(jobs.task_name(task))]
-    print(f"study: {len(tasks)} jobs on {options.jobs} processes", flush=True)
-    return feedback.finish(tasks, options.jobs, call)
+    # Run every job of the study that is not done
+    return run_tasks(jobs.all_tasks(), options.jobs)
 
 
 if __name__ == "__main__":
