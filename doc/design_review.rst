@@ -457,6 +457,12 @@ This table lists every finding of the design review and of its later reviews of 
      - major
      - The default goal builds the block, which needs :code:`lib`, and then runs :code:`signoff` in a second make, so that it waits for the block under :code:`-j` too. On a fresh clone of commit 6477b40 with HOME empty, :code:`taskset -c 0,1 make` ended in SIGNOFF OPEN with exit 0 after 4 min 59 s.
      - tests/make/test_default_goal.py, which requires the block's place and route before the whole signoff run in :code:`make -n`, and fails on a copy patched with tests/faults/make_all_without_block.patch.
+   * - MK2
+     - Transient decks ran ngspice with more than one thread
+     - tests/cases/dlxtp_1_transient.sp and the first tests/cases/dlclkp_transient.sp set no thread count, so each ngspice run took its default threads. In the fresh-clone :code:`.ci/run` of commit afe87af under :code:`taskset -c 0,1` the four clock gate runs beside each other did not end within their 300 s and check-lib failed; under :code:`taskset -c 2,3` the six runs of both decks took 330 s, and 50 s with one thread each.
+     - major
+     - Both decks set one thread in a control block that runs the transient, as the other decks of tests/cases do.
+     - tests/built/test_spice_measures.py requires one thread in every transient deck; check-lib in :code:`.ci/run`.
    * - AE1
      - The extracted dlclkp_4 loads CLK more per X than dlclkp_1
      - The circuit study's gate bench on the extracted cells gives C(CLK) per X of 5.86 fF at X = 1 and 6.49 fF at X = 4 at tt with GATE high, a spread of 10.8% against 5%, and 8.8% to 11.0% at the five corners. The extracted CLK wire is 0.863 fF in dlclkp_1 and 5.655 fF in dlclkp_4.

@@ -41,12 +41,13 @@ def parameters(text):
 
 
 def run_decks(decks, cwd, timeout=300):
-    """Run ngspice on each of {key: deck path} at once, each writing its log beside its deck; return {key: log}."""
+    """Run ngspice on each of {key: deck path} at once, each writing its log beside its deck; return {key: log}.
+    Each deck sets one thread for itself."""
     runs = {}
     for key, deck in decks.items():
         with open(deck.with_suffix(".log"), "w") as log:
             runs[key] = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=cwd, stdin=subprocess.DEVNULL,
-                                         stdout=log, stderr=subprocess.STDOUT)
+                                         stdout=log, stderr=subprocess.STDOUT, env=environment)
     try:
         for run in runs.values():
             run.wait(timeout=timeout)

@@ -1,5 +1,7 @@
 """The ngspice output parser of the transient decks: complete, missing and garbled measurements"""
 
+import pathlib
+
 import pytest
 
 from spice_measures import MeasureError, measurements, parameters
@@ -66,3 +68,10 @@ def test_garbled_clock_gate_measurement_is_refused(word, message):
 
 def test_parameters_keep_numbers_and_leave_out_the_filled_ones():
     assert parameters(".param vdd=$VDD drive=$DRIVE\n.param band=0.1 margin=3 pulse=1.35n\n") == {"band": 0.1, "margin": 3.0}
+
+
+def test_every_transient_deck_runs_one_thread():
+    decks = sorted((pathlib.Path(__file__).resolve().parents[1] / "cases").glob("*_transient.sp"))
+    assert [deck.name for deck in decks] == ["dlclkp_transient.sp", "dlxtp_1_transient.sp"]
+    for deck in decks:
+        assert "\nset num_threads=1\nrun\n" in deck.read_text(), f"{deck.name} does not set one thread"

@@ -27,6 +27,12 @@ vgate gate 0 pwl(0 {vdd} 3.5n {vdd} 3.55n 0 7.5n 0 7.55n {vdd} 10.3n {vdd} 10.35
 
 .tran 1p 13n
 
+* Run with one thread, as every ngspice run here
+.control
+set num_threads=1
+run
+.endc
+
 * CLK high phase at half swing
 .measure tran clk_high trig v(clk) val={vdd/2} rise=2 targ v(clk) val={vdd/2} fall=2
 

@@ -29,6 +29,12 @@ vd d 0 pwl(0 0 1n 0 1.05n {vdd} 2n {vdd} 2.05n 0 3n 0 3.05n {vdd} 4.5n {vdd} 4.5
 
 .tran 1p 13n
 
+* Run with one thread, as every ngspice run here
+.control
+set num_threads=1
+run
+.endc
+
 * Transparent
 .measure tran pass_rise_delay trig v(d) val={vdd/2} rise=1 targ v(q) val={vdd/2} rise=1
 .measure tran pass_fall_delay trig v(d) val={vdd/2} fall=1 targ v(q) val={vdd/2} fall=1

@@ -345,7 +345,7 @@ The checks drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, lock, r
 | signoff | `signoff run` whole, with dlclkp_1 and dlclkp_4 in the library | 56 s | 30 min |
 | total | | 983 s | 53 min |
 
-The total is the wall time of `.ci/run`, and the install time is the rest of it after the steps. The same steps vary between runs on this machine: the `.ci/run` of commit e95b362 took 181 s for check-lib and 95 s for unit, and a run of that commit just before it 47 s and 72 s. The run of commit 67e8846 had unit and cells over their shared 3 min: unit took 239 s, 73 s more than the run of commit 06d9277, and dlclkp_4 replays its record in 91 s of Magic, because its one trial routes in the maze round after every restart of the trunk round fails. The clock gates' transient deck joined check-lib after that run. In the lib step each corner of dlxtp_1 takes about two minutes of one core, so the three corners of one latch fill about half of the two cores' 8 min, and two more sequential cells at that cost would pass it (finding LC4 of the review table). The clock gates are not characterised yet. The clock gate study is not part of CI, and the mismatch step of the budget does not exist yet.
+The total is the wall time of `.ci/run`, and the install time is the rest of it after the steps. The same steps vary between runs on this machine: the `.ci/run` of commit e95b362 took 181 s for check-lib and 95 s for unit, and a run of that commit just before it 47 s and 72 s. The run of commit 67e8846 had unit and cells over their shared 3 min: unit took 239 s, 73 s more than the run of commit 06d9277, and dlclkp_4 replays its record in 91 s of Magic, because its one trial routes in the maze round after every restart of the trunk round fails. The clock gates' transient deck joined check-lib after that run. In that run the latch's transient deck still ran ngspice with its default thread count, two runs at once on two cores; both transient decks now set one thread, and the two latch runs and four clock gate runs took 50 s together under `taskset -c 2,3` (finding MK2 of the review table). In the lib step each corner of dlxtp_1 takes about two minutes of one core, so the three corners of one latch fill about half of the two cores' 8 min, and two more sequential cells at that cost would pass it (finding LC4 of the review table). The clock gates are not characterised yet. The clock gate study is not part of CI, and the mismatch step of the budget does not exist yet.
 
 ## Tests
 
