@@ -47,7 +47,7 @@ def run_decks(decks, cwd, timeout=300):
     for key, deck in decks.items():
         with open(deck.with_suffix(".log"), "w") as log:
             runs[key] = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=cwd, stdin=subprocess.DEVNULL,
-                                         stdout=log, stderr=subprocess.STDOUT, env=environment)
+                                         stdout=log, stderr=subprocess.STDOUT)
     try:
         for run in runs.values():
             run.wait(timeout=timeout)
