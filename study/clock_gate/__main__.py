@@ -48,17 +48,21 @@ def run_tasks(tasks, workers):
 
 
 def extracted(workers):
-    """Run the gate jobs of the extracted clock gates and the mixed rings, then print their figures."""
+    """Run the gate jobs of the extracted clock gates and the mixed rings, print their figures, and fail on an
+    unmet rule."""
     status = run_tasks(jobs.extracted_tasks(), workers)
     if status:
         return status
     from study.clock_gate import report
     try:
-        print("\n".join(report.extracted_tables()))
+        lines, unmet = report.extracted_tables()
     except (WaveError, netlists.NetlistError) as error:
         print(f"study: {error}", file=sys.stderr)
         return 1
-    return 0
+    print("\n".join(lines))
+    for rule in unmet:
+        print(f"study: unmet: {rule}")
+    return 1 if unmet else 0
 
 
 def main(arguments):

@@ -50,26 +50,57 @@ def clock_load(gates):
     return rows, verdicts
 
 
-def extracted_tables():
-    """C(CLK) per X and the least GCLK pulse ratio of the extracted clock gates at every corner, as Markdown."""
+def extracted_summary(found, rings):
+    """C(CLK) per X, the least GCLK pulse ratio, the greatest gated bump and the mixed rings of the extracted
+    clock gates, as Markdown, with each unmet rule; found maps (drive, corner) and rings (variant, corner) to
+    their job results."""
     drives = netlists.EXTRACTED_DRIVES
-    found = {(drive, corner): jobs.load(jobs.gate_name("ours", "extracted", drive, corner))
-             for drive in drives for corner in jobs.CORNERS}
-    load_rows, pulse_rows = [], []
+    unmet = []
+    load_rows, pulse_rows, bump_rows, ring_rows = [], [], [], []
     for corner in jobs.CORNERS:
         for state in ("high", "low"):
             values = [found[drive, corner]["clock_capacitance"][state] for drive in drives]
-            load_rows.append([corner, state, *(f"{value * 1e15:.2f}" for value in values),
-                              f"{measure.spread(values) * 100:.1f}"])
-        pulse_rows.append([corner, *(f"{measure.worst(found[drive, corner]['pulses'], 'ratio')['ratio']:.4f}"
-                                     for drive in drives)])
-    ring_rows = [[variant, corner, f"{result['period_reference_ps']:.1f}", f"{result['period_stepup_ps']:.1f}",
-                  f"{result['change_pct']:+.2f}"]
-                 for variant in jobs.MIXED_RINGS for corner in jobs.RING_CORNERS
-                 for result in [jobs.load(jobs.ring_name(variant, corner))]]
-    return (table(["corner", "GATE", *(f"X = {drive} (fF)" for drive in drives), "spread (%)"], load_rows)
-            + table(["corner", *(f"X = {drive}" for drive in drives)], pulse_rows)
-            + table(["ring", "corner", "reference period (ps)", "step-up period (ps)", "change (%)"], ring_rows))
+            spread = measure.spread(values)
+            load_rows.append([corner, state, *(f"{value * 1e15:.2f}" for value in values), f"{spread * 100:.1f}"])
+            if spread > measure.SPREAD_LIMIT:
+                unmet.append(f"C(CLK) per X spreads by {spread * 100:.1f}% at {corner} with GATE {state}, "
+                             f"against {measure.SPREAD_LIMIT * 100:g}%")
+        ratios = [measure.worst(found[drive, corner]["pulses"], "ratio")["ratio"] for drive in drives]
+        pulse_rows.append([corner, *(f"{ratio:.4f}" for ratio in ratios)])
+        vdd = feedback_corner(corner)["vdd"]
+        shares = [max(measure.bump_share(entry["peak"], vdd) for entry in found[drive, corner]["bump"])
+                  for drive in drives]
+        bump_rows.append([corner, *(f"{share * 100:.1f}" for share in shares)])
+        for drive, ratio, share in zip(drives, ratios, shares):
+            if ratio < measure.PULSE_LIMIT:
+                unmet.append(f"the GCLK pulse of X = {drive} at {corner} is {ratio:.4f} of the CLK high phase")
+            if share >= measure.BUMP_LIMIT:
+                unmet.append(f"the gated bump of X = {drive} at {corner} is {share * 100:.1f}% of VDD")
+    for variant in jobs.MIXED_RINGS:
+        for corner in jobs.RING_CORNERS:
+            result = rings[variant, corner]
+            change = result["change_pct"]
+            ring_rows.append([variant, corner, f"{result['period_reference_ps']:.1f}",
+                              f"{result['period_stepup_ps']:.1f}", f"{change:+.2f}"])
+            fault = variant.startswith("half")
+            if fault and abs(change) <= measure.FAULT_LIMIT:
+                unmet.append(f"the {variant} ring errs by {change:+.2f}% at {corner}, not past {measure.FAULT_LIMIT:g}%")
+            if not fault and abs(change) > measure.RING_LIMIT:
+                unmet.append(f"the {variant} ring errs by {change:+.2f}% at {corner}, past {measure.RING_LIMIT:g}%")
+    lines = (table(["corner", "GATE", *(f"X = {drive} (fF)" for drive in drives), "spread (%)"], load_rows)
+             + table(["corner", *(f"X = {drive}" for drive in drives)], pulse_rows)
+             + table(["corner", *(f"bump of X = {drive} (% of VDD)" for drive in drives)], bump_rows)
+             + table(["ring", "corner", "reference period (ps)", "step-up period (ps)", "change (%)"], ring_rows))
+    return lines, unmet
+
+
+def extracted_tables():
+    """The summary of the stored results of the extracted clock gates and the mixed rings."""
+    found = {(drive, corner): jobs.load(jobs.gate_name("ours", "extracted", drive, corner))
+             for drive in netlists.EXTRACTED_DRIVES for corner in jobs.CORNERS}
+    rings = {(variant, corner): jobs.load(jobs.ring_name(variant, corner))
+             for variant in jobs.MIXED_RINGS for corner in jobs.RING_CORNERS}
+    return extracted_summary(found, rings)
 
 
 def pulses(gates):

@@ -445,18 +445,61 @@ def test_report_refuses_kit_and_our_searches_at_different_counts_of_loads():
         report.kit_relative(found)
 
 
-def test_extracted_tables_give_each_corner_with_the_spread_and_the_least_pulse(monkeypatch):
-    from study.clock_gate import jobs, report
+# Results of the extracted study: every figure inside its rule, then one
+# figure moved just past it
+def extracted_results(high4=4.75e-15 * 1.0499, ratio=1.0001, bump=0.0999, mixed=1.99, half=4.01):
+    from study.clock_gate import jobs
+    from study.feedback_length.jobs import corner_settings
+    found = {}
+    for drive in netlists.EXTRACTED_DRIVES:
+        for corner in jobs.CORNERS:
+            vdd = corner_settings(corner)["vdd"]
+            found[drive, corner] = {
+                "clock_capacitance": {"high": high4 if drive == 4 else 4.75e-15, "low": 4.1e-15},
+                "pulses": [{"ratio": 1.003}, {"ratio": ratio if drive == 4 else 1.0025}],
+                "bump": [{"peak": 0.01 * vdd}, {"peak": bump * vdd if drive == 4 else 0.02 * vdd}]}
+    rings = {(variant, corner): {"period_reference_ps": 1000.0, "period_stepup_ps": 1000.0 + 10 * change,
+                                 "change_pct": change}
+             for variant, change in (("mixed", mixed), ("half_mixed", half)) for corner in jobs.RING_CORNERS}
+    return found, rings
 
-    def fake(name):
-        if name.startswith("ring_"):
-            return {"period_reference_ps": 1000.0, "period_stepup_ps": 1012.0, "change_pct": 1.2}
-        drive = 4 if "_x4_" in name else 1
-        return {"clock_capacitance": {"high": (4.75e-15 if drive == 1 else 4.80e-15), "low": 4.1e-15},
-                "pulses": [{"ratio": 1.003}, {"ratio": 1.0021 if drive == 4 else 1.0025}]}
-    monkeypatch.setattr(jobs, "load", fake)
-    lines = report.extracted_tables()
-    assert "| tt | high | 4.75 | 4.80 | 1.1 |" in lines and "| tt | low | 4.10 | 4.10 | 0.0 |" in lines
-    assert "| ss | 1.0025 | 1.0021 |" in lines
-    assert "| mixed | tt | 1000.0 | 1012.0 | +1.20 |" in lines and "| half_mixed | ss | 1000.0 | 1012.0 | +1.20 |" in lines
-    assert len([line for line in lines if line.startswith("| ")]) == 3 + 10 + 5 + 4
+
+def test_extracted_summary_meets_every_rule_just_inside_its_limit():
+    from study.clock_gate import report
+    lines, unmet = report.extracted_summary(*extracted_results())
+    assert unmet == []
+    assert "| tt | high | 4.75 | 4.99 | 5.0 |" in lines and "| tt | low | 4.10 | 4.10 | 0.0 |" in lines
+    assert "| ss | 1.0025 | 1.0001 |" in lines and "| ff | 2.0 | 10.0 |" in lines
+    assert "| mixed | tt | 1000.0 | 1019.9 | +1.99 |" in lines and "| half_mixed | ss | 1000.0 | 1040.1 | +4.01 |" in lines
+
+
+@pytest.mark.parametrize("moved, expected", [
+    ({"high4": 4.75e-15 * 1.0501}, "C(CLK) per X spreads by 5.0% at tt with GATE high"),
+    ({"high4": 4.75e-15 / 1.0501}, "C(CLK) per X spreads by 5.0% at tt with GATE high"),
+    ({"ratio": 0.9999}, "the GCLK pulse of X = 4 at tt is 0.9999"),
+    ({"bump": 0.1}, "the gated bump of X = 4 at tt is 10.0% of VDD"),
+    ({"mixed": -2.01}, "the mixed ring errs by -2.01% at tt, past 2%"),
+    ({"half": -3.99}, "the half_mixed ring errs by -3.99% at tt, not past 4%"),
+])
+def test_extracted_summary_lists_a_rule_just_past_its_limit(moved, expected):
+    from study.clock_gate import report
+    _, unmet = report.extracted_summary(*extracted_results(**moved))
+    assert unmet and unmet[0].startswith(expected)
+
+
+def test_extracted_summary_refuses_a_missing_or_garbled_result(monkeypatch):
+    from study.clock_gate import jobs, report
+    found, rings = extracted_results()
+    del found[4, "ss"]
+    with pytest.raises(KeyError):
+        report.extracted_summary(found, rings)
+    found, rings = extracted_results()
+    found[1, "tt"]["clock_capacitance"]["high"] = float("nan")
+    with pytest.raises(WaveError):
+        report.extracted_summary(found, rings)
+
+    def missing(name):
+        raise WaveError(f"{name} is missing; run python3 -m study.clock_gate extracted")
+    monkeypatch.setattr(jobs, "load", missing)
+    with pytest.raises(WaveError, match="gate_ours_extracted_x1_tt is missing"):
+        report.extracted_tables()
