@@ -170,23 +170,19 @@ proc ::relatchgen::clkgate_rows {drive {order clock_beside_nand}} {
 
     if {$paired} {
         set fingers [clkgate_fingers nand $drive]
-        set k 0
         if {$phases % 2 && [lindex $p end 1] ne "VPWR"} {
             lappend p {diff VPWR}
         }
 
-        # The enable PMOS over an empty position, from the supply that CKN
-        # ends on
-        lappend n {none}
-        if {$k < $fingers} {
-            lappend n {diff nb}
-        }
+        # The enable PMOS over an empty position, from the supply that the
+        # latch part ends on
+        lappend n {none} {diff nb}
         lappend p [list gate MPB0 en {*}$hold_p] {diff nb}
 
         # The NAND2 fingers in mirrored pairs: each enable NMOS cut under an
         # extra output PMOS, the output NMOS of a pair on one GCLK column, a
         # last odd finger alone
-        for {} {$k < $fingers} {incr k 2} {
+        for {set k 0} {$k < $fingers} {incr k 2} {
             set a $k
             lappend n [list gate MNA$a CLK {*}$nand_n] [list diff na$a open] [list gate MNB$a en {*}$nand_n cut] \
                 {diff VGND} [list gate MNO$a nb {*}$output_n] {diff GCLK}
