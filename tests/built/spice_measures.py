@@ -40,14 +40,29 @@ def parameters(text):
     return found
 
 
+# The kit's compatibility mode, which its ngspice start-up file sets before any model is read
+KIT_MODE = "hsa"
+
+
+def kit_mode(output):
+    """Refuse the output of a deck that did not print ngbehavior=hsa once, as every deck here does."""
+    modes = [mode.strip() for mode in re.findall(r"^ngbehavior=(.*)$", output, re.M)]
+    if not modes:
+        raise MeasureError("the deck printed no ngbehavior, so the mode of its models is unknown")
+    if len(modes) > 1:
+        raise MeasureError(f"the deck printed ngbehavior {len(modes)} times, not once")
+    if modes[0] != KIT_MODE:
+        raise MeasureError(f"the deck ran with ngbehavior {modes[0] or 'unset'}, not the kit's {KIT_MODE}")
+
+
 def run_decks(decks, cwd, timeout=300):
-    """Run ngspice on each of {key: deck path} at once, each writing its log beside its deck; return {key: log}.
-    Each deck sets one thread for itself."""
+    """Run ngspice in the kit's mode on each of {key: deck path} at once, each writing its log beside its
+    deck; return {key: log}, refusing a log without the mode. Each deck sets one thread for itself."""
     runs = {}
     for key, deck in decks.items():
         with open(deck.with_suffix(".log"), "w") as log:
-            runs[key] = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=cwd, stdin=subprocess.DEVNULL,
-                                         stdout=log, stderr=subprocess.STDOUT)
+            runs[key] = subprocess.Popen(["ngspice", "-D", f"ngbehavior={KIT_MODE}", "-b", str(deck)], cwd=cwd,
+                                         stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT)
     try:
         for run in runs.values():
             run.wait(timeout=timeout)
@@ -55,4 +70,7 @@ def run_decks(decks, cwd, timeout=300):
         for run in runs.values():
             if run.poll() is None:
                 run.kill()
-    return {key: deck.with_suffix(".log").read_text() for key, deck in decks.items()}
+    logs = {key: deck.with_suffix(".log").read_text() for key, deck in decks.items()}
+    for key, log in logs.items():
+        kit_mode(log)
+    return logs

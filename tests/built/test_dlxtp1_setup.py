@@ -4,11 +4,11 @@ import math
 import os
 import pathlib
 import re
-import subprocess
 
 import pytest
 
 from char import liberty
+from spice_measures import run_decks
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 DECK = ROOT / "tests" / "cases" / "dlxtp_1_tt_setup.sp"
@@ -58,18 +58,16 @@ def measurements(output):
 @pytest.fixture(scope="module")
 def runs(setups, tmp_path_factory):
     folder = tmp_path_factory.mktemp("dlxtp_1_tt_setup")
-    processes = {}
+    decks = {}
 
-    # Start every run, then collect them
+    # Run every offset at once in the kit's mode
     for name, factor in RUNS.items():
         offset = "5n" if factor is None else f"{setups['fall_constraint'] * factor * 1e3:.4f}p"
         text = DECK.read_text().replace("$PDK_ROOT", os.environ["PDK_ROOT"]).replace("OFFSET", offset)
-        (folder / f"{name}.sp").write_text(text)
+        decks[name] = folder / f"{name}.sp"
+        decks[name].write_text(text)
         print(f"running ngspice on {DECK.name}, GATE {offset} after D ({name})")
-        processes[name] = subprocess.Popen(["ngspice", "-b", str(folder / f"{name}.sp")], cwd=ROOT,
-                                           stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
-                                           stderr=subprocess.STDOUT, text=True)
-    return {name: measurements(process.communicate(timeout=300)[0]) for name, process in processes.items()}
+    return {name: measurements(output) for name, output in run_decks(decks, ROOT).items()}
 
 
 def follows(run, reference):

@@ -3,11 +3,11 @@
 import os
 import pathlib
 import re
-import subprocess
 
 import pytest
 
 from char import liberty
+from spice_measures import run_decks
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 DECK = ROOT / "tests" / "cases" / "inv_4_tt_delay.sp"
@@ -21,10 +21,10 @@ def deck_delays(tmp_path_factory):
     folder = tmp_path_factory.mktemp("inv_4_tt_delay")
     text = DECK.read_text().replace("$PDK_ROOT", os.environ["PDK_ROOT"])
     (folder / "deck.sp").write_text(text)
-    print(f"running ngspice on {DECK.name}")
-    result = subprocess.run(["ngspice", "-b", str(folder / "deck.sp")], cwd=ROOT, capture_output=True, text=True)
-    found = dict(re.findall(r"^(fall_delay|rise_delay)\s*=\s*(\S+)", result.stdout, re.M))
-    assert set(found) == {"fall_delay", "rise_delay"}, f"the deck measured only {sorted(found)}:\n{result.stdout[-2000:]}"
+    print(f"running ngspice on {DECK.name} in the kit's mode")
+    output = run_decks({"deck": folder / "deck.sp"}, ROOT)["deck"]
+    found = dict(re.findall(r"^(fall_delay|rise_delay)\s*=\s*(\S+)", output, re.M))
+    assert set(found) == {"fall_delay", "rise_delay"}, f"the deck measured only {sorted(found)}:\n{output[-2000:]}"
     return {"cell_fall": float(found["fall_delay"]) * 1e9, "cell_rise": float(found["rise_delay"]) * 1e9}
 
 

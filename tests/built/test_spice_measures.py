@@ -4,7 +4,7 @@ import pathlib
 
 import pytest
 
-from spice_measures import MeasureError, measurements, parameters
+from spice_measures import MeasureError, kit_mode, measurements, parameters
 
 
 # Output of the latch's deck
@@ -70,8 +70,29 @@ def test_parameters_keep_numbers_and_leave_out_the_filled_ones():
     assert parameters(".param vdd=$VDD drive=$DRIVE\n.param band=0.1 margin=3 pulse=1.35n\n") == {"band": 0.1, "margin": 3.0}
 
 
-def test_every_transient_deck_runs_one_thread():
-    decks = sorted((pathlib.Path(__file__).resolve().parents[1] / "cases").glob("*_transient.sp"))
-    assert [deck.name for deck in decks] == ["dlclkp_transient.sp", "dlxtp_1_transient.sp"]
-    for deck in decks:
-        assert "\nset num_threads=1\nrun\n" in deck.read_text(), f"{deck.name} does not set one thread"
+# Every deck that the built cells' tests run
+DECKS = ["dlclkp_transient.sp", "dlxtp_1_ss_hold.sp", "dlxtp_1_transient.sp", "dlxtp_1_tt_setup.sp",
+         "inv_4_tt_delay.sp"]
+
+
+def test_every_deck_runs_one_thread_and_prints_its_mode():
+    cases = pathlib.Path(__file__).resolve().parents[1] / "cases"
+    for name in DECKS:
+        text = (cases / name).read_text()
+        assert '\nset num_threads=1\nrun\necho "ngbehavior=$ngbehavior"\n' in text, \
+            f"{name} does not set one thread and print its mode"
+
+
+def test_output_in_the_kit_mode_is_taken():
+    kit_mode(OUTPUT + "ngbehavior=hsa\n")
+
+
+@pytest.mark.parametrize("line, message", [
+    ("", "printed no ngbehavior"),
+    ("ngbehavior=\n", "ngbehavior unset, not the kit's hsa"),
+    ("ngbehavior=ps\n", "ngbehavior ps, not the kit's hsa"),
+    ("ngbehavior=hsa\nngbehavior=hsa\n", "printed ngbehavior 2 times"),
+])
+def test_output_without_the_kit_mode_is_refused(line, message):
+    with pytest.raises(MeasureError, match=message):
+        kit_mode(OUTPUT + line)

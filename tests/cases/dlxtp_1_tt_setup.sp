@@ -25,4 +25,10 @@ vgate gate 0 pwl(0 {vdd} {1n+offset-8.3333p} {vdd} {1n+offset+8.3333p} 0)
 * Q's last fall after D, and where Q ends
 .measure tran delay trig v(d) val={vdd/2} fall=1 targ v(q) val={vdd/2} fall=last
 .measure tran q_end find v(q) at=4n
+
+.control
+set num_threads=1
+run
+echo "ngbehavior=$ngbehavior"
+.endc
 .end

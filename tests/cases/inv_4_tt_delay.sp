@@ -14,4 +14,10 @@ va a 0 pwl(0 0 1n 0 1.0885548n 1.8 4n 1.8 4.0885548n 0)
 .tran 0.1p 7n
 .measure tran fall_delay trig v(a) val=0.9 rise=1 targ v(y) val=0.9 fall=1
 .measure tran rise_delay trig v(a) val=0.9 fall=1 targ v(y) val=0.9 rise=1
+
+.control
+set num_threads=1
+run
+echo "ngbehavior=$ngbehavior"
+.endc
 .end
