@@ -8,7 +8,7 @@ import subprocess
 import sys
 import time
 
-from . import axes, deck, latch, liberty, library, logic, measure, tables
+from . import axes, deck, latch, liberty, library, logic, measure, spice, tables
 from .library import POWER_PORTS, PREFIX, ROOT
 
 
@@ -46,11 +46,11 @@ def simulate(cell, entry, corner, build):
     loads = list(axes.loads_pf(entry["drive"]))
     text = deck.text(cell, entry, corner, netlist, ports, model_library(), slews, loads)
     (folder / "deck.sp").write_text(text)
-    # Run ngspice on one thread and keep its output beside the deck
+    # Run ngspice on one thread in the kit's mode and keep its output beside the deck
     started = time.monotonic()
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+        result = subprocess.run([*spice.BATCH, "deck.sp"], cwd=folder, capture_output=True, text=True,
                                 env=environment, stdin=subprocess.DEVNULL)
     except FileNotFoundError:
         raise RunError("ngspice is not on PATH") from None

@@ -97,8 +97,8 @@ def text(cell, entry, corner, netlist, ports, model_lib, slews, loads):
         lines.append(f"c{_node(pin)} {_node(pin)} 0 1f")
     lines.append(f"xdut {' '.join(connections)} {cell}")
 
-    control = [".control", "set num_threads=1", f"let vdd = {vdd:g}", f"let half = {vdd / 2:g}",
-               f"let low = {0.2 * vdd:g}", f"let high = {0.8 * vdd:g}", f"let start = {START_S:g}"]
+    control = [".control", "set num_threads=1", 'echo "MODE $ngbehavior"', f"let vdd = {vdd:g}",
+               f"let half = {vdd / 2:g}", f"let low = {0.2 * vdd:g}", f"let high = {0.8 * vdd:g}", f"let start = {START_S:g}"]
 
     # Measure leakage in every input state, with gmin far below the devices' own leakage
     control.append(f"option gmin={LEAKAGE_GMIN:g}")

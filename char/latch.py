@@ -114,7 +114,8 @@ class Bench:
         (self.folder / "deck.sp").write_text(text)
         self.spice = Ngspice()
         self.spice.command("set num_threads=1")
-        self.spice.command(f"source {self.folder / 'deck.sp'}")
+        self.spice.set_kit_mode()
+        self.spice.source(self.folder / "deck.sp")
         self.runs = 0
 
     def sources(self, d_points, gate_points, load_pf):

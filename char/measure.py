@@ -4,6 +4,7 @@ import math
 import re
 
 from . import deck
+from .spice import KIT_MODE
 
 
 class MeasureError(RuntimeError):
@@ -30,6 +31,13 @@ def read(log, arc_count, state_count, slew_count, load_count):
     hint = f"; ngspice said: {' | '.join(errors[:3])}" if errors else ""
     if "DONE" not in log.split():
         raise MeasureError(f"ngspice stopped before the last measurement{hint}")
+    # Refuse a run whose models were read without the kit's compatibility mode
+    modes = [" ".join(line.split()[1:]) for line in log.splitlines() if line.split()[:1] == ["MODE"]]
+    if len(modes) != 1:
+        raise MeasureError(f"ngspice printed its mode {len(modes)} times, not once{hint}")
+    if modes[0] != KIT_MODE:
+        raise MeasureError(f"ngspice ran with ngbehavior {modes[0] or 'unset'}, not the kit's {KIT_MODE}, "
+                           "so it read the models with other parameters")
     leakage = [None] * state_count
     points = [[[None] * load_count for _ in range(slew_count)] for _ in range(arc_count)]
     for line in log.splitlines():

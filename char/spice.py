@@ -7,6 +7,14 @@ import numpy
 
 LIBRARY = os.environ.get("NGSPICE_LIBRARY", "libngspice.so")
 
+# The kit's compatibility mode, which its ngspice start-up file sets before any
+# model is read: without it the combined models give devices of L = 0.18 um
+# other parameters
+KIT_MODE = "hsa"
+
+# A batch run that sets the mode before it reads the deck
+BATCH = ("ngspice", "-D", f"ngbehavior={KIT_MODE}", "-b")
+
 
 class SpiceError(RuntimeError):
     pass
@@ -61,6 +69,27 @@ class Ngspice:
         if self.exited is not None or errors:
             raise SpiceError(f"ngspice failed on {text!r}: {' | '.join(errors or printed[-5:])}")
         return printed
+
+    def mode(self):
+        """The instance's ngbehavior, or None where it is unset."""
+        try:
+            printed = self.command("echo $ngbehavior")
+        except SpiceError:
+            return None
+        words = " ".join(line.removeprefix("stdout ") for line in printed).split()
+        return words[0] if len(words) == 1 else None
+
+    def set_kit_mode(self):
+        """Set the kit's mode, as its start-up file does, before a deck is read."""
+        self.command(f"set ngbehavior={KIT_MODE}")
+
+    def source(self, deck):
+        """Read a deck with its models, refusing an instance that runs without the kit's mode."""
+        mode = self.mode()
+        if mode != KIT_MODE:
+            raise SpiceError(f"ngspice runs with ngbehavior {mode or 'unset'}, not the kit's {KIT_MODE}, "
+                             f"so it would read the models of {deck} with other parameters")
+        self.command(f"source {deck}")
 
     def vector(self, name):
         """A copy of one real vector of the current plot."""

@@ -4,6 +4,8 @@ import math
 import re
 import subprocess
 
+from char.spice import BATCH, KIT_MODE
+
 
 class MeasureError(ValueError):
     pass
@@ -40,10 +42,6 @@ def parameters(text):
     return found
 
 
-# The kit's compatibility mode, which its ngspice start-up file sets before any model is read
-KIT_MODE = "hsa"
-
-
 def kit_mode(output):
     """Refuse the output of a deck that did not print ngbehavior=hsa once, as every deck here does."""
     modes = [mode.strip() for mode in re.findall(r"^ngbehavior=(.*)$", output, re.M)]
@@ -61,8 +59,8 @@ def run_decks(decks, cwd, timeout=300):
     runs = {}
     for key, deck in decks.items():
         with open(deck.with_suffix(".log"), "w") as log:
-            runs[key] = subprocess.Popen(["ngspice", "-D", f"ngbehavior={KIT_MODE}", "-b", str(deck)], cwd=cwd,
-                                         stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT)
+            runs[key] = subprocess.Popen([*BATCH, str(deck)], cwd=cwd, stdin=subprocess.DEVNULL, stdout=log,
+                                         stderr=subprocess.STDOUT)
     try:
         for run in runs.values():
             run.wait(timeout=timeout)

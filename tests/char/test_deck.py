@@ -23,6 +23,11 @@ def test_deck_loads_the_models_once_and_frees_each_result():
     assert "xdut a vgnd vgnd vpwr vpwr y rlg12t__inv_4" in text
 
 
+def test_deck_prints_its_mode_before_any_analysis():
+    text = write()
+    assert text.index('echo "MODE $ngbehavior"') < min(text.index("\nop\n"), text.index("tran "))
+
+
 def test_deck_measures_every_quantity():
     text = write()
     for name in deck.QUANTITIES:

@@ -7,8 +7,9 @@ from char import deck, measure
 VALUES = " ".join(f"{name}=1.5E-11" for name in deck.QUANTITIES)
 
 
-def log(*lines, done=True):
-    return "\n".join(["Circuit: inv", "LEAKAGE 0 4.6E-13", "LEAKAGE 1 5.7E-12", *lines] + (["DONE"] if done else []))
+def log(*lines, done=True, mode="MODE hsa"):
+    return "\n".join(["Circuit: inv", mode, "LEAKAGE 0 4.6E-13", "LEAKAGE 1 5.7E-12", *lines]
+                     + (["DONE"] if done else []))
 
 
 def full(replace=None):
@@ -78,3 +79,14 @@ def test_point_outside_the_tables_is_refused():
 def test_empty_log_is_refused():
     with pytest.raises(measure.MeasureError):
         measure.read("", 1, 2, 2, 2)
+
+
+@pytest.mark.parametrize("mode, message", [
+    ("MODE", "ngbehavior unset, not the kit's hsa"),
+    ("MODE ps", "ngbehavior ps, not the kit's hsa"),
+    ("MODE hsa\nMODE hsa", "printed its mode 2 times"),
+    ("", "printed its mode 0 times"),
+])
+def test_run_without_the_kit_mode_is_refused(mode, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.read(log(*full(), mode=mode), 1, 2, 2, 2)
