@@ -403,6 +403,12 @@ This table lists every finding of the design review and of its later reviews of 
      - major
      - None yet. A larger time step (10 or 20 ps) and a shorter settling time left the setup of a rising D and the hold of a falling D of dlxtp_1 at tt unchanged at every grid point and saved about a fifth of their time, so the time is in the simulations that the searches need. The clock-gate characterisation must measure its own cost and cut the runs, for example by sharing one search between neighbouring table points, before the budget holds for three sequential cells.
      - Open in ``release:cell:rlg12t__dlclkp_1``, whose characterisation is timed on two cores.
+   * - LC5
+     - Models read without the kit's mode
+     - dlxtp_1's ss hold of a falling D: Liberty 63.1 ps, searched 56.5 ps with ngbehavior=hsa.
+     - major
+     - Both ngspice paths of char/ set ngbehavior=hsa.
+     - tests/built/test_dlxtp1_ss_hold.py; tests/char/test_measure.py, test_spice.py.
    * - CG1
      - The enable settles slower at X = 4
      - In the clock gate study, the full-pulse setup of a falling GATE at ss and the greatest load is 108.1 ps at X = 1 and 165.6 ps at X = 4 (+53%). Over every setup case, load, corner and wiring the growth is +22% to +53%, against the 5% that the circuit rules allow. With the two-finger GATE inverter chosen by the enable latch spread study it is +23% to +71% (66.6 against 114.1 ps for the same case), because the faster GATE path shortens the setup at X = 1 more than at X = 4.

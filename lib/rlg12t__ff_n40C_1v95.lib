@@ -192,14 +192,14 @@ library ("rlg12t__ff_n40C_1v95") {
   cell ("rlg12t__dlxtp_1") {
     area : 26.2752;
     cell_footprint : "rlg12t__dlxtp";
-    cell_leakage_power : 0.0287334;
+    cell_leakage_power : 0.028661;
     leakage_power () {
       when : "!D&!GATE&!Q";
-      value : 0.0259472;
+      value : 0.0259467;
     }
     leakage_power () {
       when : "!D&!GATE&Q";
-      value : 0.0174584;
+      value : 0.0174566;
     }
     leakage_power () {
       when : "!D&GATE&!Q";
@@ -207,15 +207,15 @@ library ("rlg12t__ff_n40C_1v95") {
     }
     leakage_power () {
       when : "D&!GATE&!Q";
-      value : 0.0432122;
+      value : 0.0432119;
     }
     leakage_power () {
       when : "D&!GATE&Q";
-      value : 0.0347122;
+      value : 0.0347101;
     }
     leakage_power () {
       when : "D&GATE&Q";
-      value : 0.02513;
+      value : 0.0247004;
     }
     latch ("IQ", "IQN") {
       enable : "GATE";
@@ -253,11 +253,11 @@ library ("rlg12t__ff_n40C_1v95") {
         when : "!GATE";
         rise_power ("energy_7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values ("0.0101812, 0.00988312, 0.00953542, 0.00932675, 0.00955921, 0.0109746, 0.0156716");
+          values ("0.010181, 0.00988284, 0.00953506, 0.00932637, 0.00955912, 0.0109751, 0.0156724");
         }
         fall_power ("energy_7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values ("0.00985091, 0.00953431, 0.00934061, 0.00935983, 0.00981732, 0.0114034, 0.0160409");
+          values ("0.00985009, 0.00953355, 0.00933996, 0.00935934, 0.00981699, 0.0114032, 0.0160408");
         }
       }
       timing () {
@@ -266,16 +266,16 @@ library ("rlg12t__ff_n40C_1v95") {
         rise_constraint ("constraint_3x3") {
           index_1 ("0.01, 0.5, 1.5");
           index_2 ("0.01, 0.5, 1.5");
-          values ("-0.00307617, 0.0730957, 0.0697428", \
-            "-0.147803, -0.0843262, -0.0809733", \
-            "-0.315446, -0.263818, -0.257113");
+          values ("-0.00296631, 0.0732056, 0.0715291", \
+            "-0.147693, -0.0842163, -0.0808634", \
+            "-0.315336, -0.263708, -0.257003");
         }
         fall_constraint ("constraint_3x3") {
           index_1 ("0.01, 0.5, 1.5");
           index_2 ("0.01, 0.5, 1.5");
-          values ("0.0687012, 0.240511, 0.446712", \
-            "-0.0480957, 0.114404, 0.317253", \
-            "-0.195622, -0.0331217, 0.166374");
+          values ("0.0679321, 0.239742, 0.445943", \
+            "-0.0497111, 0.112789, 0.315637", \
+            "-0.197237, -0.0347371, 0.164758");
         }
       }
       timing () {
@@ -284,16 +284,16 @@ library ("rlg12t__ff_n40C_1v95") {
         rise_constraint ("constraint_3x3") {
           index_1 ("0.01, 0.5, 1.5");
           index_2 ("0.01, 0.5, 1.5");
-          values ("0.0122437, -0.0546183, -0.0361776", \
+          values ("0.0122437, -0.0554647, -0.0370239", \
             "0.162895, 0.0994181, 0.109477", \
             "0.33892, 0.281368, 0.286397");
         }
         fall_constraint ("constraint_3x3") {
           index_1 ("0.01, 0.5, 1.5");
           index_2 ("0.01, 0.5, 1.5");
-          values ("-0.0252686, -0.185229, -0.371313", \
-            "0.104224, -0.0557373, -0.241821", \
-            "0.258455, 0.0968018, -0.0909587");
+          values ("-0.0250488, -0.184163, -0.370247", \
+            "0.104443, -0.0555176, -0.241602", \
+            "0.258675, 0.0978678, -0.0898926");
         }
       }
     }
@@ -309,11 +309,11 @@ library ("rlg12t__ff_n40C_1v95") {
       internal_power () {
         rise_power ("energy_7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values ("0.0234247, 0.0231232, 0.0225858, 0.0221151, 0.0221128, 0.0232714, 0.0275655");
+          values ("0.0234222, 0.0231207, 0.0225835, 0.0221129, 0.0221108, 0.0232698, 0.0275642");
         }
         fall_power ("energy_7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values ("0.0225124, 0.0221324, 0.0217624, 0.021474, 0.0216532, 0.0229708, 0.0271916");
+          values ("0.0225282, 0.0221483, 0.0217784, 0.0214902, 0.0216693, 0.0229866, 0.0272066");
         }
       }
       timing () {
@@ -321,7 +321,7 @@ library ("rlg12t__ff_n40C_1v95") {
         timing_type : min_pulse_width;
         rise_constraint ("width_3") {
           index_1 ("0.01, 0.5, 1.5");
-          values ("0.0805339, 0.833333, 2.5");
+          values ("0.0800944, 0.833333, 2.5");
         }
       }
     }
@@ -339,46 +339,46 @@ library ("rlg12t__ff_n40C_1v95") {
         cell_rise ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133516, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
-          values ("0.0797879, 0.0857309, 0.0996929, 0.132774, 0.213931, 0.426398, 0.993235", \
-            "0.0838064, 0.0897486, 0.103709, 0.136782, 0.21795, 0.430542, 0.996842", \
-            "0.0931876, 0.0991264, 0.113071, 0.146098, 0.227243, 0.439925, 1.00636", \
-            "0.111903, 0.11786, 0.131789, 0.164728, 0.245813, 0.458624, 1.02522", \
-            "0.138198, 0.144753, 0.159569, 0.193272, 0.274566, 0.487371, 1.05428", \
-            "0.160891, 0.1691, 0.186623, 0.222814, 0.304775, 0.51767, 1.08462", \
-            "0.151435, 0.162207, 0.185144, 0.229091, 0.314391, 0.526839, 1.09384");
+          values ("0.0797882, 0.085731, 0.0996929, 0.132773, 0.213931, 0.426398, 0.993235", \
+            "0.0838067, 0.0897487, 0.103709, 0.136782, 0.21795, 0.430542, 0.996842", \
+            "0.0931879, 0.0991266, 0.113071, 0.146098, 0.227243, 0.439926, 1.00636", \
+            "0.111903, 0.117861, 0.13179, 0.164728, 0.245814, 0.458624, 1.02522", \
+            "0.138198, 0.144753, 0.159569, 0.193271, 0.274566, 0.487371, 1.05428", \
+            "0.16089, 0.169099, 0.186622, 0.222813, 0.304774, 0.517669, 1.08462", \
+            "0.151433, 0.162205, 0.185142, 0.229088, 0.314388, 0.526837, 1.09383");
         }
         rise_transition ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133516, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
-          values ("0.0221619, 0.0280156, 0.0432833, 0.0837345, 0.193595, 0.493801, 1.29839", \
-            "0.0222048, 0.0279766, 0.0432902, 0.0837316, 0.193597, 0.493801, 1.29838", \
-            "0.0222068, 0.0280063, 0.0433014, 0.0837481, 0.193603, 0.493791, 1.29839", \
-            "0.022587, 0.0283607, 0.0435157, 0.0838487, 0.193623, 0.493815, 1.29838", \
-            "0.0260148, 0.0316939, 0.0464107, 0.0856524, 0.194158, 0.493826, 1.29839", \
-            "0.0342141, 0.0402772, 0.0545004, 0.0908818, 0.19584, 0.494277, 1.29845", \
-            "0.0472582, 0.0551328, 0.0718704, 0.106107, 0.2016, 0.494839, 1.29893");
+          values ("0.0221608, 0.028015, 0.0432824, 0.0837344, 0.193595, 0.493801, 1.29839", \
+            "0.0222038, 0.027976, 0.0432893, 0.0837315, 0.193597, 0.493801, 1.29838", \
+            "0.0222058, 0.0280057, 0.0433006, 0.083748, 0.193603, 0.493789, 1.29839", \
+            "0.022586, 0.0283602, 0.043515, 0.0838486, 0.193623, 0.493814, 1.29838", \
+            "0.0260137, 0.0316933, 0.0464099, 0.0856523, 0.194158, 0.493826, 1.29839", \
+            "0.0342124, 0.0402763, 0.0544993, 0.0908815, 0.195841, 0.494277, 1.29845", \
+            "0.0472563, 0.0551315, 0.0718687, 0.106106, 0.201601, 0.494839, 1.29893");
         }
         cell_fall ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133516, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
-          values ("0.109629, 0.116443, 0.130931, 0.158699, 0.208179, 0.311782, 0.570219", \
-            "0.114657, 0.121471, 0.135958, 0.163726, 0.213241, 0.31686, 0.574581", \
-            "0.126913, 0.133721, 0.148188, 0.175948, 0.225483, 0.329185, 0.587321", \
-            "0.156026, 0.162819, 0.17725, 0.204997, 0.254588, 0.358389, 0.61707", \
-            "0.217707, 0.22505, 0.240445, 0.269117, 0.319202, 0.423255, 0.6821", \
-            "0.31985, 0.329148, 0.348396, 0.382711, 0.437597, 0.5445, 0.803726", \
-            "0.486691, 0.498956, 0.52469, 0.570244, 0.636882, 0.752078, 1.01357");
+          values ("0.10963, 0.116445, 0.130936, 0.158704, 0.208182, 0.311784, 0.570221", \
+            "0.114658, 0.121473, 0.135962, 0.163732, 0.213244, 0.316863, 0.574584", \
+            "0.126914, 0.133723, 0.148192, 0.175953, 0.225486, 0.329188, 0.587323", \
+            "0.156027, 0.162821, 0.177254, 0.205002, 0.254591, 0.358392, 0.617072", \
+            "0.217709, 0.225051, 0.240449, 0.269122, 0.319205, 0.423258, 0.682103", \
+            "0.319851, 0.32915, 0.348403, 0.382717, 0.437601, 0.544503, 0.80373", \
+            "0.486693, 0.498958, 0.524699, 0.570249, 0.636885, 0.75208, 1.01357");
         }
         fall_transition ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133516, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
-          values ("0.028504, 0.0330765, 0.042996, 0.061828, 0.103234, 0.218649, 0.549572", \
-            "0.0285029, 0.0330776, 0.0429997, 0.0618293, 0.103238, 0.218636, 0.54958", \
-            "0.0285005, 0.0330804, 0.0430182, 0.0618541, 0.103238, 0.218608, 0.549512", \
-            "0.0286075, 0.0332014, 0.0431615, 0.0619773, 0.103295, 0.218625, 0.549574", \
-            "0.0328966, 0.0373869, 0.0468698, 0.0644001, 0.104273, 0.218909, 0.549599", \
-            "0.045543, 0.0507437, 0.0610652, 0.0774583, 0.113244, 0.223123, 0.550297", \
-            "0.0642485, 0.071928, 0.0863597, 0.104795, 0.135779, 0.235927, 0.554284");
+          values ("0.0285058, 0.0330804, 0.0430009, 0.061829, 0.103232, 0.218648, 0.549572", \
+            "0.0285046, 0.0330814, 0.0430046, 0.0618302, 0.103236, 0.218635, 0.54958", \
+            "0.0285022, 0.0330842, 0.0430232, 0.0618551, 0.103236, 0.218607, 0.549512", \
+            "0.0286093, 0.0332052, 0.0431664, 0.0619781, 0.103293, 0.218624, 0.549574", \
+            "0.0328988, 0.0373914, 0.0468749, 0.0644008, 0.104271, 0.218908, 0.549598", \
+            "0.0455471, 0.0507508, 0.0610714, 0.0774586, 0.113241, 0.223122, 0.550297", \
+            "0.0642563, 0.0719388, 0.0863649, 0.104792, 0.135775, 0.235926, 0.554284");
         }
       }
       timing () {
@@ -388,46 +388,46 @@ library ("rlg12t__ff_n40C_1v95") {
         cell_rise ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133516, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
-          values ("0.115364, 0.1213, 0.13522, 0.168114, 0.249153, 0.461836, 1.02942", \
-            "0.119435, 0.125372, 0.139293, 0.172186, 0.253242, 0.466068, 1.03337", \
-            "0.128886, 0.134824, 0.148746, 0.181645, 0.262705, 0.47539, 1.0421", \
-            "0.144042, 0.149981, 0.163906, 0.196813, 0.277894, 0.490779, 1.0585", \
-            "0.159736, 0.165675, 0.179604, 0.212519, 0.293598, 0.506449, 1.07395", \
-            "0.165974, 0.171917, 0.185853, 0.21877, 0.299839, 0.512661, 1.0801", \
-            "0.13437, 0.140318, 0.154258, 0.187173, 0.268229, 0.481003, 1.04817");
+          values ("0.115414, 0.12135, 0.13527, 0.168165, 0.249204, 0.461888, 1.02948", \
+            "0.119484, 0.125422, 0.139343, 0.172236, 0.253293, 0.46612, 1.03342", \
+            "0.128935, 0.134872, 0.148795, 0.181694, 0.262755, 0.47544, 1.04215", \
+            "0.144093, 0.150032, 0.163958, 0.196864, 0.277946, 0.490832, 1.05855", \
+            "0.159791, 0.16573, 0.179659, 0.212575, 0.293654, 0.506506, 1.074", \
+            "0.16604, 0.171983, 0.18592, 0.218837, 0.299907, 0.512729, 1.08017", \
+            "0.134459, 0.140408, 0.154348, 0.187263, 0.268319, 0.481093, 1.04825");
         }
         rise_transition ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133516, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
-          values ("0.0223681, 0.0281751, 0.0433792, 0.0837877, 0.193642, 0.493814, 1.29835", \
-            "0.0223638, 0.0281614, 0.043366, 0.0837829, 0.193635, 0.493815, 1.29836", \
-            "0.0223738, 0.0281437, 0.0433735, 0.083778, 0.19364, 0.493806, 1.29839", \
-            "0.0223394, 0.0281691, 0.0433562, 0.0837805, 0.193637, 0.493804, 1.29835", \
-            "0.0223611, 0.028165, 0.0433684, 0.0837712, 0.193633, 0.493816, 1.29839", \
-            "0.0223777, 0.0281694, 0.0433707, 0.0837802, 0.193636, 0.493814, 1.29838", \
-            "0.0224309, 0.0282029, 0.043407, 0.0837997, 0.193642, 0.493811, 1.29836");
+          values ("0.0223642, 0.0281765, 0.0433786, 0.083788, 0.19364, 0.493814, 1.29835", \
+            "0.0223653, 0.0281573, 0.0433676, 0.0837818, 0.193636, 0.493815, 1.29837", \
+            "0.0223723, 0.0281469, 0.0433741, 0.0837788, 0.19364, 0.493806, 1.29839", \
+            "0.0223426, 0.0281661, 0.0433546, 0.0837798, 0.193637, 0.493805, 1.29835", \
+            "0.0223573, 0.028167, 0.043368, 0.0837712, 0.193633, 0.493816, 1.29838", \
+            "0.0223799, 0.0281637, 0.043373, 0.0837794, 0.193636, 0.493814, 1.29838", \
+            "0.0224326, 0.028196, 0.0434094, 0.0837984, 0.193643, 0.49381, 1.29836");
         }
         cell_fall ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133516, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
-          values ("0.120442, 0.12684, 0.140536, 0.166839, 0.215168, 0.31837, 0.577784", \
-            "0.124498, 0.130894, 0.144593, 0.170895, 0.219231, 0.32254, 0.581583", \
-            "0.133769, 0.140163, 0.153856, 0.180154, 0.228485, 0.331689, 0.589897", \
-            "0.149002, 0.155379, 0.169047, 0.195325, 0.243665, 0.34706, 0.606446", \
-            "0.165436, 0.171806, 0.185455, 0.211732, 0.260101, 0.363506, 0.622725", \
-            "0.174339, 0.180695, 0.19431, 0.220555, 0.268931, 0.372358, 0.63153", \
-            "0.150782, 0.157376, 0.171364, 0.197919, 0.246498, 0.350064, 0.609129");
+          values ("0.120448, 0.126846, 0.140542, 0.166836, 0.215165, 0.318369, 0.577777", \
+            "0.124506, 0.130902, 0.144601, 0.170893, 0.219229, 0.32254, 0.58158", \
+            "0.133782, 0.140175, 0.153869, 0.180158, 0.228488, 0.331692, 0.589898", \
+            "0.14902, 0.155397, 0.169066, 0.195335, 0.243675, 0.34707, 0.606451", \
+            "0.165453, 0.171823, 0.185473, 0.211742, 0.26011, 0.363516, 0.62273", \
+            "0.174345, 0.180698, 0.194316, 0.220552, 0.268927, 0.372356, 0.631527", \
+            "0.150759, 0.157353, 0.171341, 0.197885, 0.246466, 0.350033, 0.609098");
         }
         fall_transition ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133516, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
-          values ("0.0253865, 0.029995, 0.0398199, 0.0588183, 0.101417, 0.218076, 0.549489", \
-            "0.0253949, 0.0300056, 0.0398319, 0.0588141, 0.101417, 0.218073, 0.549431", \
-            "0.0253869, 0.0299963, 0.0398211, 0.0587964, 0.10139, 0.218062, 0.549426", \
-            "0.0253365, 0.0299533, 0.0397893, 0.0587672, 0.101366, 0.218044, 0.549473", \
-            "0.025377, 0.0299958, 0.0398455, 0.0588018, 0.101379, 0.218064, 0.549519", \
-            "0.0255347, 0.0301398, 0.0399582, 0.0588569, 0.101377, 0.218072, 0.549499", \
-            "0.02732, 0.0318839, 0.0414413, 0.0597579, 0.101777, 0.218223, 0.549558");
+          values ("0.0253872, 0.0299954, 0.0398127, 0.0588075, 0.101416, 0.218078, 0.54949", \
+            "0.0253961, 0.0300063, 0.0398248, 0.0588035, 0.101416, 0.218074, 0.549431", \
+            "0.0253884, 0.0299973, 0.0398142, 0.0587859, 0.10139, 0.218063, 0.549426", \
+            "0.0253383, 0.0299552, 0.0397829, 0.0587569, 0.101366, 0.218046, 0.549473", \
+            "0.0253789, 0.0299978, 0.039839, 0.0587914, 0.101378, 0.218066, 0.549519", \
+            "0.0255358, 0.0301419, 0.0399506, 0.0588456, 0.101377, 0.218073, 0.549499", \
+            "0.0273209, 0.0318846, 0.0414338, 0.0597468, 0.101777, 0.218225, 0.549558");
         }
       }
       internal_power () {
@@ -435,24 +435,24 @@ library ("rlg12t__ff_n40C_1v95") {
         rise_power ("energy_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133516, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
-          values ("0.0389127, 0.0389892, 0.0391632, 0.0394812, 0.0398652, 0.0401732, 0.0403958", \
-            "0.038718, 0.0387938, 0.0389666, 0.0392811, 0.039663, 0.0399511, 0.0399713", \
-            "0.038497, 0.0385712, 0.0387374, 0.039031, 0.0393997, 0.0397016, 0.039863", \
-            "0.0382063, 0.0382661, 0.038401, 0.0386449, 0.038986, 0.0393227, 0.0395519", \
-            "0.0381081, 0.0381412, 0.0382281, 0.03841, 0.0387028, 0.0390594, 0.039401", \
-            "0.038948, 0.0389466, 0.0389717, 0.0390715, 0.039287, 0.0396174, 0.0399654", \
-            "0.0425528, 0.0424967, 0.0424325, 0.0424129, 0.0425058, 0.0427493, 0.0431045");
+          values ("0.0389144, 0.0389908, 0.0391649, 0.0394829, 0.0398669, 0.040175, 0.0403976", \
+            "0.0387197, 0.0387954, 0.0389682, 0.0392828, 0.0396646, 0.0399527, 0.0399733", \
+            "0.0384986, 0.0385728, 0.038739, 0.0390326, 0.0394013, 0.0397031, 0.0398649", \
+            "0.0382076, 0.0382674, 0.0384023, 0.0386463, 0.0389873, 0.039324, 0.0395535", \
+            "0.0381091, 0.0381421, 0.0382291, 0.0384109, 0.0387038, 0.0390603, 0.039402", \
+            "0.0389485, 0.0389471, 0.0389722, 0.0390721, 0.0392876, 0.0396179, 0.0399661", \
+            "0.0425528, 0.0424968, 0.0424326, 0.042413, 0.0425059, 0.0427494, 0.0431045");
         }
         fall_power ("energy_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133516, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
-          values ("0.0358009, 0.0358464, 0.0360146, 0.0363591, 0.0367145, 0.0369943, 0.037166", \
-            "0.0355658, 0.0356109, 0.0357781, 0.0361223, 0.036482, 0.0367219, 0.0369049", \
-            "0.0353197, 0.0353621, 0.0355209, 0.0358546, 0.0362169, 0.0364562, 0.0365948", \
-            "0.0351284, 0.0351577, 0.0352848, 0.035582, 0.0359538, 0.03622, 0.0363655", \
-            "0.0354069, 0.035385, 0.0354261, 0.0356275, 0.0359766, 0.0362941, 0.0364987", \
-            "0.0370824, 0.0369554, 0.0368389, 0.0368714, 0.0371132, 0.0374313, 0.0376744", \
-            "0.0420558, 0.0417656, 0.0413633, 0.0410984, 0.0411216, 0.0413522, 0.0415952");
+          values ("0.0358039, 0.0358494, 0.0360176, 0.0363621, 0.0367175, 0.0369973, 0.0371687", \
+            "0.0355689, 0.0356139, 0.0357811, 0.0361253, 0.0364849, 0.0367248, 0.0369077", \
+            "0.0353227, 0.0353651, 0.0355239, 0.0358576, 0.0362199, 0.0364592, 0.0365974", \
+            "0.0351314, 0.0351607, 0.0352878, 0.035585, 0.0359568, 0.036223, 0.0363684", \
+            "0.03541, 0.0353881, 0.0354291, 0.0356305, 0.0359796, 0.036297, 0.0365017", \
+            "0.0370857, 0.0369586, 0.0368421, 0.0368745, 0.0371163, 0.0374345, 0.0376775", \
+            "0.0420592, 0.041769, 0.0413666, 0.0411017, 0.0411249, 0.0413554, 0.0415983");
         }
       }
       internal_power () {
@@ -460,24 +460,24 @@ library ("rlg12t__ff_n40C_1v95") {
         rise_power ("energy_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133516, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
-          values ("0.0521216, 0.052187, 0.0523306, 0.05258, 0.0529066, 0.0532426, 0.0534335", \
-            "0.0519056, 0.0519708, 0.052115, 0.0523649, 0.052691, 0.0529809, 0.0531133", \
-            "0.0515427, 0.0516083, 0.0517529, 0.0520054, 0.0523349, 0.0526459, 0.0533655", \
-            "0.0513652, 0.0514312, 0.0515772, 0.0518336, 0.0521653, 0.0524613, 0.0526705", \
-            "0.0516995, 0.0517657, 0.0519139, 0.0521737, 0.0525065, 0.0528123, 0.0530238", \
-            "0.0531264, 0.0531928, 0.0533409, 0.0536016, 0.05393, 0.0542268, 0.0544479", \
-            "0.0576907, 0.0577562, 0.0579022, 0.0581578, 0.0584786, 0.0587685, 0.0589392");
+          values ("0.0521474, 0.0522127, 0.0523563, 0.0526058, 0.052933, 0.0532704, 0.0534619", \
+            "0.0519307, 0.051996, 0.0521404, 0.0523907, 0.0527171, 0.0530079, 0.0531406", \
+            "0.0515664, 0.0516321, 0.0517767, 0.0520295, 0.0523592, 0.0526711, 0.053393", \
+            "0.0513855, 0.0514517, 0.0515979, 0.0518545, 0.0521864, 0.0524835, 0.0526945", \
+            "0.0517143, 0.0517807, 0.0519287, 0.0521885, 0.0525218, 0.0528281, 0.053042", \
+            "0.0531372, 0.0532034, 0.0533519, 0.0536127, 0.0539413, 0.0542382, 0.0544629", \
+            "0.0577032, 0.0577689, 0.0579144, 0.0581699, 0.0584915, 0.0587811, 0.058951");
         }
         fall_power ("energy_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133516, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
-          values ("0.0495656, 0.0496565, 0.0498886, 0.0502685, 0.0505944, 0.0508193, 0.0509597", \
-            "0.049294, 0.0493848, 0.049617, 0.0499982, 0.0503221, 0.0504719, 0.0505257", \
-            "0.0487131, 0.0488032, 0.0490343, 0.0494167, 0.0497452, 0.0499228, 0.0505671", \
-            "0.0481065, 0.0481937, 0.0484183, 0.0487978, 0.0491374, 0.0493144, 0.0495361", \
-            "0.0479271, 0.0480083, 0.0482187, 0.0485863, 0.0489395, 0.049136, 0.0492827", \
-            "0.0488793, 0.0489479, 0.049132, 0.0494758, 0.049845, 0.0500739, 0.0502682", \
-            "0.0530337, 0.0530752, 0.0532137, 0.053513, 0.0538905, 0.0541634, 0.0543563");
+          values ("0.0495738, 0.0496647, 0.0498969, 0.0502768, 0.0506025, 0.0508273, 0.0509653", \
+            "0.0493028, 0.0493936, 0.0496259, 0.050007, 0.0503307, 0.0504808, 0.0505333", \
+            "0.0487241, 0.0488142, 0.0490454, 0.049428, 0.0497563, 0.0499329, 0.0505762", \
+            "0.0481201, 0.0482073, 0.0484321, 0.0488118, 0.0491514, 0.0493275, 0.0495471", \
+            "0.0479408, 0.048022, 0.0482326, 0.0486005, 0.0489537, 0.0491497, 0.0492942", \
+            "0.0488884, 0.0489564, 0.0491413, 0.0494854, 0.0498548, 0.0500833, 0.050277", \
+            "0.0530289, 0.0530704, 0.0532089, 0.0535083, 0.0538861, 0.0541589, 0.0543514");
         }
       }
     }

@@ -192,30 +192,30 @@ library ("rlg12t__ss_100C_1v60") {
   cell ("rlg12t__dlxtp_1") {
     area : 26.2752;
     cell_footprint : "rlg12t__dlxtp";
-    cell_leakage_power : 0.0373693;
+    cell_leakage_power : 0.0374108;
     leakage_power () {
       when : "!D&!GATE&!Q";
-      value : 0.0341585;
+      value : 0.0342233;
     }
     leakage_power () {
       when : "!D&!GATE&Q";
-      value : 0.0451707;
+      value : 0.0451598;
     }
     leakage_power () {
       when : "!D&GATE&!Q";
-      value : 0.0308757;
+      value : 0.0309565;
     }
     leakage_power () {
       when : "D&!GATE&!Q";
-      value : 0.0388964;
+      value : 0.0389598;
     }
     leakage_power () {
       when : "D&!GATE&Q";
-      value : 0.0392968;
+      value : 0.0392851;
     }
     leakage_power () {
       when : "D&GATE&Q";
-      value : 0.0358179;
+      value : 0.0358806;
     }
     latch ("IQ", "IQN") {
       enable : "GATE";
@@ -243,9 +243,9 @@ library ("rlg12t__ss_100C_1v60") {
     }
     pin ("D") {
       direction : input;
-      capacitance : 0.00287013;
-      rise_capacitance : 0.00286874;
-      fall_capacitance : 0.00287013;
+      capacitance : 0.00287011;
+      rise_capacitance : 0.00286871;
+      fall_capacitance : 0.00287011;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -253,11 +253,11 @@ library ("rlg12t__ss_100C_1v60") {
         when : "!GATE";
         rise_power ("energy_7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values ("0.00753647, 0.00741369, 0.00722789, 0.00702854, 0.00692072, 0.00699119, 0.00746132");
+          values ("0.00754215, 0.0074191, 0.00723263, 0.00703184, 0.00692162, 0.00699032, 0.00746075");
         }
         fall_power ("energy_7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values ("0.00754674, 0.00738153, 0.00717556, 0.00700021, 0.00691721, 0.00700133, 0.00746262");
+          values ("0.00754615, 0.00738092, 0.00717496, 0.00699972, 0.00691682, 0.00700096, 0.00746217");
         }
       }
       timing () {
@@ -273,9 +273,9 @@ library ("rlg12t__ss_100C_1v60") {
         fall_constraint ("constraint_3x3") {
           index_1 ("0.01, 0.5, 1.5");
           index_2 ("0.01, 0.5, 1.5");
-          values ("0.156628, 0.391915, 0.742289", \
-            "0.0728394, 0.264115, 0.601078", \
-            "0.0292521, 0.157052, 0.428634");
+          values ("0.158936, 0.394222, 0.746273", \
+            "0.0726074, 0.263883, 0.604199", \
+            "0.0306966, 0.156803, 0.430062");
         }
       }
       timing () {
@@ -284,16 +284,16 @@ library ("rlg12t__ss_100C_1v60") {
         rise_constraint ("constraint_3x3") {
           index_1 ("0.01, 0.5, 1.5");
           index_2 ("0.01, 0.5, 1.5");
-          values ("-0.00395508, -0.176611, -0.35599", \
-            "0.209326, 0.0451335, -0.135921", \
-            "0.484261, 0.322607, 0.144906");
+          values ("-0.00384521, -0.176501, -0.35588", \
+            "0.209436, 0.0452433, -0.135811", \
+            "0.484371, 0.322717, 0.145015");
         }
         fall_constraint ("constraint_3x3") {
           index_1 ("0.01, 0.5, 1.5");
           index_2 ("0.01, 0.5, 1.5");
-          values ("-0.107373, -0.335889, -0.646029", \
-            "0.0585124, -0.160693, -0.454069", \
-            "0.279801, 0.0631348, -0.226888");
+          values ("-0.108362, -0.337724, -0.64954", \
+            "0.0558309, -0.164221, -0.457597", \
+            "0.273767, 0.0562541, -0.233769");
         }
       }
     }
@@ -301,7 +301,7 @@ library ("rlg12t__ss_100C_1v60") {
       direction : input;
       clock : true;
       capacitance : 0.00297914;
-      rise_capacitance : 0.00297404;
+      rise_capacitance : 0.0029741;
       fall_capacitance : 0.00297914;
       max_transition : 1.5;
       related_power_pin : "VPWR";
@@ -309,11 +309,11 @@ library ("rlg12t__ss_100C_1v60") {
       internal_power () {
         rise_power ("energy_7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values ("0.0164182, 0.0163213, 0.0161289, 0.0157769, 0.015439, 0.0153287, 0.015678");
+          values ("0.0164248, 0.0163275, 0.0161344, 0.0157815, 0.0154426, 0.0153313, 0.0156798");
         }
         fall_power ("energy_7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-          values ("0.0157837, 0.0156326, 0.0154071, 0.0151275, 0.0148183, 0.0147004, 0.0150026");
+          values ("0.015759, 0.0156077, 0.0153821, 0.0151027, 0.014794, 0.0146769, 0.0149801");
         }
       }
       timing () {
@@ -321,7 +321,7 @@ library ("rlg12t__ss_100C_1v60") {
         timing_type : min_pulse_width;
         rise_constraint ("width_3") {
           index_1 ("0.01, 0.5, 1.5");
-          values ("0.188896, 0.833333, 2.5");
+          values ("0.191203, 0.833333, 2.5");
         }
       }
     }
@@ -339,46 +339,46 @@ library ("rlg12t__ss_100C_1v60") {
         cell_rise ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133516, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
-          values ("0.18618, 0.197442, 0.223139, 0.280345, 0.408992, 0.735091, 1.60361", \
-            "0.191494, 0.202755, 0.228453, 0.285662, 0.414343, 0.740553, 1.60801", \
-            "0.203797, 0.215056, 0.240749, 0.297951, 0.42665, 0.752986, 1.62097", \
-            "0.232201, 0.243452, 0.269114, 0.326251, 0.454954, 0.781401, 1.64973", \
-            "0.293436, 0.304661, 0.330249, 0.387259, 0.515932, 0.842556, 1.71132", \
-            "0.401572, 0.413853, 0.441259, 0.500387, 0.630098, 0.956841, 1.82579", \
-            "0.564204, 0.579158, 0.611345, 0.676806, 0.81107, 1.13912, 2.00834");
+          values ("0.186182, 0.197443, 0.223137, 0.280341, 0.408989, 0.735088, 1.6036", \
+            "0.191496, 0.202756, 0.228451, 0.285659, 0.414339, 0.74055, 1.608", \
+            "0.203799, 0.215058, 0.240747, 0.297947, 0.426646, 0.752983, 1.62097", \
+            "0.232203, 0.243453, 0.269112, 0.326248, 0.45495, 0.781398, 1.64973", \
+            "0.293439, 0.304663, 0.330248, 0.387256, 0.515928, 0.842553, 1.71132", \
+            "0.401575, 0.413854, 0.441257, 0.500383, 0.630093, 0.956837, 1.82578", \
+            "0.564207, 0.579159, 0.611341, 0.6768, 0.811063, 1.13911, 2.00833");
         }
         rise_transition ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133516, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
-          values ("0.0453105, 0.0552208, 0.0802809, 0.141869, 0.303121, 0.754312, 1.97526", \
-            "0.045305, 0.0552232, 0.0802786, 0.141869, 0.303131, 0.754322, 1.97527", \
-            "0.0453192, 0.0552275, 0.0802825, 0.141881, 0.303129, 0.754322, 1.9753", \
-            "0.0453177, 0.0552329, 0.0803084, 0.141916, 0.303151, 0.754317, 1.9753", \
-            "0.0455135, 0.0554272, 0.0804857, 0.142054, 0.3032, 0.754326, 1.97528", \
-            "0.0510205, 0.0610541, 0.0859813, 0.146317, 0.304792, 0.754423, 1.97534", \
-            "0.0646579, 0.0751614, 0.100384, 0.159002, 0.311881, 0.756535, 1.97568");
+          values ("0.045309, 0.0552172, 0.0802738, 0.141866, 0.303121, 0.754312, 1.97525", \
+            "0.0453035, 0.0552194, 0.0802715, 0.141867, 0.303131, 0.754323, 1.97527", \
+            "0.0453177, 0.0552239, 0.0802754, 0.141878, 0.303129, 0.75432, 1.9753", \
+            "0.0453163, 0.0552291, 0.0803013, 0.141914, 0.303151, 0.754319, 1.9753", \
+            "0.0455121, 0.0554235, 0.0804787, 0.142051, 0.3032, 0.754326, 1.97528", \
+            "0.0510187, 0.0610496, 0.0859734, 0.146314, 0.304791, 0.754423, 1.97534", \
+            "0.0646551, 0.0751544, 0.100373, 0.158997, 0.311881, 0.756535, 1.97568");
         }
         cell_fall ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133516, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
-          values ("0.234909, 0.246524, 0.272125, 0.324475, 0.423203, 0.639376, 1.19384", \
-            "0.240984, 0.252601, 0.278204, 0.330559, 0.429315, 0.645593, 1.19914", \
-            "0.255434, 0.267047, 0.292644, 0.345004, 0.443782, 0.660211, 1.21398", \
-            "0.289339, 0.300942, 0.326507, 0.37884, 0.477659, 0.694189, 1.24841", \
-            "0.367432, 0.378994, 0.404469, 0.456733, 0.555658, 0.772358, 1.32699", \
-            "0.533625, 0.545654, 0.571833, 0.624743, 0.724129, 0.94116, 1.49605", \
-            "0.821712, 0.836056, 0.866893, 0.927615, 1.03513, 1.25724, 1.81274");
+          values ("0.234902, 0.246516, 0.272116, 0.324466, 0.423193, 0.639365, 1.19382", \
+            "0.240976, 0.252593, 0.278195, 0.33055, 0.429304, 0.645582, 1.19913", \
+            "0.255426, 0.267039, 0.292635, 0.344995, 0.443772, 0.6602, 1.21397", \
+            "0.289331, 0.300934, 0.326498, 0.378831, 0.477649, 0.694178, 1.2484", \
+            "0.367424, 0.378985, 0.40446, 0.456724, 0.555646, 0.772347, 1.32698", \
+            "0.533615, 0.545644, 0.571822, 0.624731, 0.724116, 0.941146, 1.49604", \
+            "0.821699, 0.836042, 0.866877, 0.927597, 1.03511, 1.25722, 1.81272");
         }
         fall_transition ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133516, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
-          values ("0.0483218, 0.0565255, 0.0762778, 0.117472, 0.209687, 0.467503, 1.19696", \
-            "0.0483259, 0.0565171, 0.0762691, 0.117474, 0.209685, 0.46752, 1.19701", \
-            "0.0483145, 0.0565206, 0.0762836, 0.117478, 0.209681, 0.467515, 1.19703", \
-            "0.0483233, 0.0565327, 0.0763161, 0.117529, 0.209706, 0.467518, 1.19699", \
-            "0.0484639, 0.0566898, 0.076501, 0.117742, 0.209815, 0.467521, 1.197", \
-            "0.0521134, 0.0602102, 0.0795367, 0.119685, 0.210604, 0.467709, 1.19705", \
-            "0.0659799, 0.0749082, 0.0959482, 0.136982, 0.224434, 0.474167, 1.19781");
+          values ("0.0483204, 0.0565236, 0.0762766, 0.11747, 0.209685, 0.467502, 1.19696", \
+            "0.0483244, 0.0565151, 0.0762681, 0.117472, 0.209683, 0.46752, 1.19701", \
+            "0.048313, 0.0565189, 0.0762825, 0.117476, 0.209679, 0.467514, 1.19703", \
+            "0.0483215, 0.056531, 0.076315, 0.117528, 0.209704, 0.467517, 1.19699", \
+            "0.0484625, 0.0566877, 0.0764997, 0.117741, 0.209813, 0.46752, 1.197", \
+            "0.052112, 0.0602085, 0.0795352, 0.119683, 0.210602, 0.467708, 1.19705", \
+            "0.0659779, 0.0749046, 0.095944, 0.136978, 0.224432, 0.474167, 1.19781");
         }
       }
       timing () {
@@ -388,46 +388,46 @@ library ("rlg12t__ss_100C_1v60") {
         cell_rise ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133516, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
-          values ("0.253541, 0.264778, 0.290392, 0.347267, 0.475755, 0.802041, 1.67108", \
-            "0.258873, 0.270111, 0.295725, 0.3526, 0.481109, 0.807496, 1.67569", \
-            "0.271337, 0.282575, 0.308191, 0.365069, 0.493589, 0.82005, 1.6887", \
-            "0.300515, 0.311755, 0.337376, 0.394265, 0.522803, 0.849251, 1.71813", \
-            "0.358149, 0.369391, 0.395023, 0.451929, 0.580497, 0.906951, 1.77599", \
-            "0.44446, 0.455706, 0.481347, 0.538262, 0.666841, 0.993347, 1.86234", \
-            "0.562113, 0.573364, 0.599014, 0.655926, 0.784503, 1.11101, 1.97996");
+          values ("0.253456, 0.264692, 0.290303, 0.347172, 0.475662, 0.801948, 1.67098", \
+            "0.258788, 0.270026, 0.295637, 0.352506, 0.481017, 0.807404, 1.67559", \
+            "0.271255, 0.282492, 0.308106, 0.364978, 0.493501, 0.819961, 1.68861", \
+            "0.300437, 0.311676, 0.337295, 0.394179, 0.522719, 0.849167, 1.71804", \
+            "0.358055, 0.369297, 0.394925, 0.451825, 0.580397, 0.906852, 1.77589", \
+            "0.444316, 0.455563, 0.481201, 0.538109, 0.666692, 0.9932, 1.86219", \
+            "0.561889, 0.573141, 0.598788, 0.655693, 0.784273, 1.11078, 1.97974");
         }
         rise_transition ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133516, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
-          values ("0.0453709, 0.0552943, 0.0802894, 0.141904, 0.303226, 0.754326, 1.97531", \
-            "0.0453668, 0.0552896, 0.0802954, 0.141907, 0.303226, 0.754334, 1.97533", \
-            "0.0453677, 0.0552951, 0.0802821, 0.141898, 0.30322, 0.754316, 1.97528", \
-            "0.0453469, 0.0552895, 0.0802853, 0.141889, 0.303215, 0.754335, 1.97534", \
-            "0.0453578, 0.0552885, 0.0802662, 0.14187, 0.303209, 0.754333, 1.97533", \
-            "0.0453528, 0.0552878, 0.080263, 0.141853, 0.303196, 0.754339, 1.97534", \
-            "0.0453622, 0.0552865, 0.0802782, 0.141863, 0.30321, 0.754323, 1.97533");
+          values ("0.0453704, 0.0552946, 0.0802728, 0.141898, 0.30323, 0.754321, 1.97531", \
+            "0.045369, 0.0552893, 0.0802783, 0.141902, 0.30323, 0.754329, 1.97533", \
+            "0.0453664, 0.0552947, 0.0802658, 0.141892, 0.303225, 0.754331, 1.9753", \
+            "0.0453499, 0.0552863, 0.0802702, 0.141884, 0.303219, 0.75434, 1.97534", \
+            "0.0453549, 0.0552872, 0.0802525, 0.141864, 0.303213, 0.754335, 1.97531", \
+            "0.0453466, 0.0552853, 0.0802494, 0.141849, 0.303201, 0.754339, 1.97534", \
+            "0.0453646, 0.0552864, 0.0802608, 0.141859, 0.303216, 0.754334, 1.97533");
         }
         cell_fall ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133516, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
-          values ("0.26373, 0.275308, 0.300724, 0.351818, 0.449133, 0.664943, 1.21961", \
-            "0.269871, 0.28145, 0.306874, 0.357969, 0.455285, 0.671205, 1.22496", \
-            "0.283716, 0.295302, 0.320735, 0.371829, 0.469117, 0.685129, 1.23945", \
-            "0.31437, 0.32596, 0.351407, 0.402501, 0.499747, 0.715741, 1.27021", \
-            "0.372653, 0.384238, 0.409669, 0.460742, 0.557965, 0.773952, 1.32866", \
-            "0.461047, 0.472632, 0.498058, 0.549126, 0.646401, 0.862443, 1.41718", \
-            "0.585062, 0.596644, 0.622052, 0.67309, 0.770367, 0.986542, 1.54136");
+          values ("0.264303, 0.275881, 0.301303, 0.352398, 0.449716, 0.665529, 1.2202", \
+            "0.270417, 0.281998, 0.307424, 0.35852, 0.455841, 0.671765, 1.22553", \
+            "0.284181, 0.295767, 0.321204, 0.372298, 0.469593, 0.685608, 1.23994", \
+            "0.314637, 0.326226, 0.351672, 0.402767, 0.50002, 0.716019, 1.2705", \
+            "0.372667, 0.384251, 0.40968, 0.460749, 0.557979, 0.773974, 1.32869", \
+            "0.460939, 0.472521, 0.497944, 0.549006, 0.646287, 0.862337, 1.41708", \
+            "0.584966, 0.596546, 0.621951, 0.672983, 0.770265, 0.986447, 1.54127");
         }
         fall_transition ("delay_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133516, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
-          values ("0.0471925, 0.05541, 0.0747519, 0.115073, 0.207838, 0.466989, 1.19696", \
-            "0.0472058, 0.0554281, 0.0747517, 0.115047, 0.207815, 0.466992, 1.197", \
-            "0.0472298, 0.0554381, 0.0747526, 0.115, 0.20777, 0.466982, 1.19696", \
-            "0.047258, 0.0554692, 0.0747532, 0.114923, 0.207675, 0.466952, 1.19699", \
-            "0.0472585, 0.0554662, 0.0747487, 0.114837, 0.207553, 0.466917, 1.19698", \
-            "0.0474279, 0.0556399, 0.0749211, 0.114932, 0.207543, 0.466905, 1.19699", \
-            "0.0478055, 0.0560189, 0.075248, 0.115076, 0.207542, 0.466954, 1.19704");
+          values ("0.0472042, 0.0554172, 0.0747513, 0.115066, 0.20784, 0.466994, 1.19695", \
+            "0.047208, 0.0554229, 0.0747482, 0.115037, 0.207813, 0.466998, 1.197", \
+            "0.0472389, 0.0554434, 0.0747513, 0.114994, 0.207768, 0.466983, 1.19696", \
+            "0.0472557, 0.0554681, 0.0747462, 0.114918, 0.20768, 0.466953, 1.19699", \
+            "0.0472565, 0.0554625, 0.074743, 0.114834, 0.20756, 0.466921, 1.19698", \
+            "0.0474204, 0.0556361, 0.0749146, 0.114932, 0.207554, 0.46691, 1.19699", \
+            "0.0478032, 0.0560172, 0.0752417, 0.115078, 0.207555, 0.46696, 1.19704");
         }
       }
       internal_power () {
@@ -435,24 +435,24 @@ library ("rlg12t__ss_100C_1v60") {
         rise_power ("energy_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133516, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
-          values ("0.0274502, 0.027507, 0.027624, 0.0278182, 0.0280305, 0.0281791, 0.0282584", \
-            "0.0273545, 0.0274114, 0.0275288, 0.0277233, 0.0279365, 0.0280797, 0.0281417", \
-            "0.0272236, 0.0272801, 0.0273967, 0.0275895, 0.0278041, 0.0279456, 0.028017", \
-            "0.027059, 0.0271143, 0.0272258, 0.0274067, 0.0276174, 0.0277694, 0.0278486", \
-            "0.0268268, 0.0268752, 0.0269701, 0.0271227, 0.0273222, 0.0274994, 0.0276036", \
-            "0.0266166, 0.0266537, 0.0267279, 0.0268506, 0.0270278, 0.0272247, 0.0273682", \
-            "0.0267706, 0.0267928, 0.0268421, 0.0269318, 0.0270756, 0.0272707, 0.0274515");
+          values ("0.0274534, 0.0275102, 0.0276272, 0.0278215, 0.0280337, 0.0281823, 0.0282634", \
+            "0.0273577, 0.0274146, 0.027532, 0.0277265, 0.0279398, 0.0280829, 0.0281452", \
+            "0.0272268, 0.0272834, 0.0273999, 0.0275928, 0.0278074, 0.0279488, 0.0280202", \
+            "0.0270622, 0.0271175, 0.027229, 0.0274099, 0.0276209, 0.0277726, 0.0278518", \
+            "0.02683, 0.0268783, 0.0269732, 0.0271259, 0.0273255, 0.0275026, 0.0276067", \
+            "0.0266197, 0.0266567, 0.026731, 0.0268537, 0.0270312, 0.0272278, 0.0273713", \
+            "0.0267736, 0.0267958, 0.0268451, 0.0269348, 0.0270786, 0.0272737, 0.0274544");
         }
         fall_power ("energy_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133516, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
-          values ("0.0247853, 0.0248612, 0.0250217, 0.0252931, 0.0255677, 0.0257439, 0.0258245", \
-            "0.0246901, 0.0247624, 0.0249206, 0.0251927, 0.0254669, 0.0256328, 0.025706", \
-            "0.0245735, 0.0246398, 0.0247929, 0.0250642, 0.0253398, 0.025504, 0.0255831", \
-            "0.0244312, 0.0244905, 0.0246337, 0.024895, 0.0251729, 0.0253438, 0.025427", \
-            "0.0242682, 0.0243176, 0.0244383, 0.0246694, 0.0249492, 0.0251489, 0.0252499", \
-            "0.0241591, 0.0241882, 0.024269, 0.02445, 0.0247214, 0.0249671, 0.0251118", \
-            "0.0244905, 0.0244935, 0.0245231, 0.0246315, 0.0248537, 0.0251205, 0.0253173");
+          values ("0.0247802, 0.0248561, 0.0250166, 0.025288, 0.0255625, 0.025739, 0.0258199", \
+            "0.024685, 0.0247574, 0.0249155, 0.0251877, 0.0254619, 0.0256278, 0.0257012", \
+            "0.0245684, 0.0246347, 0.0247878, 0.0250591, 0.0253348, 0.025499, 0.0255783", \
+            "0.0244261, 0.0244854, 0.0246286, 0.0248899, 0.0251678, 0.0253388, 0.0254223", \
+            "0.0242631, 0.0243125, 0.0244332, 0.0246643, 0.0249441, 0.0251439, 0.025245", \
+            "0.024154, 0.024183, 0.0242639, 0.0244449, 0.0247164, 0.0249621, 0.025107", \
+            "0.0244854, 0.0244883, 0.024518, 0.0246264, 0.0248486, 0.0251155, 0.0253128");
         }
       }
       internal_power () {
@@ -460,24 +460,24 @@ library ("rlg12t__ss_100C_1v60") {
         rise_power ("energy_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133516, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
-          values ("0.0360468, 0.0361003, 0.0362031, 0.0363544, 0.0365105, 0.0366532, 0.036779", \
-            "0.0359961, 0.0360494, 0.0361527, 0.036304, 0.0364588, 0.0365941, 0.036658", \
-            "0.0359137, 0.0359669, 0.0360706, 0.0362229, 0.0363774, 0.036503, 0.0365964", \
-            "0.0357929, 0.0358464, 0.0359507, 0.0361056, 0.0362628, 0.0363807, 0.0365085", \
-            "0.0358326, 0.0358865, 0.0359925, 0.0361511, 0.0363136, 0.0364256, 0.0365167", \
-            "0.0361046, 0.0361589, 0.0362659, 0.0364269, 0.0365929, 0.0367115, 0.0367856", \
-            "0.0366986, 0.036753, 0.0368602, 0.037021, 0.037184, 0.0373072, 0.0373855");
+          values ("0.0360544, 0.0361078, 0.0362106, 0.036362, 0.0365184, 0.0366603, 0.036785", \
+            "0.0360041, 0.0360575, 0.0361607, 0.0363122, 0.0364672, 0.0366019, 0.0366636", \
+            "0.0359229, 0.0359761, 0.0360798, 0.0362322, 0.0363871, 0.0365126, 0.0366057", \
+            "0.0358041, 0.0358575, 0.035962, 0.036117, 0.0362744, 0.036392, 0.036519", \
+            "0.0358448, 0.0358987, 0.0360047, 0.0361635, 0.0363264, 0.0364386, 0.0365287", \
+            "0.0361131, 0.0361675, 0.0362744, 0.0364356, 0.036602, 0.0367205, 0.0367942", \
+            "0.0367026, 0.036757, 0.0368643, 0.0370252, 0.0371885, 0.0373106, 0.0373891");
         }
         fall_power ("energy_7x7") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
           index_2 ("0.0005, 0.00133516, 0.00356533, 0.00952062, 0.0254232, 0.0678884, 0.181284");
-          values ("0.0342026, 0.0342996, 0.0344815, 0.034731, 0.0349413, 0.0350763, 0.0351606", \
-            "0.0342046, 0.034297, 0.0344761, 0.0347272, 0.0349365, 0.035065, 0.0350952", \
-            "0.0341968, 0.034282, 0.034457, 0.0347116, 0.0349204, 0.0350415, 0.0351015", \
-            "0.0340725, 0.034151, 0.0343222, 0.0345827, 0.034796, 0.0349107, 0.0350032", \
-            "0.0338627, 0.0339379, 0.0341052, 0.0343677, 0.0345945, 0.0347051, 0.0347695", \
-            "0.0337212, 0.0337929, 0.0339516, 0.0342063, 0.0344456, 0.0345726, 0.0346312", \
-            "0.0339503, 0.0340146, 0.0341578, 0.0343935, 0.0346412, 0.0347967, 0.0348704");
+          values ("0.0342227, 0.03432, 0.0345028, 0.0347546, 0.0349665, 0.0351013, 0.0351852", \
+            "0.0342225, 0.0343152, 0.0344952, 0.0347485, 0.0349596, 0.0350878, 0.0351182", \
+            "0.0342076, 0.034293, 0.0344687, 0.0347254, 0.0349362, 0.0350571, 0.0351174", \
+            "0.034062, 0.0341406, 0.0343123, 0.0345744, 0.0347897, 0.0349047, 0.0349974", \
+            "0.0338216, 0.0338969, 0.0340644, 0.0343275, 0.0345557, 0.0346673, 0.0347322", \
+            "0.0336626, 0.0337343, 0.033893, 0.0341478, 0.0343877, 0.0345156, 0.0345756", \
+            "0.0338887, 0.033953, 0.0340962, 0.0343318, 0.0345797, 0.0347357, 0.0348109");
         }
       }
     }

@@ -192,10 +192,10 @@ library ("rlg12t__tt_025C_1v80") {
   cell ("rlg12t__dlxtp_1") {
     area : 26.2752;
     cell_footprint : "rlg12t__dlxtp";
-    cell_leakage_power : 0.00929923;
+    cell_leakage_power : 0.00929928;
     leakage_power () {
       when : "!D&!GATE&!Q";
-      value : 0.00814067;
+      value : 0.00814087;
     }
     leakage_power () {
       when : "!D&!GATE&Q";
@@ -211,7 +211,7 @@ library ("rlg12t__tt_025C_1v80") {
     }
     leakage_power () {
       when : "D&!GATE&Q";
-      value : 0.0109755;
+      value : 0.0109756;
     }
     leakage_power () {
       when : "D&GATE&Q";

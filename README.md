@@ -109,15 +109,15 @@ tests/built/test_dlxtp1_transient.py runs tests/cases/dlxtp_1_transient.sp on th
 
 The deck cannot see a missing feedback device, because a held node does not droop within a practical transient, so that is left to lvs.
 
-The latch's Liberty gives these figures. The delays are at a D or GATE slew of 0.0531329 ns and a load of 3.57 fF (the third entries of their tables), setup and hold at the least slews of the constraint tables (GATE and D 0.01 ns), and the pulse width at a GATE slew of 0.01 ns. They are from the Liberty files that `make lib` wrote for the 14-site latch at commit 5f63e52, which lib/ holds.
+The latch's Liberty gives these figures. The delays are at a D or GATE slew of 0.0531329 ns and a load of 3.57 fF (the third entries of their tables), setup and hold at the least slews of the constraint tables (GATE and D 0.01 ns), and the pulse width at a GATE slew of 0.01 ns. They are from the Liberty files that `make lib` wrote for the 14-site latch with the characteriser of commit ca876eb, which runs ngspice in the kit's compatibility mode, and which lib/ holds.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | D to Q, Q rising / falling | 156 / 196 ps | 241 / 293 ps | 113 / 148 ps |
 | GATE to Q, Q rising / falling | 201 / 212 ps | 308 / 321 ps | 149 / 154 ps |
-| setup of D rising / falling | 8.5 / 100.7 ps | 26.4 / 156.6 ps | -3.1 / 68.7 ps |
-| hold of D rising / falling | 4.2 / -46.0 ps | -4.0 / -107.4 ps | 12.2 / -25.3 ps |
-| min_pulse_width of GATE | 121.5 ps | 188.9 ps | 80.5 ps |
+| setup of D rising / falling | 8.5 / 100.7 ps | 26.4 / 158.9 ps | -3.0 / 67.9 ps |
+| hold of D rising / falling | 4.2 / -46.0 ps | -3.8 / -108.4 ps | 12.2 / -25.0 ps |
+| min_pulse_width of GATE | 121.5 ps | 191.2 ps | 80.1 ps |
 | capacitance of D / GATE | 2.93 / 3.04 fF | 2.87 / 2.98 fF | 2.97 / 3.08 fF |
 | cell leakage | 9.3 pW | 37.4 pW | 28.7 pW |
 
@@ -198,7 +198,7 @@ tests/cases/structures.tcl holds seven structures that the placer draws beside t
 
 ## Characterisation
 
-`make lib` extracts every drawn cell with `signoff extract`, which writes build/extracted/CELL.spice, and characterises that netlist at the three Liberty corners with the kit's combined model library (libs.tech/combined/sky130.lib.spice). The characteriser is the Python package in char/, run as `python3 -m char lib` and `python3 -m char verilog`.
+`make lib` extracts every drawn cell with `signoff extract`, which writes build/extracted/CELL.spice, and characterises that netlist at the three Liberty corners with the kit's combined model library (libs.tech/combined/sky130.lib.spice), read in ngspice's `hsa` compatibility mode, which the kit's start-up file libs.tech/ngspice/spinit and `signoff` set. Without that mode the models give the devices of L = 0.18 um other parameters, such as the latch's feedback. The characteriser is the Python package in char/, run as `python3 -m char lib` and `python3 -m char verilog`.
 
 | corner | model section | VDD | temperature | Liberty file |
 |---|---|---|---|---|
@@ -206,7 +206,7 @@ tests/cases/structures.tcl holds seven structures that the placer draws beside t
 | ss | ss | 1.60 V | 100 C | build/lib/rlg12t__ss_100C_1v60.lib |
 | ff | ff | 1.95 V | -40 C | build/lib/rlg12t__ff_n40C_1v95.lib |
 
-The voltages and temperatures are read from the locked limits, signoff/relatchgen.limits.toml. Each combinational cell and corner is one ngspice process in its own folder, build/char/CELL/CORNER/, which keeps its deck, its output and the measurements as JSON. The process loads the models once and runs every measurement through `.control` loops, changing the input ramp and the load with `alter` and freeing each result with `destroy all`. It runs with `set num_threads=1`, and the characteriser starts at most as many processes as it has usable cores, so `taskset` limits it too. The combinational tables need no search.
+The voltages and temperatures are read from the locked limits, signoff/relatchgen.limits.toml. Each combinational cell and corner is one ngspice process in its own folder, build/char/CELL/CORNER/, which keeps its deck, its output and the measurements as JSON. The process loads the models once and runs every measurement through `.control` loops, changing the input ramp and the load with `alter` and freeing each result with `destroy all`. It runs as `ngspice -D ngbehavior=hsa -b` with `set num_threads=1` and prints its mode, and the characteriser refuses a run whose output shows another mode or none. The latch's ngspice instance sets the mode before it reads its deck and refuses to read it otherwise. The characteriser starts at most as many processes as it has usable cores, so `taskset` limits it too. The combinational tables need no search.
 
 Units and thresholds follow the kit's Liberty: 1 ns, 1 pF, 1 nW, delays between 50% points and slews from 20% to 80% of the swing. The input is a straight ramp whose full length is the table slew divided by 0.6. Each arc gets 7 x 7 tables of delay, transition and internal energy.
 
@@ -292,7 +292,7 @@ The place-and-route step stops on a missing view, a netlist that does not link, 
 
 Timing is checked against a virtual clock CLK of 5 ns, because no clock gate exists yet, with 1 ns input and output delays, inv_4 driving every input and 10 fF on every output. The latches' GATE comes from a port that carries no clock, so OpenSTA leaves the eight latch D pins and the LATCHED outputs unconstrained (`check_setup -unconstrained_endpoints` lists those 16), and the slack is that of the inverter pairs until the clock gates drive GATE. The wire parasitics are estimated from the global routes saved in the database, with the layer resistance and capacitance of the kit's technology LEF. That nominal RC serves all three corners.
 
-The slack below is from build/block/timing.rpt of the `.ci/run` of commit 67e8846 under `taskset -c 0,1` (2026-12-21), with the 14-site dlxtp_1. Its DEF was byte for byte the one of `make block` on 8 cores at the same views.
+The slack below is from build/block/timing.rpt of the `.ci/run` of commit 67e8846 under `taskset -c 0,1` (2026-12-21), with the 14-site dlxtp_1. Its DEF was byte for byte the one of `make block` on 8 cores at the same views. `make block` with the Liberty of the characteriser of commit ca876eb, which reads the models in the kit's compatibility mode, gave the same slacks, because the inverter pairs' tables and dlxtp_1's pin capacitances did not move.
 
 | corner | worst setup slack | worst hold slack |
 |---|---|---|
@@ -354,6 +354,10 @@ The total is the wall time of `.ci/run`, and the install time is the rest of it 
 `make check-lib` also runs tests/built/test_dlxtp1_transient.py, the latch's transient at ss and ff (see The D latch), and tests/built/test_dlclkp_transient.py, the clock gates' transient at ss and ff (doc/clock_gate.rst, section After extraction). They share tests/built/spice_measures.py, which runs their decks and reads their measurements; tests/built/test_spice_measures.py requires it to refuse a missing measurement and a garbled one in the output of either deck. tests/study/test_clock_gate.py also covers the NAND2 output wire a drive: a spread just inside and just past 0.3 fF with either drive the wider, a hand sum of three capacitors, and a netlist without nb, a garbled capacitor, one drive alone and a missing netlist, which fail; the library of the extracted study, which takes the drawn gates as extracted and wires dlclkp_2, and refuses a missing extracted gate; and the extracted study's summary on made-up results, which meets every rule just inside its limit and lists each one just past it (the C(CLK) spread past 5% with either drive the larger, a pulse under 1.0, a bump of 10% of VDD, a correct ring past 2% and a half-finger ring within 4%), and fails on a missing or garbled result.
 
 tests/built/test_dlxtp1_setup.py reads the setup of a falling D at tt (GATE slew 0.01 ns, D slew 0.5 ns) from the built Liberty and runs tests/cases/dlxtp_1_tt_setup.sp, a plain ngspice deck that states the criterion in its comments, with D moving 4% earlier and 4% later than that setup, and once far ahead of GATE for the reference delay. The earlier run must pass and the later one fail, and the setup of a rising D at the same point must differ from it by more than twice that margin, so a factor of 2 or a swapped edge fails. At this point the setup is bounded by Q's swing (Q falls and springs back), not by its push-out.
+
+tests/built/test_dlxtp1_ss_hold.py searches the hold of a falling D at ss (1.60 V, 100 C) with tests/cases/dlxtp_1_ss_hold.sp, a plain ngspice deck that states the Liberty header's criterion for an output that must stand, at two grid points of the committed Liberty (GATE 1.5 ns with D 0.5 ns, and GATE 0.5 ns with D 0.01 ns). It bisects the offset over 0 to 128 ps in 8 steps, to 0.5 ps, and each searched hold must lie within 5% or 2 ps, whichever is greater, of the Liberty value in lib/. The run of `pytest -s tests/built/test_dlxtp1_ss_hold.py` at commit d576a70 searched 56.5 and 55.5 ps, and the Liberty of the characteriser of commit ca876eb states 56.3 and 55.8 ps. Run without the mode, the same deck gave 63.0 and 58.0 ps, within 0.5 ps of the characteriser's own search without it, and the Liberty made without the mode (63.1 and 58.5 ps) fails the test.
+
+Every deck of tests/built runs as `ngspice -D ngbehavior=hsa -b`, the kit's compatibility mode, sets one ngspice thread and prints its mode, and tests/built/spice_measures.py refuses a log that shows another mode or none.
 
 tests/misses.tcl runs each listed miss, a case that fails today and stays in. It prints the miss and its reason, and it fails when a miss passes, so that it leaves the list, or when it fails with another message than the listed one.
 
