@@ -7,7 +7,10 @@ from char import spice
 
 @pytest.fixture
 def instance():
-    return spice.Ngspice()
+    # Leave the process's one ngspice library with the mode unset, as the other tests find it
+    made = spice.Ngspice()
+    yield made
+    made.command("unset ngbehavior")
 
 
 @pytest.fixture
