@@ -409,6 +409,12 @@ This table lists every finding of the design review and of its later reviews of 
      - major
      - Both ngspice paths of char/ set ngbehavior=hsa.
      - tests/built/test_dlxtp1_ss_hold.py; tests/char/test_measure.py, test_spice.py.
+   * - LC6
+     - Latch constraints documented without their load
+     - With 9.52 or 181 fF on Q, the 14-site dlxtp_1 needs a longer setup of a falling D than stated, at tt and ss.
+     - minor
+     - The README names 0.5 fF on Q.
+     - Open in ``release:case:latch_constraint_load``.
    * - CG1
      - The enable settles slower at X = 4
      - In the clock gate study, the full-pulse setup of a falling GATE at ss and the greatest load is 108.1 ps at X = 1 and 165.6 ps at X = 4 (+53%). Over every setup case, load, corner and wiring the growth is +22% to +53%, against the 5% that the circuit rules allow. With the two-finger GATE inverter chosen by the enable latch spread study it is +23% to +71% (66.6 against 114.1 ps for the same case), because the faster GATE path shortens the setup at X = 1 more than at X = 4.

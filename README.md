@@ -109,7 +109,7 @@ tests/built/test_dlxtp1_transient.py runs tests/cases/dlxtp_1_transient.sp on th
 
 The deck cannot see a missing feedback device, because a held node does not droop within a practical transient, so that is left to lvs.
 
-The latch's Liberty gives these figures. The delays are at a D or GATE slew of 0.0531329 ns and a load of 3.57 fF (the third entries of their tables), setup and hold at the least slews of the constraint tables (GATE and D 0.01 ns), and the pulse width at a GATE slew of 0.01 ns. They are from the Liberty files that `make lib` wrote for the 14-site latch with the characteriser of commit ca876eb, which runs ngspice in the kit's compatibility mode, and which lib/ holds.
+The latch's Liberty gives these figures. The delays are at a D or GATE slew of 0.0531329 ns and a load of 3.57 fF (the third entries of their tables), setup and hold at the least slews of the constraint tables (GATE and D 0.01 ns) with 0.5 fF on Q, and the pulse width at a GATE slew of 0.01 ns. They are from the Liberty files that `make lib` wrote for the 14-site latch with the characteriser of commit ca876eb, which runs ngspice in the kit's compatibility mode, and which lib/ holds. With more load on Q the latch needs a longer setup than stated (release:case:latch_constraint_load).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
