@@ -330,26 +330,26 @@ The checks drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, lock, r
 
 ### CI on two cores
 
-`make test` runs its steps in order and prints the time each took, and `make cells` prints the Magic time of each cell. The times below are from the `.ci/run` of commit 67e8846 on a fresh clone, under `taskset -c 0,1` with HOME empty (2026-12-21), beside the budget of each step on two cores.
+`make test` runs its steps in order and prints the time each took, and `make cells` prints the Magic time of each cell. The times below are from the `.ci/run` of commit ed5617f on a fresh clone, under `taskset -c 0,1` with HOME empty (2026-12-21), beside the budget of each step on two cores.
 
 | step | what it runs | time | budget |
 |---|---|---|---|
-| install | Debian and Python packages, tool checks | 6 s | 3 min with the unit tests |
-| unit | tcltest with the placer, the router on the structures, the maze round, the latch and the records, and the clock gate's rows and CDL, the listed misses, pytest of the characteriser, the build refusals, the block scripts and the studies, with the cross-check decks of both studies | 239 s | |
-| cells | Magic, one run per cell, each replaying its record: inv_4 1 s, dlxtp_1 3 s, dlclkp_1 2 s, dlclkp_4 91 s, tap_1 1 s | 96 s | 3 min with the extraction and the structures |
-| structures | Magic on the seven test structures, each searched as it has no record, their drc and lvs | 37 s | |
-| lib | `signoff extract`, three corners of inv_4 and dlxtp_1, Verilog | 321 s | 8 min |
-| check-lib | the inv_4 delay deck, the latch setup deck at tt, the latch transient at ss and ff, the place-and-route and GDS refusals | 213 s | |
-| block | Yosys, OpenROAD, timing, Magic GDS | 13 s | 5 min |
-| check-block | the tt slack against the Liberty tables | 2 s | |
-| signoff | `signoff run` whole, with dlclkp_1 and dlclkp_4 in the library | 56 s | 30 min |
-| total | | 983 s | 53 min |
+| install | Debian and Python packages, tool checks | 4 s | 3 min with the unit tests |
+| unit | tcltest with the placer, the router on the structures, the maze round, the latch and the records, and the clock gate's rows and CDL, the listed misses, pytest of the characteriser, the build refusals, the block scripts and the studies, with the cross-check decks of both studies | 100 s | |
+| cells | Magic, one run per cell, each replaying its record: inv_4 1 s, dlxtp_1 2 s, dlclkp_1 2 s, dlclkp_4 53 s, tap_1 0 s | 57 s | 3 min with the extraction and the structures |
+| structures | Magic on the seven test structures, each searched as it has no record, their drc and lvs | 23 s | |
+| lib | `signoff extract`, three corners of inv_4 and dlxtp_1, Verilog | 203 s | 8 min |
+| check-lib | the inv_4 delay deck, the latch setup deck at tt, the latch hold search at ss, the latch and clock gate transient decks at ss and ff, the place-and-route and GDS refusals | 147 s | |
+| block | Yosys, OpenROAD, timing, Magic GDS | 9 s | 5 min |
+| check-block | the tt slack against the Liberty tables | 1 s | |
+| signoff | `signoff run` whole, with dlclkp_1 and dlclkp_4 in the library | 47 s | 30 min |
+| total | | 591 s | 53 min |
 
-The total is the wall time of `.ci/run`, and the install time is the rest of it after the steps. The same steps vary between runs on this machine: the `.ci/run` of commit e95b362 took 181 s for check-lib and 95 s for unit, and a run of that commit just before it 47 s and 72 s. The run of commit 67e8846 had unit and cells over their shared 3 min: unit took 239 s, 73 s more than the run of commit 06d9277, and dlclkp_4 replays its record in 91 s of Magic, because its one trial routes in the maze round after every restart of the trunk round fails. The clock gates' transient deck joined check-lib after that run. In that run the latch's transient deck still ran ngspice with its default thread count, two runs at once on two cores; both transient decks now set one thread, and the two latch runs and four clock gate runs took 50 s together under `taskset -c 2,3` (finding MK2 of the review table). In the lib step each corner of dlxtp_1 takes about two minutes of one core, so the three corners of one latch fill about half of the two cores' 8 min, and two more sequential cells at that cost would pass it (finding LC4 of the review table). The clock gates are not characterised yet. The clock gate study is not part of CI, and the mismatch step of the budget does not exist yet.
+The total is the wall time of `.ci/run`, and the install time is the rest of it after the steps. The same steps vary between runs on this machine: the `.ci/run` of commit 67e8846 took 239 s for unit and 96 s for cells, with dlclkp_4's Magic at 91 s, over their shared 3 min, and the run of commit 380b688 162 s and 92 s. The characteriser and every deck of tests/built set one ngspice thread (finding MK2 of the review table). In the lib step each corner of dlxtp_1 takes about two minutes of one core, so the three corners of one latch fill about half of the two cores' 8 min, and two more sequential cells at that cost would pass it (finding LC4 of the review table). The clock gates are not characterised yet. The clock gate study is not part of CI, and the mismatch step of the budget does not exist yet.
 
 ## Tests
 
-`make unit` runs the tcltest cases in tests/ and then the listed misses of tests/misses.tcl in one process, beside the pytest cases in tests/char/, tests/make/, tests/block/ and tests/study/ in another, prints the Tcl output after pytest's and fails if either fails. Run side by side, the two took 157 s on two cores (`taskset -c 2,3 make unit` at commit a0495f4), against 239 s one after the other in the CI run of commit 67e8846. The tcltest cases cover the inverter plans for drives 1 to 8 (finger and contact counts, no li1 of another net within 0.17 um of pin A, Y on a drain at a site column), the placer's refusals and tiles (tests/placer.test: widths 0.41 and 0.415 um, a length of 0.17 um, a size with no tile, rows that disagree on gate count, gate net or cut, garbled and misplaced columns, a net that nothing drives, a supply contact in the wrong row, nets that differ only in case, empty positions (a device facing one stands alone with no tile under it, the diffusion ends in a contact on each side, the next device keeps a whole break from the last, a column empty in both rows, a garbled empty position, an open or broken end beside one and a stray diffusion column between two are refused), a contact lined up with the other row's end contact beside an empty position and two free contacts left in the middle of their ranges, the keeper tiles, the narrow contact, the 0.075 um poly spacing and the 0.25 um diffusion past the wider gate at every width change in both orders and rows, and the gate pitches), the router (tests/router.test: li1 and met1 spacing at and one grid step past the rule, touching shapes, corners, notch filling within a net and never across nets, cuts of one net at and under the cut spacing, the crossing phase of ts_tgate, ts_clkinv and dlxtp_1 on met1 with no li1 near an input pin, a cell refused when it may not spread, a cell stopped after its count of trials with the net named, the second column order taken when the first cannot route and every order's message when none can, recorded spreads replayed in one trial and rows that no longer match their record searched again, a record read back, missing, garbled or with a spread off the unit grid, a gate contact's npc at and one grid step inside its clearance from either side edge, a cut gate joining its net's gates beside it and cut gates of both rows kept in two groups, the contact of a cut group at its own row's edge of the channel, a net that no trunk closes closed on a maze path that fits its store, a maze search stopped at its count of nodes, a path's end on its net's wire at and one grid step past a whole line width, an output's pin on a P contact where it has no drain column, a pin's access track, and an input pin over its largest group), the CDL of dlxtp_1 against tests/cases/rlg12t__dlxtp_1.cdl and the latch at drive 2, the CDL of dlclkp_1 against tests/cases/rlg12t__dlclkp_1.cdl and the clock gate's finger counts at drives 1, 2 and 4, with one enable inverter finger and one narrow enable PMOS at each, its CLK pin on CKN and the NAND2 only, its latch unchanged from X = 1 to 4, a finger tile for every device and a refused drive of 0, the clock gate's rows in every column order at drives 1, 2 and 4 (5X + 8 positions in the single orders and 4X + 9 in the paired ones, the CDL's devices on their gate nets at their sizes and no other), the column floor of dlclkp_4's rows in each order and a refused order, the pin check (a pin exactly 0.04 um past the via, one grid step short above it or in width, off a site column, on a track in only one row orientation, and garbled), refused drives (0, 2.5 and none), refused and accepted device widths (0.41, 0.415 and 0.42 um), the CDL of inv_4 against tests/cases/rlg12t__inv_4.cdl, garbled catalogues and unknown cells. The pytest cases cover the characteriser: Liberty functions, the table axes and a slew or load just past them, every missing or garbled ngspice measurement, unsettled and coarsely stepped edges, the energy of one point against a hand calculation, the slowest side state and the greater of rise and fall in either order, the Liberty reader, and the Verilog delays. tests/char/test_waves.py covers the waveform measurements and the bisection (either side passing, its step count, a bracket with no boundary), each with garbled inputs. tests/char/test_latch.py covers the latch: the bracketed search on a pass function with a known boundary (its step count, a bracket widened downwards and upwards, one that finds no boundary after four widenings, and the pulse-width floor), the grid's brackets from each neighbour, the criterion just inside and just past each of its limits (an edge 1.099 and 1.101 times its reference delay, Q ending 0.099 and 0.101 of VDD from its rail, and a glitch of 0.099 and 0.101 of VDD), garbled waveforms, the greater of two values in either order (the pulse width of both writes, the D capacitance of the arc and of a stored state, and the energy of both stored levels), missing, garbled and misshapen measurements, axes past the tables, and a constraint slew past the tables, which stops before ngspice starts. The same file runs the bench on a stand-in for ngspice, which must refuse a missing vector and a transient that stopped early, and tests/char/test_characterise.py refuses a sequential run that fails, one at an unknown corner or without a netlist, and measurements that are missing or not JSON. tests/char/test_verilog.py also covers the latch model: its state, its paths, the setup and hold of each D edge from its own table, and refusals of a garbled latch. The cases in tests/study/ cover the feedback length study's scans, regeneration fit, spread and window choice (in either order), each with garbled inputs. tests/study/test_kit_column.py runs the study's kit job on a stand-in bench, which must keep a criterion without a boundary as none with its reason and refuse a latch node that does not follow GATE, and it refuses a missing or garbled kit result and checks which of our runs and corners the report sets beside the kit's. tests/study/test_clock_gate.py covers the clock gate study: C(CLK) per X from a known charge and from a 20 fF capacitor standing in for dlclkp_2 on the study's bench, which must measure 10 fF per X and neither 5 nor 20 fF, the spread of C(CLK) just inside and just past 5% in either order, the pulse ratio just past 1.0 on either side and a runt counted as width 0, the worst pick over loads, slews and corners in three orders, the time constant of X = 2 or 4 just inside and just past 5% of X = 1 in either order with a missing or garbled fit refused, the setup just inside and past 0.8 of the kit's, a hold just above zero against a negative kit hold, a kit figure with no boundary compared at the least load and listed by the report, the least allowance that gives the kit a boundary in either order, the middle loads just inside and past one bisection step over the least load, the gated bump just under and past 10% of VDD, the ring error from a known pair of periods in both orders, missing, repeated, garbled and non-finite figures of the ring deck, and the wiring of the drawn latch mapped onto the clock gate, with an unknown net refused. tests/study/test_enable_spread.py covers the enable latch spread study: the sigma of a four-value sample against its hand calculation, a failed or missing seed that fails its sample, the variance shares of a made-up set of terms and of a sampled linear sum, the agreement just inside and past 20% on both sides, the greatest and least picks in either order, the linear prediction of a made-up sample, the seeds under a pulse ratio of 1.0, the device and stage of each CDL line with garbled and unknown ones refused, the variant writer, and a threshold answer of ngspice that is missing or garbled. tests/study/test_threshold_spread.py reads the threshold offsets of three device sizes over ten seeds from ngspice and compares their sigma with the study's (0.7 to 1.4, so a factor of 2 fails), and tests/study/test_enable_spread_hand.py compares the study's sigma at a 1.5 ns CLK slew with CKN's threshold sigma over the CLK ramp rate. tests/study/test_clock_load_hand.py compares the study's C(CLK) of dlclkp_1 at tt with a hand calculation from the gate areas on CLK in its CDL and the models' oxide and overlap capacitance (within 30%, so a factor of 2 fails). tests/study/test_clock_gate_crosscheck.py runs tests/cases/dlclkp_1_tt_crosscheck.sp, a plain ngspice deck, and compares its GCLK pulse width within 1.5 ps and its FO3 delays and energy per cycle within 3% with the study's figures. It also runs tests/cases/dlclkp_1_tt_tau.sp, which bisects the enable latch's decision boundary in ngspice's own control loop and takes the time constant from two leads past it (within 5% of the study's fit), and tests/cases/dlclkp_4_ss_bump.sp, the gated bump of dlclkp_4 at ss (within 10%). tests/study/test_crosscheck.py simulates tests/cases/study_gate_setup.sp, a plain ngspice deck, 2% on either side of the feedback length study's half-swing and full-pulse setup at tt and the chosen length, and both must fall on the right side. The cases in tests/make/ build inv_4 from a copy of the sources, then break the copy: PDK_ROOT unset or pointing at an empty folder, an empty Magic rcfile, a missing tile and a cut-off tile must each stop the build with its message. tests/make/test_default_goal.py runs `make -n` in a copy of the sources and requires the block's place and route before the whole signoff run. It applies tests/faults/make_all_without_block.patch, a deliberate test bug that drops the block from the default goal, to a copy and must then fail, as must a garbled Makefile, a dry run without either step and one with signoff first. The cases in tests/block/ read detailed-route reports and logs: a clean route passes, while one violation, a garbled or cut-off report, a missing report or log, a log with no finished route and a report whose count disagrees with the log fail. They also run block/synth.tcl with Yosys on the committed typical Liberty, which must map the block to 64 inv_4 and, from the RTL's latch, 8 dlxtp_1, and refuse a missing Liberty or RTL file, an unknown cell, a double inversion left to abc and a cell that the Liberty does not hold.
+`make unit` runs the tcltest cases in tests/ and then the listed misses of tests/misses.tcl in one process, beside the pytest cases in tests/char/, tests/make/, tests/block/ and tests/study/ in another, prints the Tcl output after pytest's and fails if either fails. Run side by side, the two took 157 s on two cores (`taskset -c 2,3 make unit` at commit a0495f4), against 239 s one after the other in the CI run of commit 67e8846. The tcltest cases cover the inverter plans for drives 1 to 8 (finger and contact counts, no li1 of another net within 0.17 um of pin A, Y on a drain at a site column), the placer's refusals and tiles (tests/placer.test: widths 0.41 and 0.415 um, a length of 0.17 um, a size with no tile, rows that disagree on gate count, gate net or cut, garbled and misplaced columns, a net that nothing drives, a supply contact in the wrong row, nets that differ only in case, empty positions (a device facing one stands alone with no tile under it, the diffusion ends in a contact on each side, the next device keeps a whole break from the last, a column empty in both rows, a garbled empty position, an open or broken end beside one and a stray diffusion column between two are refused), a contact lined up with the other row's end contact beside an empty position and two free contacts left in the middle of their ranges, the keeper tiles, the narrow contact, the 0.075 um poly spacing and the 0.25 um diffusion past the wider gate at every width change in both orders and rows, and the gate pitches), the router (tests/router.test: li1 and met1 spacing at and one grid step past the rule, touching shapes, corners, notch filling within a net and never across nets, cuts of one net at and under the cut spacing, the crossing phase of ts_tgate, ts_clkinv and dlxtp_1 on met1 with no li1 near an input pin, a cell refused when it may not spread, a cell stopped after its count of trials with the net named, the second column order taken when the first cannot route and every order's message when none can, recorded spreads replayed in one trial and rows that no longer match their record searched again, a record read back, missing, garbled or with a spread off the unit grid, a gate contact's npc at and one grid step inside its clearance from either side edge, a cut gate joining its net's gates beside it and cut gates of both rows kept in two groups, the contact of a cut group at its own row's edge of the channel, a net that no trunk closes closed on a maze path that fits its store, a maze search stopped at its count of nodes, a path's end on its net's wire at and one grid step past a whole line width, an output's pin on a P contact where it has no drain column, a pin's access track, and an input pin over its largest group), the CDL of dlxtp_1 against tests/cases/rlg12t__dlxtp_1.cdl and the latch at drive 2, the CDL of dlclkp_1 against tests/cases/rlg12t__dlclkp_1.cdl and the clock gate's finger counts at drives 1, 2 and 4, with one enable inverter finger and one narrow enable PMOS at each, its CLK pin on CKN and the NAND2 only, its latch unchanged from X = 1 to 4, a finger tile for every device and a refused drive of 0, the clock gate's rows in every column order at drives 1, 2 and 4 (5X + 8 positions in the single orders and 4X + 9 in the paired ones, the CDL's devices on their gate nets at their sizes and no other), the column floor of dlclkp_4's rows in each order and a refused order, the pin check (a pin exactly 0.04 um past the via, one grid step short above it or in width, off a site column, on a track in only one row orientation, and garbled), refused drives (0, 2.5 and none), refused and accepted device widths (0.41, 0.415 and 0.42 um), the CDL of inv_4 against tests/cases/rlg12t__inv_4.cdl, garbled catalogues and unknown cells. The pytest cases cover the characteriser: Liberty functions, the table axes and a slew or load just past them, every missing or garbled ngspice measurement, a batch run whose output shows another mode than the kit's `hsa` or none, an ngspice instance with the mode unset or another, which must refuse to read its deck, unsettled and coarsely stepped edges, the energy of one point against a hand calculation, the slowest side state and the greater of rise and fall in either order, the Liberty reader, and the Verilog delays. tests/char/test_waves.py covers the waveform measurements and the bisection (either side passing, its step count, a bracket with no boundary), each with garbled inputs. tests/char/test_latch.py covers the latch: the bracketed search on a pass function with a known boundary (its step count, a bracket widened downwards and upwards, one that finds no boundary after four widenings, and the pulse-width floor), the grid's brackets from each neighbour, the criterion just inside and just past each of its limits (an edge 1.099 and 1.101 times its reference delay, Q ending 0.099 and 0.101 of VDD from its rail, and a glitch of 0.099 and 0.101 of VDD), garbled waveforms, the greater of two values in either order (the pulse width of both writes, the D capacitance of the arc and of a stored state, and the energy of both stored levels), missing, garbled and misshapen measurements, axes past the tables, and a constraint slew past the tables, which stops before ngspice starts. The same file runs the bench on a stand-in for ngspice, which must refuse a missing vector and a transient that stopped early, and tests/char/test_characterise.py refuses a sequential run that fails, one at an unknown corner or without a netlist, and measurements that are missing or not JSON. tests/char/test_verilog.py also covers the latch model: its state, its paths, the setup and hold of each D edge from its own table, and refusals of a garbled latch. The cases in tests/study/ cover the feedback length study's scans, regeneration fit, spread and window choice (in either order), each with garbled inputs. tests/study/test_kit_column.py runs the study's kit job on a stand-in bench, which must keep a criterion without a boundary as none with its reason and refuse a latch node that does not follow GATE, and it refuses a missing or garbled kit result and checks which of our runs and corners the report sets beside the kit's. tests/study/test_clock_gate.py covers the clock gate study: C(CLK) per X from a known charge and from a 20 fF capacitor standing in for dlclkp_2 on the study's bench, which must measure 10 fF per X and neither 5 nor 20 fF, the spread of C(CLK) just inside and just past 5% in either order, the pulse ratio just past 1.0 on either side and a runt counted as width 0, the worst pick over loads, slews and corners in three orders, the time constant of X = 2 or 4 just inside and just past 5% of X = 1 in either order with a missing or garbled fit refused, the setup just inside and past 0.8 of the kit's, a hold just above zero against a negative kit hold, a kit figure with no boundary compared at the least load and listed by the report, the least allowance that gives the kit a boundary in either order, the middle loads just inside and past one bisection step over the least load, the gated bump just under and past 10% of VDD, the ring error from a known pair of periods in both orders, missing, repeated, garbled and non-finite figures of the ring deck, and the wiring of the drawn latch mapped onto the clock gate, with an unknown net refused. tests/study/test_enable_spread.py covers the enable latch spread study: the sigma of a four-value sample against its hand calculation, a failed or missing seed that fails its sample, the variance shares of a made-up set of terms and of a sampled linear sum, the agreement just inside and past 20% on both sides, the greatest and least picks in either order, the linear prediction of a made-up sample, the seeds under a pulse ratio of 1.0, the device and stage of each CDL line with garbled and unknown ones refused, the variant writer, and a threshold answer of ngspice that is missing or garbled. tests/study/test_threshold_spread.py reads the threshold offsets of three device sizes over ten seeds from ngspice and compares their sigma with the study's (0.7 to 1.4, so a factor of 2 fails), and tests/study/test_enable_spread_hand.py compares the study's sigma at a 1.5 ns CLK slew with CKN's threshold sigma over the CLK ramp rate. tests/study/test_clock_load_hand.py compares the study's C(CLK) of dlclkp_1 at tt with a hand calculation from the gate areas on CLK in its CDL and the models' oxide and overlap capacitance (within 30%, so a factor of 2 fails). tests/study/test_clock_gate_crosscheck.py runs tests/cases/dlclkp_1_tt_crosscheck.sp, a plain ngspice deck, and compares its GCLK pulse width within 1.5 ps and its FO3 delays and energy per cycle within 3% with the study's figures. It also runs tests/cases/dlclkp_1_tt_tau.sp, which bisects the enable latch's decision boundary in ngspice's own control loop and takes the time constant from two leads past it (within 5% of the study's fit), and tests/cases/dlclkp_4_ss_bump.sp, the gated bump of dlclkp_4 at ss (within 10%). tests/study/test_crosscheck.py simulates tests/cases/study_gate_setup.sp, a plain ngspice deck, 2% on either side of the feedback length study's half-swing and full-pulse setup at tt and the chosen length, and both must fall on the right side. The cases in tests/make/ build inv_4 from a copy of the sources, then break the copy: PDK_ROOT unset or pointing at an empty folder, an empty Magic rcfile, a missing tile and a cut-off tile must each stop the build with its message. tests/make/test_default_goal.py runs `make -n` in a copy of the sources and requires the block's place and route before the whole signoff run. It applies tests/faults/make_all_without_block.patch, a deliberate test bug that drops the block from the default goal, to a copy and must then fail, as must a garbled Makefile, a dry run without either step and one with signoff first. The cases in tests/block/ read detailed-route reports and logs: a clean route passes, while one violation, a garbled or cut-off report, a missing report or log, a log with no finished route and a report whose count disagrees with the log fail. They also run block/synth.tcl with Yosys on the committed typical Liberty, which must map the block to 64 inv_4 and, from the RTL's latch, 8 dlxtp_1, and refuse a missing Liberty or RTL file, an unknown cell, a double inversion left to abc and a cell that the Liberty does not hold.
 
 `make check-lib` also runs tests/built/test_dlxtp1_transient.py, the latch's transient at ss and ff (see The D latch), and tests/built/test_dlclkp_transient.py, the clock gates' transient at ss and ff (doc/clock_gate.rst, section After extraction). They share tests/built/spice_measures.py, which runs their decks and reads their measurements; tests/built/test_spice_measures.py requires it to refuse a missing measurement and a garbled one in the output of either deck. tests/study/test_clock_gate.py also covers the NAND2 output wire a drive: a spread just inside and just past 0.3 fF with either drive the wider, a hand sum of three capacitors, and a netlist without nb, a garbled capacitor, one drive alone and a missing netlist, which fail; the library of the extracted study, which takes the drawn gates as extracted and wires dlclkp_2, and refuses a missing extracted gate; and the extracted study's summary on made-up results, which meets every rule just inside its limit and lists each one just past it (the C(CLK) spread past 5% with either drive the larger, a pulse under 1.0, a bump of 10% of VDD, a correct ring past 2% and a half-finger ring within 4%), and fails on a missing or garbled result.
 
