@@ -3,8 +3,7 @@
 import math
 import re
 
-from . import deck
-from .spice import KIT_MODE
+from . import deck, spice
 
 
 class MeasureError(RuntimeError):
@@ -32,12 +31,10 @@ def read(log, arc_count, state_count, slew_count, load_count):
     if "DONE" not in log.split():
         raise MeasureError(f"ngspice stopped before the last measurement{hint}")
     # Refuse a run whose models were read without the kit's compatibility mode
-    modes = [" ".join(line.split()[1:]) for line in log.splitlines() if line.split()[:1] == ["MODE"]]
-    if len(modes) != 1:
-        raise MeasureError(f"ngspice printed its mode {len(modes)} times, not once{hint}")
-    if modes[0] != KIT_MODE:
-        raise MeasureError(f"ngspice ran with ngbehavior {modes[0] or 'unset'}, not the kit's {KIT_MODE}, "
-                           "so it read the models with other parameters")
+    try:
+        spice.logged_mode(log)
+    except spice.SpiceError as error:
+        raise MeasureError(f"{error}{hint}") from None
     leakage = [None] * state_count
     points = [[[None] * load_count for _ in range(slew_count)] for _ in range(arc_count)]
     for line in log.splitlines():

@@ -20,6 +20,16 @@ class SpiceError(RuntimeError):
     pass
 
 
+def logged_mode(log):
+    """Refuse a batch log that does not print the kit's mode once, as the line MODE followed by ngbehavior."""
+    modes = [" ".join(line.split()[1:]) for line in log.splitlines() if line.split()[:1] == ["MODE"]]
+    if len(modes) != 1:
+        raise SpiceError(f"ngspice printed its mode {len(modes)} times, not once")
+    if modes[0] != KIT_MODE:
+        raise SpiceError(f"ngspice ran with ngbehavior {modes[0] or 'unset'}, not the kit's {KIT_MODE}, "
+                         "so it read the models with other parameters")
+
+
 class VectorInfo(ctypes.Structure):
     _fields_ = [("name", ctypes.c_char_p), ("type", ctypes.c_int), ("flags", ctypes.c_short),
                 ("real", ctypes.POINTER(ctypes.c_double)), ("complex", ctypes.c_void_p),

@@ -4,7 +4,7 @@ import math
 import re
 import subprocess
 
-from char.spice import BATCH, KIT_MODE
+from char.spice import BATCH, SpiceError, logged_mode
 
 
 class MeasureError(ValueError):
@@ -43,14 +43,11 @@ def parameters(text):
 
 
 def kit_mode(output):
-    """Refuse the output of a deck that did not print ngbehavior=hsa once, as every deck here does."""
-    modes = [mode.strip() for mode in re.findall(r"^ngbehavior=(.*)$", output, re.M)]
-    if not modes:
-        raise MeasureError("the deck printed no ngbehavior, so the mode of its models is unknown")
-    if len(modes) > 1:
-        raise MeasureError(f"the deck printed ngbehavior {len(modes)} times, not once")
-    if modes[0] != KIT_MODE:
-        raise MeasureError(f"the deck ran with ngbehavior {modes[0] or 'unset'}, not the kit's {KIT_MODE}")
+    """Refuse the output of a deck that did not print its mode once as MODE hsa, as every deck here does."""
+    try:
+        logged_mode(output)
+    except SpiceError as error:
+        raise MeasureError(str(error)) from None
 
 
 def run_decks(decks, cwd, timeout=300):

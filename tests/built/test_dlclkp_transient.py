@@ -68,4 +68,4 @@ def test_gated_cycles_stay_low(cell, corner, outputs):
 def test_deck_states_band_and_leaves_nothing_unfilled():
     assert CRITERION["band"] == 0.1
     # Leave only the mode that the deck prints for ngspice to fill
-    assert "$" not in deck_text("rlg12t__dlclkp_4", "ss").replace('echo "ngbehavior=$ngbehavior"', "")
+    assert "$" not in deck_text("rlg12t__dlclkp_4", "ss").replace('echo "MODE $ngbehavior"', "")

@@ -79,19 +79,19 @@ def test_every_deck_runs_one_thread_and_prints_its_mode():
     cases = pathlib.Path(__file__).resolve().parents[1] / "cases"
     for name in DECKS:
         text = (cases / name).read_text()
-        assert '\nset num_threads=1\nrun\necho "ngbehavior=$ngbehavior"\n' in text, \
+        assert '\nset num_threads=1\nrun\necho "MODE $ngbehavior"\n' in text, \
             f"{name} does not set one thread and print its mode"
 
 
 def test_output_in_the_kit_mode_is_taken():
-    kit_mode(OUTPUT + "ngbehavior=hsa\n")
+    kit_mode(OUTPUT + "MODE hsa\n")
 
 
 @pytest.mark.parametrize("line, message", [
-    ("", "printed no ngbehavior"),
-    ("ngbehavior=\n", "ngbehavior unset, not the kit's hsa"),
-    ("ngbehavior=ps\n", "ngbehavior ps, not the kit's hsa"),
-    ("ngbehavior=hsa\nngbehavior=hsa\n", "printed ngbehavior 2 times"),
+    ("", "printed its mode 0 times"),
+    ("MODE\n", "ngbehavior unset, not the kit's hsa"),
+    ("MODE ps\n", "ngbehavior ps, not the kit's hsa"),
+    ("MODE hsa\nMODE hsa\n", "printed its mode 2 times"),
 ])
 def test_output_without_the_kit_mode_is_refused(line, message):
     with pytest.raises(MeasureError, match=message):

@@ -31,7 +31,7 @@ vgate gate 0 pwl(0 {vdd} 3.5n {vdd} 3.55n 0 7.5n 0 7.55n {vdd} 10.3n {vdd} 10.35
 .control
 set num_threads=1
 run
-echo "ngbehavior=$ngbehavior"
+echo "MODE $ngbehavior"
 .endc
 
 * CLK high phase at half swing

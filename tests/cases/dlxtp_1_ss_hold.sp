@@ -33,6 +33,6 @@ vd d 0 pwl(0 {vdd} {closing + offset - d_ramp / 2} {vdd} {closing + offset + d_r
 .control
 set num_threads=1
 run
-echo "ngbehavior=$ngbehavior"
+echo "MODE $ngbehavior"
 .endc
 .end

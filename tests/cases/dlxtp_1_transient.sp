@@ -33,7 +33,7 @@ vd d 0 pwl(0 0 1n 0 1.05n {vdd} 2n {vdd} 2.05n 0 3n 0 3.05n {vdd} 4.5n {vdd} 4.5
 .control
 set num_threads=1
 run
-echo "ngbehavior=$ngbehavior"
+echo "MODE $ngbehavior"
 .endc
 
 * Transparent

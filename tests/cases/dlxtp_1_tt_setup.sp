@@ -29,6 +29,6 @@ vgate gate 0 pwl(0 {vdd} {1n+offset-8.3333p} {vdd} {1n+offset+8.3333p} 0)
 .control
 set num_threads=1
 run
-echo "ngbehavior=$ngbehavior"
+echo "MODE $ngbehavior"
 .endc
 .end

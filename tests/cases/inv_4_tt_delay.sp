@@ -18,6 +18,6 @@ va a 0 pwl(0 0 1n 0 1.0885548n 1.8 4n 1.8 4.0885548n 0)
 .control
 set num_threads=1
 run
-echo "ngbehavior=$ngbehavior"
+echo "MODE $ngbehavior"
 .endc
 .end
