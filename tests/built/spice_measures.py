@@ -67,5 +67,8 @@ def run_decks(decks, cwd, timeout=300):
                 run.kill()
     logs = {key: deck.with_suffix(".log").read_text() for key, deck in decks.items()}
     for key, log in logs.items():
-        kit_mode(log)
+        try:
+            kit_mode(log)
+        except MeasureError as error:
+            raise MeasureError(f"{decks[key].name}: {error}") from None
     return logs

@@ -2,11 +2,13 @@
 
 import os
 import pathlib
+import re
+import sys
 
 import pytest
 
 from char import liberty
-from spice_measures import measurements, parameters, run_decks
+from spice_measures import MeasureError, measurements, parameters, run_decks
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 DECK = ROOT / "tests" / "cases" / "dlxtp_1_ss_hold.sp"
@@ -93,6 +95,44 @@ def searched(tmp_path_factory):
 ])
 def test_allowance_takes_the_greater_of_5_percent_and_2_ps(stated, simulated, inside):
     assert within(stated * 1e-12, simulated * 1e-12) == inside
+
+
+@pytest.mark.parametrize("least, standing", [(1.4401, True), (1.4399, False)])
+def test_q_stands_down_to_the_band_and_no_further(least, standing):
+    assert stands(f"q_least = {least:.6e} at= 2.0e-09\n") == standing
+
+
+@pytest.mark.parametrize("output", ["", "q_least = failed\n", "q_least = 1.5e+0x at= 2.0e-09\n"])
+def test_missing_or_garbled_least_q_is_refused(output):
+    with pytest.raises(MeasureError, match="q_least"):
+        stands(output)
+
+
+def stand_in(boundaries):
+    """A stand-in for ngspice: Q stands where the deck's offset is at least its point's boundary."""
+    def run(decks, cwd):
+        logs = {}
+        for point, deck in decks.items():
+            offset = float(re.search(r"offset=(\S+)", deck.read_text())[1])
+            least = 1.55 if offset >= boundaries[point] else 0.9
+            logs[point] = f"q_least = {least:.6e} at= 2.0e-09\nMODE hsa\n"
+        return logs
+    return run
+
+
+def test_search_finds_each_point_boundary_within_its_step(monkeypatch, tmp_path):
+    boundaries = {POINTS[0]: 37.3e-12, POINTS[1]: 90.1e-12}
+    monkeypatch.setattr(sys.modules[__name__], "run_decks", stand_in(boundaries))
+    found = search(tmp_path)
+    for point, boundary in boundaries.items():
+        assert boundary <= found[point] <= boundary + (BRACKET_S[1] - BRACKET_S[0]) / 2 ** STEPS
+
+
+@pytest.mark.parametrize("boundary", [-1e-12, 130e-12])
+def test_search_without_a_boundary_in_its_bracket_fails(monkeypatch, tmp_path, boundary):
+    monkeypatch.setattr(sys.modules[__name__], "run_decks", stand_in({point: boundary for point in POINTS}))
+    with pytest.raises(AssertionError, match="the bracket holds no boundary"):
+        search(tmp_path)
 
 
 def test_deck_states_its_criterion():

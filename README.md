@@ -355,7 +355,7 @@ The total is the wall time of `.ci/run`, and the install time is the rest of it 
 
 tests/built/test_dlxtp1_setup.py reads the setup of a falling D at tt (GATE slew 0.01 ns, D slew 0.5 ns) from the built Liberty and runs tests/cases/dlxtp_1_tt_setup.sp, a plain ngspice deck that states the criterion in its comments, with D moving 4% earlier and 4% later than that setup, and once far ahead of GATE for the reference delay. The earlier run must pass and the later one fail, and the setup of a rising D at the same point must differ from it by more than twice that margin, so a factor of 2 or a swapped edge fails. At this point the setup is bounded by Q's swing (Q falls and springs back), not by its push-out.
 
-tests/built/test_dlxtp1_ss_hold.py searches the hold of a falling D at ss (1.60 V, 100 C) with tests/cases/dlxtp_1_ss_hold.sp, a plain ngspice deck that states the Liberty header's criterion for an output that must stand, at two grid points of the committed Liberty (GATE 1.5 ns with D 0.5 ns, and GATE 0.5 ns with D 0.01 ns). It bisects the offset over 0 to 128 ps in 8 steps, to 0.5 ps, and each searched hold must lie within 5% or 2 ps, whichever is greater, of the Liberty value in lib/. The run of `pytest -s tests/built/test_dlxtp1_ss_hold.py` at commit d576a70 searched 56.5 and 55.5 ps, and the Liberty of the characteriser of commit ca876eb states 56.3 and 55.8 ps. Run without the mode, the same deck gave 63.0 and 58.0 ps, within 0.5 ps of the characteriser's own search without it, and the Liberty made without the mode (63.1 and 58.5 ps) fails the test.
+tests/built/test_dlxtp1_ss_hold.py searches the hold of a falling D at ss (1.60 V, 100 C) with tests/cases/dlxtp_1_ss_hold.sp, a plain ngspice deck that states the Liberty header's criterion for an output that must stand, at two grid points of the committed Liberty (GATE 1.5 ns with D 0.5 ns, and GATE 0.5 ns with D 0.01 ns). It bisects the offset over 0 to 128 ps in 8 steps, to 0.5 ps, and each searched hold must lie within 5% or 2 ps, whichever is greater, of the Liberty value in lib/. Its own cases try the criterion 0.0001 V either side of the band, a missing or garbled least Q, and the search on a stand-in for ngspice with a different boundary at each point and with none in the bracket. The run of `pytest -s tests/built/test_dlxtp1_ss_hold.py` at commit d576a70 searched 56.5 and 55.5 ps, and the Liberty of the characteriser of commit ca876eb states 56.3 and 55.8 ps. Run without the mode, the same deck gave 63.0 and 58.0 ps, within 0.5 ps of the characteriser's own search without it, and the Liberty made without the mode (63.1 and 58.5 ps) fails the test.
 
 Every deck of tests/built runs as `ngspice -D ngbehavior=hsa -b`, the kit's compatibility mode, sets one ngspice thread and prints its mode, and tests/built/spice_measures.py refuses a log that shows another mode or none.
 
